@@ -1,0 +1,1 @@
+"""SKY130 3.3 V analog layout primitives"""

@@ -1,0 +1,33 @@
+"""Build every library cell"""
+
+import sys
+
+from sanecells.primitives import build_dir
+from sanecells.primitives.device import device
+from sanecells.primitives.ties import ntap_ring, ntap_strip, ptap_ring, ptap_strip
+
+# Default mirror device: 8F fingers at 4F
+LIBRARY = {
+    "nfet_device": lambda root: device("nfet", width=4.0, fingers=2, role="mirror", name="nfet_device", root=root),
+    "pfet_device": lambda root: device("pfet", width=4.0, fingers=2, role="mirror", name="pfet_device", root=root),
+    "ptap_ring": lambda root: ptap_ring(root=root),
+    "ntap_ring": lambda root: ntap_ring(root=root),
+    "ptap_strip": lambda root: ptap_strip(root=root),
+    "ntap_strip": lambda root: ntap_strip(root=root),
+}
+
+
+def main(argv=None):
+    names = (argv if argv is not None else sys.argv[1:]) or list(LIBRARY)
+    root = build_dir()
+    for name in names:
+        if name not in LIBRARY:
+            print(f"unknown cell {name}", file=sys.stderr)
+            return 2
+        LIBRARY[name](root)
+        print(f"built {name}: {root}/gds/{name}.gds, {root}/spice/{name}.spice")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

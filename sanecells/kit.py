@@ -1,0 +1,151 @@
+"""Kit facts"""
+
+import os
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+KIT = "sky130A"
+
+DEVICES = {
+    "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
+    "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
+}
+
+MODEL_LIBRARY = "libs.tech/combined/continuous/models_fet.spice"
+LAYER_MAP = "libs.tech/klayout/tech/sky130A.lyp"
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so the kit cannot be found")
+    return Path(root)
+
+
+def kit_path(kit=KIT):
+    path = pdk_root() / kit
+    if not path.is_dir():
+        raise KitError(f"kit {kit!r} is not installed under {pdk_root()}")
+    return path
+
+
+def kit_file(relative, kit=KIT):
+    path = kit_path(kit) / relative
+    if not path.is_file():
+        raise KitError(f"kit {kit!r} has no file {relative}")
+    return path
+
+
+def device_name(device):
+    if device in DEVICES:
+        return DEVICES[device]
+    if device in DEVICES.values():
+        return device
+    raise KitError(f"unknown device {device!r}; known: {', '.join(DEVICES)}")
+
+
+def _logical_lines(text):
+    # join SPICE continuation lines and drop comments
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise KitError("model file starts with a continuation line")
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def _number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", text)
+    if not match:
+        raise KitError(f"cannot read {text!r} as a number")
+    return float(match.group(1))
+
+
+def bins_from_text(text, device):
+    """Return (lmin, lmax, wmin, wmax) in metres for each model bin of device."""
+    name = device_name(device)
+    lines = _logical_lines(text)
+
+    # find the model that the device's subcircuit instantiates
+    model = None
+    inside = False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+            continue
+        if inside and words[0].lower() == ".ends":
+            break
+        if inside and words[0][0] in "mM":
+            if len(words) < 6:
+                raise KitError(f"garbled device line in {name}: {line!r}")
+            model = words[5]
+            break
+    if model is None:
+        raise KitError(f"no subcircuit for {name} in the model file")
+
+    bins = []
+    pattern = re.compile(rf"^\.model\s+{re.escape(model)}\.\d+\s", re.IGNORECASE)
+    for line in lines:
+        if not pattern.match(line):
+            continue
+        values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line))
+        try:
+            bins.append(tuple(_number(values[key]) for key in ("lmin", "lmax", "wmin", "wmax")))
+        except KeyError as missing:
+            raise KitError(f"model bin of {model} has no {missing.args[0]}") from None
+    if not bins:
+        raise KitError(f"no binned model {model}.N for {name} in the model file")
+    return bins
+
+
+@lru_cache(maxsize=None)
+def model_bins(device, kit=KIT):
+    return bins_from_text(kit_file(MODEL_LIBRARY, kit).read_text(), device)
+
+
+def f_nm(device, kit=KIT):
+    """1F of a device in nm: the least lmin of its binned models."""
+    least = min(lmin for lmin, _, _, _ in model_bins(device, kit))
+    return int(round(least * 1e9))
+
+
+def least_width_nm(device, kit=KIT):
+    return int(round(min(wmin for _, _, wmin, _ in model_bins(device, kit)) * 1e9))
+
+
+@dataclass(frozen=True)
+class Layer:
+    layer: int
+    datatype: int
+
+
+def layers_from_text(text):
+    found = dict(re.findall(r"<name>\s*([\w.]+)\s*-\s*(\d+/\d+)\s*</name>", text))
+    if not found:
+        raise KitError("the layer map names no layer")
+    return {name: Layer(*map(int, pair.split("/"))) for name, pair in found.items()}
+
+
+@lru_cache(maxsize=None)
+def layer_map(kit=KIT):
+    return layers_from_text(kit_file(LAYER_MAP, kit).read_text())
+
+
+def layer(name, kit=KIT):
+    layers = layer_map(kit)
+    if name not in layers:
+        raise KitError(f"layer {name!r} is not in the kit's layer map")
+    return layers[name]

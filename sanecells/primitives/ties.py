@@ -1,0 +1,141 @@
+"""Guard rings and tie strips"""
+
+from sanecells.draw import Box, Drawing, cut_array, snap_up, stack_to_met1, to_nm
+from sanecells.netlist import Subcircuit
+from sanecells.primitives import Cell, ParameterError
+from sanecells.rules import RULES
+
+# Tap strip width across its run: a contact with licon.7 on both sides
+TAP_WIDTH = RULES["licon.1"] + 2 * RULES["licon.7"]
+
+BODY = {
+    "p": {"implant": "psdm.drawing", "net": "VSS"},
+    "n": {"implant": "nsdm.drawing", "net": "VDD"},
+}
+
+# Shortest strip that still holds one contact and meets the met1 area rule
+LEAST_LENGTH = 1000
+
+
+def draw_tap(drawing, box, body):
+    """Draw a contacted tap over box, running along its longer side.
+
+    Returns the met1 box. The caller draws the implant, the well and hvi, so
+    that neighbouring taps of one cell can share them.
+    """
+    if body not in BODY:
+        raise ParameterError(f"body must be 'p' or 'n', not {body!r}")
+    vertical = box.height >= box.width
+    across = box.width if vertical else box.height
+    if across < TAP_WIDTH:
+        raise ParameterError(f"tap is {across} nm across, less than {TAP_WIDTH} nm")
+    drawing.box("tap.drawing", box)
+
+    size, space, enclosure = RULES["licon.1"], RULES["licon.2"], RULES["licon.7"]
+    licons = cut_array(drawing, "licon1.drawing", box, size, space, enclosure, enclosure)
+    return stack_to_met1(drawing, licons, vertical)
+
+
+def tap_implant(drawing, box, body):
+    drawing.box(BODY[body]["implant"], box.grow(RULES["nsd.5a"]))
+
+
+def _tie_cell(name, body, net, boxes, closed=False):
+    drawing = Drawing(name)
+    metals = [draw_tap(drawing, box, body) for box in boxes]
+
+    # close li and met1 round a ring, because the cut rows of two sides stop short of each other
+    if closed:
+        for box in boxes:
+            for layer, width in (("li1.drawing", RULES["licon.1"]),
+                                 ("met1.drawing", RULES["ct.1"] + 2 * RULES["m1.4"])):
+                margin = (TAP_WIDTH - width) // 2
+                if box.height >= box.width:
+                    drawing.box(layer, Box(box.x1 + margin, box.y1 - TAP_WIDTH + margin,
+                                           box.x2 - margin, box.y2 + TAP_WIDTH - margin))
+                else:
+                    drawing.box(layer, Box(box.x1 + margin, box.y1 + margin,
+                                           box.x2 - margin, box.y2 - margin))
+    for box in boxes:
+        tap_implant(drawing, box, body)
+
+    outline = boxes[0]
+    for box in boxes[1:]:
+        outline = outline.union(box)
+    if body == "n":
+        well = outline.grow(RULES["difftap.19"])
+        drawing.box("nwell.drawing", well)
+        drawing.box("hvi.drawing", well)
+    else:
+        drawing.box("hvi.drawing", outline.grow(RULES["nsd.5a"]))
+
+    drawing.pin("met1", net, metals[0])
+    return Cell(drawing, Subcircuit(name, (net,)))
+
+
+def _check_body(body, net):
+    if body not in BODY:
+        raise ParameterError(f"body must be 'p' or 'n', not {body!r}")
+    net = net or BODY[body]["net"]
+    if not net.isidentifier():
+        raise ParameterError(f"net name {net!r} is not a plain identifier")
+    return net
+
+
+def draw_strip(body, length=5.0, net=None, name=None):
+    """A straight vertical tap strip of the given length in um."""
+    net = _check_body(body, net)
+    length_nm = to_nm(length, "length")
+    if length_nm < LEAST_LENGTH:
+        raise ParameterError(f"length = {length} um is less than {LEAST_LENGTH / 1000} um")
+    name = name or f"{body}tap_strip_l{length_nm}"
+    return _tie_cell(name, body, net, [Box(0, 0, TAP_WIDTH, length_nm)])
+
+
+def draw_ring(body, width=5.0, height=5.0, net=None, name=None):
+    """A closed tap ring around an opening of width by height in um."""
+    net = _check_body(body, net)
+    inner_x = to_nm(width, "width")
+    inner_y = to_nm(height, "height")
+
+    # the implant ring keeps its inner opening at nsdm.1
+    least = 2 * RULES["nsd.5a"] + RULES["nsdm.1"]
+    least = max(least, LEAST_LENGTH)
+    for value, what in ((inner_x, "width"), (inner_y, "height")):
+        if value < least:
+            raise ParameterError(f"{what} = {value / 1000} um is less than {least / 1000} um")
+
+    t = TAP_WIDTH
+    outer_x, outer_y = inner_x + 2 * t, inner_y + 2 * t
+    boxes = [
+        Box(0, 0, outer_x, t),
+        Box(0, outer_y - t, outer_x, outer_y),
+        Box(0, t, t, outer_y - t),
+        Box(outer_x - t, t, outer_x, outer_y - t),
+    ]
+    name = name or f"{body}tap_ring_{inner_x}x{inner_y}"
+    return _tie_cell(name, body, net, boxes, closed=True)
+
+
+def ptap_strip(length=5.0, net=None, name="ptap_strip", root=None):
+    cell = draw_strip("p", length, net, name)
+    cell.write(root)
+    return cell
+
+
+def ntap_strip(length=5.0, net=None, name="ntap_strip", root=None):
+    cell = draw_strip("n", length, net, name)
+    cell.write(root)
+    return cell
+
+
+def ptap_ring(width=5.0, height=5.0, net=None, name="ptap_ring", root=None):
+    cell = draw_ring("p", width, height, net, name)
+    cell.write(root)
+    return cell
+
+
+def ntap_ring(width=5.0, height=5.0, net=None, name="ntap_ring", root=None):
+    cell = draw_ring("n", width, height, net, name)
+    cell.write(root)
+    return cell
