@@ -112,8 +112,12 @@ def bins_from_text(text, device):
 
 
 @lru_cache(maxsize=None)
+def _bins_of_file(path, device):
+    return bins_from_text(Path(path).read_text(), device)
+
+
 def model_bins(device, kit=KIT):
-    return bins_from_text(kit_file(MODEL_LIBRARY, kit).read_text(), device)
+    return _bins_of_file(str(kit_file(MODEL_LIBRARY, kit)), device)
 
 
 def f_nm(device, kit=KIT):
@@ -140,8 +144,12 @@ def layers_from_text(text):
 
 
 @lru_cache(maxsize=None)
+def _layers_of_file(path):
+    return layers_from_text(Path(path).read_text())
+
+
 def layer_map(kit=KIT):
-    return layers_from_text(kit_file(LAYER_MAP, kit).read_text())
+    return _layers_of_file(str(kit_file(LAYER_MAP, kit)))
 
 
 def layer(name, kit=KIT):

@@ -164,9 +164,9 @@ def draw_device(device="nfet", width=4.0, fingers=2, length=None, role="mirror",
         drawing.box("hvntm.drawing", diffusion.grow(RULES["hvntm.3"]))
         drawing.box("hvi.drawing", outline.grow(RULES["nsd.5a"] + RULES["poly.8"]))
     else:
-        well = diffusion.grow(STYLE["well_distance"]).union(
-            ties[0].grow(RULES["difftap.19"])).union(ties[1].grow(RULES["difftap.19"])).union(
-            bar.grow(STYLE["well_distance"]))
+        poly = dummies[0].union(dummies[1]).union(bar).union(gates[0])
+        well = poly.union(diffusion).grow(STYLE["well_distance"]).union(
+            ties[0].grow(RULES["difftap.19"])).union(ties[1].grow(RULES["difftap.19"]))
         drawing.box("nwell.drawing", well)
         drawing.box("hvi.drawing", well)
 

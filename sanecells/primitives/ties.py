@@ -1,6 +1,6 @@
 """Guard rings and tie strips"""
 
-from sanecells.draw import Box, Drawing, cut_array, snap_up, stack_to_met1, to_nm
+from sanecells.draw import Box, Drawing, cut_array, stack_to_met1, to_nm
 from sanecells.netlist import Subcircuit
 from sanecells.primitives import Cell, ParameterError
 from sanecells.rules import RULES
@@ -73,6 +73,13 @@ def _tie_cell(name, body, net, boxes, closed=False):
     return Cell(drawing, Subcircuit(name, (net,)))
 
 
+def _size(microns, what):
+    try:
+        return to_nm(microns, what)
+    except (TypeError, ValueError) as error:
+        raise ParameterError(str(error)) from None
+
+
 def _check_body(body, net):
     if body not in BODY:
         raise ParameterError(f"body must be 'p' or 'n', not {body!r}")
@@ -85,7 +92,7 @@ def _check_body(body, net):
 def draw_strip(body, length=5.0, net=None, name=None):
     """A straight vertical tap strip of the given length in um."""
     net = _check_body(body, net)
-    length_nm = to_nm(length, "length")
+    length_nm = _size(length, "length")
     if length_nm < LEAST_LENGTH:
         raise ParameterError(f"length = {length} um is less than {LEAST_LENGTH / 1000} um")
     name = name or f"{body}tap_strip_l{length_nm}"
@@ -95,8 +102,8 @@ def draw_strip(body, length=5.0, net=None, name=None):
 def draw_ring(body, width=5.0, height=5.0, net=None, name=None):
     """A closed tap ring around an opening of width by height in um."""
     net = _check_body(body, net)
-    inner_x = to_nm(width, "width")
-    inner_y = to_nm(height, "height")
+    inner_x = _size(width, "width")
+    inner_y = _size(height, "height")
 
     # the implant ring keeps its inner opening at nsdm.1
     least = 2 * RULES["nsd.5a"] + RULES["nsdm.1"]

@@ -1,0 +1,35 @@
+# sanecells build
+
+PYTHON ?= python3
+BUILD ?= build
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+export SANECELLS_BUILD := $(BUILD)
+
+.PHONY: all cells setup test signoff clean
+
+all: cells
+
+# install the Python packages that the project imports
+setup: $(BUILD)/.setup
+
+$(BUILD)/.setup: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy "klayout>=0.30" pytest
+	mkdir -p $(BUILD)
+	touch $@
+
+cells: setup
+	$(PYTHON) -m sanecells.build
+
+test: setup
+	$(PYTHON) -m pytest -q
+
+signoff: cells
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,342 @@
+Design review
+=============
+
+This table keeps the faults found by reviewing the plan of the neuron, the
+synapse and the primitive library before design work. Each row gives the
+failing case with the numbers that make it fail, its severity, the fix or the
+reason for none, and the test or sign-off row that covers it. Where that test
+or row is not built yet, the last column gives its key in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The second stage (NMOS pair into a PMOS mirror) cannot pull its output
+       below about 1.42 V at tt. An inverter of equal widths trips at 1.37 V,
+       so FIRE never rises. A wider inverter PMOS leaves 0.1 V of margin at
+       3.6 V and draws 0.12 mA while FIRE is high.
+     - serious
+     - A PMOS common-source stage with a 100 nA current-source load follows
+       the second stage and drives FIRE from rail to rail.
+     - Schematic DC sweep of VMEM across VTH, FIRE within 0.2 V of each rail
+       at every corner (``neuron:bench:comparator_sweep``).
+       ``neuron:spec:quiescent_current``, ``neuron:spec:zero_input_spikes``.
+   * - R2
+     - A level shifter that inverts RESET keeps SPIKE low for the refractory
+       time and high otherwise. The pulse bench would read about 10 us at
+       100 nA.
+     - serious
+     - A 3.3 V inverter of RESET drives the DVDD inverter, so SPIKE is high
+       while RESET is.
+     - ``neuron:spec:spike_pulse_width``. ``neuron:spec:zero_input_spikes``
+       also counts a SPIKE that rests high (R17).
+   * - R3
+     - A 0.67 pF membrane in 3 um units with a dummy ring takes 961 um2, and
+       the neuron grows to 3063 to 3450 um2 against the 3000 um2 limit.
+     - serious
+     - The membrane and timing capacitors use large units on one bottom
+       plate without a dummy ring. Their size includes the 0.15 um that the
+       kit model adds to each side of a unit.
+     - Floorplan bounding box before the full layout
+       (``neuron:layout:floorplan``). ``neuron:spec:cell_area``.
+   * - R4
+     - A 0.2 nA leak mirrored from 100 nA in one 1:500 step needs 840 um2 of
+       reference gate. A reset switch of two 3 um fingers adds 0.6 nA of
+       leakage at ff and 125 C.
+     - serious
+     - The leak is divided from the bias in two steps (100 nA to 5 nA, then
+       5 nA to 0.2 nA). The reset switch has W/L of 2 or less, and the whole
+       sink on VMEM stays under 0.5 nA at every corner.
+     - Hand-sizing test that prints the VMEM sink at every corner against
+       0.5 nA (``neuron:sizing:membrane_sink``). ``neuron:spec:rate_linearity`` at
+       ff and 125 C.
+   * - R5
+     - From a discharged membrane the rate bench needs 3.8 ms of simulated
+       time at tt and 5.3 ms at ff and 125 C, not 2 ms. The aggressor at
+       100 MHz over the same periods needs 3.7 million time points.
+     - serious
+     - Each input current starts with VMEM near VTH by an initial condition,
+       and the first full period is timed (1.3 ms in all). Every bench counts
+       its time points on the extracted netlist before its CI form is fixed.
+     - Time of each bench on 2 cores, entered in this table when measured
+       (``neuron:bench:ci_time``).
+   * - R6
+     - A short of the VTH-side preamplifier load moves the trip point by
+       about 30 mV and leaves its sigma near 8.5 mV, so the offset row passes.
+       A short on the VMEM side stops the firing, and a measure on the FIRE
+       edge returns nothing. Under a layout fault only labelled nets can be
+       probed.
+     - serious
+     - The fault shorts the VMEM-side load. Where no spike comes, the
+       threshold bench prints the final VMEM less VTH, and VMEM is a labelled
+       port. The VTH-side short is a second entry, expected as a listed miss.
+     - ``neuron:faults:preamp_load_short``,
+       ``neuron:faults:preamp_load_short_vth_side``.
+   * - R7
+     - A membrane mirror 1.5 times too wide is a gain error, which the
+       best-fit line absorbs. With 0.5 us of dead time the linearity moves
+       from 0.73% to 1.07% of full scale, and the row fails only with about
+       1.5 us of dead time.
+     - serious
+     - The design is not weakened. The entry stays as a listed miss with this
+       calculation, and a second entry with the same patch fails the model
+       row, which is then 50% off.
+     - ``neuron:faults:membrane_mirror_1p5x``,
+       ``neuron:faults:membrane_mirror_1p5x_model``.
+   * - R8
+     - With the guard ring removed, every device still has its own tie within
+       5 um, and LVS treats taps as wires. Neither the tie rule nor LVS fails.
+     - serious
+     - The style checker gets a ring rule. In a block with more than one
+       supply domain, every matched and bias device lies inside a closed tap
+       ring of its body type.
+     - Rule cases with a closed ring and with a 0.5 um gap
+       (``style:rule:guard_ring``). ``neuron:faults:guard_ring_removed``.
+   * - R9
+     - Synapse units of 12 um2 have a current sigma of 6.5% in weak
+       inversion. The step from code 7 to code 8 then has a sigma of
+       0.25 LSB, and all 40 samples stay within 0.5 LSB in only 12% of draws.
+     - serious
+     - Every unit has at least 48 um2 of gate (two 24F fingers at 4F).
+     - ``synapse:spec:weight_dnl_mismatch``.
+   * - R10
+     - The locked model row had no corners key, so it ran at all seven
+       corners, and the project cannot narrow a locked row.
+     - minor
+     - The locked row names the typical corner and states its reason.
+     - ``neuron:spec:model_rate_error``.
+   * - R11
+     - A default pair of the neuron's 5.4 um2 gives 4.99 mV against the
+       5 mV row, and a sigma from 40 samples scatters by 11%.
+     - minor
+     - Default pairs are sized for about 3.5 mV (11 um2 NMOS, 24 um2 PMOS).
+     - ``primitives:spec:nfet_pair_offset_sigma``,
+       ``primitives:spec:pfet_pair_offset_sigma``.
+   * - R12
+     - A shift printed as -0.3% fails a row that has only a maximum.
+     - minor
+     - Benches print shifts and errors as magnitudes.
+     - Tests of the printed bench figures (``neuron:bench:magnitudes``).
+   * - R13
+     - A refractory detector that trips at AVDD/2 makes the refractory time
+       grow with AVDD, which costs up to 1.9%/V at 100 nA against 2%/V.
+     - minor
+     - The refractory time stays under 300 ns, and its trip point is a
+       device threshold that does not follow AVDD.
+     - ``neuron:spec:line_sensitivity``.
+   * - R14
+     - The membrane charge is drawn from AVDD twice per spike, so a spike
+       costs at least 6.6 pJ with the planned C and VTH, against a stretch of
+       1 pJ.
+     - minor
+     - The stretch row asks for 5 pJ at most, which needs a smaller membrane
+       charge. It stays a stretch row.
+     - ``neuron:spec:energy_per_spike``, printed and gating nothing.
+   * - R15
+     - With the measured slopes the preamplifier gain is about 3.1 rather
+       than 4.
+     - minor
+     - None, because the offset budget still comes to about 7 mV against
+       10 mV.
+     - ``neuron:spec:threshold_offset_sigma``.
+   * - R16
+     - The mim row compared the array with 2 fF/um2 times the drawn area.
+       The kit model adds 0.15 um to each side, so units under about 6.6 um
+       read more than 5% high.
+     - minor
+     - The row compares the extracted array with the same number of kit
+       cap_mim_m3_1 units of the drawn size.
+     - ``primitives:spec:mim_capacitance_error``.
+   * - R17
+     - A SPIKE that rests high has no rising edge, so a count of rising edges
+       reads 0.
+     - minor
+     - The zero-input bench counts every interval with SPIKE above DVDD/2,
+       including one that is high at the start.
+     - ``neuron:spec:zero_input_spikes`` and a test of the bench's counting
+       (``neuron:bench:zero_input_count``).
+
+Cases found after the first review
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - The zero-input bench starts with a discharged membrane. VMEM needs
+       0.67 pF x 1.5 V = 1.0 pC to reach VTH, so the 2 ms window shows a
+       spike only for a net charging current above 0.5 nA. With a net 0.3 nA
+       at ff and 125 C, VMEM reaches 0.90 V, the row passes and the neuron
+       fires every 3.4 ms.
+     - serious
+     - The bench sets VMEM to 1.45 V (50 mV below VTH) by an initial
+       condition, and adds one to ``zero_input.spikes`` when v(VMEM) at 2 ms
+       is above that value. By hand, 0.3 nA into 0.67 pF reaches VTH after
+       0.11 ms (count 1) and would move VMEM by 0.90 V in 2 ms. Any net
+       charging current above 17 pA gives a spike in the window, and a
+       smaller one fails the VMEM check.
+     - ``neuron:spec:zero_input_spikes`` and ``neuron:bench:zero_input_count``.
+       The bench is not built yet.
+   * - C2
+     - No synapse row bounds the OUT current at code 0. DNL takes
+       differences, the INL line passes through code 0 and compliance uses
+       the full code. At ff and 125 C the four branches sink 5.42 nA at
+       code 0 (``branch_leakage.sp``), and the neuron fires at about 5 kHz
+       with every weight at zero.
+     - serious
+     - The synapse must sink at most 0.1 nA from OUT at code 0 at every
+       corner, with OUT at 0.5 V and at 2.8 V. This is half the neuron's
+       0.2 nA leak sink. At ff and 125 C two switches in series per branch
+       (2.29 nA) and 2 um switches (0.44 nA, switches alone) stay above it,
+       so an off switch needs almost no drain-source voltage or a negative
+       gate-source voltage.
+     - ``synapse:spec:code0_current``. The synapse is not built yet. Studies
+       ``switch_leakage.sp`` and ``branch_leakage.sp``.
+
+Leakage studies
+---------------
+
+The decks of case C2 are in ``benches/studies``. ``switch_leakage.sp`` holds
+off switches of the kit's nfet_g5v0d10v5 (two 0.42 um fingers at 0.5 um,
+gate, source and body at VSS) with each drain at a fixed voltage. It models
+the switch alone, which is an upper bound at 2.3 V because in the synapse a
+shared cascode keeps OUT off the switch drains. ``branch_leakage.sp`` models
+the planned branch array: unit devices of two 12 um fingers at 2 um mirrored
+from 6.25 nA, a weight switch in series with each, and one cascode of two
+6 um fingers at 1 um with its gate at 1.0 V from an ideal source, because the
+synapse has no cascode bias yet. The unit devices stay on at their mirror
+bias, so they do not block the switch current, and the cascode holds the
+shared node near 0.58 V at code 0. The branch array therefore reads close to
+the switch-alone array at 0.5 V (5.42 nA against 5.36 nA at ff and 125 C).
+
+Off current of the switches alone in ``switch_leakage.sp``, in pA, drain at
+2.3 V unless stated:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 14
+
+   * - Switches
+     - tt, 27 C
+     - ff, 27 C
+     - tt, 125 C
+     - ff, 125 C
+     - ff, 125 C, drain 0.5 V
+   * - One switch
+     - 5.68
+     - 17.7
+     - 444
+     - 1090
+     - 398
+   * - Four switches
+     - 22.7
+     - 70.7
+     - 1780
+     - 4360
+     - 1590
+   * - Array 1:2:4:8 (15 units)
+     - 85.1
+     - 229
+     - 6660
+     - 14700
+     - 5360
+   * - Two switches in series
+     - 0.944
+     - 2.80
+     - 112
+     - 240
+     - 179
+   * - Array 1:2:4:8, two in series
+     - 14.2
+     - 36.3
+     - 1680
+     - 3250
+     - 2430
+   * - One switch, L = 1 um
+     - 0.384
+     - 0.825
+     - 51.1
+     - 89.4
+     - 76.8
+   * - One switch, L = 2 um
+     - 0.0756
+     - 0.174
+     - 20.6
+     - 31.7
+     - 30.7
+   * - Array 1:2:4:8, L = 2 um
+     - 1.13
+     - 2.23
+     - 308
+     - 439
+     - 425
+
+Each weight switch of an array is one device of 2, 4, 8 or 16 fingers. The
+kit scales its corner threshold shift with the total width, so at ff an array
+reads 10% to 13% under 15 times the single switch.
+
+Code-0 OUT current of the branch array in ``branch_leakage.sp``, in pA:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11
+
+   * - Branches
+     - tt, 27 C
+     - ff, 27 C
+     - tt, 125 C
+     - ff, 125 C
+   * - One switch per branch, OUT at 2.3 V
+     - 30.9
+     - 79.5
+     - 2610
+     - 5420
+   * - One switch per branch, OUT at 0.5 V
+     - 28.3
+     - 73.2
+     - 2410
+     - 5040
+   * - Two switches per branch, OUT at 2.3 V
+     - 11.2
+     - 28.5
+     - 1100
+     - 2290
+
+At code 15 the same deck gives 92.5 nA at tt and 27 C with OUT at 2.3 V,
+close to the 93.75 nA that IREF sets, so the branches are biased as intended.
+With OUT at 2.8 V the code-0 figures rise by less than 0.2%.
+
+Note that the single switch is close in size to the neuron's reset switch
+(W/L of 2 at most). Its 398 pA at 0.5 V and 1.09 nA at 2.3 V at ff and
+125 C are far above the 50 pA for W/L = 1 on which the leakage budget of R4
+rests, so the membrane-sink test (``neuron:sizing:membrane_sink``) must take its
+off-state currents from the kit models at every corner.
+
+Running the studies
+-------------------
+
+You can run a study at any list of corners and temperatures, for example::
+
+   benches/studies/run.sh benches/studies/switch_leakage.sp tt:27 ff:125
+
+The script fills the PDK path, the corner and the temperature into a copy of
+the deck in a new temporary folder, copies the PDK's ``spinit`` there as
+``.spiceinit``, runs ``ngspice -b`` on one thread and prints every figure as
+``name = value``. Each run takes about 10 s, most of it loading the models.
+The decks set gmin to 1e-18 S, because the default 1 pS across each junction
+would add 2.3 pA at 2.3 V and hide the long-switch figures.

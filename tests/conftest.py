@@ -1,0 +1,100 @@
+"""Shared test fixtures"""
+
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+CASES = Path(__file__).parent / "cases"
+
+# GDS numbers from the layer map
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.label": (68, 5),
+    "hvi": (75, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "role": (200, 0),
+}
+
+
+class Readback:
+    """One cell read back from its written GDS."""
+
+    def __init__(self, path):
+        self.layout = kdb.Layout()
+        self.layout.read(str(path))
+        self.cell = self.layout.top_cell()
+
+    def index(self, name):
+        return self.layout.find_layer(*LAYERS[name])
+
+    def _shapes(self, name):
+        index = self.index(name)
+        if index is None:
+            return None
+        return self.cell.begin_shapes_rec(index)
+
+    def region(self, name):
+        shapes = self._shapes(name)
+        return kdb.Region(shapes) if shapes is not None else kdb.Region()
+
+    def texts(self, name):
+        shapes = self._shapes(name)
+        return kdb.Texts(shapes) if shapes is not None else kdb.Texts()
+
+    def strings(self, name):
+        return sorted(text.string for text in self.texts(name).each())
+
+    def off_grid(self, grid=5):
+        """Points of any shape or text that miss the grid."""
+        missed = []
+        for index in self.layout.layer_indexes():
+            shapes = self.cell.begin_shapes_rec(index)
+            while not shapes.at_end():
+                shape = shapes.shape()
+                if shape.is_text():
+                    points = [shapes.trans() * kdb.Point(shape.text_pos)]
+                else:
+                    points = shape.polygon.transformed(shapes.trans()).each_point_hull()
+                missed += [point for point in points if point.x % grid or point.y % grid]
+                shapes.next()
+        return missed
+
+
+@pytest.fixture(scope="session")
+def readback():
+    return Readback
+
+
+@pytest.fixture(scope="session")
+def layers():
+    return LAYERS
+
+
+@pytest.fixture(scope="session")
+def cases():
+    return CASES
+
+
+@pytest.fixture(autouse=True)
+def build_outside_tree(tmp_path, monkeypatch):
+    # Keep default writes out of build/
+    monkeypatch.setenv("SANECELLS_BUILD", str(tmp_path / "default_build"))
+
+
+def written_files(root):
+    return sorted(str(path.relative_to(root))
+                  for folder in ("gds", "spice") for path in (Path(root) / folder).glob("*"))
+
+
+@pytest.fixture
+def files_in():
+    return written_files

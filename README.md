@@ -1,0 +1,67 @@
+# sanecells
+
+sanecells is a Python library of SKY130 analog layout primitives in the 3.3 V devices
+(sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5). Each generator draws its
+cell with klayout.db and writes one GDS file and one SPICE subcircuit, named after the cell,
+from the same parameters. The layout method follows the talk "ADC techniques for the nanoscale
+era" (sections F based transistor design, Transistor layout rules, Well proximity): lengths
+in multiples of F, two fingers at least, gates in one direction, dummy poly at both ends,
+diffusion longer than the minimum, matched devices far from well edges and ties close by.
+
+A leaky integrate-and-fire neuron and a 4-bit synapse will be built from these primitives.
+
+## Requirements
+
+| Tool | Use |
+|---|---|
+| Python 3.10 or newer with numpy, scipy, klayout and pytest | generators and tests (`make setup` installs the packages with pip) |
+| The sky130A PDK under `$PDK_ROOT` | device models, layer map |
+| ngspice 45 | benches and tests |
+| `signoff` | the project's sign-off: KLayout and Magic DRC, Magic extraction with netgen LVS, and the benches on the extracted netlists |
+
+`signoff` is a tool that the project needs and does not ship. Only a run whose last line
+reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list
+in `signoff/pending`, which names what is not met yet.
+
+Every package that the requirements name is served, so none is replaced.
+
+## Commands
+
+```
+make test       # pytest, after installing the Python packages
+make signoff    # builds every cell, then runs signoff on every configuration in signoff/
+```
+
+`make` alone builds every layout and netlist into `build/gds` and `build/spice`.
+
+## Cells
+
+| Cell | Generator | Contents |
+|---|---|---|
+| nfet_device | `device("nfet", width=4.0, fingers=2, role="mirror")` | NMOS, two 4 um fingers at 4F (2 um), drain in the middle, dummy poly and p-tap ties on both sides |
+| pfet_device | `device("pfet", width=4.0, fingers=2, role="mirror")` | the same PMOS in its own n-well, 2 um or more from the well edge |
+| ptap_ring, ntap_ring | `ptap_ring()`, `ntap_ring()` | closed tap ring round a 5 um by 5 um opening |
+| ptap_strip, ntap_strip | `ptap_strip()`, `ntap_strip()` | straight tap strip, 5 um long |
+
+Device pins are D, G, S and B on met1. A tie cell has one pin, VSS for a p-tap and VDD for an
+n-tap, which the `net` parameter renames.
+
+## Using the generators
+
+```python
+from sanecells.primitives.device import device, draw_device
+
+device("nfet", width=3.0, fingers=4, role="pair", name="my_pair_half")
+cell = draw_device("pfet", width=4.0, fingers=2, role="cascode")   # drawn, nothing written
+cell.write("build")
+```
+
+The width is per finger in um. The length is taken from the role (digital and switch 1F,
+pair 1.25F, cascode 2F, mirror 4F, bias 12F), or given in um, when it must be a listed F
+multiple that suits the role. 1F is the least `lmin` of the device's binned models in the
+kit's combined ngspice library (0.5 um for both devices). Bad parameters raise
+`ParameterError` and write nothing. A missing kit, an unknown device or a garbled model file
+raises `KitError`.
+
+Each device carries a role label (text on layer 200/0, which the kit does not use) for the
+style checker. All coordinates are integer nm on the 5 nm grid.
