@@ -10,6 +10,11 @@ from sanecells.primitives.ties import ntap_ring, ntap_strip, ptap_ring, ptap_str
 LIBRARY = {
     "nfet_device": lambda root: device("nfet", width=4.0, fingers=2, role="mirror", name="nfet_device", root=root),
     "pfet_device": lambda root: device("pfet", width=4.0, fingers=2, role="mirror", name="pfet_device", root=root),
+    # limit cells, so that sign-off sees the generator at both ends of its range
+    "nfet_device_narrow": lambda root: device("nfet", width=0.42, fingers=2, role="digital", name="nfet_device_narrow", root=root),
+    "pfet_device_narrow": lambda root: device("pfet", width=0.42, fingers=2, role="digital", name="pfet_device_narrow", root=root),
+    "nfet_device_wide": lambda root: device("nfet", width=12.0, fingers=6, role="bias", name="nfet_device_wide", root=root),
+    "pfet_device_wide": lambda root: device("pfet", width=12.0, fingers=6, role="bias", name="pfet_device_wide", root=root),
     "ptap_ring": lambda root: ptap_ring(root=root),
     "ntap_ring": lambda root: ntap_ring(root=root),
     "ptap_strip": lambda root: ptap_strip(root=root),

@@ -37,6 +37,7 @@ RULES = {
     "m1.2": 140,
     "m1.4": 30,           # met1 enclosure of mcon
     "m1.5": 60,           # met1 enclosure of mcon on two opposite sides
+    "m1.6": 83000,        # met1 area in nm2
     "nsd.5a": 125,        # implant enclosure of diffusion
     "nsdm.1": 380,        # implant spacing
     "nsdm.2": 380,        # implant width

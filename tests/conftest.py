@@ -1,5 +1,9 @@
 """Shared test fixtures"""
 
+import os
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
@@ -98,3 +102,23 @@ def written_files(root):
 @pytest.fixture
 def files_in():
     return written_files
+
+
+def printed(text, name):
+    """The one value that a deck printed as 'name = value'."""
+    values = re.findall(rf"^{re.escape(name)} = (\S+)$", text, re.M)
+    if len(values) != 1:
+        raise ValueError(f"{name} printed {len(values)} times")
+    return float(values[0])
+
+
+def run_case(folder, case, **values):
+    """Fill a deck of tests/cases with the kit's library and run it in folder."""
+    combined = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+    shutil.copy(combined / "spinit", folder / ".spiceinit")
+    deck = (CASES / case).read_text().format(models=combined / "sky130.lib.spice", **values)
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:]
+    return result.stdout

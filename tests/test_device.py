@@ -110,8 +110,9 @@ def test_extensions_of_unequal_ends(order):
     {"fingers": 2},
     {"fingers": 4},
     {"width": 0.42},
+    {"width": 12.0},
     {"length": 0.625, "role": "pair"},
-], ids=["fingers2", "fingers4", "width0.42", "pair0.625"])
+], ids=["fingers2", "fingers4", "width0.42", "width12.0", "pair0.625"])
 def test_limit_just_inside_writes_cell(tmp_path, files_in, kind, params):
     device(kind, name="limit", root=tmp_path, **params)
     assert files_in(tmp_path) == ["gds/limit.gds", "spice/limit.spice"]
@@ -123,11 +124,12 @@ def test_limit_just_inside_writes_cell(tmp_path, files_in, kind, params):
     ({"fingers": 3}, "is odd"),
     ({"width": 0.415}, "under 0.42 um"),
     ({"width": 0.4225}, "not on the 5 nm grid"),
+    ({"width": 12.005}, "over 24F = 12.0 um"),
     ({"length": 0.63, "role": "pair"}, "no F multiple"),
     ({"length": 0.625 + 0.01, "role": "pair"}, "no F multiple"),
     ({"length": 1.0, "role": "mirror"}, "does not suit role 'mirror'"),
     ({"role": "follower"}, "unknown role 'follower'"),
-], ids=["fingers1", "fingers3", "width0.415", "width0.4225", "length0.63", "length0.635",
+], ids=["fingers1", "fingers3", "width0.415", "width0.4225", "width12.005", "length0.63", "length0.635",
         "mirror1.0", "role"])
 def test_limit_just_past_writes_nothing(tmp_path, files_in, kind, params, message):
     with pytest.raises(ParameterError, match=message):
@@ -287,3 +289,33 @@ def test_drawing_is_on_grid(build, kind, fingers, role):
     view = build(kind, fingers, role).view
     assert view.layout.dbu == pytest.approx(0.001)
     assert view.off_grid() == []
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+@pytest.mark.parametrize("role", ["digital", "pair", "mirror"])
+def test_every_met1_piece_meets_its_area(tmp_path, readback, kind, role):
+    device(kind, width=0.42, role=role, name="small", root=tmp_path)
+    view = readback(tmp_path / "gds" / "small.gds")
+    pieces = view.region("met1").merged()
+    assert pieces.count() > 0
+    assert min(piece.area() for piece in pieces.each()) >= 83000
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_tie_surrounds_diffusion_on_three_sides(tmp_path, readback, kind):
+    device(kind, width=12.0, fingers=6, role="bias", name="wide", root=tmp_path)
+    view = readback(tmp_path / "gds" / "wide.gds")
+    tap = view.region("tap").merged()
+    diffusion = view.region("diff").bbox()
+
+    # one tap in a U, reaching below the diffusion and past both ends
+    assert tap.count() == 1
+    box = tap.bbox()
+    assert box.left < diffusion.left and box.right > diffusion.right and box.bottom < diffusion.bottom
+
+    # farthest diffusion corner to its nearest tap, within the 15 um of LU.2 and LU.3
+    corners = [(diffusion.left, diffusion.top), (diffusion.right, diffusion.top),
+               (diffusion.center().x, diffusion.top)]
+    for x, y in corners:
+        probe = kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))
+        assert not (probe.sized(15000) & tap).is_empty()

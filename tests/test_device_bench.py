@@ -1,15 +1,14 @@
 """Device bench against a second simulation"""
 
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import printed, run_case
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 BENCH = ROOT / "benches" / "device.sp"
 
 MODEL = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
@@ -22,13 +21,6 @@ def kit_sizes(deck_text, model):
     if len(found) != 1:
         raise ValueError(f"expected one {model} in the deck, found {len(found)}")
     return {key: float(found[0][key]) for key in ("w", "l", "nf")}
-
-
-def figure(text, name):
-    values = re.findall(rf"^{re.escape(name)} = (\S+)$", text, re.M)
-    if len(values) != 1:
-        raise ValueError(f"{name} printed {len(values)} times")
-    return float(values[0])
 
 
 @pytest.fixture(scope="module")
@@ -54,26 +46,19 @@ def test_kit_sizes_refuses_a_deck_without_the_device():
         kit_sizes("* title\nR1 a b 1k\n", MODEL["nfet"])
 
 
-def test_figure_refuses_a_missing_or_doubled_value():
+def test_printed_refuses_a_missing_or_doubled_value():
     with pytest.raises(ValueError):
-        figure("x = 1\n", "y")
+        printed("x = 1\n", "y")
     with pytest.raises(ValueError):
-        figure("y = 1\ny = 2\n", "y")
+        printed("y = 1\ny = 2\n", "y")
 
 
 def run_second_simulation(folder, kind, sizes):
-    pdk = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
-    shutil.copy(pdk / "spinit", folder / ".spiceinit")
-    deck = (CASES / "device_dc.sp").read_text().format(
-        models=pdk / "sky130.lib.spice", corner="tt", temp=27, vgs=3.3 if kind == "nfet" else -3.3,
-        vds=3.3 if kind == "nfet" else -3.3, model=MODEL[kind],
-        vds_end=3.4 if kind == "nfet" else -3.4, step=0.05 if kind == "nfet" else -0.05,
-        w=sizes["w"], l=sizes["l"], nf=int(sizes["nf"]))
-    (folder / "dc.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=300)
-    assert result.returncode == 0, result.stdout[-2000:]
-    return figure(result.stdout, "current_ua")
+    forward = 1 if kind == "nfet" else -1
+    output = run_case(folder, "device_dc.sp", corner="tt", temp=27, model=MODEL[kind],
+                      vgs=3.3 * forward, vds=3.3 * forward, vds_end=3.4 * forward,
+                      step=0.05 * forward, w=sizes["w"], l=sizes["l"], nf=int(sizes["nf"]))
+    return printed(output, "current_ua")
 
 
 def test_bench_current_matches_a_dc_sweep(tmp_path):
@@ -90,7 +75,7 @@ def test_bench_current_matches_a_dc_sweep(tmp_path):
 
     text = BENCH.read_text()
     for kind in MODEL:
-        bench_ua = figure(log, f"{kind}_on_current_ua")
+        bench_ua = printed(log, f"{kind}_on_current_ua")
         print(f"second simulation of the {kind}")
         swept_ua = run_second_simulation(tmp_path, kind, kit_sizes(text, MODEL[kind]))
         print(f"{kind}: bench {bench_ua:.2f} uA, dc sweep {swept_ua:.2f} uA")

@@ -1,22 +1,13 @@
 """Leakage study against a second simulation"""
 
-import os
-import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import printed, run_case
 
 ROOT = Path(__file__).resolve().parent.parent
 STUDIES = ROOT / "benches" / "studies"
-
-
-def printed(text, name):
-    values = re.findall(rf"^{re.escape(name)} = (\S+)$", text, re.M)
-    if len(values) != 1:
-        raise ValueError(f"{name} printed {len(values)} times")
-    return float(values[0])
 
 
 def test_printed_refuses_a_missing_figure():
@@ -41,18 +32,12 @@ def test_switch_leakage_matches_a_dc_sweep(tmp_path):
 
     # sweep the same switch alone, with the diffusion of the study's deck
     finger, drain_length, source_length = 0.42, 0.645, 0.57
-    combined = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
-    shutil.copy(combined / "spinit", tmp_path / ".spiceinit")
-    deck = (ROOT / "tests" / "cases" / "switch_off_dc.sp").read_text().format(
-        models=combined / "sky130.lib.spice", corner="ff", temp=125,
-        drain_area=finger * drain_length, drain_perimeter=2 * (finger + drain_length),
-        source_area=2 * finger * source_length, source_perimeter=4 * (finger + source_length))
-    (tmp_path / "dc.sp").write_text(deck)
     print("sweeping one switch alone")
-    swept = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=tmp_path, capture_output=True,
-                           text=True, timeout=300)
-    assert swept.returncode == 0, swept.stdout[-2000:]
-    swept_pa = printed(swept.stdout, "current_pa")
+    swept_pa = printed(run_case(tmp_path, "switch_off_dc.sp", corner="ff", temp=125,
+                                drain_area=finger * drain_length,
+                                drain_perimeter=2 * (finger + drain_length),
+                                source_area=2 * finger * source_length,
+                                source_perimeter=4 * (finger + source_length)), "current_pa")
 
     print(f"study {study_pa:.1f} pA, sweep {swept_pa:.1f} pA")
     assert study_pa == pytest.approx(swept_pa, rel=0.02)

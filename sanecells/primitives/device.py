@@ -1,13 +1,15 @@
 """Two-finger device"""
 
 from sanecells import kit
-from sanecells.draw import Box, Drawing, cut_array, snap_up, stack_to_met1, to_nm
+from sanecells.draw import Box, Drawing, cut_array, snap_down, snap_up, stack_to_met1, to_nm
 from sanecells.netlist import Device, Subcircuit, format_um
 from sanecells.primitives import Cell, ParameterError
 from sanecells.primitives.ties import TAP_WIDTH, draw_tap
 from sanecells.rules import F_QUARTERS, ROLE_LENGTH, RULES, STYLE
 
 BODY = {"nfet": "p", "pfet": "n"}
+
+WIDEST_F = 24
 
 
 def _kind(device):
@@ -54,6 +56,11 @@ def check(device, width, fingers, role, length=None):
     if width_nm < least:
         raise ParameterError(f"width = {width} um per finger is under {least / 1000} um, "
                              "which has no model")
+
+    # the widest finger of the talk, which keeps the diffusion within LU.2 of the ties
+    most = WIDEST_F * kit.f_nm(kind)
+    if width_nm > most:
+        raise ParameterError(f"width = {width} um per finger is over {WIDEST_F}F = {most / 1000} um")
     return kind, model, width_nm, gate_length(kind, role, length)
 
 
@@ -102,15 +109,20 @@ def draw_device(device="nfet", width=4.0, fingers=2, length=None, role="mirror",
     pad_area = Box(gates[0].x1, bar_li.y1, gates[0].x2, bar_li.y2)
     mcons = cut_array(drawing, "mcon.drawing", pad_area, RULES["ct.1"], RULES["ct.2"],
                       RULES["m1.5"], 0)
-    gate_pad = drawing.box("met1.drawing", mcons.grow(RULES["m1.5"], RULES["m1.4"]))
+    gate_pad = mcons.grow(RULES["m1.5"], RULES["m1.4"])
+    if gate_pad.width * gate_pad.height < RULES["m1.6"]:
+        # one cut on a short gate leaves too little met1, so the pad grows upwards
+        height = snap_up(-(-RULES["m1.6"] // gate_pad.width))
+        gate_pad = Box(gate_pad.x1, gate_pad.y1, gate_pad.x2, gate_pad.y1 + height)
+    drawing.box("met1.drawing", gate_pad)
 
     # source and drain columns
     straps = []
     for j in range(fingers + 1):
         x1 = 0 if j == 0 else gates[j - 1].x2
         x2 = length_x if j == fingers else gates[j].x1
-        centre = (x1 + x2) // 2 // 5 * 5
-        column = Box(centre - licon // 2 // 5 * 5, 0, centre - licon // 2 // 5 * 5 + licon, w)
+        left = snap_down((x1 + x2 - licon) // 2)
+        column = Box(left, 0, left + licon, w)
         cuts = cut_array(drawing, "licon1.drawing", column, licon, RULES["licon.2"],
                          0, RULES["licon.5c"])
         straps.append(stack_to_met1(drawing, cuts, vertical=True))
@@ -126,47 +138,62 @@ def draw_device(device="nfet", width=4.0, fingers=2, length=None, role="mirror",
     for strap in straps[1::2]:
         drawing.box("met1.drawing", Box(strap.x1, strap.y1, strap.x2, drain_bus.y2))
 
-    # source bus below the columns
-    source_bus = Box(straps[0].x1, strap_bottom - metal_space - bus,
-                     straps[-1].x2, strap_bottom - metal_space)
+    # source bus below the columns and below the diffusion
+    source_top = min(strap_bottom, diffusion.y1) - metal_space
+    source_bus = Box(straps[0].x1, source_top - bus, straps[-1].x2, source_top)
     drawing.box("met1.drawing", source_bus)
     for strap in straps[0::2]:
         drawing.box("met1.drawing", Box(strap.x1, source_bus.y1, strap.x2, strap.y2))
 
-    # body ties beyond the dummies, joined by a bus below the source bus
+    # body tie in a U: strips beyond the dummies and one below the source bus
     body = BODY[kind]
-    tie_x = [dummies[0].x1 - RULES["poly.5"] - TAP_WIDTH, dummies[1].x2 + RULES["poly.5"]]
     if kind == "nfet":
         # n-diffusion to p-tap (difftap.15b) and hvntm clearance (hvntm.3 + hvntm.5)
         reach = max(RULES["difftap.15b"], RULES["hvntm.3"] + RULES["hvntm.5"])
-        tie_x[0] = min(tie_x[0], -reach - TAP_WIDTH)
-        tie_x[1] = max(tie_x[1], length_x + reach)
-    ties = [Box(x, 0, x + TAP_WIDTH, w) for x in tie_x]
+    else:
+        reach = RULES["difftap.3"]
+    tie_x = [min(dummies[0].x1 - RULES["poly.5"], -reach) - TAP_WIDTH,
+             max(dummies[1].x2 + RULES["poly.5"], length_x + reach)]
+    tap_metal_inset = (TAP_WIDTH - RULES["ct.1"]) // 2 - RULES["m1.4"]
+    bottom_top = min(source_bus.y1 - metal_space + tap_metal_inset,
+                     -reach, -RULES["poly.8"] - RULES["poly.5"])
+    bottom = Box(tie_x[0], bottom_top - TAP_WIDTH, tie_x[1] + TAP_WIDTH, bottom_top)
+    ties = [Box(x, bottom.y2, x + TAP_WIDTH, w) for x in tie_x]
+    body_bus = draw_tap(drawing, bottom, body)
     tie_metals = [draw_tap(drawing, tie, body) for tie in ties]
-    body_bus = Box(tie_metals[0].x1, source_bus.y1 - metal_space - bus,
-                   tie_metals[1].x2, source_bus.y1 - metal_space)
-    drawing.box("met1.drawing", body_bus)
+
+    # join the li of the three strips, whose cut rows stop short of each other
+    cut_inset = RULES["licon.7"]
+    drawing.box("li1.drawing", Box(bottom.x1 + cut_inset - RULES["li.5"], bottom.y1 + cut_inset,
+                                   bottom.x2 - cut_inset + RULES["li.5"], bottom.y2 - cut_inset))
+    for tie in ties:
+        drawing.box("li1.drawing", Box(tie.x1 + cut_inset, bottom.y1 + cut_inset,
+                                       tie.x2 - cut_inset, tie.y1 + cut_inset + RULES["licon.1"]))
     for metal in tie_metals:
         drawing.box("met1.drawing", Box(metal.x1, body_bus.y1, metal.x2, metal.y2))
 
     # implants meet halfway between diffusion and tie
     own, other = ("nsdm.drawing", "psdm.drawing") if kind == "nfet" else ("psdm.drawing", "nsdm.drawing")
-    split_left = (ties[0].x2 + diffusion.x1) // 2 // 5 * 5
-    split_right = (diffusion.x2 + ties[1].x1) // 2 // 5 * 5
+    split_left = snap_down((ties[0].x2 + diffusion.x1) // 2)
+    split_right = snap_down((diffusion.x2 + ties[1].x1) // 2)
+    split_bottom = snap_down((bottom.y2 + diffusion.y1) // 2)
     enclose = RULES["nsd.5a"]
-    drawing.box(own, Box(split_left, diffusion.y1 - enclose, split_right, diffusion.y2 + enclose))
-    drawing.box(other, Box(ties[0].x1 - enclose, ties[0].y1 - enclose, split_left, ties[0].y2 + enclose))
-    drawing.box(other, Box(split_right, ties[1].y1 - enclose, ties[1].x2 + enclose, ties[1].y2 + enclose))
+    top = diffusion.y2 + enclose
+    drawing.box(own, Box(split_left, split_bottom, split_right, diffusion.y2 + enclose))
+    drawing.box(other, Box(ties[0].x1 - enclose, bottom.y1 - enclose, split_left, top))
+    drawing.box(other, Box(split_right, bottom.y1 - enclose, ties[1].x2 + enclose, top))
+    drawing.box(other, Box(split_left, bottom.y1 - enclose, split_right, split_bottom))
 
     # wells and markers
-    outline = ties[0].union(ties[1]).union(bar).union(diffusion)
+    outline = ties[0].union(ties[1]).union(bottom).union(bar).union(diffusion)
     if kind == "nfet":
         drawing.box("hvntm.drawing", diffusion.grow(RULES["hvntm.3"]))
         drawing.box("hvi.drawing", outline.grow(RULES["nsd.5a"] + RULES["poly.8"]))
     else:
         poly = dummies[0].union(dummies[1]).union(bar).union(gates[0])
         well = poly.union(diffusion).grow(STYLE["well_distance"]).union(
-            ties[0].grow(RULES["difftap.19"])).union(ties[1].grow(RULES["difftap.19"]))
+            ties[0].grow(RULES["difftap.19"])).union(ties[1].grow(RULES["difftap.19"])).union(
+            bottom.grow(RULES["difftap.19"]))
         drawing.box("nwell.drawing", well)
         drawing.box("hvi.drawing", well)
 

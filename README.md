@@ -40,10 +40,14 @@ make signoff    # builds every cell, then runs signoff on every configuration in
 |---|---|---|
 | nfet_device | `device("nfet", width=4.0, fingers=2, role="mirror")` | NMOS, two 4 um fingers at 4F (2 um), drain in the middle, dummy poly and p-tap ties on both sides |
 | pfet_device | `device("pfet", width=4.0, fingers=2, role="mirror")` | the same PMOS in its own n-well, 2 um or more from the well edge |
+| nfet_device_narrow, pfet_device_narrow | `device(..., width=0.42, fingers=2, role="digital")` | the narrowest and shortest device, signed off as a limit cell |
+| nfet_device_wide, pfet_device_wide | `device(..., width=12.0, fingers=6, role="bias")` | the widest finger (24F) at 12F with six fingers, signed off as a limit cell |
 | ptap_ring, ntap_ring | `ptap_ring()`, `ntap_ring()` | closed tap ring round a 5 um by 5 um opening |
 | ptap_strip, ntap_strip | `ptap_strip()`, `ntap_strip()` | straight tap strip, 5 um long |
 
-Device pins are D, G, S and B on met1. A tie cell has one pin, VSS for a p-tap and VDD for an
+Each device has a body tie in a U (a tap strip beyond each dummy and one below the source
+bus), so that no diffusion lies more than 15 um from a tap. Device pins are D, G, S and B on
+met1. A tie cell has one pin, VSS for a p-tap and VDD for an
 n-tap, which the `net` parameter renames.
 
 ## Using the generators
@@ -56,7 +60,7 @@ cell = draw_device("pfet", width=4.0, fingers=2, role="cascode")   # drawn, noth
 cell.write("build")
 ```
 
-The width is per finger in um. The length is taken from the role (digital and switch 1F,
+The width is per finger in um, from 0.42 um to 24F (12 um). The length is taken from the role (digital and switch 1F,
 pair 1.25F, cascode 2F, mirror 4F, bias 12F), or given in um, when it must be a listed F
 multiple that suits the role. 1F is the least `lmin` of the device's binned models in the
 kit's combined ngspice library (0.5 um for both devices). Bad parameters raise
