@@ -50,6 +50,16 @@ bus), so that no diffusion lies more than 15 um from a tap. Device pins are D, G
 met1. A tie cell has one pin, VSS for a p-tap and VDD for an
 n-tap, which the `net` parameter renames.
 
+## Device layout
+
+Gates run vertically at one poly pitch, the gate length plus 0.65 um, and the dummy stripe at
+each end sits one pitch beyond the outer gate on field oxide, so the poly is uniform as in the
+talk's section Layout from Lanny Lewyn. The diffusion reaches 0.575 um beyond each outer gate,
+more than the 0.57 um (twice the least contacted extension) that the section Transistor layout
+rules asks for. A poly bar above the diffusion joins the gates and carries the gate pad. The
+drain bus lies above the gate pad, the source bus below the diffusion and the body tie below
+the source bus. Every source and drain column is contacted over its whole width.
+
 ## Using the generators
 
 ```python
