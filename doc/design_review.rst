@@ -7,6 +7,11 @@ failing case with the numbers that make it fail, its severity, the fix or the
 reason for none, and the test or sign-off row that covers it. Where that test
 or row is not built yet, the last column gives its key in ``signoff/pending``.
 
+The figures of rows R1 to R17 come from the review of the plan, which worked by
+hand calculation and small decks on the kit's tt models. The project has not
+run them again yet, and each row's covering test will. The figures of C1 are
+by hand, and those of C2 name the study deck that printed them.
+
 First review
 ------------
 

@@ -25,7 +25,6 @@ SWEEP = [(kind, fingers, role)
          for kind in ("nfet", "pfet") for fingers in (2, 4, 6) for role in LENGTH_NM]
 
 sweep = pytest.mark.parametrize("kind, fingers, role", SWEEP)
-nfet_sweep = pytest.mark.parametrize("kind, fingers, role", [c for c in SWEEP if c[0] == "nfet"])
 pfet_sweep = pytest.mark.parametrize("kind, fingers, role", [c for c in SWEEP if c[0] == "pfet"])
 
 
@@ -246,26 +245,19 @@ def test_pfet_well_keeps_its_distance(build, kind, fingers, role):
     assert well.enclosing_check(gates, WELL_DISTANCE_NM).is_empty()
 
 
-@nfet_sweep
-def test_nfet_has_p_tap(build, kind, fingers, role):
+@sweep
+def test_tap_has_body_implant_and_well(build, kind, fingers, role):
     view = build(kind, fingers, role).view
     tap = view.region("tap")
+    own, other = ("psdm", "nsdm") if kind == "nfet" else ("nsdm", "psdm")
 
     assert not tap.is_empty()
-    assert (tap - view.region("psdm")).is_empty()
-    assert (tap & view.region("nsdm")).is_empty()
-    assert view.region("nwell").is_empty()
-
-
-@pfet_sweep
-def test_pfet_has_n_tap_in_well(build, kind, fingers, role):
-    view = build(kind, fingers, role).view
-    tap = view.region("tap")
-
-    assert not tap.is_empty()
-    assert (tap - view.region("nsdm")).is_empty()
-    assert (tap & view.region("psdm")).is_empty()
-    assert (tap - view.region("nwell")).is_empty()
+    assert (tap - view.region(own)).is_empty()
+    assert (tap & view.region(other)).is_empty()
+    if kind == "nfet":
+        assert view.region("nwell").is_empty()
+    else:
+        assert (tap - view.region("nwell")).is_empty()
 
 
 @sweep

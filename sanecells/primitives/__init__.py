@@ -4,9 +4,19 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
+from sanecells.draw import to_nm
+
 
 class ParameterError(ValueError):
     pass
+
+
+def size_nm(microns, what):
+    """A size parameter in um as integer nm on the grid, or a ParameterError."""
+    try:
+        return to_nm(microns, what)
+    except (TypeError, ValueError) as error:
+        raise ParameterError(str(error)) from None
 
 
 def build_dir():

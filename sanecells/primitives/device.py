@@ -1,9 +1,9 @@
 """Two-finger device"""
 
 from sanecells import kit
-from sanecells.draw import Box, Drawing, cut_array, snap_down, snap_up, stack_to_met1, to_nm
+from sanecells.draw import Box, Drawing, cut_array, snap_down, snap_up, stack_to_met1
 from sanecells.netlist import Device, Subcircuit, format_um
-from sanecells.primitives import Cell, ParameterError
+from sanecells.primitives import Cell, ParameterError, size_nm
 from sanecells.primitives.ties import TAP_WIDTH, draw_tap
 from sanecells.rules import F_QUARTERS, ROLE_LENGTH, RULES, STYLE
 
@@ -48,10 +48,7 @@ def check(device, width, fingers, role, length=None):
         raise ParameterError(f"fingers = {fingers}, but every device has two fingers at least")
     if fingers % 2:
         raise ParameterError(f"fingers = {fingers} is odd, so the drain cannot sit in the middle")
-    try:
-        width_nm = to_nm(width, "width")
-    except (TypeError, ValueError) as error:
-        raise ParameterError(str(error)) from None
+    width_nm = size_nm(width, "width")
     least = max(RULES["difftap.2"], kit.least_width_nm(kind))
     if width_nm < least:
         raise ParameterError(f"width = {width} um per finger is under {least / 1000} um, "
@@ -179,7 +176,7 @@ def draw_device(device="nfet", width=4.0, fingers=2, length=None, role="mirror",
     split_bottom = snap_down((bottom.y2 + diffusion.y1) // 2)
     enclose = RULES["nsd.5a"]
     top = diffusion.y2 + enclose
-    drawing.box(own, Box(split_left, split_bottom, split_right, diffusion.y2 + enclose))
+    drawing.box(own, Box(split_left, split_bottom, split_right, top))
     drawing.box(other, Box(ties[0].x1 - enclose, bottom.y1 - enclose, split_left, top))
     drawing.box(other, Box(split_right, bottom.y1 - enclose, ties[1].x2 + enclose, top))
     drawing.box(other, Box(split_left, bottom.y1 - enclose, split_right, split_bottom))

@@ -1,8 +1,8 @@
 """Guard rings and tie strips"""
 
-from sanecells.draw import Box, Drawing, cut_array, stack_to_met1, to_nm
+from sanecells.draw import Box, Drawing, cut_array, stack_to_met1
 from sanecells.netlist import Subcircuit
-from sanecells.primitives import Cell, ParameterError
+from sanecells.primitives import Cell, ParameterError, size_nm
 from sanecells.rules import RULES
 
 # Tap strip width across its run: a contact with licon.7 on both sides
@@ -73,13 +73,6 @@ def _tie_cell(name, body, net, boxes, closed=False):
     return Cell(drawing, Subcircuit(name, (net,)))
 
 
-def _size(microns, what):
-    try:
-        return to_nm(microns, what)
-    except (TypeError, ValueError) as error:
-        raise ParameterError(str(error)) from None
-
-
 def _check_body(body, net):
     if body not in BODY:
         raise ParameterError(f"body must be 'p' or 'n', not {body!r}")
@@ -92,7 +85,7 @@ def _check_body(body, net):
 def draw_strip(body, length=5.0, net=None, name=None):
     """A straight vertical tap strip of the given length in um."""
     net = _check_body(body, net)
-    length_nm = _size(length, "length")
+    length_nm = size_nm(length, "length")
     if length_nm < LEAST_LENGTH:
         raise ParameterError(f"length = {length} um is less than {LEAST_LENGTH / 1000} um")
     name = name or f"{body}tap_strip_l{length_nm}"
@@ -102,8 +95,8 @@ def draw_strip(body, length=5.0, net=None, name=None):
 def draw_ring(body, width=5.0, height=5.0, net=None, name=None):
     """A closed tap ring around an opening of width by height in um."""
     net = _check_body(body, net)
-    inner_x = _size(width, "width")
-    inner_y = _size(height, "height")
+    inner_x = size_nm(width, "width")
+    inner_y = size_nm(height, "height")
 
     # the implant ring keeps its inner opening at nsdm.1
     least = 2 * RULES["nsd.5a"] + RULES["nsdm.1"]
