@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export SANECELLS_BUILD := $(BUILD)
 
-.PHONY: all cells setup test signoff clean
+.PHONY: all cells setup style test signoff clean
 
 all: cells
 
@@ -21,6 +21,14 @@ $(BUILD)/.setup: pyproject.toml
 
 cells: setup
 	$(PYTHON) -m sanecells.build
+
+# style checker on every built cell; every cell is checked before the exit status is set
+style: cells
+	@status=0; \
+	for gds in $(BUILD)/gds/*.gds; do \
+		$(PYTHON) -m sanecells.style $$gds || status=1; \
+	done; \
+	exit $$status
 
 test: setup
 	$(PYTHON) -m pytest -q

@@ -104,8 +104,8 @@ First review
      - The style checker gets a ring rule. In a block with more than one
        supply domain, every matched and bias device lies inside a closed tap
        ring of its body type.
-     - Rule cases with a closed ring and with a 0.5 um gap
-       (``style:rule:guard_ring``). ``neuron:faults:guard_ring_removed``.
+     - The ring rule's cases with a closed ring and with a 0.5 um gap, in
+       ``tests/test_style.py``. ``neuron:faults:guard_ring_removed``.
    * - R9
      - Synapse units of 12 um2 have a current sigma of 6.5% in weak
        inversion. The step from code 7 to code 8 then has a sigma of

@@ -1,0 +1,318 @@
+"""Layout style rules"""
+
+import math
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from sanecells.rules import F_QUARTERS, ROLE_LENGTH, RULES, STYLE
+from sanecells.style.layout import HORIZONTAL, VERTICAL
+
+NAMES = ["f_lengths", "two_fingers", "one_direction", "dummy_poly", "diffusion_length",
+         "well_distance", "ties", "guard_ring"]
+
+
+@dataclass
+class Finding:
+    rule: str
+    device: str
+    measured: str
+    limit: str
+    place: kdb.Point
+    ok: bool
+    value: float = None    # nm, where the rule measures a length
+
+    def line(self):
+        verdict = "pass" if self.ok else "FAIL"
+        where = f"({self.place.x / 1000:.3f}, {self.place.y / 1000:.3f}) um"
+        return f"{verdict} {self.rule} {self.device}: {self.measured}, limit {self.limit}, at {where}"
+
+
+def um(nm):
+    return f"{nm / 1000:.3f} um"
+
+
+def lengths_of(cell, kind):
+    f = cell.f_nm[kind]
+    return {name: f * quarters // 4 for name, quarters in F_QUARTERS.items()}
+
+
+# F lengths
+def f_lengths(cell):
+    findings = []
+    for device in cell.devices:
+        allowed = lengths_of(cell, device.kind)
+        listed = ", ".join(f"{name} = {um(value)}" for name, value in allowed.items())
+        for gate in device.gates:
+            place = gate.box.center()
+            if not gate.in_hvi:
+                findings.append(Finding("f_lengths", device.describe(), "gate outside hvi",
+                                        "every gate inside hvi, where 1F is known", place, False))
+                continue
+            if gate.length is None:
+                findings.append(Finding("f_lengths", device.describe(),
+                                        "gate is no rectangle with source and drain on two sides",
+                                        "one length per gate", place, False))
+                continue
+            if device.role:
+                wanted = allowed[ROLE_LENGTH[device.role]]
+                limit = f"{ROLE_LENGTH[device.role]} = {um(wanted)} for role {device.role}"
+                ok = gate.length == wanted
+            else:
+                limit = listed
+                ok = gate.length in allowed.values()
+            findings.append(Finding("f_lengths", device.describe(), f"L = {um(gate.length)}", limit,
+                                    place, ok, gate.length))
+    return _fold(findings)
+
+
+# Two fingers
+def two_fingers(cell):
+    return [Finding("two_fingers", device.describe(), f"{len(device.gates)} finger(s)",
+                    "2 fingers or more", device.place, len(device.gates) >= 2, len(device.gates))
+            for device in cell.devices]
+
+
+def reference_direction(cell):
+    """The direction of most gates; vertical on a tie, as the library draws."""
+    counts = {VERTICAL: 0, HORIZONTAL: 0}
+    for gate in cell.gates:
+        if gate.direction:
+            counts[gate.direction] += 1
+    return HORIZONTAL if counts[HORIZONTAL] > counts[VERTICAL] else VERTICAL
+
+
+# One direction
+def one_direction(cell):
+    reference = reference_direction(cell)
+    findings = []
+    for device in cell.devices:
+        turned = [gate for gate in device.gates if gate.direction and gate.direction != reference]
+        for gate in turned:
+            findings.append(Finding("one_direction", device.describe(), gate.direction,
+                                    f"{reference}, as most gates of the cell", gate.box.center(), False))
+        if not turned:
+            findings.append(Finding("one_direction", device.describe(),
+                                    device.gates[0].direction or "unknown", reference,
+                                    device.place, True))
+    return findings
+
+
+class Frame:
+    """A diffusion turned so that its gates run vertically."""
+
+    def __init__(self, cell, island):
+        gates = [gate for gate in cell.gates if gate.island == island and gate.direction]
+        self.devices = ", ".join(device.name for device in cell.devices if device.island == island)
+        horizontal = sum(gate.direction == HORIZONTAL for gate in gates)
+        turn = horizontal * 2 > len(gates) or (horizontal * 2 == len(gates) and
+                                               reference_direction(cell) == HORIZONTAL)
+        self.trans = kdb.Trans(kdb.Trans.R90 if turn else kdb.Trans.R0)
+        self.back = self.trans.inverted()
+        self.island = kdb.Region(cell.islands[island]).transformed(self.trans)
+        self.poly = cell.poly.transformed(self.trans)
+        self.gates = sorted((gate.box.transformed(self.trans) for gate in gates
+                             if gate.direction == (HORIZONTAL if turn else VERTICAL)),
+                            key=lambda box: box.left)
+
+    def pitch(self):
+        """Least centre distance of neighbouring gates, or the least pitch the rules allow."""
+        if len(self.gates) > 1:
+            return min(b.center().x - a.center().x for a, b in zip(self.gates, self.gates[1:]))
+        return self.gates[0].width() + STYLE["diffusion_extension"] + RULES["poly.4"]
+
+    def place(self, x, y):
+        return self.back * kdb.Point(x, y)
+
+    def ends(self):
+        """The outer gates, each with the sign that points away from the gates."""
+        return [(self.gates[0], -1), (self.gates[-1], 1)]
+
+
+def _islands_with_gates(cell):
+    return sorted({gate.island for gate in cell.gates if gate.direction})
+
+
+def _covered(intervals, low, high):
+    """Parts of [low, high] that no interval covers."""
+    free, start = [], low
+    for left, right in sorted(intervals):
+        if left > start:
+            free.append((start, min(left, high)))
+        start = max(start, right)
+        if start >= high:
+            break
+    if start < high:
+        free.append((start, high))
+    return [(a, b) for a, b in free if b > a]
+
+
+# Dummy poly
+def dummy_poly(cell):
+    findings = []
+    for island in _islands_with_gates(cell):
+        frame = Frame(cell, island)
+        if not frame.gates:
+            continue
+        pitch = frame.pitch()
+        field = frame.poly - frame.island
+        for gate, sign in frame.ends():
+            edge = gate.left if sign < 0 else gate.right
+            reach = 2 * pitch
+            band = kdb.Box(edge - reach, gate.bottom, edge, gate.top) if sign < 0 else \
+                kdb.Box(edge, gate.bottom, edge + reach, gate.top)
+            holes = (kdb.Region(band) - field).merged()
+            spans = [(polygon.bbox().left, polygon.bbox().right) for polygon in holes.each()]
+            stripes = _covered(spans, band.left, band.right)
+            side = "left" if sign < 0 else "right"
+            place = frame.place(edge, gate.center().y)
+            if not stripes:
+                findings.append(Finding("dummy_poly", frame.devices, f"no stripe at the {side} end",
+                                        f"a stripe across the diffusion within {um(pitch)}", place, False))
+                continue
+            nearest = stripes[-1] if sign < 0 else stripes[0]
+            distance = edge - nearest[0] if sign < 0 else nearest[1] - edge
+            findings.append(Finding("dummy_poly", frame.devices,
+                                    f"stripe {um(distance)} beyond the {side} gate edge",
+                                    f"at most one finger pitch, {um(pitch)}", place,
+                                    distance <= pitch, distance))
+    return findings
+
+
+# Diffusion length
+def diffusion_length(cell):
+    least = STYLE["diffusion_extension"]
+    findings = []
+    for island in _islands_with_gates(cell):
+        frame = Frame(cell, island)
+        if not frame.gates:
+            continue
+        outline = frame.island.bbox()
+        for gate, sign in frame.ends():
+            edge = gate.left if sign < 0 else gate.right
+            if sign < 0:
+                band = kdb.Box(outline.left - 5, gate.bottom, edge, gate.top)
+                beyond = kdb.Region(band) - frame.island
+                extension = edge - max(polygon.bbox().right for polygon in beyond.each())
+            else:
+                band = kdb.Box(edge, gate.bottom, outline.right + 5, gate.top)
+                beyond = kdb.Region(band) - frame.island
+                extension = min(polygon.bbox().left for polygon in beyond.each()) - edge
+            side = "left" if sign < 0 else "right"
+            findings.append(Finding("diffusion_length", frame.devices,
+                                    f"{um(extension)} beyond the {side} gate",
+                                    f"at least {um(least)}", frame.place(edge, gate.center().y),
+                                    extension >= least, extension))
+    return findings
+
+
+def _segment_distance(a, b):
+    if a.intersects(b):
+        return 0.0
+    return min(_point_distance(a.p1, b), _point_distance(a.p2, b),
+               _point_distance(b.p1, a), _point_distance(b.p2, a))
+
+
+def _point_distance(point, edge):
+    dx, dy = edge.dx(), edge.dy()
+    length = dx * dx + dy * dy
+    t = 0.0 if length == 0 else max(0.0, min(1.0, ((point.x - edge.p1.x) * dx + (point.y - edge.p1.y) * dy) / length))
+    return math.hypot(point.x - (edge.p1.x + t * dx), point.y - (edge.p1.y + t * dy))
+
+
+def polygon_distance(polygon, other):
+    """Edge to edge distance of two polygons, zero where they touch or overlap."""
+    if not (kdb.Region(polygon) & kdb.Region(other)).is_empty():
+        return 0.0
+    return edges_distance(polygon, list(other.each_edge()))
+
+
+def edges_distance(polygon, edges):
+    """Least distance from a polygon's edges to some edges."""
+    return min((_segment_distance(edge, other) for edge in polygon.each_edge() for other in edges),
+               default=math.inf)
+
+
+# Well distance
+def well_distance(cell):
+    least = STYLE["well_distance"]
+    edges = list(cell.nwell.edges().each())
+    findings = []
+    for device in cell.devices:
+        if not device.matched:
+            continue
+        island = cell.islands[device.island]
+        if not edges:
+            findings.append(Finding("well_distance", device.describe(), "no n-well in the cell",
+                                    f"at least {um(least)}", device.place, True))
+            continue
+        distance = edges_distance(island, edges)
+        findings.append(Finding("well_distance", device.describe(), f"{um(distance)} to an n-well edge",
+                                f"at least {um(least)}", device.place, distance >= least, distance))
+    return findings
+
+
+# Ties
+def ties(cell):
+    most = STYLE["tie_distance"]
+    findings = []
+    for device in cell.devices:
+        body = "p-tap" if device.kind == "nfet" else "n-tap in its well"
+        taps = cell.taps(device.kind, device)
+        island = cell.islands[device.island]
+        if not taps:
+            findings.append(Finding("ties", device.describe(), f"no {body}", f"within {um(most)}",
+                                    device.place, False))
+            continue
+        distance = min(polygon_distance(island, tap) for tap in taps)
+        findings.append(Finding("ties", device.describe(), f"{um(distance)} to the nearest {body}",
+                                f"at most {um(most)}", device.place, distance <= most, distance))
+    return findings
+
+
+def _holes(polygon):
+    return [kdb.Polygon(list(polygon.each_point_hole(n))) for n in range(polygon.holes())]
+
+
+# Guard ring
+def guard_ring(cell, notes):
+    domains = cell.supply_domains()
+    if len(domains) < 2:
+        named = ", ".join(domains) if domains else "none"
+        notes.append(f"guard_ring: not applicable, one supply domain or none (n-well ties: {named})")
+        return []
+    findings = []
+    for device in cell.devices:
+        if not device.matched:
+            continue
+        island = kdb.Region(cell.islands[device.island])
+        body = "p-tap" if device.kind == "nfet" else "n-tap"
+        enclosed = any((island - kdb.Region(hole)).is_empty()
+                       for tap in cell.taps(device.kind, device) for hole in _holes(tap))
+        findings.append(Finding("guard_ring", device.describe(),
+                                f"inside a closed {body} ring" if enclosed else f"in no closed {body} ring",
+                                f"a closed {body} ring, {len(domains)} supply domains ({', '.join(domains)})",
+                                device.place, enclosed))
+    return findings
+
+
+def _fold(findings):
+    """One passing finding per device and value, every failing one."""
+    kept, seen = [], set()
+    for finding in findings:
+        key = (finding.device, finding.measured)
+        if finding.ok and key in seen:
+            continue
+        seen.add(key)
+        kept.append(finding)
+    return kept
+
+
+def check_all(cell):
+    notes = []
+    findings = []
+    for rule in (f_lengths, two_fingers, one_direction, dummy_poly, diffusion_length,
+                 well_distance, ties):
+        findings += rule(cell)
+    findings += guard_ring(cell, notes)
+    return findings, notes

@@ -1,0 +1,308 @@
+"""Style checker cases"""
+
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+# GDS numbers of the sky130 layer map, typed here so that the cases do not lean on the checker's reading
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "li.label": (67, 5), "hvi": (75, 20), "role": (200, 0),
+}
+
+# Library pitch: the least contacted extension twice, plus poly.4
+GAP = 645
+EXTENSION = 570
+DUMMY_SPACE = 75
+END_CAP = 130
+TAP = 410
+
+
+class Case:
+    """Shapes in nm, drawn in a local frame and placed with a transformation."""
+
+    def __init__(self, name):
+        self.layout = kdb.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.trans = kdb.Trans()
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(kdb.Box(x1, y1, x2, y2).transformed(self.trans))
+
+    def text(self, layer, string, x, y):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(kdb.Text(string, self.trans * kdb.Trans(x, y)))
+
+    def place(self, x=0, y=0, turned=False):
+        self.trans = kdb.Trans(kdb.Trans.R90 if turned else kdb.Trans.R0, x, y)
+
+    def finish(self, margin=3000):
+        """hvi over everything drawn."""
+        self.trans = kdb.Trans()
+        box = self.cell.bbox().enlarged(margin, margin)
+        self.box("hvi", box.left, box.bottom, box.right, box.top)
+        return self.layout
+
+
+def device(case, length=2000, width=2000, fingers=2, extension=(EXTENSION, EXTENSION),
+           gap=GAP, dummies=(DUMMY_SPACE, DUMMY_SPACE), role="mirror", tap_below=1000):
+    """A device with its lower-left diffusion corner at the local origin.
+
+    dummies gives the space from each end of the diffusion to its dummy, None for no dummy.
+    Returns the diffusion box.
+    """
+    left, right = extension
+    span = left + fingers * length + (fingers - 1) * gap + right
+    case.box("diff", 0, 0, span, width)
+    gates = [left + i * (length + gap) for i in range(fingers)]
+    for x in gates:
+        case.box("poly", x, -END_CAP, x + length, width + 400)
+    case.box("poly", gates[0], width + 200, gates[-1] + length, width + 400)
+    if dummies[0] is not None:
+        case.box("poly", -dummies[0] - length, -END_CAP, -dummies[0], width + END_CAP)
+    if dummies[1] is not None:
+        case.box("poly", span + dummies[1], -END_CAP, span + dummies[1] + length, width + END_CAP)
+    if role:
+        case.text("role", role, span // 2, width // 2)
+    if tap_below is not None:
+        case.box("tap", 0, -tap_below - TAP, span, -tap_below)
+    return kdb.Box(0, 0, span, width)
+
+
+def labelled_tap(case, x1, y1, x2, y2, net):
+    case.box("tap", x1, y1, x2, y2)
+    cx, cy = (x1 + x2) // 2, (y1 + y2) // 2
+    case.box("licon", cx - 85, cy - 85, cx + 85, cy + 85)
+    case.box("li", cx - 85, cy - 165, cx + 85, cy + 165)
+    case.text("li.label", net, cx, cy)
+
+
+def well_with_tie(case, x1, y1, x2, y2, net):
+    """An n-well tied to a labelled supply."""
+    case.box("nwell", x1, y1, x2, y2)
+    labelled_tap(case, x1 + 500, y1 + 500, x1 + 500 + TAP, y2 - 500, net)
+
+
+# F lengths
+def f_lengths_pass():
+    case = Case("f_lengths_pass")
+    device(case, length=625, role="pair")
+    return case.finish()
+
+
+def f_lengths_fail():
+    case = Case("f_lengths_fail")
+    device(case, length=635, role="pair")
+    return case.finish()
+
+
+# Two fingers
+def two_fingers_pass():
+    case = Case("two_fingers_pass")
+    device(case, fingers=2)
+    return case.finish()
+
+
+def two_fingers_fail():
+    case = Case("two_fingers_fail")
+    device(case, fingers=1)
+    return case.finish()
+
+
+# One direction: a second device, upright or turned
+def _two_devices(name, turned):
+    case = Case(name)
+    device(case)
+    case.place(20000, 0 if not turned else 2000, turned)
+    device(case)
+    return case.finish()
+
+
+def directions(*turned):
+    """Devices in a row, each upright or turned."""
+    case = Case("directions_" + "".join("h" if flag else "v" for flag in turned))
+    for number, flag in enumerate(turned):
+        case.place(number * 20000, 2000 if flag else 0, flag)
+        device(case)
+    return case.finish()
+
+
+def one_direction_pass():
+    return _two_devices("one_direction_pass", False)
+
+
+def one_direction_fail():
+    return _two_devices("one_direction_fail", True)
+
+
+# Dummy poly
+def dummy_poly_pass():
+    case = Case("dummy_poly_pass")
+    device(case)
+    return case.finish()
+
+
+def dummy_poly_fail():
+    case = Case("dummy_poly_fail")
+    device(case, dummies=(None, DUMMY_SPACE))
+    return case.finish()
+
+
+def dummy_poly_far():
+    # the left dummy 5 nm beyond one finger pitch
+    case = Case("dummy_poly_far")
+    device(case, dummies=(DUMMY_SPACE + 5, DUMMY_SPACE))
+    return case.finish()
+
+
+# Diffusion length
+def diffusion_length_pass():
+    case = Case("diffusion_length_pass")
+    device(case, extension=(570, 570))
+    return case.finish()
+
+
+def diffusion_length_fail():
+    case = Case("diffusion_length_fail")
+    device(case, extension=(560, 570))
+    return case.finish()
+
+
+def diffusion_length_unequal(left, right):
+    # a wider pitch keeps both dummies within one pitch of the longer end
+    case = Case(f"diffusion_length_{left}_{right}")
+    device(case, extension=(left, right), gap=max(left, right) + DUMMY_SPACE)
+    return case.finish()
+
+
+# Well distance: an untied n-well above the device
+def _well_above(name, distance, role="mirror", length=2000, below=None):
+    case = Case(name)
+    diffusion = device(case, length=length, role=role, tap_below=1000)
+    case.box("nwell", -3000, diffusion.top + distance, diffusion.right + 3000, diffusion.top + distance + 3000)
+    if below is not None:
+        top = -1000 - TAP - below
+        case.box("nwell", -3000, top - 3000, diffusion.right + 3000, top)
+    return case.finish()
+
+
+def well_distance_pass():
+    return _well_above("well_distance_pass", 2000)
+
+
+def well_distance_fail():
+    return _well_above("well_distance_fail", 1990)
+
+
+def well_distance_unequal(above, below):
+    # the second well lies below the tap, so its distance is counted from the diffusion
+    return _well_above(f"well_distance_{above}_{below}", above, below=below - 1000 - TAP)
+
+
+def well_distance_digital():
+    return _well_above("well_distance_digital", 1990, role="digital", length=500)
+
+
+def well_distance_no_role():
+    return _well_above("well_distance_no_role", 1990, role=None)
+
+
+def _pfet_in_well(name, margin_left):
+    case = Case(name)
+    diffusion = device(case, tap_below=1000)
+    case.box("nwell", -margin_left, -1000 - TAP - 2000, diffusion.right + 3000, diffusion.top + 3000)
+    return case.finish()
+
+
+def well_distance_pfet_pass():
+    return _pfet_in_well("well_distance_pfet_pass", 2000)
+
+
+def well_distance_pfet_fail():
+    return _pfet_in_well("well_distance_pfet_fail", 1990)
+
+
+def outside_hvi():
+    case = Case("outside_hvi")
+    device(case)
+    return case.layout
+
+
+# Ties: the only tap of the device's body type, below it or at its sides
+def ties_pass():
+    case = Case("ties_pass")
+    device(case, tap_below=5000)
+    return case.finish()
+
+
+def ties_fail():
+    case = Case("ties_fail")
+    device(case, tap_below=5010)
+    return case.finish()
+
+
+def ties_unequal(left, right):
+    case = Case(f"ties_{left}_{right}")
+    diffusion = device(case, tap_below=None)
+    case.box("tap", -left - TAP, 0, -left, diffusion.top)
+    case.box("tap", diffusion.right + right, 0, diffusion.right + right + TAP, diffusion.top)
+    return case.finish()
+
+
+# Guard ring: a device in a p-tap ring, beside wells of two supplies
+def _ring(name, gap):
+    case = Case(name)
+    diffusion = device(case, tap_below=None)
+    x1, y1 = -3500, -1500
+    x2, y2 = diffusion.right + 3500, diffusion.top + 1500
+    case.box("tap", x1, y1, x2, y1 + TAP)
+    case.box("tap", x1, y2 - TAP, x2, y2)
+    case.box("tap", x1, y1, x1 + TAP, y2)
+    if gap:
+        # the right side in two pieces with a gap halfway up
+        middle = (y1 + y2) // 2
+        case.box("tap", x2 - TAP, y1, x2, middle - gap // 2)
+        case.box("tap", x2 - TAP, middle + gap // 2, x2, y2)
+    else:
+        case.box("tap", x2 - TAP, y1, x2, y2)
+    well_with_tie(case, x2 + 3000, y1, x2 + 9000, y2, "AVDD")
+    well_with_tie(case, x2 + 12000, y1, x2 + 18000, y2, "DVDD")
+    return case.finish()
+
+
+def guard_ring_pass():
+    return _ring("guard_ring_pass", 0)
+
+
+def guard_ring_fail():
+    return _ring("guard_ring_fail", 500)
+
+
+# Rule cases as the plan's table gives them: (passing case, case just past the limit)
+RULE_CASES = {
+    "f_lengths": (f_lengths_pass, f_lengths_fail),
+    "two_fingers": (two_fingers_pass, two_fingers_fail),
+    "one_direction": (one_direction_pass, one_direction_fail),
+    "dummy_poly": (dummy_poly_pass, dummy_poly_fail),
+    "diffusion_length": (diffusion_length_pass, diffusion_length_fail),
+    "well_distance": (well_distance_pass, well_distance_fail),
+    "ties": (ties_pass, ties_fail),
+    "guard_ring": (guard_ring_pass, guard_ring_fail),
+}
+
+
+def write_all(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for rule, builders in RULE_CASES.items():
+        for builder in builders:
+            path = folder / f"{builder.__name__}.gds"
+            builder().write(str(path))
+            print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    write_all(sys.argv[1] if len(sys.argv) > 1 else "build/style_cases")

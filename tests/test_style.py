@@ -1,0 +1,284 @@
+"""Style checker tests"""
+
+import subprocess
+import sys
+import importlib.util
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from sanecells.build import LIBRARY
+from sanecells.style import NAMES, StyleError, check
+
+CASES_FILE = Path(__file__).parent / "cases" / "style_cases.py"
+spec = importlib.util.spec_from_file_location("style_cases", CASES_FILE)
+cases = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(cases)
+
+ROOT = Path(__file__).parent.parent
+
+
+@pytest.fixture
+def checked(tmp_path):
+    def run(layout, cell=None):
+        path = tmp_path / "case.gds"
+        layout.write(str(path))
+        return check(path, cell)
+    return run
+
+
+def rules_of(report):
+    return {finding.rule for finding in report.violations}
+
+
+def failing(report, rule):
+    return [finding for finding in report.violations if finding.rule == rule]
+
+
+# Sixteen rule cases
+def test_every_rule_has_cases():
+    assert sorted(cases.RULE_CASES) == sorted(NAMES)
+
+
+@pytest.mark.parametrize("rule", NAMES)
+def test_rule_passes_at_its_limit(rule, checked):
+    report = checked(cases.RULE_CASES[rule][0]())
+    print(report.summary())
+    assert report.passed, [finding.line() for finding in report.violations]
+    assert any(finding.rule == rule and finding.ok for finding in report.findings)
+
+
+@pytest.mark.parametrize("rule", NAMES)
+def test_rule_fails_just_past_its_limit(rule, checked):
+    report = checked(cases.RULE_CASES[rule][1]())
+    print(report.summary())
+    assert rules_of(report) == {rule}
+
+
+# Measured values against the drawn ones
+def test_gate_length_is_measured_exactly(checked):
+    assert set(checked(cases.f_lengths_pass()).measured("f_lengths")) == {625}
+    assert set(checked(cases.f_lengths_fail()).measured("f_lengths")) == {635}
+
+
+def test_dummy_distance_is_one_pitch(checked):
+    # pitch = L + 645 nm, and the dummy is one gate length wide
+    assert checked(cases.dummy_poly_pass()).measured("dummy_poly") == [2645, 2645]
+    far = checked(cases.dummy_poly_far())
+    assert [finding.value for finding in failing(far, "dummy_poly")] == [2650]
+
+
+def test_diffusion_extension_is_measured_exactly(checked):
+    assert checked(cases.diffusion_length_pass()).measured("diffusion_length") == [570, 570]
+    assert [f.value for f in failing(checked(cases.diffusion_length_fail()), "diffusion_length")] == [560]
+
+
+def test_well_distance_is_measured_exactly(checked):
+    assert checked(cases.well_distance_pass()).measured("well_distance") == [2000]
+    assert checked(cases.well_distance_fail()).measured("well_distance") == [1990]
+
+
+def test_tie_distance_is_measured_exactly(checked):
+    assert checked(cases.ties_pass()).measured("ties") == [5000]
+    assert checked(cases.ties_fail()).measured("ties") == [5010]
+
+
+# Least and greatest values, in both orders
+@pytest.mark.parametrize("left, right", [(600, 700), (700, 600)])
+def test_shortest_diffusion_end_is_found(left, right, checked):
+    report = checked(cases.diffusion_length_unequal(left, right))
+    assert report.passed
+    assert sorted(report.measured("diffusion_length")) == [600, 700]
+
+
+@pytest.mark.parametrize("left, right", [(560, 700), (700, 560)])
+def test_short_end_fails_on_its_own_side(left, right, checked):
+    report = checked(cases.diffusion_length_unequal(left, right))
+    [finding] = failing(report, "diffusion_length")
+    assert finding.value == 560
+    gates = sorted(gate.box for gate in report.cell.gates)
+    edge = gates[0].left if left == 560 else gates[-1].right
+    assert finding.place.x == edge
+
+
+@pytest.mark.parametrize("above, below", [(2500, 3000), (3000, 2500)])
+def test_nearest_well_edge_is_found(above, below, checked):
+    report = checked(cases.well_distance_unequal(above, below))
+    assert report.measured("well_distance") == [2500]
+    assert report.passed
+
+
+@pytest.mark.parametrize("above, below", [(1990, 3000), (3000, 1990)])
+def test_near_well_fails_in_either_place(above, below, checked):
+    report = checked(cases.well_distance_unequal(above, below))
+    assert [finding.value for finding in failing(report, "well_distance")] == [1990]
+
+
+@pytest.mark.parametrize("left, right", [(4000, 6000), (6000, 4000)])
+def test_nearest_tap_is_found(left, right, checked):
+    report = checked(cases.ties_unequal(left, right))
+    assert report.measured("ties") == [4000]
+    assert report.passed
+
+
+@pytest.mark.parametrize("left, right", [(5010, 6000), (6000, 5010)])
+def test_far_taps_fail_on_the_nearer(left, right, checked):
+    report = checked(cases.ties_unequal(left, right))
+    assert [finding.value for finding in failing(report, "ties")] == [5010]
+
+
+@pytest.mark.parametrize("turned, flagged", [
+    ((False, True, True), {"M1"}),
+    ((True, True, False), {"M3"}),
+    ((True, False, False), {"M1"}),
+    ((False, False, True), {"M3"}),
+])
+def test_fewer_direction_is_flagged(turned, flagged, checked):
+    report = checked(cases.directions(*turned))
+    names = {finding.device.split()[0] for finding in failing(report, "one_direction")}
+    assert names == flagged
+
+
+# Roles and wells
+def test_pfet_inside_its_well(checked):
+    assert checked(cases.well_distance_pfet_pass()).measured("well_distance") == [2000]
+    report = checked(cases.well_distance_pfet_fail())
+    assert rules_of(report) == {"well_distance"}
+    assert report.cell.devices[0].kind == "pfet"
+
+
+def test_digital_device_may_sit_near_a_well(checked):
+    assert checked(cases.well_distance_digital()).passed
+
+
+def test_device_without_role_is_checked_as_matched(checked):
+    report = checked(cases.well_distance_no_role())
+    assert report.cell.devices[0].role is None
+    assert rules_of(report) == {"well_distance"}
+
+
+def test_gate_outside_hvi_fails(checked):
+    report = checked(cases.outside_hvi())
+    assert {finding.measured for finding in failing(report, "f_lengths")} == {"gate outside hvi"}
+
+
+def test_guard_ring_needs_two_supply_domains(checked):
+    report = checked(cases.ties_pass())
+    assert not [finding for finding in report.findings if finding.rule == "guard_ring"]
+    assert any(note.startswith("guard_ring: not applicable") for note in report.notes)
+    ring = checked(cases.guard_ring_pass())
+    assert ring.cell.supply_domains() == ["AVDD", "DVDD"]
+
+
+# Library cells
+@pytest.mark.parametrize("name", sorted(LIBRARY))
+def test_library_cell_passes(name, tmp_path):
+    LIBRARY[name](tmp_path)
+    report = check(tmp_path / "gds" / f"{name}.gds")
+    print(report.summary())
+    assert report.passed, [finding.line() for finding in report.violations]
+
+
+def test_cell_without_devices_says_so(tmp_path):
+    LIBRARY["ptap_ring"](tmp_path)
+    report = check(tmp_path / "gds" / "ptap_ring.gds")
+    assert report.passed
+    assert report.notes[0].startswith("no devices")
+
+
+# Bad input
+def with_label(text, x=1000, y=1000):
+    layout = cases.dummy_poly_pass()
+    cell = layout.top_cell()
+    cell.shapes(layout.layer(200, 0)).insert(kdb.Text(text, kdb.Trans(x, y)))
+    return layout
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(StyleError, match="no GDS file"):
+        check(tmp_path / "none.gds")
+
+
+def test_garbled_gds(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 10)
+    with pytest.raises(StyleError, match="cannot read"):
+        check(path)
+
+
+def test_missing_cell(checked):
+    with pytest.raises(StyleError, match="no cell 'nothere'"):
+        checked(cases.dummy_poly_pass(), "nothere")
+
+
+def test_unknown_role_label(checked):
+    with pytest.raises(StyleError, match="unknown role label 'mirorr'"):
+        checked(with_label("mirorr"))
+
+
+def test_two_role_labels_on_one_device(checked):
+    with pytest.raises(StyleError, match="two role labels"):
+        checked(with_label("pair"))
+
+
+def test_role_label_off_the_diffusion(checked):
+    with pytest.raises(StyleError, match="lies on no device"):
+        checked(with_label("mirror", -20000, -20000))
+
+
+def test_two_top_cells(checked):
+    layout = cases.dummy_poly_pass()
+    layout.create_cell("stray")
+    with pytest.raises(StyleError, match="2 top cells"):
+        checked(layout)
+
+
+def test_unknown_kit(tmp_path):
+    path = tmp_path / "case.gds"
+    cases.dummy_poly_pass().write(str(path))
+    with pytest.raises(StyleError, match="nokit"):
+        check(path, kit_name="nokit")
+
+
+# Command line
+def run_command(*args):
+    return subprocess.run([sys.executable, "-m", "sanecells.style", *map(str, args)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_command_passes_and_fails(tmp_path):
+    good, bad = tmp_path / "good.gds", tmp_path / "bad.gds"
+    cases.well_distance_pass().write(str(good))
+    cases.well_distance_fail().write(str(bad))
+
+    result = run_command(good)
+    assert result.returncode == 0, result.stdout
+    assert result.stdout.splitlines()[-1].startswith("style well_distance_pass: PASS")
+
+    result = run_command(bad)
+    assert result.returncode == 1
+    assert "FAIL well_distance M1" in result.stdout
+    assert "1.990 um" in result.stdout
+    assert result.stdout.splitlines()[-1].startswith("style well_distance_fail: FAIL")
+
+
+def test_command_stops_on_bad_input(tmp_path):
+    result = run_command(tmp_path / "none.gds")
+    assert result.returncode == 2
+    assert "no GDS file" in result.stderr
+    assert "PASS" not in result.stdout
+
+
+def test_placed_cell_is_checked_flat(checked):
+    # the case's supply labels now sit in a subcell, so the wells count by connection alone
+    layout = cases.guard_ring_fail()
+    inner = layout.top_cell()
+    wrapper = layout.create_cell("wrapper")
+    wrapper.insert(kdb.CellInstArray(inner.cell_index(), kdb.Trans(kdb.Trans.R0, 7000, -3000)))
+    report = checked(layout)
+    assert report.cell.name == "wrapper"
+    assert len(report.cell.supply_domains()) == 2
+    [finding] = report.violations
+    assert finding.rule == "guard_ring"
+    assert (finding.place.x, finding.place.y) == (1570 + 7000, 1000 - 3000)

@@ -32,6 +32,8 @@ make test       # pytest, after installing the Python packages
 make signoff    # builds every cell, then runs signoff on every configuration in signoff/
 ```
 
+`make style` builds every cell and runs the style checker on each one.
+
 `make` alone builds every layout and netlist into `build/gds` and `build/spice`.
 
 ## Cells
@@ -52,11 +54,11 @@ n-tap, which the `net` parameter renames.
 
 ## Device layout
 
-Gates run vertically at one poly pitch, the gate length plus 0.65 um, and the dummy stripe at
+Gates run vertically at one poly pitch, the gate length plus 0.645 um, and the dummy stripe at
 each end sits one pitch beyond the outer gate on field oxide, so the poly is uniform as in the
-talk's section Layout from Lanny Lewyn. The diffusion reaches 0.575 um beyond each outer gate,
-more than the 0.57 um (twice the least contacted extension) that the section Transistor layout
-rules asks for. A poly bar above the diffusion joins the gates and carries the gate pad. The
+talk's section Layout from Lanny Lewyn. The diffusion reaches 0.57 um beyond each outer gate,
+twice the least contacted extension, which is the longer-than-minimum diffusion that the
+section Transistor layout rules asks for. A poly bar above the diffusion joins the gates and carries the gate pad. The
 drain bus lies above the gate pad, the source bus below the diffusion and the body tie below
 the source bus. Every source and drain column is contacted over its whole width.
 
@@ -79,3 +81,50 @@ raises `KitError`.
 
 Each device carries a role label (text on layer 200/0, which the kit does not use) for the
 style checker. All coordinates are integer nm on the 5 nm grid.
+
+## Style checker
+
+The style checker applies the layout rules of the talk "ADC techniques for the nanoscale
+era" (sections F based transistor design, Transistor layout rules, Well proximity) to any
+cell of a GDS file, flattened:
+
+```
+python -m sanecells.style build/gds/pfet_device.gds            # the top cell
+python -m sanecells.style block.gds neuron -v                   # a named cell, passing findings too
+```
+
+A gate is poly over diffusion. Gates on one diffusion with one gate net form a device, and
+a gate net is followed from poly through the contacts and metals up to met5. A gate inside
+an n-well belongs to a pfet, any other to an nfet, and 1F is the kit's `lmin` of that
+device. A role label on layer 200/0 names the device whose gate it lies on, or every device
+of the diffusion it lies on. A device without a role label is checked as a matched one.
+
+| Rule | A device passes when |
+|---|---|
+| f_lengths | every gate lies inside hvi and its length is 1F, 1.25F, 2F, 4F or 12F, the one of its role where it has a role label |
+| two_fingers | it has two gates or more |
+| one_direction | its gates run the way that most gates of the cell run (vertically on a tie) |
+| dummy_poly | at each end of its diffusion, a poly stripe on field oxide spans the outer gate's width, and its far edge lies at most one gate pitch beyond the outer gate |
+| diffusion_length | the diffusion reaches 0.57 um or more beyond each outer gate |
+| well_distance | as a pair, mirror, cascode or bias device, or one without a role, it lies 2.0 um or more from every n-well edge |
+| ties | a tap of its body type lies within 5.0 um of its diffusion, edge to edge; an n-tap must be in the device's own well |
+| guard_ring | as a matched or bias device in a cell whose n-wells are tied to two nets or more, it lies inside a closed tap ring of its body type |
+
+The gate pitch is the least centre distance of neighbouring gates on the diffusion. A
+diffusion with one gate takes the gate length plus 0.645 um, the least pitch that the
+diffusion length rule and poly.4 allow. Supply domains are counted by connection, and the
+names printed for them come from labels in the checked cell alone.
+
+Each violation is printed on a line that starts with `FAIL`, with its rule, the device,
+the measured value, the limit and the place in um. The last line is the summary.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | no violation |
+| 1 | one violation or more |
+| 2 | the cell was not checked: a missing or unreadable file, a missing cell, several top cells and none named, an unknown role label, a role label on no device, two role labels on one device, or a missing kit |
+
+The rule cases are drawn by `tests/cases/style_cases.py` at test time, a passing case at
+each rule's limit and a failing one just past it. Two planted faults in `tests/faults/`
+(`well_edge_1um` and `dummy_poly_dropped`) are run by the faults check of
+`signoff/primitives.toml`, which expects the checker to fail on each.
