@@ -282,3 +282,22 @@ def test_placed_cell_is_checked_flat(checked):
     [finding] = report.violations
     assert finding.rule == "guard_ring"
     assert (finding.place.x, finding.place.y) == (1570 + 7000, 1000 - 3000)
+
+
+# Devices that share a diffusion, and other shapes
+def test_pair_on_one_diffusion_is_two_devices(checked):
+    report = checked(cases.pair_abba())
+    assert [len(device.gates) for device in report.cell.devices] == [2, 2]
+    assert {device.role for device in report.cell.devices} == {"pair"}
+    assert report.measured("dummy_poly") == [1270, 1270]
+    assert report.passed, [finding.line() for finding in report.violations]
+
+
+def test_dummy_across_half_the_width_fails(checked):
+    report = checked(cases.dummy_poly_short())
+    assert [finding.measured for finding in failing(report, "dummy_poly")] == ["no stripe at the left end"]
+
+
+def test_pfet_guard_ring_is_an_n_tap_ring(checked):
+    assert checked(cases.guard_ring_pfet_pass()).passed
+    assert rules_of(checked(cases.guard_ring_pfet_fail())) == {"guard_ring"}

@@ -20,7 +20,7 @@ class Finding:
     limit: str
     place: kdb.Point
     ok: bool
-    value: float = None    # nm, where the rule measures a length
+    value: float = None    # nm for a length or distance, a count for fingers
 
     def line(self):
         verdict = "pass" if self.ok else "FAIL"

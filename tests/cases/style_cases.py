@@ -158,6 +158,33 @@ def dummy_poly_far():
     return case.finish()
 
 
+def dummy_poly_short():
+    # a left dummy that covers only the lower half of the diffusion
+    case = Case("dummy_poly_short")
+    device(case, dummies=(None, DUMMY_SPACE))
+    case.box("poly", -DUMMY_SPACE - 2000, -END_CAP, -DUMMY_SPACE, 1000)
+    return case.finish()
+
+
+def pair_abba():
+    """Two devices on one diffusion, A B B A, with their gate bars above and below."""
+    case = Case("pair_abba")
+    length, width = 625, 2000
+    span = 2 * EXTENSION + 4 * length + 3 * GAP
+    case.box("diff", 0, 0, span, width)
+    gates = [EXTENSION + i * (length + GAP) for i in range(4)]
+    for number, x in enumerate(gates):
+        outer = number in (0, 3)
+        case.box("poly", x, -END_CAP if outer else -400, x + length, width + 400 if outer else width + END_CAP)
+    case.box("poly", gates[0], width + 200, gates[3] + length, width + 400)
+    case.box("poly", gates[1], -400, gates[2] + length, -200)
+    case.box("poly", -DUMMY_SPACE - length, -END_CAP, -DUMMY_SPACE, width + END_CAP)
+    case.box("poly", span + DUMMY_SPACE, -END_CAP, span + DUMMY_SPACE + length, width + END_CAP)
+    case.text("role", "pair", span // 2, width // 2)
+    case.box("tap", 0, -1000 - TAP, span, -1000)
+    return case.finish()
+
+
 # Diffusion length
 def diffusion_length_pass():
     case = Case("diffusion_length_pass")
@@ -271,6 +298,29 @@ def _ring(name, gap):
     well_with_tie(case, x2 + 3000, y1, x2 + 9000, y2, "AVDD")
     well_with_tie(case, x2 + 12000, y1, x2 + 18000, y2, "DVDD")
     return case.finish()
+
+
+def _pfet_ring(name, gap):
+    """A pfet in an n-tap ring inside its AVDD well, beside a DVDD well."""
+    case = Case(name)
+    diffusion = device(case, tap_below=None)
+    x1, y1 = -3500, -1500
+    x2, y2 = diffusion.right + 3500, diffusion.top + 1500
+    case.box("nwell", x1 - 2500, y1 - 2500, x2 + 2500, y2 + 2500)
+    labelled_tap(case, x1, y1, x1 + TAP, y2, "AVDD")
+    case.box("tap", x1, y1, x2, y1 + TAP)
+    case.box("tap", x1, y2 - TAP, x2, y2)
+    case.box("tap", x2 - TAP, y1, x2, y2 - TAP - gap)
+    well_with_tie(case, x2 + 6000, y1, x2 + 12000, y2, "DVDD")
+    return case.finish()
+
+
+def guard_ring_pfet_pass():
+    return _pfet_ring("guard_ring_pfet_pass", 0)
+
+
+def guard_ring_pfet_fail():
+    return _pfet_ring("guard_ring_pfet_fail", 500)
 
 
 def guard_ring_pass():
