@@ -301,3 +301,72 @@ def test_dummy_across_half_the_width_fails(checked):
 def test_pfet_guard_ring_is_an_n_tap_ring(checked):
     assert checked(cases.guard_ring_pfet_pass()).passed
     assert rules_of(checked(cases.guard_ring_pfet_fail())) == {"guard_ring"}
+
+
+# Cases from probing the checker
+def test_taps_of_one_well_are_one_domain(checked):
+    report = checked(cases.one_well_two_taps())
+    assert report.cell.supply_domains() == ["AVDD"]
+    assert report.passed
+
+
+def test_well_placed_twice_is_two_domains(checked):
+    report = checked(cases.well_cell_twice())
+    assert len(report.cell.supply_domains()) == 2
+    assert rules_of(report) == {"guard_ring"}
+
+
+def test_gates_placed_apart_are_two_devices(checked):
+    report = checked(cases.unit_twice())
+    assert [len(device.gates) for device in report.cell.devices] == [1, 1]
+    assert len(failing(report, "two_fingers")) == 2
+
+
+def test_database_unit_is_read(checked):
+    report = checked(cases.half_nanometre_unit())
+    assert report.passed
+    assert report.measured("dummy_poly") == [2645, 2645]
+    assert report.cell.devices[0].place == kdb.Point(1570, 1000)
+
+
+def test_well_touching_a_gate_leaves_it_an_nfet(checked):
+    report = checked(cases.well_touching_switch())
+    assert report.cell.devices[0].kind == "nfet"
+    assert report.passed
+
+
+def test_gate_across_a_well_edge_is_refused(checked):
+    with pytest.raises(StyleError, match="partly inside an n-well"):
+        checked(cases.well_over_switch())
+
+
+def test_neighbour_gate_is_no_dummy(checked):
+    # the second device's nearest stripe is the first one's far dummy, 8.7 um away
+    report = checked(cases.neighbour_as_dummy())
+    found = [(f.measured, f.value) for f in failing(report, "dummy_poly")]
+    assert found == [("no stripe at the right end", None),
+                     ("stripe 8.700 um beyond the left gate edge", 8700)]
+
+
+def test_poly_over_a_tap_is_no_dummy(checked):
+    report = checked(cases.dummy_over_tap())
+    assert [f.measured for f in failing(report, "dummy_poly")] == ["no stripe at the right end"]
+
+
+def test_rows_of_a_u_diffusion(checked):
+    report = checked(cases.u_diffusion())
+    lefts = [f for f in report.findings if f.rule == "dummy_poly" and "left" in f.measured]
+    assert [(f.ok, f.value) for f in lefts] == [(True, 2645), (True, 2645)]
+    assert [f.measured for f in failing(report, "dummy_poly")] == ["no stripe at the right end"] * 2
+
+
+def test_wide_dummy_is_measured_to_its_far_edge(checked):
+    report = checked(cases.wide_dummy())
+    assert [f.value for f in failing(report, "dummy_poly")] == [10645]
+
+
+def test_turned_device_names_its_ends_by_the_cell(checked):
+    report = checked(cases.turned_without_dummy())
+    [finding] = failing(report, "dummy_poly")
+    assert finding.measured == "no stripe at the lower end"
+    assert (finding.place.x, finding.place.y) == (10000 - 1000, 570)

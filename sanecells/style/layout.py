@@ -15,6 +15,8 @@ CUTS = [("licon1", ("poly", "tap", "source_drain"), "li1"), ("mcon", ("li1",), "
 
 LABELLED = ["poly", "li1", "met1", "met2", "met3", "met4", "met5"]
 
+NM = 0.001
+
 VERTICAL = "vertical"
 HORIZONTAL = "horizontal"
 
@@ -78,6 +80,18 @@ class Cell:
         self.top = _pick(self.layout, cell, self.path)
         self.name = self.top.name
         self.f_nm = {kind: kit.f_nm(kind, kit_name) for kind in kit.DEVICES}
+
+        # name nets from the top cell's labels only, because every placed primitive labels its own pins
+        self.labels = {}
+        for conductor in LABELLED:
+            index = self._index(f"{conductor}.label")
+            if index is None:
+                continue
+            self.labels[conductor] = self.layout.layer()
+            for shape in self.top.shapes(index).each():
+                if shape.is_text():
+                    self.top.shapes(self.labels[conductor]).insert(shape.text)
+        self.top.flatten(True)
 
         self.diff = self.region("diff.drawing")
         self.tap = self.region("tap.drawing")
@@ -148,16 +162,12 @@ class Cell:
             self.netlist.connect(layer(lower), region)
             self.netlist.connect(region, layer("met4"))
 
-        # name nets from the top cell's labels only, because every placed primitive labels its own pins
-        for conductor in LABELLED:
-            index = self._index(f"{conductor}.label")
-            if index is None:
-                continue
-            top_only = self.layout.layer()
-            for shape in self.top.shapes(index).each():
-                if shape.is_text():
-                    self.top.shapes(top_only).insert(shape.text)
-            text = self.netlist.make_text_layer(top_only, f"{conductor}.label")
+        # n-taps of one well are joined through the well
+        self.netlist.connect(layer("nwell"))
+        self.netlist.connect(layer("nwell"), layer("tap"))
+
+        for conductor, index in self.labels.items():
+            text = self.netlist.make_text_layer(index, f"{conductor}.label")
             self.netlist.connect(layer(conductor), text)
         self._poly_layer = layer("poly")
         self._tap_layer = layer("tap")
@@ -179,13 +189,22 @@ class Cell:
                           if box.inside(shape.bbox()) and
                           not (kdb.Region(shape) & kdb.Region(polygon)).is_empty())
             inside = kdb.Region(polygon) - self.hvi
-            kind = "pfet" if self.nwell.interacting(kdb.Region(polygon)).count() else "nfet"
+            kind = self._kind(polygon)
             net, _ = self.net_at(self._poly_layer, _point_in(polygon))
             gate = Gate(box, kind, island, net, in_hvi=inside.is_empty())
             if polygon.is_box():
                 gate.direction = _direction(box, source_drain)
             gates.append(gate)
         return gates
+
+    def _kind(self, polygon):
+        gate = kdb.Region(polygon)
+        if (gate - self.nwell).is_empty():
+            return "pfet"
+        if (gate & self.nwell).is_empty():
+            return "nfet"
+        raise StyleError(f"gate at {_um(polygon.bbox().center())} lies partly inside an n-well, "
+                         "so its device type is undecided")
 
     def _devices(self):
         groups = {}
@@ -196,8 +215,8 @@ class Cell:
         for number, ((island, net), gates) in enumerate(ordered, start=1):
             kind = gates[0].kind
             if any(gate.kind != kind for gate in gates):
-                raise StyleError(f"gates on one diffusion at {_um(gates[0].box.center())} "
-                                 "lie partly inside an n-well")
+                raise StyleError(f"gates of one device at {_um(gates[0].box.center())} "
+                                 "lie inside and outside an n-well")
             gates.sort(key=lambda gate: (gate.box.left, gate.box.bottom))
             device = Device(f"M{number}", kind, island, net, gates)
             _, device.net_name = self.net_at(self._poly_layer, _point_in(kdb.Polygon(gates[0].box)))
@@ -257,6 +276,11 @@ def _read(path):
         layout.read(str(path))
     except RuntimeError as error:
         raise StyleError(f"cannot read {path} as GDS: {error}") from None
+
+    # work in nm whatever the file's database unit
+    if abs(layout.dbu - NM) > 1e-12:
+        layout.transform(kdb.ICplxTrans(layout.dbu / NM))
+        layout.dbu = NM
     return layout
 
 

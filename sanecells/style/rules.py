@@ -99,7 +99,7 @@ def one_direction(cell):
 
 
 class Frame:
-    """A diffusion turned so that its gates run vertically."""
+    """A diffusion turned so that its gates run vertically, with its gates in rows."""
 
     def __init__(self, cell, island):
         gates = [gate for gate in cell.gates if gate.island == island and gate.direction]
@@ -110,30 +110,52 @@ class Frame:
         self.trans = kdb.Trans(kdb.Trans.R90 if turn else kdb.Trans.R0)
         self.back = self.trans.inverted()
         self.island = kdb.Region(cell.islands[island]).transformed(self.trans)
-        self.poly = cell.poly.transformed(self.trans)
-        self.gates = sorted((gate.box.transformed(self.trans) for gate in gates
-                             if gate.direction == (HORIZONTAL if turn else VERTICAL)),
-                            key=lambda box: box.left)
-
-    def pitch(self):
-        """Least centre distance of neighbouring gates, or the least pitch the rules allow."""
-        if len(self.gates) > 1:
-            return min(b.center().x - a.center().x for a, b in zip(self.gates, self.gates[1:]))
-        return self.gates[0].width() + STYLE["diffusion_extension"] + RULES["poly.4"]
+        self.outline = self.island.bbox()
+        self.field = (cell.poly - cell.diff - cell.tap).transformed(self.trans)
+        upright = HORIZONTAL if turn else VERTICAL
+        self.rows = _rows([gate.box.transformed(self.trans) for gate in gates if gate.direction == upright])
 
     def place(self, x, y):
         return self.back * kdb.Point(x, y)
 
+    def side(self, sign):
+        """The end's side in the cell's own frame."""
+        away = self.back * kdb.Vector(sign, 0)
+        if away.x:
+            return "left" if away.x < 0 else "right"
+        return "lower" if away.y < 0 else "upper"
+
     def ends(self):
-        """The outer gates, each with the sign that points away from the gates."""
-        return [(self.gates[0], -1), (self.gates[-1], 1)]
+        """Each row's outer gates with the sign that points away from the row, and the row's pitch."""
+        for row in self.rows:
+            pitch = _pitch(row)
+            yield row[0], -1, pitch
+            yield row[-1], 1, pitch
+
+
+def _rows(boxes):
+    """Gates that share a stretch of diffusion width, each row sorted from left to right."""
+    rows = []
+    for box in sorted(boxes, key=lambda box: (box.bottom, box.left)):
+        joined = [row for row in rows if any(box.bottom < other.top and other.bottom < box.top
+                                             for other in row)]
+        merged = [box] + [other for row in joined for other in row]
+        rows = [row for row in rows if row not in joined] + [merged]
+    return [sorted(row, key=lambda box: box.left) for row in sorted(rows, key=lambda row: row[0].bottom)]
+
+
+def _pitch(row):
+    """Least centre distance of neighbouring gates, or the least pitch that the rules allow."""
+    if len(row) > 1:
+        return min(b.center().x - a.center().x for a, b in zip(row, row[1:]))
+    return row[0].width() + STYLE["diffusion_extension"] + RULES["poly.4"]
 
 
 def _islands_with_gates(cell):
     return sorted({gate.island for gate in cell.gates if gate.direction})
 
 
-def _covered(intervals, low, high):
+def _uncovered(intervals, low, high):
     """Parts of [low, high] that no interval covers."""
     free, start = [], low
     for left, right in sorted(intervals):
@@ -147,31 +169,43 @@ def _covered(intervals, low, high):
     return [(a, b) for a, b in free if b > a]
 
 
+def _stripe(frame, gate, sign, reach):
+    """Span of the nearest full-width poly stripe on field oxide beyond a gate edge, or None."""
+    edge = gate.left if sign < 0 else gate.right
+    band = kdb.Box(edge - reach, gate.bottom, edge, gate.top) if sign < 0 else \
+        kdb.Box(edge, gate.bottom, edge + reach, gate.top)
+    gaps = (kdb.Region(band) - frame.field).merged()
+    stripes = _uncovered([(gap.bbox().left, gap.bbox().right) for gap in gaps.each()],
+                         band.left, band.right)
+    if not stripes:
+        return None, band
+    return (stripes[-1] if sign < 0 else stripes[0]), band
+
+
 # Dummy poly
 def dummy_poly(cell):
     findings = []
     for island in _islands_with_gates(cell):
         frame = Frame(cell, island)
-        if not frame.gates:
-            continue
-        pitch = frame.pitch()
-        field = frame.poly - frame.island
-        for gate, sign in frame.ends():
+        for gate, sign, pitch in frame.ends():
             edge = gate.left if sign < 0 else gate.right
-            reach = 2 * pitch
-            band = kdb.Box(edge - reach, gate.bottom, edge, gate.top) if sign < 0 else \
-                kdb.Box(edge, gate.bottom, edge + reach, gate.top)
-            holes = (kdb.Region(band) - field).merged()
-            spans = [(polygon.bbox().left, polygon.bbox().right) for polygon in holes.each()]
-            stripes = _covered(spans, band.left, band.right)
-            side = "left" if sign < 0 else "right"
             place = frame.place(edge, gate.center().y)
-            if not stripes:
+            side = frame.side(sign)
+
+            # widen the search while the nearest stripe runs on past it
+            reach = 2 * pitch
+            stripe, band = _stripe(frame, gate, sign, reach)
+            while stripe and (stripe[0] == band.left if sign < 0 else stripe[1] == band.right) and \
+                    reach < 64 * pitch:
+                reach *= 2
+                stripe, band = _stripe(frame, gate, sign, reach)
+
+            if stripe is None:
                 findings.append(Finding("dummy_poly", frame.devices, f"no stripe at the {side} end",
-                                        f"a stripe across the diffusion within {um(pitch)}", place, False))
+                                        f"a stripe on field oxide across the diffusion within {um(pitch)}",
+                                        place, False))
                 continue
-            nearest = stripes[-1] if sign < 0 else stripes[0]
-            distance = edge - nearest[0] if sign < 0 else nearest[1] - edge
+            distance = edge - stripe[0] if sign < 0 else stripe[1] - edge
             findings.append(Finding("dummy_poly", frame.devices,
                                     f"stripe {um(distance)} beyond the {side} gate edge",
                                     f"at most one finger pitch, {um(pitch)}", place,
@@ -185,22 +219,18 @@ def diffusion_length(cell):
     findings = []
     for island in _islands_with_gates(cell):
         frame = Frame(cell, island)
-        if not frame.gates:
-            continue
-        outline = frame.island.bbox()
-        for gate, sign in frame.ends():
+        for gate, sign, _ in frame.ends():
             edge = gate.left if sign < 0 else gate.right
             if sign < 0:
-                band = kdb.Box(outline.left - 5, gate.bottom, edge, gate.top)
+                band = kdb.Box(frame.outline.left - 5, gate.bottom, edge, gate.top)
                 beyond = kdb.Region(band) - frame.island
                 extension = edge - max(polygon.bbox().right for polygon in beyond.each())
             else:
-                band = kdb.Box(edge, gate.bottom, outline.right + 5, gate.top)
+                band = kdb.Box(edge, gate.bottom, frame.outline.right + 5, gate.top)
                 beyond = kdb.Region(band) - frame.island
                 extension = min(polygon.bbox().left for polygon in beyond.each()) - edge
-            side = "left" if sign < 0 else "right"
             findings.append(Finding("diffusion_length", frame.devices,
-                                    f"{um(extension)} beyond the {side} gate",
+                                    f"{um(extension)} beyond the {frame.side(sign)} gate",
                                     f"at least {um(least)}", frame.place(edge, gate.center().y),
                                     extension >= least, extension))
     return findings

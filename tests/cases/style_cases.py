@@ -331,6 +331,124 @@ def guard_ring_fail():
     return _ring("guard_ring_fail", 500)
 
 
+# Cases from probing the checker
+def one_well_two_taps():
+    """One n-well with a tap strip at each side, which the well itself joins."""
+    case = Case("one_well_two_taps")
+    diffusion = device(case)
+    x1 = diffusion.right + 6000
+    case.box("nwell", x1, -2000, x1 + 8000, 4000)
+    labelled_tap(case, x1 + 500, -1500, x1 + 500 + TAP, 3500, "AVDD")
+    case.box("tap", x1 + 7500 - TAP, -1500, x1 + 7500, 3500)
+    return case.finish()
+
+
+def _subcell(case, name):
+    sub = Case.__new__(Case)
+    sub.layout, sub.cell, sub.trans = case.layout, case.layout.create_cell(name), kdb.Trans()
+    return sub
+
+
+def well_cell_twice():
+    """A tied n-well drawn once in a subcell and placed twice, with nothing joining the two."""
+    case = Case("well_cell_twice")
+    diffusion = device(case)
+    tie = _subcell(case, "well_tie")
+    tie.box("nwell", 0, 0, 6000, 6000)
+    labelled_tap(tie, 500, 500, 500 + TAP, 5500, "VDD")
+    for x in (diffusion.right + 6000, diffusion.right + 15000):
+        case.cell.insert(kdb.CellInstArray(tie.cell.cell_index(), kdb.Trans(x, -2000)))
+    return case.finish()
+
+
+def unit_twice():
+    """One finger drawn in a subcell and placed twice on an abutting diffusion, with the gates apart."""
+    case = Case("unit_twice")
+    unit = _subcell(case, "unit")
+    unit.box("diff", 0, 0, 3140, 2000)
+    unit.box("poly", 570, -END_CAP, 2570, 2000 + END_CAP)
+    for x in (0, 2645):
+        case.cell.insert(kdb.CellInstArray(unit.cell.cell_index(), kdb.Trans(x, 0)))
+    case.box("poly", -2075, -END_CAP, -75, 2000 + END_CAP)
+    case.box("poly", 5860, -END_CAP, 7860, 2000 + END_CAP)
+    case.text("role", "mirror", 2892, 1000)
+    case.box("tap", 0, -1410, 5785, -1000)
+    return case.finish()
+
+
+def half_nanometre_unit():
+    """dummy_poly_pass written with a database unit of 0.5 nm."""
+    layout = dummy_poly_pass()
+    layout.transform(kdb.ICplxTrans(2))
+    layout.dbu = 0.0005
+    return layout
+
+
+def _switch_under_well(name, gap):
+    case = Case(name)
+    diffusion = device(case, length=500, role="switch")
+    case.box("nwell", -3000, diffusion.top + gap, diffusion.right + 3000, diffusion.top + 4000)
+    return case.finish()
+
+
+def well_touching_switch():
+    return _switch_under_well("well_touching_switch", 0)
+
+
+def well_over_switch():
+    return _switch_under_well("well_over_switch", -100)
+
+
+def neighbour_as_dummy():
+    """Two devices 270 nm apart, each without a dummy on the side that faces the other."""
+    case = Case("neighbour_as_dummy")
+    first = device(case, dummies=(DUMMY_SPACE, None), tap_below=None)
+    case.place(first.right + 270, 0)
+    second = device(case, length=500, gap=2910, role="digital", dummies=(None, DUMMY_SPACE), tap_below=None)
+    case.place()
+    case.box("tap", 0, -1410, first.right + 270 + second.right, -1000)
+    return case.finish()
+
+
+def dummy_over_tap():
+    case = Case("dummy_over_tap")
+    diffusion = device(case, dummies=(DUMMY_SPACE, None))
+    case.box("tap", diffusion.right + 270, -500, diffusion.right + 2075, 2500)
+    case.box("poly", diffusion.right + 270, -END_CAP, diffusion.right + 2075, 2000 + END_CAP)
+    return case.finish()
+
+
+def u_diffusion():
+    """Two rows of gates on one U-shaped diffusion, with dummies on the left only."""
+    case = Case("u_diffusion")
+    case.box("diff", 0, 0, 5785, 2000)
+    case.box("diff", 0, 4000, 5785, 6000)
+    case.box("diff", 5785, 0, 6785, 6000)
+    for x in (570, 3215):
+        case.box("poly", x, -END_CAP, x + 2000, 6400)
+    case.box("poly", 570, 6200, 5215, 6400)
+    case.box("poly", -2075, -END_CAP, -75, 6000 + END_CAP)
+    case.text("role", "mirror", 1570, 1000)
+    case.box("tap", 0, -1410, 6785, -1000)
+    return case.finish()
+
+
+def wide_dummy():
+    """A right dummy 10 um wide, so that its far edge lies 10.645 um beyond the gate."""
+    case = Case("wide_dummy")
+    diffusion = device(case, dummies=(DUMMY_SPACE, None))
+    case.box("poly", diffusion.right + DUMMY_SPACE, -END_CAP, diffusion.right + DUMMY_SPACE + 10000,
+             2000 + END_CAP)
+    return case.finish()
+
+
+def turned_without_dummy():
+    case = Case("turned_without_dummy")
+    case.place(10000, 0, True)
+    device(case, dummies=(None, DUMMY_SPACE))
+    return case.finish()
+
+
 # Rule cases as the plan's table gives them: (passing case, case just past the limit)
 RULE_CASES = {
     "f_lengths": (f_lengths_pass, f_lengths_fail),

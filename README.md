@@ -86,18 +86,19 @@ style checker. All coordinates are integer nm on the 5 nm grid.
 
 The style checker applies the layout rules of the talk "ADC techniques for the nanoscale
 era" (sections F based transistor design, Transistor layout rules, Well proximity) to any
-cell of a GDS file, flattened:
+cell of a GDS file:
 
 ```
 python -m sanecells.style build/gds/pfet_device.gds            # the top cell
 python -m sanecells.style block.gds neuron -v                   # a named cell, passing findings too
 ```
 
-A gate is poly over diffusion. Gates on one diffusion with one gate net form a device, and
-a gate net is followed from poly through the contacts and metals up to met5. A gate inside
-an n-well belongs to a pfet, any other to an nfet, and 1F is the kit's `lmin` of that
-device. A role label on layer 200/0 names the device whose gate it lies on, or every device
-of the diffusion it lies on. A device without a role label is checked as a matched one.
+The cell is flattened and read in nm, whatever the file's database unit. A gate is poly over
+diffusion. Gates on one diffusion with one gate net form a device, and a gate net is followed
+from poly through the contacts and metals up to met5. A gate inside an n-well belongs to a
+pfet, a gate outside every n-well to an nfet, and 1F is the kit's `lmin` of that device. A
+role label on layer 200/0 names the device whose gate it lies on, or every device of the
+diffusion it lies on. A device without a role label is checked as a matched one.
 
 | Rule | A device passes when |
 |---|---|
@@ -110,10 +111,14 @@ of the diffusion it lies on. A device without a role label is checked as a match
 | ties | a tap of its body type lies within 5.0 um of its diffusion, edge to edge; an n-tap must be in the device's own well |
 | guard_ring | as a matched or bias device in a cell whose n-wells are tied to two nets or more, it lies inside a closed tap ring of its body type |
 
-The gate pitch is the least centre distance of neighbouring gates on the diffusion. A
-diffusion with one gate takes the gate length plus 0.645 um, the least pitch that the
-diffusion length rule and poly.4 allow. Supply domains are counted by connection, and the
-names printed for them come from labels in the checked cell alone.
+Gates whose widths overlap on one diffusion form a row, and each row has two ends. The gate
+pitch is the least centre distance of neighbouring gates in the row. A row with one gate
+takes the gate length plus 0.645 um, the least pitch that the diffusion length rule and
+poly.4 allow. A dummy stripe lies over no diffusion and no tap. The well and tie distances
+are measured from the whole diffusion that a device sits on, so a device that shares its
+diffusion with another is held to the other's surroundings too. Supply domains are the nets
+that tie n-wells, counted by connection, with the taps of one well joined through the well.
+The names printed for them come from labels in the checked cell alone.
 
 Each violation is printed on a line that starts with `FAIL`, with its rule, the device,
 the measured value, the limit and the place in um. The last line is the summary.
@@ -122,7 +127,7 @@ the measured value, the limit and the place in um. The last line is the summary.
 |---|---|
 | 0 | no violation |
 | 1 | one violation or more |
-| 2 | the cell was not checked: a missing or unreadable file, a missing cell, several top cells and none named, an unknown role label, a role label on no device, two role labels on one device, or a missing kit |
+| 2 | the cell was not checked: a missing or unreadable file, a missing cell, several top cells and none named, an unknown role label, a role label on no device, two different role labels on one device, a gate partly inside an n-well, or a missing kit |
 
 The rule cases are drawn by `tests/cases/style_cases.py` at test time, a passing case at
 each rule's limit and a failing one just past it. Two planted faults in `tests/faults/`
