@@ -341,10 +341,10 @@ def test_gate_across_a_well_edge_is_refused(checked):
 
 
 def test_neighbour_gate_is_no_dummy(checked):
-    # the second device's nearest stripe is the first one's far dummy, 8.7 um away
+    # each device's nearest stripe on that side is the other one's far dummy
     report = checked(cases.neighbour_as_dummy())
     found = [(f.measured, f.value) for f in failing(report, "dummy_poly")]
-    assert found == [("no stripe at the right end", None),
+    assert found == [("stripe 6.465 um beyond the right gate edge", 6465),
                      ("stripe 8.700 um beyond the left gate edge", 8700)]
 
 
@@ -370,3 +370,53 @@ def test_turned_device_names_its_ends_by_the_cell(checked):
     [finding] = failing(report, "dummy_poly")
     assert finding.measured == "no stripe at the lower end"
     assert (finding.place.x, finding.place.y) == (10000 - 1000, 570)
+
+
+def test_c_diffusion_ends_and_pitch(checked):
+    report = checked(cases.c_diffusion())
+    assert report.passed, [finding.line() for finding in report.violations]
+    assert report.measured("dummy_poly") == [2645, 2645, 2645]
+
+
+def test_short_arm_of_a_c_diffusion_fails(checked):
+    report = checked(cases.c_diffusion(upper_end=5515))
+    [finding] = failing(report, "diffusion_length")
+    assert (finding.value, finding.place.x, finding.place.y) == (300, 5215, 5000)
+
+
+def test_p_tap_touching_wells_joins_no_domains(checked):
+    report = checked(cases.p_tap_touching_wells())
+    assert report.cell.supply_domains() == ["AVDD", "DVDD"]
+    assert rules_of(report) == {"guard_ring"}
+
+
+@pytest.mark.parametrize("space, far", [(6000, 570 + 6000 + 2000), (200000, 570 + 200000 + 2000)])
+def test_far_dummy_is_measured(space, far, checked):
+    report = checked(cases.far_dummy(space))
+    assert [finding.value for finding in failing(report, "dummy_poly")] == [far]
+
+
+def test_very_wide_dummy_is_measured(checked):
+    report = checked(cases.wide_dummy(200000))
+    assert [finding.value for finding in failing(report, "dummy_poly")] == [200645]
+
+
+def test_tenth_nanometre_unit_on_the_nm_grid(checked):
+    report = checked(cases.tenth_nanometre_unit())
+    assert report.measured("well_distance") == [2000]
+
+
+def test_shape_between_nanometres_is_refused(checked):
+    with pytest.raises(StyleError, match="off the 1 nm grid"):
+        checked(cases.tenth_nanometre_unit(shift=4))
+
+
+def test_zero_database_unit_is_refused(tmp_path):
+    path = tmp_path / "case.gds"
+    cases.dummy_poly_pass().write(str(path))
+    data = bytearray(path.read_bytes())
+    units = data.index(b"\x00\x14\x03\x05") + 4
+    data[units:units + 16] = bytes(16)
+    path.write_bytes(bytes(data))
+    with pytest.raises(StyleError, match="database unit"):
+        check(path)

@@ -162,9 +162,13 @@ class Cell:
             self.netlist.connect(layer(lower), region)
             self.netlist.connect(region, layer("met4"))
 
-        # n-taps of one well are joined through the well
+        # n-taps of one well are joined through the well, and a p-tap that only touches it is not
+        inside_well = layer("tap") & layer("nwell")
+        self.netlist.register(inside_well, "ntap")
         self.netlist.connect(layer("nwell"))
-        self.netlist.connect(layer("nwell"), layer("tap"))
+        self.netlist.connect(inside_well)
+        self.netlist.connect(layer("nwell"), inside_well)
+        self.netlist.connect(inside_well, layer("tap"))
 
         for conductor, index in self.labels.items():
             text = self.netlist.make_text_layer(index, f"{conductor}.label")
@@ -278,10 +282,32 @@ def _read(path):
         raise StyleError(f"cannot read {path} as GDS: {error}") from None
 
     # work in nm whatever the file's database unit
+    if not layout.dbu > 0:
+        raise StyleError(f"{path} has a database unit of {layout.dbu} um")
     if abs(layout.dbu - NM) > 1e-12:
-        layout.transform(kdb.ICplxTrans(layout.dbu / NM))
+        scale = layout.dbu / NM
+        if scale < 1:
+            _check_nm_grid(layout, round(1 / scale), path)
+        layout.transform(kdb.ICplxTrans(scale))
         layout.dbu = NM
     return layout
+
+
+def _check_nm_grid(layout, step, path):
+    """Refuse a finer database unit where a coordinate falls between nm, which reading in nm would round."""
+    for cell in layout.each_cell():
+        for index in layout.layer_indexes():
+            for shape in cell.shapes(index).each():
+                box = shape.bbox()
+                points = [box.p1, box.p2] if shape.is_box() or shape.is_text() else \
+                    list(shape.polygon.each_point_hull()) if shape.is_polygon() or shape.is_path() else [box.p1]
+                for point in points:
+                    if point.x % step or point.y % step:
+                        raise StyleError(f"{path}: a shape of cell {cell.name} lies off the 1 nm grid")
+        for instance in cell.each_inst():
+            displacement = instance.trans.disp
+            if displacement.x % step or displacement.y % step:
+                raise StyleError(f"{path}: a placement in cell {cell.name} lies off the 1 nm grid")
 
 
 def _pick(layout, name, path):

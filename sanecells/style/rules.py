@@ -99,7 +99,7 @@ def one_direction(cell):
 
 
 class Frame:
-    """A diffusion turned so that its gates run vertically, with its gates in rows."""
+    """A diffusion turned so that its gates run vertically."""
 
     def __init__(self, cell, island):
         gates = [gate for gate in cell.gates if gate.island == island and gate.direction]
@@ -112,8 +112,10 @@ class Frame:
         self.island = kdb.Region(cell.islands[island]).transformed(self.trans)
         self.outline = self.island.bbox()
         self.field = (cell.poly - cell.diff - cell.tap).transformed(self.trans)
+        self.limit = cell.top.bbox().transformed(self.trans)
         upright = HORIZONTAL if turn else VERTICAL
-        self.rows = _rows([gate.box.transformed(self.trans) for gate in gates if gate.direction == upright])
+        self.gates = [gate.box.transformed(self.trans) for gate in gates if gate.direction == upright]
+        self.source_drain = self.island - kdb.Region(self.gates)
 
     def place(self, x, y):
         return self.back * kdb.Point(x, y)
@@ -126,29 +128,34 @@ class Frame:
         return "lower" if away.y < 0 else "upper"
 
     def ends(self):
-        """Each row's outer gates with the sign that points away from the row, and the row's pitch."""
-        for row in self.rows:
-            pitch = _pitch(row)
-            yield row[0], -1, pitch
-            yield row[-1], 1, pitch
+        """Gate edges that no other gate faces across a source or drain, with their sign and pitch."""
+        for gate in sorted(self.gates, key=lambda box: (box.left, box.bottom)):
+            for sign in (-1, 1):
+                if not self._inner(gate, sign):
+                    yield gate, sign, self._pitch(gate, sign)
 
+    def _inner(self, gate, sign):
+        edge = gate.left if sign < 0 else gate.right
+        strip = kdb.Box(edge - 1, gate.bottom, edge, gate.top) if sign < 0 else \
+            kdb.Box(edge, gate.bottom, edge + 1, gate.top)
+        beside = self.source_drain.interacting(kdb.Region(strip))
 
-def _rows(boxes):
-    """Gates that share a stretch of diffusion width, each row sorted from left to right."""
-    rows = []
-    for box in sorted(boxes, key=lambda box: (box.bottom, box.left)):
-        joined = [row for row in rows if any(box.bottom < other.top and other.bottom < box.top
-                                             for other in row)]
-        merged = [box] + [other for row in joined for other in row]
-        rows = [row for row in rows if row not in joined] + [merged]
-    return [sorted(row, key=lambda box: box.left) for row in sorted(rows, key=lambda row: row[0].bottom)]
+        # another gate faces this edge across the same source or drain
+        faces = kdb.Region([kdb.Box(other.left - 1, other.bottom, other.left, other.top) if sign > 0 else
+                            kdb.Box(other.right, other.bottom, other.right + 1, other.top)
+                            for other in self.gates if other != gate])
+        return not (beside & faces).is_empty()
 
-
-def _pitch(row):
-    """Least centre distance of neighbouring gates, or the least pitch that the rules allow."""
-    if len(row) > 1:
-        return min(b.center().x - a.center().x for a, b in zip(row, row[1:]))
-    return row[0].width() + STYLE["diffusion_extension"] + RULES["poly.4"]
+    def _pitch(self, gate, sign):
+        """Least centre distance to a gate on the inner side that shares some width, or the least
+        pitch that the rules allow."""
+        centre = gate.center().x
+        distances = [(other.center().x - centre) * -sign for other in self.gates
+                     if other.bottom < gate.top and gate.bottom < other.top and
+                     (other.center().x - centre) * -sign > 0]
+        if distances:
+            return min(distances)
+        return gate.width() + STYLE["diffusion_extension"] + RULES["poly.4"]
 
 
 def _islands_with_gates(cell):
@@ -169,17 +176,17 @@ def _uncovered(intervals, low, high):
     return [(a, b) for a, b in free if b > a]
 
 
-def _stripe(frame, gate, sign, reach):
+def _stripe(frame, gate, sign):
     """Span of the nearest full-width poly stripe on field oxide beyond a gate edge, or None."""
     edge = gate.left if sign < 0 else gate.right
-    band = kdb.Box(edge - reach, gate.bottom, edge, gate.top) if sign < 0 else \
-        kdb.Box(edge, gate.bottom, edge + reach, gate.top)
+    band = kdb.Box(min(frame.limit.left, edge) - 5, gate.bottom, edge, gate.top) if sign < 0 else \
+        kdb.Box(edge, gate.bottom, max(frame.limit.right, edge) + 5, gate.top)
     gaps = (kdb.Region(band) - frame.field).merged()
     stripes = _uncovered([(gap.bbox().left, gap.bbox().right) for gap in gaps.each()],
                          band.left, band.right)
     if not stripes:
-        return None, band
-    return (stripes[-1] if sign < 0 else stripes[0]), band
+        return None
+    return stripes[-1] if sign < 0 else stripes[0]
 
 
 # Dummy poly
@@ -191,18 +198,10 @@ def dummy_poly(cell):
             edge = gate.left if sign < 0 else gate.right
             place = frame.place(edge, gate.center().y)
             side = frame.side(sign)
-
-            # widen the search while the nearest stripe runs on past it
-            reach = 2 * pitch
-            stripe, band = _stripe(frame, gate, sign, reach)
-            while stripe and (stripe[0] == band.left if sign < 0 else stripe[1] == band.right) and \
-                    reach < 64 * pitch:
-                reach *= 2
-                stripe, band = _stripe(frame, gate, sign, reach)
-
+            stripe = _stripe(frame, gate, sign)
             if stripe is None:
                 findings.append(Finding("dummy_poly", frame.devices, f"no stripe at the {side} end",
-                                        f"a stripe on field oxide across the diffusion within {um(pitch)}",
+                                        f"a stripe on field oxide across the gate width within {um(pitch)}",
                                         place, False))
                 continue
             distance = edge - stripe[0] if sign < 0 else stripe[1] - edge

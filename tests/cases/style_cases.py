@@ -32,6 +32,11 @@ class Case:
         index = self.layout.layer(*LAYERS[layer])
         self.cell.shapes(index).insert(kdb.Box(x1, y1, x2, y2).transformed(self.trans))
 
+    def polygon(self, layer, points):
+        index = self.layout.layer(*LAYERS[layer])
+        shape = kdb.Polygon([kdb.Point(x, y) for x, y in points])
+        self.cell.shapes(index).insert(shape.transformed(self.trans))
+
     def text(self, layer, string, x, y):
         index = self.layout.layer(*LAYERS[layer])
         self.cell.shapes(index).insert(kdb.Text(string, self.trans * kdb.Trans(x, y)))
@@ -384,6 +389,16 @@ def half_nanometre_unit():
     return layout
 
 
+def tenth_nanometre_unit(shift=0):
+    """well_distance_pass written with a database unit of 0.1 nm, its well moved by shift units."""
+    layout = well_distance_pass()
+    layout.transform(kdb.ICplxTrans(10))
+    layout.dbu = 0.0001
+    top = layout.top_cell()
+    top.shapes(layout.layer(*LAYERS["nwell"])).transform(kdb.Trans(0, -shift))
+    return layout
+
+
 def _switch_under_well(name, gap):
     case = Case(name)
     diffusion = device(case, length=500, role="switch")
@@ -433,11 +448,42 @@ def u_diffusion():
     return case.finish()
 
 
-def wide_dummy():
-    """A right dummy 10 um wide, so that its far edge lies 10.645 um beyond the gate."""
-    case = Case("wide_dummy")
+def c_diffusion(upper_end=5785):
+    """A C-shaped diffusion: one gate on its back, one gate column across both arms."""
+    case = Case(f"c_diffusion_{upper_end}")
+    case.polygon("diff", [(0, 0), (5785, 0), (5785, 2000), (3140, 2000), (3140, 4000),
+                          (upper_end, 4000), (upper_end, 6000), (0, 6000)])
+    for x in (570, 3215):
+        case.box("poly", x, -END_CAP, x + 2000, 6400)
+    case.box("poly", 570, 6200, 5215, 6400)
+    case.box("poly", -2075, -END_CAP, -75, 6000 + END_CAP)
+    case.box("poly", 5860, -END_CAP, 7860, 6000 + END_CAP)
+    case.text("role", "mirror", 1570, 3000)
+    case.box("tap", 0, -1410, 5785, -1000)
+    return case.finish()
+
+
+def p_tap_touching_wells():
+    """A p-tap strip that touches the lower edges of an AVDD and a DVDD well."""
+    case = Case("p_tap_touching_wells")
+    device(case)
+    well_with_tie(case, 9000, -2000, 15000, 4000, "AVDD")
+    well_with_tie(case, 18000, -2000, 24000, 4000, "DVDD")
+    case.box("tap", 9000, -2000 - TAP, 24000, -2000)
+    return case.finish()
+
+
+def far_dummy(space):
+    case = Case(f"far_dummy_{space}")
+    device(case, dummies=(space, DUMMY_SPACE))
+    return case.finish()
+
+
+def wide_dummy(width=10000):
+    """A right dummy block whose far edge lies its width plus 0.645 um beyond the gate."""
+    case = Case(f"wide_dummy_{width}")
     diffusion = device(case, dummies=(DUMMY_SPACE, None))
-    case.box("poly", diffusion.right + DUMMY_SPACE, -END_CAP, diffusion.right + DUMMY_SPACE + 10000,
+    case.box("poly", diffusion.right + DUMMY_SPACE, -END_CAP, diffusion.right + DUMMY_SPACE + width,
              2000 + END_CAP)
     return case.finish()
 

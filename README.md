@@ -105,20 +105,26 @@ diffusion it lies on. A device without a role label is checked as a matched one.
 | f_lengths | every gate lies inside hvi and its length is 1F, 1.25F, 2F, 4F or 12F, the one of its role where it has a role label |
 | two_fingers | it has two gates or more |
 | one_direction | its gates run the way that most gates of the cell run (vertically on a tie) |
-| dummy_poly | at each end of its diffusion, a poly stripe on field oxide spans the outer gate's width, and its far edge lies at most one gate pitch beyond the outer gate |
+| dummy_poly | at each end of its diffusion, a poly stripe on field oxide spans the outer gate's width, and its far edge lies at most one gate pitch beyond the gate |
 | diffusion_length | the diffusion reaches 0.57 um or more beyond each outer gate |
 | well_distance | as a pair, mirror, cascode or bias device, or one without a role, it lies 2.0 um or more from every n-well edge |
 | ties | a tap of its body type lies within 5.0 um of its diffusion, edge to edge; an n-tap must be in the device's own well |
 | guard_ring | as a matched or bias device in a cell whose n-wells are tied to two nets or more, it lies inside a closed tap ring of its body type |
 
-Gates whose widths overlap on one diffusion form a row, and each row has two ends. The gate
-pitch is the least centre distance of neighbouring gates in the row. A row with one gate
-takes the gate length plus 0.645 um, the least pitch that the diffusion length rule and
-poly.4 allow. A dummy stripe lies over no diffusion and no tap. The well and tie distances
-are measured from the whole diffusion that a device sits on, so a device that shares its
-diffusion with another is held to the other's surroundings too. Supply domains are the nets
-that tie n-wells, counted by connection, with the taps of one well joined through the well.
-The names printed for them come from labels in the checked cell alone.
+An end of a diffusion is a gate edge that no other gate faces across a source or drain, so a
+U-shaped or C-shaped diffusion has more than two. The pitch at an end is the least centre
+distance from its gate to a gate on the inner side that shares some of its width. A gate
+with no such neighbour takes the gate length plus 0.645 um, the least pitch that the
+diffusion length rule and poly.4 allow. The dummy stripe is poly on field oxide, over no
+diffusion and no tap, across the whole width of the outer gate, and its far edge is the one
+measured. The stripe may be part of a longer poly shape, such as another device's gate
+column or gate bar.
+
+The well and tie distances are measured from the whole diffusion that a device sits on, so a
+device that shares its diffusion with another is held to the other's surroundings too.
+Supply domains are the nets that tie n-wells, counted by connection, with the taps of one
+well joined through the well. The names printed for them come from labels in the checked
+cell alone.
 
 Each violation is printed on a line that starts with `FAIL`, with its rule, the device,
 the measured value, the limit and the place in um. The last line is the summary.
@@ -127,7 +133,7 @@ the measured value, the limit and the place in um. The last line is the summary.
 |---|---|
 | 0 | no violation |
 | 1 | one violation or more |
-| 2 | the cell was not checked: a missing or unreadable file, a missing cell, several top cells and none named, an unknown role label, a role label on no device, two different role labels on one device, a gate partly inside an n-well, or a missing kit |
+| 2 | the cell was not checked: a missing or unreadable file, a missing cell, several top cells and none named, an unknown role label, a role label on no device, two different role labels on one device, a gate partly inside an n-well, a database unit that is not positive, a coordinate between nm in a file with a finer unit, or a missing kit |
 
 The rule cases are drawn by `tests/cases/style_cases.py` at test time, a passing case at
 each rule's limit and a failing one just past it. Two planted faults in `tests/faults/`
