@@ -420,3 +420,13 @@ def test_zero_database_unit_is_refused(tmp_path):
     path.write_bytes(bytes(data))
     with pytest.raises(StyleError, match="database unit"):
         check(path)
+
+
+def test_array_step_between_nanometres_is_refused(checked):
+    layout = cases.tenth_nanometre_unit()
+    inner = layout.top_cell()
+    wrapper = layout.create_cell("wrapper")
+    wrapper.insert(kdb.CellInstArray(inner.cell_index(), kdb.Trans(), kdb.Vector(200005, 0),
+                                     kdb.Vector(0, 200000), 2, 1))
+    with pytest.raises(StyleError, match="placement in cell wrapper"):
+        checked(layout)

@@ -31,6 +31,7 @@ class Gate:
     kind: str
     island: int
     net: int
+    net_name: str = None
     direction: str = None
     in_hvi: bool = True
 
@@ -194,8 +195,8 @@ class Cell:
                           not (kdb.Region(shape) & kdb.Region(polygon)).is_empty())
             inside = kdb.Region(polygon) - self.hvi
             kind = self._kind(polygon)
-            net, _ = self.net_at(self._poly_layer, _point_in(polygon))
-            gate = Gate(box, kind, island, net, in_hvi=inside.is_empty())
+            net, name = self.net_at(self._poly_layer, _point_in(polygon))
+            gate = Gate(box, kind, island, net, name, in_hvi=inside.is_empty())
             if polygon.is_box():
                 gate.direction = _direction(box, source_drain)
             gates.append(gate)
@@ -222,9 +223,7 @@ class Cell:
                 raise StyleError(f"gates of one device at {_um(gates[0].box.center())} "
                                  "lie inside and outside an n-well")
             gates.sort(key=lambda gate: (gate.box.left, gate.box.bottom))
-            device = Device(f"M{number}", kind, island, net, gates)
-            _, device.net_name = self.net_at(self._poly_layer, _point_in(kdb.Polygon(gates[0].box)))
-            devices.append(device)
+            devices.append(Device(f"M{number}", kind, island, net, gates, net_name=gates[0].net_name))
         return devices
 
     # role labels
@@ -249,15 +248,14 @@ class Cell:
         return labels
 
     # body ties
-    def taps(self, kind, device=None):
-        """Tap polygons of a body type; an n-tap must share the device's well."""
-        if kind == "nfet":
+    def taps(self, device):
+        """Tap polygons of a device's body type; an n-tap must share the device's well."""
+        if device.kind == "nfet":
             return list((self.tap - self.nwell).merged().each())
-        found = (self.tap & self.nwell).merged()
-        if device is not None:
-            well = self.well_of(device)
-            found = found & kdb.Region(well) if well is not None else kdb.Region()
-        return list(found.merged().each())
+        well = self.well_of(device)
+        if well is None:
+            return []
+        return list((self.tap & kdb.Region(well)).merged().each())
 
     def well_of(self, device):
         island = kdb.Region(self.islands[device.island])
@@ -295,18 +293,24 @@ def _read(path):
 
 def _check_nm_grid(layout, step, path):
     """Refuse a finer database unit where a coordinate falls between nm, which reading in nm would round."""
+    def off(points):
+        return any(point.x % step or point.y % step for point in points)
+
     for cell in layout.each_cell():
         for index in layout.layer_indexes():
             for shape in cell.shapes(index).each():
-                box = shape.bbox()
-                points = [box.p1, box.p2] if shape.is_box() or shape.is_text() else \
-                    list(shape.polygon.each_point_hull()) if shape.is_polygon() or shape.is_path() else [box.p1]
-                for point in points:
-                    if point.x % step or point.y % step:
-                        raise StyleError(f"{path}: a shape of cell {cell.name} lies off the 1 nm grid")
+                if shape.is_text():
+                    points = [shape.text_pos]
+                else:
+                    polygon = shape.polygon
+                    points = list(polygon.each_point_hull()) + [
+                        point for hole in range(polygon.holes()) for point in polygon.each_point_hole(hole)]
+                if off(points):
+                    raise StyleError(f"{path}: a shape of cell {cell.name} lies off the 1 nm grid")
         for instance in cell.each_inst():
-            displacement = instance.trans.disp
-            if displacement.x % step or displacement.y % step:
+            steps = [instance.trans.disp, instance.a, instance.b] if instance.is_regular_array() else \
+                [instance.trans.disp]
+            if off(steps):
                 raise StyleError(f"{path}: a placement in cell {cell.name} lies off the 1 nm grid")
 
 

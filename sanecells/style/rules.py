@@ -135,9 +135,8 @@ class Frame:
                     yield gate, sign, self._pitch(gate, sign)
 
     def _inner(self, gate, sign):
-        edge = gate.left if sign < 0 else gate.right
-        strip = kdb.Box(edge - 1, gate.bottom, edge, gate.top) if sign < 0 else \
-            kdb.Box(edge, gate.bottom, edge + 1, gate.top)
+        edge = _edge(gate, sign)
+        strip = _outward(edge, sign, edge + sign, gate)
         beside = self.source_drain.interacting(kdb.Region(strip))
 
         # another gate faces this edge across the same source or drain
@@ -156,6 +155,15 @@ class Frame:
         if distances:
             return min(distances)
         return gate.width() + STYLE["diffusion_extension"] + RULES["poly.4"]
+
+
+def _edge(gate, sign):
+    return gate.left if sign < 0 else gate.right
+
+
+def _outward(edge, sign, far, gate):
+    """The band from a gate edge out to a far x, across the gate's width."""
+    return kdb.Box(far, gate.bottom, edge, gate.top) if sign < 0 else kdb.Box(edge, gate.bottom, far, gate.top)
 
 
 def _islands_with_gates(cell):
@@ -178,9 +186,9 @@ def _uncovered(intervals, low, high):
 
 def _stripe(frame, gate, sign):
     """Span of the nearest full-width poly stripe on field oxide beyond a gate edge, or None."""
-    edge = gate.left if sign < 0 else gate.right
-    band = kdb.Box(min(frame.limit.left, edge) - 5, gate.bottom, edge, gate.top) if sign < 0 else \
-        kdb.Box(edge, gate.bottom, max(frame.limit.right, edge) + 5, gate.top)
+    edge = _edge(gate, sign)
+    far = min(frame.limit.left, edge) - 5 if sign < 0 else max(frame.limit.right, edge) + 5
+    band = _outward(edge, sign, far, gate)
     gaps = (kdb.Region(band) - frame.field).merged()
     stripes = _uncovered([(gap.bbox().left, gap.bbox().right) for gap in gaps.each()],
                          band.left, band.right)
@@ -195,7 +203,7 @@ def dummy_poly(cell):
     for island in _islands_with_gates(cell):
         frame = Frame(cell, island)
         for gate, sign, pitch in frame.ends():
-            edge = gate.left if sign < 0 else gate.right
+            edge = _edge(gate, sign)
             place = frame.place(edge, gate.center().y)
             side = frame.side(sign)
             stripe = _stripe(frame, gate, sign)
@@ -219,15 +227,11 @@ def diffusion_length(cell):
     for island in _islands_with_gates(cell):
         frame = Frame(cell, island)
         for gate, sign, _ in frame.ends():
-            edge = gate.left if sign < 0 else gate.right
-            if sign < 0:
-                band = kdb.Box(frame.outline.left - 5, gate.bottom, edge, gate.top)
-                beyond = kdb.Region(band) - frame.island
-                extension = edge - max(polygon.bbox().right for polygon in beyond.each())
-            else:
-                band = kdb.Box(edge, gate.bottom, frame.outline.right + 5, gate.top)
-                beyond = kdb.Region(band) - frame.island
-                extension = min(polygon.bbox().left for polygon in beyond.each()) - edge
+            edge = _edge(gate, sign)
+            far = frame.outline.left - 5 if sign < 0 else frame.outline.right + 5
+            beyond = kdb.Region(_outward(edge, sign, far, gate)) - frame.island
+            extension = min(abs(edge - (polygon.bbox().right if sign < 0 else polygon.bbox().left))
+                            for polygon in beyond.each())
             findings.append(Finding("diffusion_length", frame.devices,
                                     f"{um(extension)} beyond the {frame.side(sign)} gate",
                                     f"at least {um(least)}", frame.place(edge, gate.center().y),
@@ -287,7 +291,7 @@ def ties(cell):
     findings = []
     for device in cell.devices:
         body = "p-tap" if device.kind == "nfet" else "n-tap in its well"
-        taps = cell.taps(device.kind, device)
+        taps = cell.taps(device)
         island = cell.islands[device.island]
         if not taps:
             findings.append(Finding("ties", device.describe(), f"no {body}", f"within {um(most)}",
@@ -317,7 +321,7 @@ def guard_ring(cell, notes):
         island = kdb.Region(cell.islands[device.island])
         body = "p-tap" if device.kind == "nfet" else "n-tap"
         enclosed = any((island - kdb.Region(hole)).is_empty()
-                       for tap in cell.taps(device.kind, device) for hole in _holes(tap))
+                       for tap in cell.taps(device) for hole in _holes(tap))
         findings.append(Finding("guard_ring", device.describe(),
                                 f"inside a closed {body} ring" if enclosed else f"in no closed {body} ring",
                                 f"a closed {body} ring, {len(domains)} supply domains ({', '.join(domains)})",
