@@ -4,6 +4,8 @@ import sys
 
 from sanecells.primitives import build_dir
 from sanecells.primitives.device import device
+from sanecells.primitives.mirror import mirror
+from sanecells.primitives.pair import pair
 from sanecells.primitives.ties import ntap_ring, ntap_strip, ptap_ring, ptap_strip
 
 # Default mirror device: 8F fingers at 4F
@@ -15,6 +17,11 @@ LIBRARY = {
     "pfet_device_narrow": lambda root: device("pfet", width=0.42, fingers=2, role="digital", name="pfet_device_narrow", root=root),
     "nfet_device_wide": lambda root: device("nfet", width=12.0, fingers=6, role="bias", name="nfet_device_wide", root=root),
     "pfet_device_wide": lambda root: device("pfet", width=12.0, fingers=6, role="bias", name="pfet_device_wide", root=root),
+    # pairs for about 3.5 mV of offset sigma: 11.25 um2 (NMOS) and 25 um2 (PMOS) of gate a device
+    "nfet_diffpair": lambda root: pair("nfet", width=4.5, fingers=4, name="nfet_diffpair", root=root),
+    "pfet_diffpair": lambda root: pair("pfet", width=10.0, fingers=4, name="pfet_diffpair", root=root),
+    "nfet_mirror": lambda root: mirror("nfet", name="nfet_mirror", root=root),
+    "pfet_mirror": lambda root: mirror("pfet", name="pfet_mirror", root=root),
     "ptap_ring": lambda root: ptap_ring(root=root),
     "ntap_ring": lambda root: ntap_ring(root=root),
     "ptap_strip": lambda root: ptap_strip(root=root),

@@ -38,6 +38,15 @@ RULES = {
     "m1.4": 30,           # met1 enclosure of mcon
     "m1.5": 60,           # met1 enclosure of mcon on two opposite sides
     "m1.6": 83000,        # met1 area in nm2
+    "via.1a": 150,        # via1 size
+    "via.2": 170,         # via1 spacing
+    "via.4a": 55,         # met1 enclosure of via1
+    "via.5a": 85,         # met1 enclosure of via1 on one of two adjacent sides
+    "m2.1": 140,
+    "m2.2": 140,
+    "m2.4": 55,           # met2 enclosure of via1
+    "m2.5": 85,           # met2 enclosure of via1 on one of two adjacent sides
+    "m2.6": 67600,        # met2 area in nm2
     "nsd.5a": 125,        # implant enclosure of diffusion
     "nsdm.1": 380,        # implant spacing
     "nsdm.2": 380,        # implant width

@@ -104,6 +104,16 @@ def files_in():
     return written_files
 
 
+def instances(text):
+    """Each device line of a subcircuit as (terminals, model, parameters), by name."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X"):
+            found[words[0]] = (words[1:5], words[5], dict(word.split("=") for word in words[6:]))
+    return found
+
+
 def printed(text, name):
     """The one value that a deck printed as 'name = value'."""
     values = re.findall(rf"^{re.escape(name)} = (\S+)$", text, re.M)

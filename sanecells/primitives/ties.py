@@ -40,8 +40,20 @@ def tap_implant(drawing, box, body):
     drawing.box(BODY[body]["implant"], box.grow(RULES["nsd.5a"]))
 
 
-def _tie_cell(name, body, net, boxes, closed=False):
-    drawing = Drawing(name)
+def ring_boxes(inner):
+    """The four tap boxes of a closed ring round an inner opening."""
+    t = TAP_WIDTH
+    outer = inner.grow(t)
+    return [
+        Box(outer.x1, outer.y1, outer.x2, inner.y1),
+        Box(outer.x1, inner.y2, outer.x2, outer.y2),
+        Box(outer.x1, inner.y1, inner.x1, inner.y2),
+        Box(inner.x2, inner.y1, outer.x2, inner.y2),
+    ]
+
+
+def draw_taps(drawing, boxes, body, closed=False):
+    """Draw contacted taps with their implant, and return their met1 boxes."""
     metals = [draw_tap(drawing, box, body) for box in boxes]
 
     # close li and met1 round a ring, because the cut rows of two sides stop short of each other
@@ -58,6 +70,12 @@ def _tie_cell(name, body, net, boxes, closed=False):
                                            box.x2 - margin, box.y2 - margin))
     for box in boxes:
         tap_implant(drawing, box, body)
+    return metals
+
+
+def _tie_cell(name, body, net, boxes, closed=False):
+    drawing = Drawing(name)
+    metals = draw_taps(drawing, boxes, body, closed)
 
     outline = boxes[0]
     for box in boxes[1:]:
@@ -105,14 +123,7 @@ def draw_ring(body, width=5.0, height=5.0, net=None, name=None):
         if value < least:
             raise ParameterError(f"{what} = {value / 1000} um is less than {least / 1000} um")
 
-    t = TAP_WIDTH
-    outer_x, outer_y = inner_x + 2 * t, inner_y + 2 * t
-    boxes = [
-        Box(0, 0, outer_x, t),
-        Box(0, outer_y - t, outer_x, outer_y),
-        Box(0, t, t, outer_y - t),
-        Box(outer_x - t, t, outer_x, outer_y - t),
-    ]
+    boxes = ring_boxes(Box(TAP_WIDTH, TAP_WIDTH, TAP_WIDTH + inner_x, TAP_WIDTH + inner_y))
     name = name or f"{body}tap_ring_{inner_x}x{inner_y}"
     return _tie_cell(name, body, net, boxes, closed=True)
 
