@@ -1,5 +1,6 @@
-"""Leakage study against a second simulation"""
+"""Leakage and mirror sizing studies"""
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -41,3 +42,13 @@ def test_switch_leakage_matches_a_dc_sweep(tmp_path):
 
     print(f"study {study_pa:.1f} pA, sweep {swept_pa:.1f} pA")
     assert study_pa == pytest.approx(swept_pa, rel=0.02)
+
+
+@pytest.mark.parametrize("first, second", [(-0.3, 0.1), (0.1, -0.3)])
+def test_mirror_study_keeps_the_worst_error_in_either_order(tmp_path, first, second):
+    deck = (STUDIES / "mirror_sizing.sp").read_text()
+    formulas = re.findall(r"^\s*(let worst = .*worst.*)$", deck, re.M)
+    assert len(formulas) == 1, "the mirror study has no single running worst"
+    print(f"running worst of {first} and {second}")
+    output = run_case(tmp_path, "worst_of_two.sp", first=first, second=second, formula=formulas[0])
+    assert printed(output, "worst") == pytest.approx(0.3)
