@@ -3,8 +3,9 @@
 * Keep gmin far under the 10 pA that is 0.1% of the lowest input current
 .option gmin=1e-15
 
-* Cascode bias currents. The pfet mirror needs 40 nA, because at 25 nA its M1 and M2
-* keep only about three thermal voltages of VDS at -40 C and the error reaches 1.1%.
+* Cascode bias currents. The pfet mirror takes 40 nA, because at 25 nA its M1 and M2
+* keep only about three thermal voltages of VDS at -40 C, and the sizing study gives
+* 0.70% at ss, -40 C, too close to the 1% row for an extracted layout.
 .param nfet_bias = 25n
 .param pfet_bias = 40n
 

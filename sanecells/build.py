@@ -20,8 +20,11 @@ LIBRARY = {
     # pairs for about 3.5 mV of offset sigma: 11.25 um2 (NMOS) and 25 um2 (PMOS) of gate a device
     "nfet_diffpair": lambda root: pair("nfet", width=4.5, fingers=4, name="nfet_diffpair", root=root),
     "pfet_diffpair": lambda root: pair("pfet", width=10.0, fingers=4, name="pfet_diffpair", root=root),
-    "nfet_mirror": lambda root: mirror("nfet", name="nfet_mirror", root=root),
-    "pfet_mirror": lambda root: mirror("pfet", name="pfet_mirror", root=root),
+    # 1:1 mirrors sized by benches/studies/mirror_sizing.sp for 10 nA to 100 nA
+    "nfet_mirror": lambda root: mirror("nfet", width=4.0, fingers=2, cascode_width=6.0, cascode_fingers=8,
+                                       bias_width=0.5, bias_fingers=2, name="nfet_mirror", root=root),
+    "pfet_mirror": lambda root: mirror("pfet", width=6.0, fingers=2, cascode_width=6.0, cascode_fingers=8,
+                                       bias_width=0.5, bias_fingers=2, name="pfet_mirror", root=root),
     "ptap_ring": lambda root: ptap_ring(root=root),
     "ntap_ring": lambda root: ntap_ring(root=root),
     "ptap_strip": lambda root: ptap_strip(root=root),

@@ -36,19 +36,12 @@ def cell_sizes(netlist):
 
 
 def cell_netlist(kind, root):
-    """The SPICE text of a mirror cell, from the generator once it exists."""
+    """The SPICE text of a mirror cell, built by the library."""
     from sanecells.build import LIBRARY
 
     name = f"{kind}_mirror"
-    if name in LIBRARY:
-        LIBRARY[name](root)
-        return (root / "spice" / f"{name}.spice").read_text()
-
-    # Fall back to the netlist that signoff reads, until the generator lands
-    path = ROOT / "build" / "spice" / f"{name}.spice"
-    if not path.exists():
-        pytest.fail(f"{name} has no generator and {path} is missing")
-    return path.read_text()
+    LIBRARY[name](root)
+    return (root / "spice" / f"{name}.spice").read_text()
 
 
 def finite(value, name):
@@ -115,7 +108,10 @@ def test_bench_error_matches_a_plain_schematic(tmp_path):
     assert len(re.findall(r"^ratio_error_pct = ", log, re.M)) == 12
 
     # compare each cell at 100 nA with OUT 0.5 V inside the supply
+    simulated = (LOG.parent / "cells.spice").read_text()
     for kind in MODEL:
+        block = simulated[simulated.index(f".subckt {kind}_mirror"):]
+        assert cell_sizes(block[:block.index(".ends")]) == cell_sizes(netlists[kind])
         bench = finite(printed(log, f"{kind}_100n_hi_error_pct"), kind)
         print(f"second simulation of {kind}_mirror")
         swept = run_second_simulation(tmp_path, kind, cell_sizes(netlists[kind]))

@@ -13,21 +13,21 @@ Sizing of the wide-swing cascode mirrors
 .param pfet_bias_current = 40n
 
 * Sizes are written as plain numbers, as the cell netlists write them. The 1 um and 2 um
-* lengths sit on model bin edges, and the bin that ngspice picks there changed with nf
-* written as an expression (0.44% against 0.48% at ss, -40 C).
+* lengths sit on model bin edges, and the bin that ngspice picks there changed when nf
+* was written as an expression.
 .subckt nfet_mirror IN OUT BIAS RAIL B
 XM1 SIN IN RAIL B sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=2
 XM2 SOUT IN RAIL B sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=2
-XMC1 IN BIAS SIN B sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1 nf=4
-XMC2 OUT BIAS SOUT B sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1 nf=4
+XMC1 IN BIAS SIN B sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1 nf=8
+XMC2 OUT BIAS SOUT B sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1 nf=8
 XMB BIAS BIAS RAIL B sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6 nf=2
 .ends
 
 .subckt pfet_mirror IN OUT BIAS RAIL B
 XM1 SIN IN RAIL B sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 nf=2
 XM2 SOUT IN RAIL B sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 nf=2
-XMC1 IN BIAS SIN B sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1 nf=4
-XMC2 OUT BIAS SOUT B sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1 nf=4
+XMC1 IN BIAS SIN B sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1 nf=8
+XMC2 OUT BIAS SOUT B sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1 nf=8
 XMB BIAS BIAS RAIL B sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6 nf=2
 .ends
 

@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass, field
 
+from sanecells import kit
 from sanecells.draw import Box, cut_array, snap_down, snap_up, stack_to_met1
 from sanecells.netlist import Device, format_um
 from sanecells.primitives import ParameterError
@@ -13,6 +14,9 @@ BODY = {"nfet": "p", "pfet": "n"}
 # Gate edge to gate edge: the contacted extension and poly.4 to the dummy
 EXTENSION = snap_up(STYLE["diffusion_extension"])
 GAP = snap_up(EXTENSION + RULES["poly.4"])
+
+# Dummy stripes as wide as the gate, up to 4F, so that a 12F device keeps a short row
+DUMMY_WIDEST_F = 4
 
 # Bar clearance above the diffusion: licon.9 alone, or room for the other net's end caps
 BAR_CLEARANCE = RULES["licon.9"] - RULES["licon.8a"]
@@ -174,6 +178,7 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B"):
         for net in segment.columns + segment.gate_nets():
             _channel_of(net, channels)
     licon, enclosure = RULES["licon.1"], RULES["licon.8a"]
+    widest_dummy = DUMMY_WIDEST_F * kit.f_nm(kind)
     rises = []
     poly_boxes, diffusions, bars = [], [], []
     devices = {}
@@ -191,15 +196,16 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B"):
         shared = len(sides) == 2
 
         # dummy, gates and diffusion
-        first_gate = x + pitch
+        dummy_width = min(l, widest_dummy)
+        first_gate = x + dummy_width + GAP
         count = len(segment.fingers)
         gates = [Box(first_gate + i * pitch, 0, first_gate + i * pitch + l, w) for i in range(count)]
         diffusion = drawing.box("diff.drawing", Box(first_gate - EXTENSION, 0,
                                                     gates[-1].x2 + EXTENSION, w))
         diffusions.append(diffusion)
         cap = RULES["poly.8"]
-        for dummy in (Box(x, -cap, x + l, w + cap),
-                      Box(gates[-1].x2 + GAP, -cap, gates[-1].x2 + pitch, w + cap)):
+        for dummy in (Box(x, -cap, x + dummy_width, w + cap),
+                      Box(gates[-1].x2 + GAP, -cap, gates[-1].x2 + GAP + dummy_width, w + cap)):
             poly_boxes.append(drawing.box("poly.drawing", dummy))
 
         # gate bars, contacts and pads
@@ -255,7 +261,7 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B"):
                                                  transistor.source, body_net),
                                    {"w": format_um(w * fingers), "l": format_um(l), "nf": fingers})
         drawing.role(segment.role, diffusion)
-        x = gates[-1].x2 + pitch + RULES["poly.2"]
+        x = gates[-1].x2 + GAP + dummy_width + RULES["poly.2"]
 
     # channels above and below everything drawn so far
     left = min(box.x1 for box in poly_boxes)
