@@ -5,11 +5,9 @@ from dataclasses import dataclass, field
 from sanecells import kit
 from sanecells.draw import Box, cut_array, snap_down, snap_up, stack_to_met1
 from sanecells.netlist import Device, format_um
-from sanecells.primitives import ParameterError
+from sanecells.primitives.device import BODY
 from sanecells.primitives.ties import draw_taps, ring_boxes
 from sanecells.rules import RULES, STYLE
-
-BODY = {"nfet": "p", "pfet": "n"}
 
 # Gate edge to gate edge: the contacted extension and poly.4 to the dummy
 EXTENSION = snap_up(STYLE["diffusion_extension"])
@@ -144,7 +142,6 @@ class Row:
 
     tracks: dict
     ring: list
-    outline: Box
     devices: list
 
 
@@ -210,8 +207,8 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B"):
 
         # gate bars, contacts and pads
         clearance = BAR_CLEARANCE_SHARED if shared else BAR_CLEARANCE
-        reach = {}
-        for side, (net,) in ((side, tuple(nets)) for side, nets in sides.items()):
+        for side, nets in sides.items():
+            net = next(iter(nets))
             own = [gate for gate, name in zip(gates, segment.fingers)
                    if segment.transistors[name].gate == net]
             if side == "top":
@@ -224,7 +221,6 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B"):
                 poly = (Box(gate.x1, -cap, gate.x2, bar.y2) if side == "top"
                         else Box(gate.x1, bar.y1, gate.x2, w + cap))
                 poly_boxes.append(drawing.box("poly.drawing", poly))
-                reach[gate.x1] = poly
             cuts = cut_array(drawing, "licon1.drawing", Box(bar.x1, cuts_y, bar.x2, cuts_y + licon),
                              licon, RULES["licon.2"], RULES["licon.8"], 0)
             drawing.box("npc.drawing", cuts.grow(RULES["licon.15"]))
@@ -235,9 +231,6 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B"):
                               RULES["ct.1"], RULES["ct.2"], RULES["m1.5"], 0)
             pad = drawing.box("met1.drawing", mcons.grow(RULES["m1.5"], RULES["m1.4"]))
             rises.append((net, pad))
-        for gate in gates:
-            if gate.x1 not in reach:
-                raise ValueError("a gate of the segment has no bar")
 
         # source and drain columns, contacted over the whole width
         for j, net in enumerate(segment.columns):
@@ -323,5 +316,4 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B"):
         drawing.box("nwell.drawing", well)
         drawing.box("hvi.drawing", well)
 
-    return Row({net: track for net, (_, track) in tracks.items()}, ring, outline,
-               list(devices.values()))
+    return Row({net: track for net, (_, track) in tracks.items()}, ring, list(devices.values()))

@@ -44,6 +44,13 @@ make signoff    # builds every cell, then runs signoff on every configuration in
 | pfet_device | `device("pfet", width=4.0, fingers=2, role="mirror")` | the same PMOS in its own n-well, 2 um or more from the well edge |
 | nfet_device_narrow, pfet_device_narrow | `device(..., width=0.42, fingers=2, role="digital")` | the narrowest and shortest device, signed off as a limit cell |
 | nfet_device_wide, pfet_device_wide | `device(..., width=12.0, fingers=6, role="bias")` | the widest finger (24F) at 12F with six fingers, signed off as a limit cell |
+| nfet_diffpair | `pair("nfet", width=4.5, fingers=4)` | two NMOS of four 4.5 um fingers at 1.25F, interdigitated ABBAABBA with a common source, 11.25 um2 of gate each |
+| pfet_diffpair | `pair("pfet", width=10.0, fingers=4)` | the same PMOS pair with 10 um fingers, 25 um2 of gate each |
+| nfet_mirror | `mirror("nfet", width=4.0, fingers=2, cascode_width=6.0, cascode_fingers=8, bias_width=0.5, bias_fingers=2)` | 1:1 wide-swing cascode mirror: mirror pair ABBA at 4F, cascodes at 2F, bias diode at 12F |
+| pfet_mirror | `mirror("pfet", width=6.0, fingers=2, cascode_width=6.0, cascode_fingers=8, bias_width=0.5, bias_fingers=2)` | the same PMOS mirror with 6 um mirror fingers |
+| nfet_diffpair_narrow, pfet_diffpair_narrow, nfet_mirror_narrow, pfet_mirror_narrow | 0.42 um fingers, two a device | limit cells |
+| nfet_diffpair_wide, pfet_diffpair_wide | `pair(..., width=12.0, fingers=6)` | limit cells |
+| nfet_mirror_wide, pfet_mirror_wide | every finger 12 um, `ratio=2` | limit cells |
 | ptap_ring, ntap_ring | `ptap_ring()`, `ntap_ring()` | closed tap ring round a 5 um by 5 um opening |
 | ptap_strip, ntap_strip | `ptap_strip()`, `ntap_strip()` | straight tap strip, 5 um long |
 
@@ -62,6 +69,60 @@ section Transistor layout rules asks for. A poly bar above the diffusion joins t
 drain bus lies above the gate pad, the source bus below the diffusion and the body tie below
 the source bus. Every source and drain column is contacted over its whole width.
 
+## Pair and mirror layout
+
+A pair or a mirror is one row of diffusions with its routing above and below and a closed
+tap ring round it all, so that it can sit in a block of several supplies as its own guard
+ring. Each diffusion has the device pitch and dummies of the device layout. A dummy is as
+wide as the gate up to 4F, so that the 12F bias diode does not lengthen the row by two 6 um
+stripes. Gates of one net are joined by a poly bar above or below the diffusion, on the side
+of the net's track. Every source and drain column and every gate pad rises on met1 to a
+horizontal met2 track of its net, which spans the row and carries the pin label.
+
+Two devices with a common source are placed in common centroid: the fingers form a
+mirror-symmetric order in which two fingers of one device share each drain column, and of the
+possible orders the one with most changes between the devices is drawn (ABBA for two fingers
+each, ABBAABBA for four). Unequal finger counts, as in a mirror with a ratio, keep the same
+symmetry, for example BBAABB for two fingers against four.
+
+| Cell | Row, left to right | Tracks above | Tracks below |
+|---|---|---|---|
+| pair | MA and MB in common centroid | GA, DA | GB, DB, S |
+| mirror | MC1, M1 and M2 in common centroid, MC2, MB | IN, BIAS, OUT | SIN, SOUT, RAIL |
+
+The mirror's pins are IN, OUT, BIAS (the cascode bias current enters the diode MB here),
+RAIL (the sources of M1, M2 and MB) and B. The pair's pins are DA, GA, DB, GB, S and B. B is
+the ring, on met1. The other pins are on met2.
+
+| Device | Drain | Gate | Source | Length |
+|---|---|---|---|---|
+| M1 (mirror input) | SIN | IN | RAIL | 4F |
+| M2 (mirror output) | SOUT | IN | RAIL | 4F |
+| MC1 (input cascode) | IN | BIAS | SIN | 2F |
+| MC2 (output cascode) | OUT | BIAS | SOUT | 2F |
+| MB (cascode bias diode) | BIAS | BIAS | RAIL | 12F |
+
+## Characterisation
+
+The figures below come from `signoff run signoff/primitives.toml` on the extracted default
+cells, the pair at tt with 40 mismatch samples and the mirror at all seven corners.
+
+| Row | Bench | Figure | Limit |
+|---|---|---|---|
+| nfet_pair_offset_sigma | benches/pair.sp, 1 uA tail | 3.26 mV | 5 mV |
+| pfet_pair_offset_sigma | benches/pair.sp, 1 uA tail | 3.72 mV | 5 mV |
+| mirror_ratio_error | benches/mirror.sp, 10 nA and 100 nA, OUT at 0.5 V, 1.65 V and 2.8 V | 0.37% worst, pfet_mirror at ss, -40 C | 1% |
+
+The pair bench sweeps gate A against gate B and prints gate A less gate B where the two
+drain currents are equal, with the drains held at fixed voltages. The kit varies only the
+threshold, by 8.2 mV um (NMOS) and 12 mV um (PMOS) over the root of the gate area, so the
+Pelgrom figure of each default pair is about 3.4 mV. The mirror bench drives the nfet_mirror
+bias with 25 nA and the pfet_mirror bias with 40 nA, and prints the magnitude of Iout / Iin - 1.
+The sizes come from `benches/studies/mirror_sizing.sp`, which you run with
+`sh benches/studies/run.sh benches/studies/mirror_sizing.sp tt:27 ss:-40 ...`. At the neuron's
+25 nA the pfet_mirror reaches 0.70% at ss, -40 C in that study, because M1 and M2 keep only
+about three thermal voltages of VDS.
+
 ## Using the generators
 
 ```python
@@ -71,6 +132,19 @@ device("nfet", width=3.0, fingers=4, role="pair", name="my_pair_half")
 cell = draw_device("pfet", width=4.0, fingers=2, role="cascode")   # drawn, nothing written
 cell.write("build")
 ```
+
+```python
+from sanecells.primitives.pair import pair
+from sanecells.primitives.mirror import mirror
+
+pair("nfet", width=4.5, fingers=4, name="preamp_pair")
+mirror("pfet", width=6.0, fingers=4, cascode_width=6.0, cascode_fingers=8, ratio="1/2")
+```
+
+For a mirror, `fingers` and `cascode_fingers` count the input side, and the output side
+takes `ratio` times as many, so `ratio` is the output current over the input current. It may
+be a whole number, a fraction such as `"1/2"` or a decimal, and each output count must come
+out whole, even and 2 or more.
 
 The width is per finger in um, from 0.42 um to 24F (12 um). The length is taken from the role (digital and switch 1F,
 pair 1.25F, cascode 2F, mirror 4F, bias 12F), or given in um, when it must be a listed F
