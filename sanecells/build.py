@@ -1,6 +1,7 @@
 """Build every library cell"""
 
 import sys
+from functools import partial
 
 from sanecells.primitives import build_dir
 from sanecells.primitives.device import device
@@ -8,41 +9,55 @@ from sanecells.primitives.mirror import mirror
 from sanecells.primitives.pair import pair
 from sanecells.primitives.ties import ntap_ring, ntap_strip, ptap_ring, ptap_strip
 
-# Default mirror device: 8F fingers at 4F
-LIBRARY = {
-    "nfet_device": lambda root: device("nfet", width=4.0, fingers=2, role="mirror", name="nfet_device", root=root),
-    "pfet_device": lambda root: device("pfet", width=4.0, fingers=2, role="mirror", name="pfet_device", root=root),
-    # limit cells, so that sign-off sees the generator at both ends of its range
-    "nfet_device_narrow": lambda root: device("nfet", width=0.42, fingers=2, role="digital", name="nfet_device_narrow", root=root),
-    "pfet_device_narrow": lambda root: device("pfet", width=0.42, fingers=2, role="digital", name="pfet_device_narrow", root=root),
-    "nfet_device_wide": lambda root: device("nfet", width=12.0, fingers=6, role="bias", name="nfet_device_wide", root=root),
-    "pfet_device_wide": lambda root: device("pfet", width=12.0, fingers=6, role="bias", name="pfet_device_wide", root=root),
+NARROW = {"width": 0.42, "fingers": 2}
+MIRROR_NARROW = {**NARROW, "cascode_width": 0.42, "cascode_fingers": 2, "bias_width": 0.42, "bias_fingers": 2}
+MIRROR_WIDE = {"width": 12.0, "fingers": 4, "cascode_width": 12.0, "cascode_fingers": 2, "bias_width": 12.0,
+               "bias_fingers": 4, "ratio": 2}
+
+# Generator and parameters of each cell
+CELLS = {
+    # default mirror device: 8F fingers at 4F
+    "nfet_device": (device, {"device": "nfet", "width": 4.0, "fingers": 2, "role": "mirror"}),
+    "pfet_device": (device, {"device": "pfet", "width": 4.0, "fingers": 2, "role": "mirror"}),
+
     # pairs for about 3.5 mV of offset sigma: 11.25 um2 (NMOS) and 25 um2 (PMOS) of gate a device
-    "nfet_diffpair": lambda root: pair("nfet", width=4.5, fingers=4, name="nfet_diffpair", root=root),
-    "pfet_diffpair": lambda root: pair("pfet", width=10.0, fingers=4, name="pfet_diffpair", root=root),
+    "nfet_diffpair": (pair, {"device": "nfet", "width": 4.5, "fingers": 4}),
+    "pfet_diffpair": (pair, {"device": "pfet", "width": 10.0, "fingers": 4}),
+
     # 1:1 mirrors sized by benches/studies/mirror_sizing.sp for 10 nA to 100 nA
-    "nfet_mirror": lambda root: mirror("nfet", width=4.0, fingers=2, cascode_width=6.0, cascode_fingers=8,
-                                       bias_width=0.5, bias_fingers=2, name="nfet_mirror", root=root),
-    "pfet_mirror": lambda root: mirror("pfet", width=6.0, fingers=2, cascode_width=6.0, cascode_fingers=8,
-                                       bias_width=0.5, bias_fingers=2, name="pfet_mirror", root=root),
-    # limit cells of the pair and the mirror: least and widest fingers, a ratio other than 1
-    "nfet_diffpair_narrow": lambda root: pair("nfet", width=0.42, fingers=2, name="nfet_diffpair_narrow", root=root),
-    "pfet_diffpair_narrow": lambda root: pair("pfet", width=0.42, fingers=2, name="pfet_diffpair_narrow", root=root),
-    "nfet_diffpair_wide": lambda root: pair("nfet", width=12.0, fingers=6, name="nfet_diffpair_wide", root=root),
-    "pfet_diffpair_wide": lambda root: pair("pfet", width=12.0, fingers=6, name="pfet_diffpair_wide", root=root),
-    "nfet_mirror_narrow": lambda root: mirror("nfet", width=0.42, fingers=2, cascode_width=0.42, cascode_fingers=2,
-                                              bias_width=0.42, bias_fingers=2, name="nfet_mirror_narrow", root=root),
-    "pfet_mirror_narrow": lambda root: mirror("pfet", width=0.42, fingers=2, cascode_width=0.42, cascode_fingers=2,
-                                              bias_width=0.42, bias_fingers=2, name="pfet_mirror_narrow", root=root),
-    "nfet_mirror_wide": lambda root: mirror("nfet", width=12.0, fingers=4, cascode_width=12.0, cascode_fingers=2,
-                                            bias_width=12.0, bias_fingers=4, ratio=2, name="nfet_mirror_wide", root=root),
-    "pfet_mirror_wide": lambda root: mirror("pfet", width=12.0, fingers=4, cascode_width=12.0, cascode_fingers=2,
-                                            bias_width=12.0, bias_fingers=4, ratio=2, name="pfet_mirror_wide", root=root),
-    "ptap_ring": lambda root: ptap_ring(root=root),
-    "ntap_ring": lambda root: ntap_ring(root=root),
-    "ptap_strip": lambda root: ptap_strip(root=root),
-    "ntap_strip": lambda root: ntap_strip(root=root),
+    "nfet_mirror": (mirror, {"device": "nfet", "width": 4.0, "fingers": 2, "cascode_width": 6.0,
+                             "cascode_fingers": 8, "bias_width": 0.5, "bias_fingers": 2}),
+    "pfet_mirror": (mirror, {"device": "pfet", "width": 6.0, "fingers": 2, "cascode_width": 6.0,
+                             "cascode_fingers": 8, "bias_width": 0.5, "bias_fingers": 2}),
+
+    # limit cells, so that sign-off sees each generator at both ends of its range
+    "nfet_device_narrow": (device, {"device": "nfet", **NARROW, "role": "digital"}),
+    "pfet_device_narrow": (device, {"device": "pfet", **NARROW, "role": "digital"}),
+    "nfet_device_wide": (device, {"device": "nfet", "width": 12.0, "fingers": 6, "role": "bias"}),
+    "pfet_device_wide": (device, {"device": "pfet", "width": 12.0, "fingers": 6, "role": "bias"}),
+    "nfet_diffpair_narrow": (pair, {"device": "nfet", **NARROW}),
+    "pfet_diffpair_narrow": (pair, {"device": "pfet", **NARROW}),
+    "nfet_diffpair_wide": (pair, {"device": "nfet", "width": 12.0, "fingers": 6}),
+    "pfet_diffpair_wide": (pair, {"device": "pfet", "width": 12.0, "fingers": 6}),
+    "nfet_mirror_narrow": (mirror, {"device": "nfet", **MIRROR_NARROW}),
+    "pfet_mirror_narrow": (mirror, {"device": "pfet", **MIRROR_NARROW}),
+    "nfet_mirror_wide": (mirror, {"device": "nfet", **MIRROR_WIDE}),
+    "pfet_mirror_wide": (mirror, {"device": "pfet", **MIRROR_WIDE}),
+
+    "ptap_ring": (ptap_ring, {}),
+    "ntap_ring": (ntap_ring, {}),
+    "ptap_strip": (ptap_strip, {}),
+    "ntap_strip": (ntap_strip, {}),
 }
+
+
+def build(name, root):
+    """Write one library cell under root."""
+    generator, params = CELLS[name]
+    return generator(name=name, root=root, **params)
+
+
+LIBRARY = {name: partial(build, name) for name in CELLS}
 
 
 def main(argv=None):
