@@ -261,14 +261,14 @@ def test_tap_has_body_implant_and_well(build, kind, fingers, role):
 
 
 @sweep
-def test_pins_sit_on_met1(build, kind, fingers, role):
+def test_pins_sit_on_their_metal(build, kind, fingers, role):
     view = build(kind, fingers, role).view
-    labels = view.texts("met1.label")
-    met1 = view.region("met1")
-
-    assert view.strings("met1.label") == ["B", "D", "G", "S"]
-    for pin in "DGSB":
-        assert labels.with_text(pin, False).interacting(met1).count() == 1
+    assert view.strings("met1.label") == ["B"]
+    assert view.strings("met2.label") == ["D", "G", "S"]
+    for metal, pins in (("met1", "B"), ("met2", "DGS")):
+        labels = view.texts(f"{metal}.label")
+        for pin in pins:
+            assert labels.with_text(pin, False).interacting(view.region(metal)).count() == 1
 
 
 @sweep
@@ -294,16 +294,18 @@ def test_every_met1_piece_meets_its_area(tmp_path, readback, kind, role):
 
 
 @pytest.mark.parametrize("kind", ["nfet", "pfet"])
-def test_tie_surrounds_diffusion_on_three_sides(tmp_path, readback, kind):
+def test_tie_ring_surrounds_diffusion(tmp_path, readback, kind):
     device(kind, width=12.0, fingers=6, role="bias", name="wide", root=tmp_path)
     view = readback(tmp_path / "gds" / "wide.gds")
     tap = view.region("tap").merged()
     diffusion = view.region("diff").bbox()
 
-    # one tap in a U, reaching below the diffusion and past both ends
+    # one closed tap ring with the diffusion in its opening
     assert tap.count() == 1
-    box = tap.bbox()
-    assert box.left < diffusion.left and box.right > diffusion.right and box.bottom < diffusion.bottom
+    ring = next(tap.each())
+    assert ring.holes() == 1
+    opening = kdb.Region(kdb.Polygon(list(ring.each_point_hole(0))))
+    assert (kdb.Region(diffusion) - opening).is_empty()
 
     # farthest diffusion corner to its nearest tap, within the 15 um of LU.2 and LU.3
     corners = [(diffusion.left, diffusion.top), (diffusion.right, diffusion.top),

@@ -2,11 +2,9 @@
 
 from fractions import Fraction
 
-from sanecells.draw import Drawing
-from sanecells.netlist import Subcircuit
-from sanecells.primitives import Cell, ParameterError
+from sanecells.primitives import ParameterError
 from sanecells.primitives.device import check
-from sanecells.primitives.row import Transistor, common_source_segment, draw_row, plain_segment
+from sanecells.primitives.row import Transistor, common_source_segment, draw_cell, plain_segment
 
 PORTS = ("IN", "OUT", "BIAS", "RAIL", "B")
 
@@ -49,8 +47,6 @@ def draw_mirror(device="nfet", width=4.0, fingers=2, cascode_width=4.0, cascode_
     output_cascode_fingers = _scaled(cascode_fingers, ratio, "output cascode")
     name = name or (f"{kind}_mirror_{ratio.numerator}to{ratio.denominator}_w{w}_nf{fingers}"
                     f"_c{cascode_w}_nf{cascode_fingers}_b{bias_w}_nf{bias_fingers}")
-    drawing = Drawing(name)
-
     # input cascode, centroid pair, output cascode, bias diode
     segments = [
         plain_segment(Transistor("MC1", "IN", "BIAS", "SIN"), cascode_w, cascode_l, "cascode",
@@ -63,12 +59,7 @@ def draw_mirror(device="nfet", width=4.0, fingers=2, cascode_width=4.0, cascode_
         plain_segment(Transistor("MB", "BIAS", "BIAS", "RAIL"), bias_w, bias_l, "bias",
                       bias_fingers),
     ]
-    row = draw_row(drawing, kind, model, segments, CHANNELS)
-
-    for net in PORTS[:-1]:
-        drawing.pin("met2", net, row.tracks[net])
-    drawing.pin("met1", "B", row.ring[0])
-    return Cell(drawing, Subcircuit(name, PORTS, row.devices))
+    return draw_cell(name, kind, model, segments, CHANNELS, PORTS)
 
 
 def mirror(device="nfet", width=4.0, fingers=2, cascode_width=4.0, cascode_fingers=2,

@@ -1,10 +1,7 @@
 """Differential pair"""
 
-from sanecells.draw import Drawing
-from sanecells.netlist import Subcircuit
-from sanecells.primitives import Cell
 from sanecells.primitives.device import check
-from sanecells.primitives.row import Transistor, common_source_segment, draw_row
+from sanecells.primitives.row import Transistor, common_source_segment, draw_cell
 
 PORTS = ("DA", "GA", "DB", "GB", "S", "B")
 
@@ -20,17 +17,10 @@ def draw_pair(device="nfet", width=4.5, fingers=4, name=None):
     """
     kind, model, w, l = check(device, width, fingers, "pair")
     name = name or f"{kind}_pair_w{w}_nf{fingers}"
-    drawing = Drawing(name)
-
     first = Transistor("MA", "DA", "GA", "S")
     second = Transistor("MB", "DB", "GB", "S")
     segment = common_source_segment(first, second, w, l, "pair", (fingers, fingers))
-    row = draw_row(drawing, kind, model, [segment], CHANNELS)
-
-    for net in PORTS[:-1]:
-        drawing.pin("met2", net, row.tracks[net])
-    drawing.pin("met1", "B", row.ring[0])
-    return Cell(drawing, Subcircuit(name, PORTS, row.devices))
+    return draw_cell(name, kind, model, [segment], CHANNELS, PORTS)
 
 
 def pair(device="nfet", width=4.5, fingers=4, name=None, root=None):

@@ -3,11 +3,13 @@
 from dataclasses import dataclass, field
 
 from sanecells import kit
-from sanecells.draw import Box, cut_array, snap_down, snap_up, stack_to_met1
-from sanecells.netlist import Device, format_um
-from sanecells.primitives.device import BODY
+from sanecells.draw import Box, Drawing, cut_array, snap_down, snap_up, stack_to_met1
+from sanecells.netlist import Device, Subcircuit, format_um
+from sanecells.primitives import Cell
 from sanecells.primitives.ties import draw_taps, ring_boxes
 from sanecells.rules import RULES, STYLE
+
+BODY = {"nfet": "p", "pfet": "n"}
 
 # Gate edge to gate edge: the contacted extension and poly.4 to the dummy
 EXTENSION = snap_up(STYLE["diffusion_extension"])
@@ -317,3 +319,15 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B"):
         drawing.box("hvi.drawing", well)
 
     return Row({net: track for net, (_, track) in tracks.items()}, ring, list(devices.values()))
+
+
+def draw_cell(name, kind, model, segments, channels, ports, body_net="B"):
+    """A cell of one row, its pins on their tracks and the body pin on the ring."""
+    drawing = Drawing(name)
+    row = draw_row(drawing, kind, model, segments, channels, body_net)
+    for net in ports:
+        if net == body_net:
+            drawing.pin("met1", net, row.ring[0])
+        else:
+            drawing.pin("met2", net, row.tracks[net])
+    return Cell(drawing, Subcircuit(name, tuple(ports), row.devices))

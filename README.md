@@ -40,7 +40,7 @@ make signoff    # builds every cell, then runs signoff on every configuration in
 
 | Cell | Generator | Contents |
 |---|---|---|
-| nfet_device | `device("nfet", width=4.0, fingers=2, role="mirror")` | NMOS, two 4 um fingers at 4F (2 um), drain in the middle, dummy poly and p-tap ties on both sides |
+| nfet_device | `device("nfet", width=4.0, fingers=2, role="mirror")` | NMOS, two 4 um fingers at 4F (2 um), drain in the middle, dummy poly at both ends, in a p-tap ring |
 | pfet_device | `device("pfet", width=4.0, fingers=2, role="mirror")` | the same PMOS in its own n-well, 2 um or more from the well edge |
 | nfet_device_narrow, pfet_device_narrow | `device(..., width=0.42, fingers=2, role="digital")` | the narrowest and shortest device, signed off as a limit cell |
 | nfet_device_wide, pfet_device_wide | `device(..., width=12.0, fingers=6, role="bias")` | the widest finger (24F) at 12F with six fingers, signed off as a limit cell |
@@ -54,27 +54,27 @@ make signoff    # builds every cell, then runs signoff on every configuration in
 | ptap_ring, ntap_ring | `ptap_ring()`, `ntap_ring()` | closed tap ring round a 5 um by 5 um opening |
 | ptap_strip, ntap_strip | `ptap_strip()`, `ntap_strip()` | straight tap strip, 5 um long |
 
-Each device has a body tie in a U (a tap strip beyond each dummy and one below the source
-bus), so that no diffusion lies more than 15 um from a tap. Device pins are D, G, S and B on
-met1. A tie cell has one pin, VSS for a p-tap and VDD for an
-n-tap, which the `net` parameter renames.
+Every device, pair and mirror sits in a closed tap ring of its body type, which is its body
+tie and its guard ring. Device pins are D, G and S on met2 and B on the ring's met1. A tie cell
+has one pin, VSS for a p-tap and VDD for an n-tap, which the `net` parameter renames.
 
 ## Device layout
 
-Gates run vertically at one poly pitch, the gate length plus 0.645 um, and the dummy stripe at
-each end sits one pitch beyond the outer gate on field oxide, so the poly is uniform as in the
-talk's section Layout from Lanny Lewyn. The diffusion reaches 0.57 um beyond each outer gate,
-twice the least contacted extension, which is the longer-than-minimum diffusion that the
-section Transistor layout rules asks for. A poly bar above the diffusion joins the gates and carries the gate pad. The
-drain bus lies above the gate pad, the source bus below the diffusion and the body tie below
-the source bus. Every source and drain column is contacted over its whole width.
+Gates run vertically at one poly pitch, the gate length plus 0.645 um, and a dummy stripe lies
+0.645 um beyond each outer gate on field oxide, as wide as the gate up to 4F, so the poly is
+uniform as in the talk's section Layout from Lanny Lewyn. The diffusion reaches 0.57 um beyond
+each outer gate, twice the least contacted extension, which is the longer-than-minimum
+diffusion that the section Transistor layout rules asks for. Every source and drain column is
+contacted over its whole width. A device is a row of one diffusion, drawn as the pair and the
+mirror are below: the gate bar and the D and G tracks lie above the diffusion, the S track
+below it.
 
 ## Pair and mirror layout
 
 A pair or a mirror is one row of diffusions with its routing above and below and a closed
 tap ring round it all, so that it can sit in a block of several supplies as its own guard
-ring. Each diffusion has the device pitch and dummies of the device layout. A dummy is as
-wide as the gate up to 4F, so that the 12F bias diode does not lengthen the row by two 6 um
+ring. Each diffusion has the device pitch and dummies of the device layout. The 4F cap on the
+dummy width keeps the 12F bias diode of a mirror from lengthening the row by two 6 um
 stripes. Gates of one net are joined by a poly bar above or below the diffusion, on the side
 of the net's track. Every source and drain column and every gate pad rises on met1 to a
 horizontal met2 track of its net, which spans the row and carries the pin label.
