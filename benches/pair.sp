@@ -21,8 +21,9 @@ Xppair dap ga dbp cm sp sup pfet_diffpair
 .control
 * Sweep gate A across both pairs and find where the drain currents balance.
 * An open-loop sweep is used because a high-gain loop on gate A settled at
-* false operating points in some mismatch samples.
-dc vid -60m 60m 0.2m
+* false operating points in some mismatch samples. The sweep spans 300 mV each
+* way, so that only a gross fault leaves the balance outside it.
+dc vid -300m 300m 0.25m
 let nfet_balance = i(vdan) - i(vdbn)
 let pfet_balance = i(vdap) - i(vdbp)
 meas dc nfet_offset find v(id) when nfet_balance=0

@@ -48,7 +48,8 @@ def test_style_checker_passes(built, kind):
     assert report.passed
 
 
-@pytest.mark.parametrize("ratio, output, cascode", [(1, 4, 4), (2, 8, 8), ("1/2", 2, 2), (0.5, 2, 2)])
+@pytest.mark.parametrize("ratio, output, cascode", [(1, 4, 4), (2, 8, 8), ("1/2", 2, 2), (0.5, 2, 2),
+                                                    ("0.5", 2, 2), (16, 64, 64)])
 def test_ratio_scales_the_output_side(ratio, output, cascode):
     devices = instances(draw_mirror("nfet", fingers=4, cascode_fingers=4, ratio=ratio).subcircuit.text())
     assert devices["XM1"][2]["nf"] == "4" and devices["XMC1"][2]["nf"] == "4"
@@ -60,6 +61,11 @@ def test_ratio_scales_the_output_side(ratio, output, cascode):
     ({"ratio": 0}, "positive"),
     ({"ratio": -1}, "positive"),
     ({"ratio": "two"}, "not a number"),
+    ({"ratio": "1_0"}, "not a number"),
+    ({"ratio": True}, "not a number"),
+    ({"ratio": float("nan")}, "not a number"),
+    ({"ratio": 0.1}, "0.2 output mirror"),
+    ({"ratio": 33}, "66 output mirror"),
     ({"ratio": 0.5}, "1 output mirror"),
     ({"ratio": 1.5}, "3 output"),
     ({"fingers": 1}, "two fingers"),

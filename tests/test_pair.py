@@ -1,6 +1,7 @@
 """Differential pair generator tests"""
 
 import klayout.db as kdb
+import numpy as np
 import pytest
 
 from conftest import instances
@@ -82,13 +83,26 @@ def test_least_and_widest_fingers_are_drawn(kind):
         assert draw_pair(kind, width=width, fingers=2).name
 
 
+def test_most_fingers_and_a_long_name_are_drawn():
+    cell = draw_pair("nfet", width=0.42, fingers=np.int64(64), name="n" * 64)
+    assert instances(cell.subcircuit.text())["XMA"][2]["nf"] == "64"
+
+
 @pytest.mark.parametrize("params, message", [
     ({"fingers": 1}, "two fingers"),
     ({"fingers": 3}, "odd"),
     ({"width": 0.415}, "no model"),
     ({"width": 12.005}, "over 24F"),
     ({"width": 1.501}, "grid"),
+    ({"width": float("inf")}, "not a finite number"),
+    ({"width": True}, "not a finite number"),
+    ({"width": "0.5"}, "not a finite number"),
+    ({"fingers": 66}, "over 64"),
+    ({"fingers": 4.0}, "not a whole number"),
     ({"device": "xfet"}, "unknown device"),
+    ({"name": "../escape"}, "cell name"),
+    ({"name": "has space"}, "cell name"),
+    ({"name": "n" * 65}, "cell name"),
 ])
 def test_bad_parameters_write_nothing(tmp_path, files_in, params, message):
     arguments = {"device": "nfet", "width": 1.5, "fingers": 2, **params}

@@ -24,6 +24,9 @@ SAMPLES = 40
 # other term widens the spread. A factor of 2 (+100% or -50%) is well outside.
 TOLERANCE = 0.35
 
+# Systematic offset of an extracted default pair, a tenth of its random sigma
+SYSTEMATIC_MV = 0.35
+
 
 def mismatch_constants(path):
     """The kit's threshold matching constant of each device, in V um."""
@@ -128,7 +131,7 @@ def built_cells(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def bench_runs():
+def bench_runs(tmp_path_factory):
     if shutil.which("signoff") is None:
         pytest.fail("the signoff command is not installed")
 
@@ -141,7 +144,11 @@ def bench_runs():
 
     # Ignore the exit status, which carries the row verdict. A void run shows up below as a missing figure.
     print((result.stdout + result.stderr).strip().splitlines()[-1:])
-    return RUNS
+
+    # keep the logs, because the next signoff sim empties the run folder
+    kept = tmp_path_factory.mktemp("pair_runs") / "pair"
+    shutil.copytree(RUNS, kept)
+    return kept
 
 
 # kit parameters
@@ -231,3 +238,16 @@ def test_offset_sigma_matches_pelgrom(kind, built_cells, bench_runs):
     measured = statistics.stdev(values)
     print(f"{cell}: sigma of {len(values)} samples {measured:.3f} mV, {measured / expected:.2f} of Pelgrom")
     assert measured == pytest.approx(expected, rel=TOLERANCE)
+
+
+def test_extracted_pairs_have_no_systematic_offset():
+    # A constant offset moves every sample alike and leaves the sigma rows blind to it
+    print("running the pair bench at tt on the extracted cells, mismatch off")
+    result = subprocess.run(["signoff", "sim", "signoff/primitives.toml", "pair", "--corner", "tt",
+                             "--samples", "0"], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    log = RUNS / "tt" / "run.log"
+    assert log.exists(), result.stdout[-2000:] + result.stderr[-2000:]
+    for kind in PAIRS:
+        offset = figure(log.read_text(), f"{kind}_offset_mv")
+        print(f"{PAIRS[kind]}: systematic offset {offset:.2e} mV")
+        assert abs(offset) < SYSTEMATIC_MV

@@ -79,3 +79,14 @@ def test_two_gate_nets_on_one_side_are_refused():
     with pytest.raises(ValueError, match="two gate nets"):
         draw_row(Drawing("x"), "nfet", "model", [segment],
                  {"top": ["GA", "GB", "DA"], "bottom": ["DB", "S"]})
+
+
+def test_sources_at_the_ends_break_a_tie():
+    # BAABBBBAAB has as many changes, but drains at both ends
+    assert centroid_fingers("A", "B", 4, 6) == (list("BBAABBAABB"), True)
+
+
+@pytest.mark.parametrize("counts", [(3, 3), (0, 2), (2, 0), (1, 1)])
+def test_odd_or_missing_finger_counts_are_refused(counts):
+    with pytest.raises(ValueError, match="cannot share drains"):
+        centroid_fingers("A", "B", *counts)

@@ -1,6 +1,9 @@
 """Primitive cell generators"""
 
+import math
+import numbers
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,8 +14,14 @@ class ParameterError(ValueError):
     pass
 
 
+# Cell names become file names and SPICE subcircuit names
+CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]{0,63}")
+
+
 def size_nm(microns, what):
     """A size parameter in um as integer nm on the grid, or a ParameterError."""
+    if isinstance(microns, bool) or not isinstance(microns, numbers.Real) or not math.isfinite(microns):
+        raise ParameterError(f"{what} = {microns!r} is not a finite number of um")
     try:
         return to_nm(microns, what)
     except (TypeError, ValueError) as error:
@@ -29,6 +38,11 @@ class Cell:
 
     drawing: object
     subcircuit: object
+
+    def __post_init__(self):
+        if not CELL_NAME.fullmatch(self.drawing.name):
+            raise ParameterError(f"cell name {self.drawing.name!r} must be a letter, then up to 63 "
+                                 "letters, digits or underscores")
 
     @property
     def name(self):

@@ -1,5 +1,7 @@
 """Two-finger device"""
 
+import numbers
+
 from sanecells import kit
 from sanecells.primitives import ParameterError, size_nm
 from sanecells.primitives.row import Transistor, draw_cell, plain_segment
@@ -11,6 +13,9 @@ PORTS = ("D", "G", "S", "B")
 CHANNELS = {"top": ["G", "D"], "bottom": ["S"]}
 
 WIDEST_F = 24
+
+# Most fingers of one device, which keeps a row within a few hundred um
+MOST_FINGERS = 64
 
 
 def _kind(device):
@@ -43,10 +48,13 @@ def gate_length(device, role, length=None):
 
 def check(device, width, fingers, role, length=None):
     kind, model = _kind(device)
-    if not isinstance(fingers, int) or isinstance(fingers, bool):
+    if not isinstance(fingers, numbers.Integral) or isinstance(fingers, bool):
         raise ParameterError(f"fingers = {fingers!r} is not a whole number")
+    fingers = int(fingers)
     if fingers < 2:
         raise ParameterError(f"fingers = {fingers}, but every device has two fingers at least")
+    if fingers > MOST_FINGERS:
+        raise ParameterError(f"fingers = {fingers} is over {MOST_FINGERS}")
     if fingers % 2:
         raise ParameterError(f"fingers = {fingers} is odd, so the drain cannot sit in the middle")
     width_nm = size_nm(width, "width")

@@ -87,6 +87,12 @@ def _palindrome(counts):
     return half + odd + half[::-1]
 
 
+def _led(counts, lead):
+    """Counts with the leading label first and empty ones left out."""
+    order = [lead] + [label for label in counts if label != lead]
+    return {label: counts[label] for label in order if counts[label] > 0}
+
+
 def centroid_fingers(first, second, first_count, second_count):
     """Fingers of two devices with a common source in common centroid.
 
@@ -97,20 +103,26 @@ def centroid_fingers(first, second, first_count, second_count):
     with the larger device at the ends. Returns the order and whether sources
     are at the ends.
     """
+    for count in (first_count, second_count):
+        if count < 2 or count % 2:
+            raise ValueError(f"{count} fingers cannot share drains in pairs")
+    halves = {first: first_count // 2, second: second_count // 2}
     candidates = []
 
     # sources at both ends: pairs throughout
-    pairs = _palindrome({first: first_count // 2, second: second_count // 2})
-    if pairs is not None:
-        candidates.append(([label for label in pairs for _ in range(2)], True))
+    for lead in (first, second):
+        pairs = _palindrome(_led(halves, lead))
+        if pairs is not None:
+            candidates.append(([label for label in pairs for _ in range(2)], True))
 
     # one finger of a device at each end, pairs between
     for end in (first, second):
-        counts = {first: first_count // 2, second: second_count // 2}
-        counts[end] -= 1
-        pairs = _palindrome({label: count for label, count in counts.items() if count > 0})
-        if pairs is not None:
-            candidates.append(([end] + [label for label in pairs for _ in range(2)] + [end], False))
+        inner = dict(halves)
+        inner[end] -= 1
+        for lead in (first, second):
+            pairs = _palindrome(_led(inner, lead))
+            if pairs is not None:
+                candidates.append(([end] + [label for label in pairs for _ in range(2)] + [end], False))
 
     counts = {first: first_count, second: second_count}
 
