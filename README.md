@@ -85,6 +85,12 @@ possible orders the one with most changes between the devices is drawn (ABBA for
 each, ABBAABBA for four). Unequal finger counts, as in a mirror with a ratio, keep the same
 symmetry, for example BBAABB for two fingers against four.
 
+Common centroid balances the threshold gradient, not every parasitic. In ABBA and ABBAABBA
+the two end columns are drains of A, so DA carries more drain junction than DB (8.0 um2
+against 5.8 um2 in the extracted nfet_diffpair), and DA's track lies above the row while DB's
+lies below it beside S. The DC offset is not affected, but a dynamic comparator sees the
+difference.
+
 | Cell | Row, left to right | Tracks above | Tracks below |
 |---|---|---|---|
 | pair | MA and MB in common centroid | GA, DA | GB, DB, S |
