@@ -86,8 +86,9 @@ each, ABBAABBA for four). Unequal finger counts, as in a mirror with a ratio, ke
 symmetry, for example BBAABB for two fingers against four.
 
 Common centroid balances the threshold gradient, not every parasitic. In ABBA and ABBAABBA
-the two end columns are drains of A, so DA carries more drain junction than DB (8.0 um2
-against 5.8 um2 in the extracted nfet_diffpair), and DA's track lies above the row while DB's
+the two end columns are drains of A, so DA carries more drain junction than DB. In the
+netlist that `signoff extract signoff/primitives.toml nfet_diffpair` writes, the drain areas
+add up to 8.0 um2 on DA and 5.8 um2 on DB. DA's track lies above the row while DB's
 lies below it beside S. The DC offset is not affected, but a dynamic comparator sees the
 difference.
 
