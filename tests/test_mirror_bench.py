@@ -7,7 +7,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
-from conftest import printed, run_case
+from conftest import instances, printed, run_case
 
 ROOT = Path(__file__).resolve().parent.parent
 LOG = ROOT / "build" / "signoff" / "primitives.sim.mirror" / "spec" / "mirror" / "tt" / "run.log"
@@ -21,18 +21,12 @@ BIAS = {"nfet": 25e-9, "pfet": 40e-9}
 
 def cell_sizes(netlist):
     """The w, l and nf of each of the five devices in a mirror subcircuit."""
-    sizes = {}
-    for line in netlist.splitlines():
-        fields = line.split()
-        if not fields or not fields[0].upper().startswith("X"):
-            continue
-        name = fields[0][1:].upper()
-        if name in DEVICES:
-            values = dict(re.findall(r"(\w+)=(\S+)", line))
-            sizes[name] = {key: float(values[key]) for key in ("w", "l", "nf")}
-    if sorted(sizes) != sorted(DEVICES):
-        raise ValueError(f"expected devices {', '.join(DEVICES)}, found {', '.join(sorted(sizes))}")
-    return sizes
+    found = instances(netlist)
+    missing = [name for name in DEVICES if f"X{name}" not in found]
+    if missing:
+        raise ValueError(f"expected devices {', '.join(DEVICES)}, missing {', '.join(missing)}")
+    return {name: {key: float(found[f"X{name}"][2][key]) for key in ("w", "l", "nf")}
+            for name in DEVICES}
 
 
 def cell_netlist(kind, root):
