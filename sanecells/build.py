@@ -5,6 +5,7 @@ from functools import partial
 
 from sanecells.primitives import build_dir
 from sanecells.primitives.device import device
+from sanecells.primitives.mim import mim_array
 from sanecells.primitives.mirror import mirror
 from sanecells.primitives.pair import pair
 from sanecells.primitives.ties import ntap_ring, ntap_strip, ptap_ring, ptap_strip
@@ -43,6 +44,19 @@ CELLS = {
     "pfet_mirror_narrow": (mirror, {"device": "pfet", **MIRROR_NARROW}),
     "nfet_mirror_wide": (mirror, {"device": "nfet", **MIRROR_WIDE}),
     "pfet_mirror_wide": (mirror, {"device": "pfet", **MIRROR_WIDE}),
+
+    # four 4 um MiM units, with a dummy ring and without one
+    "mim_array": (mim_array, {"unit_width": 4.0, "unit_length": 4.0, "rows": 2, "columns": 2, "ring": True}),
+    "mim_plate": (mim_array, {"unit_width": 4.0, "unit_length": 4.0, "rows": 2, "columns": 2, "ring": False}),
+
+    # limit cells: the least unit in a ring, and oblong units in a row
+    "mim_array_narrow": (mim_array, {"unit_width": 1.0, "unit_length": 1.0, "rows": 1, "columns": 1,
+                                     "ring": True}),
+    "mim_plate_oblong": (mim_array, {"unit_width": 2.0, "unit_length": 5.0, "rows": 1, "columns": 3,
+                                     "ring": False}),
+
+    # the neuron's 0.67 pF membrane: four 9 um units on one bottom plate
+    "mim_plate_wide": (mim_array, {"unit_width": 9.0, "unit_length": 9.0, "rows": 2, "columns": 2, "ring": False}),
 
     "ptap_ring": (ptap_ring, {}),
     "ntap_ring": (ntap_ring, {}),

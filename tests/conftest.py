@@ -111,8 +111,12 @@ def instances(text):
     found = {}
     for line in text.splitlines():
         words = line.split()
-        if words and words[0].startswith("X"):
-            found[words[0]] = (words[1:5], words[5], dict(word.split("=") for word in words[6:]))
+        if not words or not words[0].startswith("X"):
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        if len(plain) < 2:
+            raise ValueError(f"device line without terminals and model: {line!r}")
+        found[words[0]] = (plain[:-1], plain[-1], dict(word.split("=", 1) for word in words[1:] if "=" in word))
     return found
 
 
