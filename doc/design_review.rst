@@ -52,7 +52,10 @@ First review
        plate without a dummy ring. Their size includes the 0.15 um that the
        kit model adds to each side of a unit.
      - Floorplan bounding box before the full layout
-       (``neuron:layout:floorplan``). ``neuron:spec:cell_area``.
+       (``neuron:layout:floorplan``). ``neuron:spec:cell_area``. The
+       membrane as drawn in four 9 um units (mim_plate_wide) takes
+       365.6 um2, the figure mim_plate_wide.area_um2 of
+       ``signoff run signoff/primitives.toml``.
    * - R4
      - A 0.2 nA leak mirrored from 100 nA in one 1:500 step needs 840 um2 of
        reference gate. A reset switch of two 3 um fingers adds 0.6 nA of
@@ -160,7 +163,8 @@ First review
      - minor
      - The row compares the extracted array with the same number of kit
        cap_mim_m3_1 units of the drawn size.
-     - ``primitives:spec:mim_capacitance_error``.
+     - ``primitives:spec:mim_capacitance_error``, 3.73% at worst (mim_array)
+       in ``signoff run signoff/primitives.toml``.
    * - R17
      - A SPIKE that rests high has no rising edge, so a count of rising edges
        reads 0.

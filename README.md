@@ -53,6 +53,10 @@ make signoff    # builds every cell, then runs signoff on every configuration in
 | nfet_mirror_wide, pfet_mirror_wide | every finger 12 um, `ratio=2` | limit cells |
 | ptap_ring, ntap_ring | `ptap_ring()`, `ntap_ring()` | closed tap ring round a 5 um by 5 um opening |
 | ptap_strip, ntap_strip | `ptap_strip()`, `ntap_strip()` | straight tap strip, 5 um long |
+| mim_array | `mim_array(unit_width=4.0, unit_length=4.0, rows=2, columns=2, ring=True)` | four 4 um MiM units in parallel (137.8 fF) inside a ring of twelve dummy units |
+| mim_plate | `mim_array(unit_width=4.0, unit_length=4.0, rows=2, columns=2, ring=False)` | the same four units on one bottom plate, without the ring |
+| mim_plate_wide | `mim_array(unit_width=9.0, unit_length=9.0, rows=2, columns=2)` | the neuron's 0.67 pF membrane capacitor, four 9 um units |
+| mim_array_narrow, mim_plate_oblong | one 1 um unit in a ring; three 2 um x 5 um units in a row | limit cells |
 
 Every device, pair and mirror sits in a closed tap ring of its body type, which is its body
 tie and its guard ring. Device pins are D, G and S on met2 and B on the ring's met1. A tie cell
@@ -109,6 +113,46 @@ the ring, on met1. The other pins are on met2.
 | MC2 (output cascode) | OUT | BIAS | SOUT | 2F |
 | MB (cascode bias diode) | BIAS | BIAS | RAIL | 12F |
 
+## MiM arrays
+
+A MiM array is a grid of sky130_fd_pr__cap_mim_m3_1 units in parallel. All units sit on one
+met3 bottom plate, which reaches 0.14 um beyond the outer units (capm.3), and are 0.84 um
+apart (capm.2a). Because the plate is shared, no met3 inside the cell is unrelated to a
+capm. In a block, keep other met3 1.2 um or more from the plate's edge, so that it lies
+1.34 um from the capm (Magic's capm.11).
+
+The top plates are contacted by a column of via3 in each unit, 0.14 um inside the capm
+(capm.4), under a met4 stripe down the middle of each column of units. A met4 strap along
+the lower edge of the first row joins the stripes. In Magic's extraction, met4 over a capm
+adds capacitance between the plates, so the top plates are joined by narrow stripes rather
+than covered with met4.
+
+With `ring=True`, a ring of dummy units of the same size and gap surrounds the array, so
+that every active unit has the same neighbours. A dummy has both plates on BOT: a met4 strip
+along its outer side holds its via3 row, and the strips of neighbouring dummies join across
+the gaps, where via3 lands on the bottom plate. TOP leaves the ring by a 0.3 um met4 lead in
+the gap left of the first active column, down to the lower edge, and the strips stop on
+either side of it.
+
+| Pin | Layer | Terminal of each unit |
+|---|---|---|
+| TOP | met4, on the lead's lower end with a ring, on the first stripe without one | c0, the top plate (capm) |
+| BOT | met3, along the plate's left edge | c1, the bottom plate |
+
+The kit's model gives each unit 2 fF/um2 x (w + 0.15 um) x (l + 0.15 um). The table below
+is printed by `python3 -m sanecells.primitives.mim`, which draws each capacitor of the
+neuron with and without the ring and takes its bounding box.
+
+| Capacitor | Units | Kit model (fF) | Area without ring (um2) | Area with ring (um2) |
+|---|---|---|---|---|
+| membrane, 0.67 pF | 2 x 2 of 9 um x 9 um | 669.8 | 365.6 | 1505.4 |
+| membrane, 0.67 pF | 1 x 1 of 18.15 um x 18.15 um | 669.8 | 339.7 | 3182.1 |
+| refractory timer, 20 fF | 1 x 1 of 3.01 um x 3.01 um | 20.0 | 10.8 | 120.8 |
+
+A ring costs one unit and one gap on every side, so it pays only where capacitors must
+match, and the neuron's capacitors, whose absolute value alone matters, are drawn without
+one.
+
 ## Characterisation
 
 The figures below come from `signoff run signoff/primitives.toml` on the extracted default
@@ -119,6 +163,7 @@ cells, the pair at tt with 40 mismatch samples and the mirror at all seven corne
 | nfet_pair_offset_sigma | benches/pair.sp, 1 uA tail | 3.26 mV | 5 mV |
 | pfet_pair_offset_sigma | benches/pair.sp, 1 uA tail | 3.72 mV | 5 mV |
 | mirror_ratio_error | benches/mirror.sp, 10 nA and 100 nA, OUT at 0.5 V, 1.65 V and 2.8 V | 0.37% worst, pfet_mirror at ss, -40 C | 1% |
+| mim_capacitance_error | benches/mim.sp, extracted against the same kit units | mim_array 3.73%, mim_plate 2.23%, mim_plate_wide 1.04% | 5% |
 
 The pair bench sweeps gate A against gate B and prints gate A less gate B where the two
 drain currents are equal, with the drains held at fixed voltages. The kit varies only the
@@ -129,6 +174,17 @@ The sizes come from `benches/studies/mirror_sizing.sp`, which you run with
 `sh benches/studies/run.sh benches/studies/mirror_sizing.sp tt:27 ss:-40 ...`. At the neuron's
 25 nA the pfet_mirror reaches 0.70% at ss, -40 C in that study, because M1 and M2 keep only
 about three thermal voltages of VDS.
+
+The mim bench drives each top plate with 1 V of AC at 1 MHz, holds the bottom plate at
+ground through a 0 V source, and takes the capacitance from that source's current, so the
+capacitance from either plate to the substrate is left out. On the extracted cells it reads
+142.92 fF for mim_array, 140.86 fF for mim_plate and 676.77 fF for mim_plate_wide, against
+137.78 fF and 669.78 fF for the kit units. The difference is the capacitance that Magic
+extracts between the two plates' wiring (5.14 fF, 3.08 fF and 6.99 fF). The ring adds
+2.06 fF to the four units, with its lead and its dummies. signoff simulates every
+corner with typical capacitors, so the three errors are the same at all seven. The kit's
+cap_low parameters (1.78 fF/um2, 0.055 um) give 117.1 fF for four 4 um units by hand, at
+which the array's 5.14 fF would read 4.4%.
 
 ## Using the generators
 
@@ -161,6 +217,16 @@ fingers from 2 to 64, and a cell name is a letter followed by up to 63 letters, 
 underscores, because it names the files and the subcircuit. Bad parameters raise
 `ParameterError` and write nothing. A missing kit, an unknown device or a garbled model file
 raises `KitError`.
+
+```python
+from sanecells.primitives.mim import mim_array
+
+mim_array(unit_width=9.0, unit_length=9.0, rows=2, columns=2, name="membrane")      # 0.67 pF
+mim_array(unit_width=2.0, unit_length=2.0, rows=4, columns=4, ring=True, name="matched")
+```
+
+`unit_width` (along x) and `unit_length` (along y) are in um, 1 um or more (capm.1), and
+`rows` and `columns` are whole numbers from 1, with 1024 units at most.
 
 Each device carries a role label (text on layer 200/0, which the kit does not use) for the
 style checker. All coordinates are integer nm on the 5 nm grid.
