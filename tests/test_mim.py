@@ -102,6 +102,8 @@ def test_one_call_writes_one_gds_and_one_subcircuit(tmp_path, files_in):
     ({"unit_width": 0.995}, "unit_width"),
     ({"unit_length": 0.995}, "unit_length"),
     ({"unit_width": 1.002}, "unit_width"),
+    ({"unit_width": 100.005}, "unit_width"),
+    ({"unit_length": 100.005}, "unit_length"),
     ({"unit_width": float("inf")}, "unit_width"),
     ({"unit_length": "4"}, "unit_length"),
     ({"rows": 0}, "rows"),
@@ -120,6 +122,7 @@ def test_limits_themselves_are_drawn():
     print("drawing the least unit in a ring and 1024 units")
     assert len(boxes(draw_mim(1.0, 1.0, 1, 1, ring=True), CAPM)) == 9
     assert len(boxes(draw_mim(1.0, 1.0, 32, 32), CAPM)) == 1024
+    assert len(boxes(draw_mim(100.0, 1.0, 1, 1), CAPM)) == 1
 
 
 def test_hand_figure_adds_0p15_um_to_each_dimension():

@@ -23,6 +23,9 @@ LEAD_SPACE = RULES["m4.2"]
 STRIPE = VIA + 2 * RULES["m4.3"]
 MOST_UNITS = 1024
 
+# Neither deck bounds a unit, but a larger one is no longer a unit, and its via3 fill grows as its area
+LARGEST_UNIT = 100000
+
 # Hand figure: 2 fF/um2 over the unit grown by 0.15 um, the kit model's area and edge terms together
 HAND_DENSITY_FF = 2.0
 HAND_GROWTH = 150
@@ -50,6 +53,8 @@ def check(unit_width, unit_length, rows, columns):
         if value < least:
             raise ParameterError(f"{what} = {value / 1000} um is under the least MiM unit of "
                                  f"{least / 1000} um (capm.1)")
+        if value > LARGEST_UNIT:
+            raise ParameterError(f"{what} = {value / 1000} um is over the largest unit of {LARGEST_UNIT / 1000} um")
     rows = _count(rows, "rows")
     columns = _count(columns, "columns")
     if rows * columns > MOST_UNITS:

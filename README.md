@@ -225,7 +225,7 @@ mim_array(unit_width=9.0, unit_length=9.0, rows=2, columns=2, name="membrane")  
 mim_array(unit_width=2.0, unit_length=2.0, rows=4, columns=4, ring=True, name="matched")
 ```
 
-`unit_width` (along x) and `unit_length` (along y) are in um, 1 um or more (capm.1), and
+`unit_width` (along x) and `unit_length` (along y) are in um, from 1 um (capm.1) to 100 um, and
 `rows` and `columns` are whole numbers from 1, with 1024 units at most.
 
 Each device carries a role label (text on layer 200/0, which the kit does not use) for the
