@@ -1,5 +1,6 @@
 """SPICE subcircuit writer"""
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -36,3 +37,17 @@ class Subcircuit:
     def write(self, path):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text(self.text())
+
+
+def spice_ff(value):
+    """A SPICE capacitance, plain or with the f suffix, in fF."""
+    text = value.lower()
+    if text.endswith("f"):
+        return float(text[:-1])
+    return float(text) * 1e15
+
+
+def capacitance_ff(netlist, first, second):
+    """The sum of the capacitors between two nets of a netlist, in fF."""
+    found = re.findall(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)", netlist, re.M)
+    return sum(spice_ff(value) for one, other, value in found if {one, other} == {first, second})

@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 from conftest import instances, printed
 
+from sanecells.netlist import capacitance_ff
 from sanecells.primitives.mim import hand_capacitance_ff
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,23 +42,10 @@ def cell_units(spice_text):
     return len(active), float(width), float(length)
 
 
-def spice_ff(value):
-    """A SPICE capacitance, plain or with the f suffix, in fF."""
-    text = value.lower()
-    if text.endswith("f"):
-        return float(text[:-1])
-    return float(text) * 1e15
-
-
 def plate_wiring_ff(netlist, cell):
     """The wiring capacitance from TOP to BOT in one extracted subcircuit, in fF."""
     start = netlist.index(f".subckt {cell} ")
-    block = netlist[start:netlist.index(".ends", start)]
-    total = 0.0
-    for name, first, second, value in re.findall(r"^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)", block, re.M):
-        if {first, second} == {"TOP", "BOT"}:
-            total += spice_ff(value)
-    return total
+    return capacitance_ff(netlist[start:netlist.index(".ends", start)], "TOP", "BOT")
 
 
 def run_bench(*options):

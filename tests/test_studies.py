@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -52,3 +53,23 @@ def test_mirror_study_keeps_the_worst_error_in_either_order(tmp_path, first, sec
     print(f"running worst of {first} and {second}")
     output = run_case(tmp_path, "worst_of_two.sp", first=first, second=second, formula=formulas[0])
     assert printed(output, "worst") == pytest.approx(0.3)
+
+
+# Magic's met4 over met3 area capacitance in the kit's tech file, in fF/um2
+MET4_OVER_MET3_FF = 0.08403
+
+
+def test_mim_cover_study_prices_the_added_met4():
+    print("running the MiM top plate study")
+    result = subprocess.run([sys.executable, "-m", "benches.studies.mim_cover"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr[-2000:]
+    stripes = printed(result.stdout, "stripes_wiring_ff")
+    covered = printed(result.stdout, "covered_wiring_ff")
+    added = printed(result.stdout, "added_met4_um2")
+
+    # by hand, the added met4 over the plate at Magic's area coefficient, fringes left out
+    hand = MET4_OVER_MET3_FF * added
+    print(f"stripes {stripes:.3f} fF, covered {covered:.3f} fF, hand {hand:.3f} fF for {added:.1f} um2")
+    assert 0.5 < stripes < covered
+    assert 0.5 * hand < covered - stripes < 2 * hand

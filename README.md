@@ -124,8 +124,9 @@ capm. In a block, keep other met3 1.2 um or more from the plate's edge, so that 
 The top plates are contacted by a column of via3 in each unit, 0.14 um inside the capm
 (capm.4), under a met4 stripe down the middle of each column of units. A met4 strap along
 the lower edge of the first row joins the stripes. In Magic's extraction, met4 over a capm
-adds capacitance between the plates, so the top plates are joined by narrow stripes rather
-than covered with met4.
+adds capacitance between the plates. With met4 over the whole of each unit, mim_plate reads
+7.34 fF between its plates' wiring, against 3.08 fF with the stripes, as printed by
+`python3 -m benches.studies.mim_cover`.
 
 With `ring=True`, a ring of dummy units of the same size and gap surrounds the array, so
 that every active unit has the same neighbours. A dummy has both plates on BOT: a met4 strip
