@@ -1,7 +1,6 @@
 """MiM capacitor array"""
 
 import numbers
-import sys
 
 from sanecells.draw import Box, Drawing, cut_array
 from sanecells.netlist import Device, Subcircuit, format_um
@@ -136,19 +135,6 @@ def _joint(first, second):
     return Box(max(lower.x1, upper.x1), lower.y2, min(lower.x2, upper.x2), upper.y1)
 
 
-def _bridge(first, second):
-    """Met4 across the gap between two neighbouring units, over their whole shared edge.
-
-    A narrower strap between two plates wider than 3 um leaves two pieces of
-    Magic's 0.4 um halo round large met4 (met4.5a) 0.04 um apart in a 0.84 um gap.
-    """
-    if first.y1 == second.y1:
-        left, right = sorted((first, second), key=lambda box: box.x1)
-        return Box(left.x2, left.y1, right.x1, left.y2)
-    lower, upper = sorted((first, second), key=lambda box: box.y1)
-    return Box(lower.x1, lower.y2, lower.x2, upper.y1)
-
-
 def draw_mim(unit_width=4.0, unit_length=4.0, rows=2, columns=2, ring=False, name=None):
     """Draw an array of MiM units in parallel, and return the cell unwritten.
 
@@ -169,7 +155,7 @@ def draw_mim(unit_width=4.0, unit_length=4.0, rows=2, columns=2, ring=False, nam
     # bottom plate under every unit
     plate = drawing.box("met3.drawing", grid.plate())
 
-    # one met4 stripe down the middle of each active column, and a strap across the first active row
+    # one met4 stripe down the middle of each active column, and a strap along the first active row
     columns_x = [grid.capm(grid.edge, column).centre[0] for column in grid.active_columns]
     bottom = grid.capm(grid.active_rows[0], grid.edge)
     top = grid.capm(grid.active_rows[-1], grid.edge)
@@ -188,7 +174,7 @@ def draw_mim(unit_width=4.0, unit_length=4.0, rows=2, columns=2, ring=False, nam
     for box in stripes + [strap] + ([lead] if ring else []):
         drawing.box("met4.drawing", box)
 
-    # units: via3 under the stripe of an active unit, over the whole of a dummy
+    # units: via3 under the stripe of an active unit, under the outer strips of a dummy
     devices, dummies = [], []
     size = {"w": format_um(width), "l": format_um(length)}
     for row, column in grid.places():
@@ -244,7 +230,7 @@ def mim_array(unit_width=4.0, unit_length=4.0, rows=2, columns=2, ring=False, na
     return cell
 
 
-# Capacitors of the neuron, by the hand figure
+# Capacitors of the neuron
 TABLE = (
     ("membrane, 0.67 pF", 9.0, 9.0, 2, 2),
     ("membrane, 0.67 pF", 18.15, 18.15, 1, 1),
@@ -254,7 +240,7 @@ TABLE = (
 
 def area_table():
     """Capacitance and drawn area of the neuron's capacitors, with and without the ring."""
-    lines = ["| Capacitor | Units | Capacitance (fF) | Area without ring (um2) | Area with ring (um2) |",
+    lines = ["| Capacitor | Units | Kit model (fF) | Area without ring (um2) | Area with ring (um2) |",
              "|---|---|---|---|---|"]
     for what, width, length, rows, columns in TABLE:
         areas = []
@@ -269,4 +255,3 @@ def area_table():
 
 if __name__ == "__main__":
     print(area_table())
-    sys.exit(0)
