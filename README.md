@@ -115,11 +115,11 @@ the ring, on met1. The other pins are on met2.
 
 ## MiM arrays
 
-A MiM array is a grid of sky130_fd_pr__cap_mim_m3_1 units in parallel. All units sit on one
-met3 bottom plate, which reaches 0.14 um beyond the outer units (capm.3), and are 0.84 um
-apart (capm.2a). Because the plate is shared, no met3 inside the cell is unrelated to a
-capm. In a block, keep other met3 1.2 um or more from the plate's edge, so that it lies
-1.34 um from the capm (Magic's capm.11).
+A MiM array is a grid of sky130_fd_pr__cap_mim_m3_1 units in parallel, which form one
+capacitor between TOP and BOT. All units sit on one met3 bottom plate, which reaches 0.14 um
+beyond the outer units (capm.3), and are 0.84 um apart (capm.2a). Because the plate is
+shared, no met3 inside the cell is unrelated to a capm. In a block, keep other met3 1.2 um
+or more from the plate's edge, so that it lies 1.34 um from the capm (Magic's capm.11).
 
 The top plates are contacted by a column of via3 in each unit, 0.14 um inside the capm
 (capm.4), under a met4 stripe down the middle of each column of units. A met4 strap along
