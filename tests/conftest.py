@@ -1,5 +1,6 @@
 """Shared test fixtures"""
 
+import math
 import os
 import re
 import shutil
@@ -121,11 +122,14 @@ def instances(text):
 
 
 def printed(text, name):
-    """The one value that a deck printed as 'name = value'."""
+    """The one finite value that a deck printed as 'name = value'."""
     values = re.findall(rf"^{re.escape(name)} = (\S+)$", text, re.M)
     if len(values) != 1:
         raise ValueError(f"{name} printed {len(values)} times")
-    return float(values[0])
+    value = float(values[0])
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is {value}")
+    return value
 
 
 def run_case(folder, case, **values):

@@ -1,6 +1,5 @@
 """MiM bench against the hand figure and the extracted wiring"""
 
-import math
 import re
 import shutil
 import subprocess
@@ -58,13 +57,6 @@ def run_bench(*options):
     return LOG.read_text()
 
 
-def figure(log, name):
-    value = printed(log, name)
-    if not math.isfinite(value):
-        raise ValueError(f"{name} is {value}")
-    return value
-
-
 def test_kit_units_fail_on_a_missing_or_garbled_deck():
     with pytest.raises(ValueError):
         kit_units("Vta ta 0 dc 0 ac 1\n", "Xak")
@@ -73,7 +65,7 @@ def test_kit_units_fail_on_a_missing_or_garbled_deck():
     with pytest.raises(ValueError):
         kit_units("Xak1 t b sky130_fd_pr__cap_mim_m3_1 w=4\n", "Xak")
     with pytest.raises(ValueError):
-        figure("array_ff = nan\n", "array_ff")
+        printed("array_ff = nan\n", "array_ff")
 
 
 def test_plate_wiring_adds_only_top_to_bottom():
@@ -97,16 +89,16 @@ def test_deck_places_the_units_of_each_cell(tmp_path):
         assert kit_units(deck, prefix) == drawn
 
 
-def test_schematic_capacitance_is_the_hand_figure():
+def test_schematic_capacitance_is_the_hand_printed():
     print("running the mim bench at tt on the schematic")
     log = run_bench("--schematic")
     for cell, (short, _) in CELLS.items():
         count, width, length = cell_units((ROOT / "build" / "spice" / f"{cell}.spice").read_text())
         hand = hand_capacitance_ff(round(width * 1000), round(length * 1000), count)
-        bench = figure(log, f"{short}_ff")
+        bench = printed(log, f"{short}_ff")
         print(f"{cell}: bench {bench:.3f} fF, hand {hand:.3f} fF")
         assert bench == pytest.approx(hand, rel=0.005)
-        assert figure(log, f"{short}_kit_ff") == pytest.approx(hand, rel=0.005)
+        assert printed(log, f"{short}_kit_ff") == pytest.approx(hand, rel=0.005)
 
 
 def test_extracted_capacitance_is_the_units_and_the_wiring():
@@ -117,8 +109,8 @@ def test_extracted_capacitance_is_the_units_and_the_wiring():
         count, width, length = cell_units((ROOT / "build" / "spice" / f"{cell}.spice").read_text())
         hand = hand_capacitance_ff(round(width * 1000), round(length * 1000), count)
         wiring = plate_wiring_ff(netlist, cell)
-        bench = figure(log, f"{short}_ff")
-        error = figure(log, f"{short}_error_pct")
+        bench = printed(log, f"{short}_ff")
+        error = printed(log, f"{short}_error_pct")
         print(f"{cell}: bench {bench:.3f} fF, units {hand:.3f} fF and wiring {wiring:.3f} fF, error {error:.3f}%")
         assert wiring > 0.5, "the extracted cell shows no wiring between its plates"
         assert bench == pytest.approx(hand + wiring, rel=0.002)

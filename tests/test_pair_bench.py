@@ -103,20 +103,13 @@ def pelgrom_sigma_mv(constant, areas):
     return 1e3 * constant * math.sqrt(sum(1 / area for area in areas))
 
 
-def figure(text, name):
-    value = printed(text, name)
-    if not math.isfinite(value):
-        raise ValueError(f"{name} printed as {value}")
-    return value
-
-
 def sample_figures(folder, name):
     """The figure name from every sample's run log, in sample order."""
     logs = {int(path.parent.name.rsplit("_", 1)[1]): path
             for path in Path(folder).glob("tt_sample_*/run.log")}
     if sorted(logs) != list(range(1, SAMPLES + 1)):
         raise ValueError(f"expected run logs of samples 1 to {SAMPLES} in {folder}, found {len(logs)}")
-    return [figure(logs[sample].read_text(), name) for sample in sorted(logs)]
+    return [printed(logs[sample].read_text(), name) for sample in sorted(logs)]
 
 
 @pytest.fixture(scope="module")
@@ -209,7 +202,7 @@ def test_sample_figures_are_read_in_sample_order(tmp_path):
 
 @pytest.mark.parametrize("bad", ["pfet_offset_mv = 1.5", "nfet_offset_mv = 1.5.2", "nfet_offset_mv = nan",
                                  "nfet_offset_mv = 1.5\nnfet_offset_mv = 1.5"])
-def test_sample_figures_refuse_a_missing_or_garbled_figure(tmp_path, bad):
+def test_sample_figures_refuse_a_missing_or_garbled_printed(tmp_path, bad):
     write_logs(tmp_path, ["nfet_offset_mv = 1.5"] * (SAMPLES - 1) + [bad])
     with pytest.raises(ValueError):
         sample_figures(tmp_path, "nfet_offset_mv")
@@ -248,6 +241,6 @@ def test_extracted_pairs_have_no_systematic_offset():
     log = RUNS / "tt" / "run.log"
     assert log.exists(), result.stdout[-2000:] + result.stderr[-2000:]
     for kind in PAIRS:
-        offset = figure(log.read_text(), f"{kind}_offset_mv")
+        offset = printed(log.read_text(), f"{kind}_offset_mv")
         print(f"{PAIRS[kind]}: systematic offset {offset:.2e} mV")
         assert abs(offset) < SYSTEMATIC_MV
