@@ -202,7 +202,7 @@ def test_sample_figures_are_read_in_sample_order(tmp_path):
 
 @pytest.mark.parametrize("bad", ["pfet_offset_mv = 1.5", "nfet_offset_mv = 1.5.2", "nfet_offset_mv = nan",
                                  "nfet_offset_mv = 1.5\nnfet_offset_mv = 1.5"])
-def test_sample_figures_refuse_a_missing_or_garbled_printed(tmp_path, bad):
+def test_sample_figures_refuse_a_missing_or_garbled_figure(tmp_path, bad):
     write_logs(tmp_path, ["nfet_offset_mv = 1.5"] * (SAMPLES - 1) + [bad])
     with pytest.raises(ValueError):
         sample_figures(tmp_path, "nfet_offset_mv")
