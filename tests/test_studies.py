@@ -59,9 +59,9 @@ def test_mirror_study_keeps_the_worst_error_in_either_order(tmp_path, first, sec
 MET4_OVER_MET3_FF = 0.08403
 
 
-def test_mim_cover_study_prices_the_added_met4():
-    print("running the MiM top plate study")
-    result = subprocess.run([sys.executable, "-m", "benches.studies.mim_cover"], cwd=ROOT,
+def test_mim_wiring_study_prices_the_added_met4_and_the_unit_size():
+    print("running the MiM wiring study")
+    result = subprocess.run([sys.executable, "-m", "benches.studies.mim_wiring"], cwd=ROOT,
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stderr[-2000:]
     stripes = printed(result.stdout, "stripes_wiring_ff")
@@ -73,3 +73,13 @@ def test_mim_cover_study_prices_the_added_met4():
     print(f"stripes {stripes:.3f} fF, covered {covered:.3f} fF, hand {hand:.3f} fF for {added:.1f} um2")
     assert 0.5 < stripes < covered
     assert 0.5 * hand < covered - stripes < 2 * hand
+
+    # the swept 4 um plate is mim_plate itself, and a larger unit carries less wiring for its size
+    assert printed(result.stdout, "w4_2x2_plate_wiring_pct") == pytest.approx(100 * stripes / (4 * 2 * 4.15 ** 2),
+                                                                               rel=0.002)
+    plates = [printed(result.stdout, f"w{size}_2x2_plate_wiring_pct") for size in (1, 2, 3, 4, 6, 9)]
+    rings = [printed(result.stdout, f"w{size}_2x2_ring_wiring_pct") for size in (1, 2, 3, 4, 6, 9)]
+    print("plates " + ", ".join(f"{value:.2f}%" for value in plates))
+    print("rings " + ", ".join(f"{value:.2f}%" for value in rings))
+    assert plates == sorted(plates, reverse=True)
+    assert all(ring > plate for ring, plate in zip(rings, plates))

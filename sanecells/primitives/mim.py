@@ -22,7 +22,7 @@ LEAD_SPACE = RULES["m4.2"]
 STRIPE = VIA + 2 * RULES["m4.3"]
 MOST_UNITS = 1024
 
-# Neither deck bounds a unit, but a larger one is no longer a unit, and its via3 fill grows as its area
+# Neither deck bounds a unit, but one larger than this is better drawn as several
 LARGEST_UNIT = 100000
 
 # Hand figure: 2 fF/um2 over the unit grown by 0.15 um, the kit model's area and edge terms together

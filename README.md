@@ -126,7 +126,9 @@ The top plates are contacted by a column of via3 in each unit, 0.14 um inside th
 the lower edge of the first row joins the stripes. In Magic's extraction, met4 over a capm
 adds capacitance between the plates. With met4 over the whole of each unit, mim_plate reads
 7.34 fF between its plates' wiring, against 3.08 fF with the stripes, as printed by
-`python3 -m benches.studies.mim_cover`.
+`python3 -m benches.studies.mim_wiring`. One via3 column per unit is ample for the
+nanoampere currents of the neuron, but its series resistance is higher than that of a unit
+filled with via3.
 
 With `ring=True`, a ring of dummy units of the same size and gap surrounds the array, so
 that every active unit has the same neighbours. A dummy has both plates on BOT: a met4 strip
@@ -187,6 +189,22 @@ corner with typical capacitors, so the three errors are the same at all seven. T
 cap_low parameters (1.78 fF/um2, 0.055 um) give 117.1 fF for four 4 um units by hand, at
 which the array's 5.14 fF would read 4.4%.
 
+The wiring does not shrink with the units, so small units read high. The same study
+extracts 2 x 2 arrays of square units and the neuron's 20 fF timer unit, and prints the
+wiring between the plates as a share of the kit units:
+
+| Unit | Without ring | With ring |
+|---|---|---|
+| 2 x 2 of 1 um | 7.0% | 18.1% |
+| 2 x 2 of 2 um | 4.1% | 8.2% |
+| 2 x 2 of 3 um | 2.9% | 5.1% |
+| 2 x 2 of 4 um | 2.2% | 3.7% |
+| 2 x 2 of 6 um | 1.5% | 2.3% |
+| 2 x 2 of 9 um | 1.0% | 1.5% |
+| 1 x 1 of 3.01 um (20 fF) | 2.0% | 8.5% |
+
+Arrays with a ring therefore use units of 4 um or more to stay within the 5% of the mim row.
+
 ## Using the generators
 
 ```python
@@ -227,7 +245,7 @@ mim_array(unit_width=2.0, unit_length=2.0, rows=4, columns=4, ring=True, name="m
 ```
 
 `unit_width` (along x) and `unit_length` (along y) are in um, from 1 um (capm.1) to 100 um, and
-`rows` and `columns` are whole numbers from 1, with 1024 units at most.
+`rows` and `columns` are whole numbers from 1, with 1024 active units at most.
 
 Each device carries a role label (text on layer 200/0, which the kit does not use) for the
 style checker. All coordinates are integer nm on the 5 nm grid.
