@@ -49,18 +49,14 @@ RULES = {
     "m2.6": 67600,        # met2 area in nm2
     "via3.1": 200,        # via3 size
     "via3.2": 200,        # via3 spacing
-    "m3.1": 300,
-    "m3.2": 300,
     "m4.1": 300,
     "m4.2": 300,
     "m4.3": 65,           # met4 enclosure of via3
-    "m4.5ab": 400,        # met4 spacing to met4 wider than 3 um
     "capm.1": 1000,       # least MiM unit width
     "capm.2a": 840,       # capm spacing
     "capm.3": 140,        # met3 enclosure of capm
     "capm.4": 140,        # capm enclosure of via3
     "capm.5": 140,        # capm to via3 outside it
-    "capm.11": 1340,      # capm to unrelated met3, Magic's value (0.5 um in the KLayout deck)
     "nsd.5a": 125,        # implant enclosure of diffusion
     "nsdm.1": 380,        # implant spacing
     "nsdm.2": 380,        # implant width
