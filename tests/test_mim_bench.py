@@ -1,6 +1,5 @@
 """MiM bench against the hand figure and the extracted wiring"""
 
-import re
 import shutil
 import subprocess
 from pathlib import Path
