@@ -159,7 +159,8 @@ one.
 ## Characterisation
 
 The figures below come from `signoff run signoff/primitives.toml` on the extracted default
-cells, the pair at tt with 40 mismatch samples and the mirror at all seven corners.
+cells, the pair at tt with 40 mismatch samples and the mirror and the MiM arrays at all
+seven corners.
 
 | Row | Bench | Figure | Limit |
 |---|---|---|---|
@@ -189,8 +190,8 @@ corner with typical capacitors, so the three errors are the same at all seven. T
 cap_low parameters (1.78 fF/um2, 0.055 um) give 117.1 fF for four 4 um units by hand, at
 which the array's 5.14 fF would read 4.4%.
 
-The wiring does not shrink with the units, so small units read high. The same study
-extracts 2 x 2 arrays of square units and the neuron's 20 fF timer unit, and prints the
+The wiring does not shrink with the units, so small units read high.
+`python3 -m benches.studies.mim_wiring` also extracts 2 x 2 arrays of square units and the neuron's 20 fF timer unit, and prints the
 wiring between the plates as a share of the kit units:
 
 | Unit | Without ring | With ring |
