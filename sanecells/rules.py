@@ -82,6 +82,7 @@ F_QUARTERS = {"1F": 4, "1.25F": 5, "2F": 8, "4F": 16, "12F": 48}
 ROLE_LENGTH = {
     "digital": "1F",
     "switch": "1F",
+    "hold": "4F",
     "pair": "1.25F",
     "cascode": "2F",
     "mirror": "4F",

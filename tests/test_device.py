@@ -150,6 +150,16 @@ def test_pair_length_is_drawn(tmp_path, readback):
     assert [gate.bbox().width() for gate in gates.each()] == [625, 625]
 
 
+def test_hold_role_takes_4f(tmp_path):
+    print("drawing an nfet of role hold")
+    cell = device("nfet", width=0.5, fingers=2, role="hold", name="hold", root=tmp_path)
+    _, _, _, params = subcircuit(tmp_path / "spice" / f"{cell.name}.spice")
+    assert float(params["l"]) == pytest.approx(2.0)
+
+    with pytest.raises(ParameterError, match="does not suit role 'hold'"):
+        device("nfet", width=0.5, fingers=2, length=0.5, role="hold", name="short", root=tmp_path)
+
+
 def test_cell_goes_to_build_folder_without_root(tmp_path, monkeypatch, files_in):
     monkeypatch.setenv("SANECELLS_BUILD", str(tmp_path / "library"))
     device("pfet", role="digital", name="plain")

@@ -62,6 +62,17 @@ def test_gate_length_is_measured_exactly(checked):
     assert set(checked(cases.f_lengths_fail()).measured("f_lengths")) == {635}
 
 
+def test_hold_length_is_4f(checked):
+    print("checking a hold device at 2000 nm and at 2010 nm")
+    exact = checked(cases.f_lengths_hold_pass())
+    assert exact.passed
+    assert set(exact.measured("f_lengths")) == {2000}
+
+    long = checked(cases.f_lengths_hold_fail())
+    assert rules_of(long) == {"f_lengths"}
+    assert {finding.value for finding in failing(long, "f_lengths")} == {2010}
+
+
 def test_dummy_distance_is_one_pitch(checked):
     # pitch = L + 645 nm, and the dummy is one gate length wide
     assert checked(cases.dummy_poly_pass()).measured("dummy_poly") == [2645, 2645]

@@ -104,6 +104,18 @@ def f_lengths_fail():
     return case.finish()
 
 
+def f_lengths_hold_pass():
+    case = Case("f_lengths_hold_pass")
+    device(case, length=2000, role="hold")
+    return case.finish()
+
+
+def f_lengths_hold_fail():
+    case = Case("f_lengths_hold_fail")
+    device(case, length=2010, role="hold")
+    return case.finish()
+
+
 # Two fingers
 def two_fingers_pass():
     case = Case("two_fingers_pass")

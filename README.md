@@ -230,7 +230,7 @@ be a whole number, a fraction such as `"1/2"` or a decimal, and each output coun
 out whole, even and 2 or more.
 
 The width is per finger in um, from 0.42 um to 24F (12 um). The length is taken from the role (digital and switch 1F,
-pair 1.25F, cascode 2F, mirror 4F, bias 12F), or given in um, when it must be a listed F
+pair 1.25F, cascode 2F, mirror and hold 4F, bias 12F), or given in um, when it must be a listed F
 multiple that suits the role. 1F is the least `lmin` of the device's binned models in the
 kit's combined ngspice library (0.5 um for both devices). A device has an even number of
 fingers from 2 to 64, and a cell name is a letter followed by up to 63 letters, digits or
