@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export SANECELLS_BUILD := $(BUILD)
 
-.PHONY: all cells setup style test signoff clean
+.PHONY: all cells setup sizing style test signoff clean
 
 all: cells
 
@@ -21,6 +21,13 @@ $(BUILD)/.setup: pyproject.toml
 
 cells: setup
 	$(PYTHON) -m sanecells.build
+
+# kit fits at every corner of the neuron's limits, then the sizing tables and neuron.json
+sizing: $(BUILD)/sizing/fits.json
+	$(PYTHON) -m sanecells.sizing $(BUILD)/sizing
+
+$(BUILD)/sizing/fits.json: $(BUILD)/.setup signoff/neuron.limits.toml $(wildcard sanecells/sizing/*.py)
+	$(PYTHON) -m sanecells.sizing.fits $(BUILD)/sizing --doc doc/device_fits.rst
 
 # style checker on every built cell; every cell is checked before the exit status is set
 style: cells

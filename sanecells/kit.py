@@ -1,5 +1,6 @@
 """Kit facts"""
 
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -14,6 +15,7 @@ DEVICES = {
 }
 
 MODEL_LIBRARY = "libs.tech/combined/continuous/models_fet.spice"
+GLOBALS = "libs.tech/combined/continuous/models_global.spice"
 LAYER_MAP = "libs.tech/klayout/tech/sky130A.lyp"
 
 
@@ -128,6 +130,33 @@ def f_nm(device, kit=KIT):
 
 def least_width_nm(device, kit=KIT):
     return int(round(min(wmin for _, _, wmin, _ in model_bins(device, kit)) * 1e9))
+
+
+def mismatch_constants_of_file(path):
+    """The threshold matching constant of each device in a kit parameter file, in V um."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"no kit parameter file at {path}")
+    text = path.read_text()
+
+    constants = {}
+    for kind, model in DEVICES.items():
+        name = f"sw_mm_vth0_{model}"
+        values = re.findall(rf"^\+?\s*{re.escape(name)}\s*=\s*([^\s;]+)", text, re.M)
+        if len(values) != 1:
+            raise KitError(f"{path} sets {name} {len(values)} times")
+        try:
+            value = float(values[0])
+        except ValueError:
+            raise KitError(f"{path} gives {name} as {values[0]!r}") from None
+        if not math.isfinite(value) or value <= 0:
+            raise KitError(f"{path} gives {name} as {value}")
+        constants[kind] = value
+    return constants
+
+
+def mismatch_constants(kit=KIT):
+    return mismatch_constants_of_file(kit_file(GLOBALS, kit))
 
 
 @dataclass(frozen=True)

@@ -10,11 +10,11 @@ from pathlib import Path
 import pytest
 from conftest import printed
 
-from sanecells.kit import DEVICES, kit_file
+from sanecells.kit import DEVICES, GLOBALS, KitError, kit_file
+from sanecells.kit import mismatch_constants_of_file as mismatch_constants
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "primitives.sim.pair" / "spec" / "pair"
-GLOBALS = "libs.tech/combined/continuous/models_global.spice"
 
 PAIRS = {"nfet": "nfet_diffpair", "pfet": "pfet_diffpair"}
 SAMPLES = 40
@@ -26,29 +26,6 @@ TOLERANCE = 0.35
 
 # Systematic offset of an extracted default pair, a tenth of its random sigma
 SYSTEMATIC_MV = 0.35
-
-
-def mismatch_constants(path):
-    """The kit's threshold matching constant of each device, in V um."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no kit parameter file at {path}")
-    text = path.read_text()
-
-    constants = {}
-    for kind, model in DEVICES.items():
-        name = f"sw_mm_vth0_{model}"
-        values = re.findall(rf"^\+?\s*{re.escape(name)}\s*=\s*([^\s;]+)", text, re.M)
-        if len(values) != 1:
-            raise ValueError(f"{path} sets {name} {len(values)} times")
-        try:
-            value = float(values[0])
-        except ValueError:
-            raise ValueError(f"{path} gives {name} as {values[0]!r}") from None
-        if not math.isfinite(value) or value <= 0:
-            raise ValueError(f"{path} gives {name} as {value}")
-        constants[kind] = value
-    return constants
 
 
 def subcircuit(text, cell):
@@ -152,19 +129,19 @@ def test_mismatch_constants_are_read_from_the_kit():
 
 
 def test_mismatch_constants_refuse_a_missing_file(tmp_path):
-    with pytest.raises(ValueError, match="no kit parameter file"):
+    with pytest.raises(KitError, match="no kit parameter file"):
         mismatch_constants(tmp_path / "models_global.spice")
 
 
 def test_mismatch_constants_refuse_a_garbled_file(cases):
-    with pytest.raises(ValueError, match="gives sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 as '8.2e-O3'"):
+    with pytest.raises(KitError, match="gives sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 as '8.2e-O3'"):
         mismatch_constants(cases / "garbled_global.spice")
 
 
 def test_mismatch_constants_refuse_a_missing_parameter(tmp_path):
     path = tmp_path / "models_global.spice"
     path.write_text(".param\n+ sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 = 8.200e-03\n")
-    with pytest.raises(ValueError, match="sky130_fd_pr__pfet_g5v0d10v5 0 times"):
+    with pytest.raises(KitError, match="sky130_fd_pr__pfet_g5v0d10v5 0 times"):
         mismatch_constants(path)
 
 

@@ -1,0 +1,5 @@
+"""Hand sizing of the neuron"""
+
+
+class SizingError(RuntimeError):
+    pass

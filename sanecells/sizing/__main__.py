@@ -1,0 +1,130 @@
+"""Neuron sizing tables"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from sanecells.kit import KitError
+from sanecells.sizing import SizingError
+from sanecells.sizing.fits import Fits
+from sanecells.sizing import leak
+from sanecells.sizing.neuron import AREA_LIMIT, AVDD, IBIAS, LIMITS, Neuron, record, result, spice_lines, write
+
+# Budgets printed at each corner, with their unit and format
+PRINTED = [
+    ("quiescent_ua", "quiescent current", "uA", "{:.3f}"),
+    ("leak_ratio_na", "leak by the unit ratios", "nA", "{:.3f}"),
+    ("leak_na", "leak at VTH/2, kit operating point", "nA", "{:.3f}"),
+    ("leak_sigma_pct", "leak sigma", "%", "{:.1f}"),
+    ("leak_low_na", "leak, 3 sigma low", "nA", "{:.3f}"),
+    ("sink_high_na", "VMEM sink, nominal, highest", "nA", "{:.3f}"),
+    ("sources_na", "off-current sources into VMEM", "nA", "{:.3f}"),
+    ("sink_margin_na", "least sink less sources, 0.2 V to VTH", "nA", "{:.3f}"),
+    ("offset_sigma_mv", "threshold offset sigma", "mV", "{:.2f}"),
+    ("preamp_gain", "preamplifier gain", "", "{:.2f}"),
+    ("trip_v", "timer trip point", "V", "{:.3f}"),
+    ("recharge_na", "timer recharge current", "nA", "{:.1f}"),
+    ("refractory_ns", "refractory time", "ns", "{:.0f}"),
+    ("comparator_ns", "comparator delay", "ns", "{:.0f}"),
+    ("pulse_ns", "RESET high time", "ns", "{:.0f}"),
+    ("dead_ns", "dead time", "ns", "{:.0f}"),
+    ("linearity_pct", "rate linearity, of full scale", "%", "{:.2f}"),
+    ("mirror_vds_ut", "membrane mirror VDS of M1, M2", "UT", "{:.2f}"),
+    ("mirror_headroom_v", "VMEM saturated above VTH + 0.2 V at 3.0 V", "V", "{:.3f}"),
+    ("pair_need_v", "preamplifier pair VGS + tail saturation", "V", "{:.3f}"),
+    ("fire_high_drop_v", "FIRE high, below AVDD", "V", "{:.4f}"),
+    ("fire_low_v", "FIRE low", "V", "{:.4f}"),
+    ("shifter_on_off", "DVDD inverter on over off current", "", "{:.3g}"),
+    ("spike_edge_ns", "SPIKE edge into 20 fF", "ns", "{:.2f}"),
+]
+
+
+def limit_text(name):
+    if name not in LIMITS:
+        return ""
+    sense, limit, _ = LIMITS[name]
+    if sense == "range":
+        return f"{limit[0]:g} to {limit[1]:g}"
+    return f"{'at most' if sense == 'max' else 'at least'} {limit:g}"
+
+
+def device_table(data):
+    lines = ["Devices (tt, 27 C; the mirror at 100 nA, VMEM at VTH)",
+             f"{'block':11}{'name':6}{'type':6}{'W/finger':>9}{'fingers':>8}{'L':>7}  {'role':9}"
+             f"{'current':>10}{'IC':>9}{'VGS':>8}{'headroom':>9}"]
+    for device in data["devices"]:
+        current = f"{device['current'] * 1e9:.3g} nA" if device["current"] else "-"
+        inversion = f"{device['inversion']:.3g}" if "inversion" in device else "-"
+        vgs = f"{device['vgs_v']:.3f}" if "vgs_v" in device else "-"
+        room = device.get("headroom_v")
+        room = f"{room:.3f}" if room is not None else "-"
+        lines.append(f"{device['block']:11}{device['name']:6}{device['type']:6}{device['width']:>9g}"
+                     f"{device['fingers']:>8}{device['length_f']:>7}  {device['role']:9}{current:>10}"
+                     f"{inversion:>9}{vgs:>8}{room:>9}")
+    for capacitor in data["capacitors"]:
+        lines.append(f"{capacitor['block']:11}{capacitor['name']:6}MiM {capacitor['rows']} x {capacitor['columns']} "
+                     f"of {capacitor['unit_width']:g} um x {capacitor['unit_length']:g} um, "
+                     f"{capacitor['capacitance_ff']:.1f} fF")
+    return lines
+
+
+def budget_table(data):
+    corners = data["corners"]
+    misses = {(miss["corner"], miss["budget"]) for miss in data["misses"]}
+    lines = ["Budgets at each corner (MISS marks a figure outside its limit)",
+             f"{'budget':44}{'unit':5}" + "".join(f"{corner:>10}" for corner in corners) + "  limit"]
+    for name, what, unit, form in PRINTED:
+        cells = []
+        for corner in corners:
+            text = form.format(data["budgets"][corner][name])
+            cells.append(f"{text + ('!' if (corner, name) in misses else ''):>10}")
+        lines.append(f"{what:44}{unit:5}" + "".join(cells) + f"  {limit_text(name)}")
+    currents = data["conditions"]["bench_currents_na"]
+    lines.append("")
+    lines.append("Rate in kHz, f = (I - I_leak) / (C x VTH + (I - I_leak) x t_dead)")
+    lines.append(f"{'input':49}" + "".join(f"{corner:>10}" for corner in corners))
+    for index, current in enumerate(currents):
+        lines.append(f"{current:>5g} nA{'':42}" + "".join(
+            f"{data['budgets'][corner]['rates_hz'][index] / 1e3:>10.3f}" for corner in corners))
+    return lines
+
+
+def area_table(data):
+    area = data["area"]
+    lines = ["Area from rows of the row drawer, wiring between rows left out (um2)"]
+    for block, value in area["blocks_um2"].items():
+        lines.append(f"  {block:34}{value:>9.1f}")
+    for region, value in area["regions_um2"].items():
+        lines.append(f"  {region + ', packed with ring and margin':34}{value:>9.1f}")
+    lines.append(f"  {'capacitors':34}{area['capacitors_um2']:>9.1f}")
+    lines.append(f"  {'capacitors over digital and rings':34}{-area['overlap_um2']:>9.1f}")
+    state = "MISS" if area["total_um2"] > AREA_LIMIT else "met"
+    lines.append(f"  {'total':34}{area['total_um2']:>9.1f}  at most {AREA_LIMIT:g}, {state}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sanecells.sizing")
+    parser.add_argument("folder", nargs="?", default="build/sizing", help="holds fits.json; gets neuron.json")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    try:
+        fits = Fits.read(folder / "fits.json")
+        divider = [record(device) for device in Neuron(fits).devices
+                   if device.block == "leak" or device.name == "MNB"]
+        curves = leak.points(spice_lines(divider), fits.corners, folder / "leak", IBIAS, AVDD)
+        data = result(Neuron(fits, leak_curves=curves))
+    except (SizingError, KitError) as error:
+        print(f"sizing failed: {error}", file=sys.stderr)
+        return 2
+    write(data, folder / "neuron.json")
+    print("\n".join(device_table(data) + [""] + budget_table(data) + [""] + area_table(data)))
+    print("")
+    for miss in data["misses"]:
+        print(f"MISS {miss['budget']} = {miss['figure']:.4g} at {miss['corner']}, limit {miss['limit']}")
+    print(f"{len(data['misses'])} budget(s) missed; wrote {folder / 'neuron.json'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,655 @@
+"""Hand sizing of the neuron"""
+
+import json
+import math
+import re
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from sanecells import kit
+from sanecells.netlist import format_um
+from sanecells.primitives.mim import hand_capacitance_ff
+from sanecells.sizing.area import block_areas
+from sanecells.sizing import SizingError
+from sanecells.sizing.fits import role_lengths
+
+# Operating conditions of the plan
+AVDD = 3.3
+AVDD_LOW = 3.0
+DVDD = 1.8
+VTH = 1.5
+IBIAS = 100e-9
+BENCH_CURRENTS = (2e-9, 3e-9, 5e-9, 10e-9, 20e-9, 30e-9, 50e-9, 70e-9, 100e-9)
+
+# Four synapses on IN at the code-0 limit of the synapse's own row
+SYNAPSES = 4
+SYNAPSE_CODE0 = 0.05e-9
+
+# VMEM overshoots VTH by the comparator delay times the fastest slope; keep 0.2 V above VTH
+VMEM_MARGIN = 0.2
+
+# Node capacitance by hand: gate area, plus this much for each drain and for the wiring
+DRAIN_FF = 1.0
+WIRING_FF = 2.0
+
+# Load on SPIKE for its edge time, a few gates and a short wire
+SPIKE_LOAD_FF = 20.0
+
+# Limits of the budgets: the specification's rows, the plan's budgets and the sizing's own targets
+LIMITS = {
+    "quiescent_ua": ("max", 5.0, "uA"),
+    "leak_low_na": ("min", 0.25, "nA"),
+    "sink_high_na": ("max", 0.5, "nA"),
+    "sink_margin_na": ("min", 0.0, "nA"),
+    "offset_sigma_mv": ("max", 10.0, "mV"),
+    "refractory_ns": ("max", 300.0, "ns"),
+    "pulse_ns": ("range", (20.0, 1000.0), "ns"),
+    "linearity_pct": ("max", 3.0, "% FS"),
+    "mirror_headroom_v": ("min", 0.0, "V"),
+    "mirror_vds_ut": ("min", 4.0, "UT"),
+    "pair_need_v": ("max", VTH, "V"),
+    "fire_high_drop_v": ("max", 0.2, "V"),
+    "fire_low_v": ("max", 0.2, "V"),
+    "shifter_on_off": ("min", 1000.0, ""),
+}
+AREA_LIMIT = 3000.0
+
+
+@dataclass
+class Device:
+    block: str
+    name: str
+    type: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    width: float
+    fingers: int
+    length_f: str
+    role: str
+    current: float = 0.0
+    series: int = 1
+
+    @property
+    def model(self):
+        return kit.device_name(self.type)
+
+    def length(self):
+        return role_lengths(self.type)[self.length_f]
+
+    def squares(self):
+        return self.width * self.fingers / self.length()
+
+    def area(self):
+        """Gate area in um2."""
+        return self.width * self.fingers * self.length()
+
+
+@dataclass
+class Capacitor:
+    block: str
+    name: str
+    top: str
+    bottom: str
+    unit_width: float
+    unit_length: float
+    rows: int
+    columns: int
+
+    def capacitance_ff(self):
+        return hand_capacitance_ff(self.unit_width * 1000, self.unit_length * 1000, self.rows * self.columns)
+
+
+@dataclass
+class Design:
+    """Sizes of the neuron, per finger in um."""
+
+    nbias_width: float = 4.0
+    nbias_fingers: int = 4
+    pbias_width: float = 4.0
+    pbias_fingers: int = 4
+    cascode_bias_fingers: int = 2
+    mirror_width: float = 4.0
+    mirror_fingers: int = 2
+    mirror_cascode_width: float = 4.0
+    mirror_cascode_fingers: int = 2
+    mirror_bias_width: float = 0.5
+    mirror_bias_fingers: int = 2
+    leak_copy_width: float = 4.0
+    leak_copy_fingers: int = 2
+    leak_pfet_width: float = 4.0
+    leak_pfet_units: int = 4
+    leak_nfet_width: float = 4.0
+    leak_nfet_units: int = 6
+    leak_series: int = 7
+    preamp_pair_width: float = 4.0
+    preamp_pair_fingers: int = 4
+    preamp_load_width: float = 2.0
+    preamp_load_fingers: int = 2
+    preamp_source_width: float = 3.0
+    preamp_source_fingers: int = 2
+    stage_pair_width: float = 2.0
+    stage_pair_fingers: int = 4
+    stage_load_width: float = 2.0
+    stage_load_fingers: int = 2
+    output_width: float = 1.0
+    recharge_width: float = 4.0
+    recharge_fingers: int = 4
+    detector_width: float = 4.0
+    detector_fingers: int = 2
+    switch_width: float = 0.5
+    digital_pfet_width: float = 1.0
+    membrane_unit: float = 9.0
+    timer_unit: float = 3.01
+
+
+def devices(design):
+    """Every device of the neuron with its nets, size, role and nominal current."""
+    d = design
+    nw, nnf = d.nbias_width, d.nbias_fingers
+    pw, pnf = d.pbias_width, d.pbias_fingers
+
+    def ncopy(fingers, width=nw):
+        return IBIAS * width * fingers / (nw * nnf)
+
+    def pcopy(fingers, width=pw):
+        return IBIAS * width * fingers / (pw * pnf)
+
+    # leak: an NMOS copy into a 12F PMOS diode of units, one unit out, then 4F NMOS units in parallel and in series
+    leak_copy = ncopy(d.leak_copy_fingers, d.leak_copy_width)
+    leak_first = leak_copy / d.leak_pfet_units
+    leak = leak_first / (d.leak_nfet_units * d.leak_series)
+    cascode = ncopy(d.cascode_bias_fingers)
+    source_current = pcopy(d.preamp_source_fingers, d.preamp_source_width)
+    load_current = IBIAS / 2 - source_current
+    detector = pcopy(d.detector_fingers, d.detector_width)
+    table = [
+        # bias: IBIAS into an NMOS diode, NMOS copies, and one PMOS diode of 100 nA
+        Device("bias", "MNB", "nfet", "IBIAS", "IBIAS", "VSS", "VSS", nw, nnf, "4F", "mirror", IBIAS),
+        Device("bias", "MNP", "nfet", "PBIAS", "IBIAS", "VSS", "VSS", nw, nnf, "4F", "mirror", IBIAS),
+        Device("bias", "MPB", "pfet", "PBIAS", "PBIAS", "AVDD", "AVDD", pw, pnf, "4F", "mirror", IBIAS),
+        Device("bias", "MNC", "nfet", "CBIAS", "IBIAS", "VSS", "VSS", nw, d.cascode_bias_fingers, "4F", "mirror",
+               cascode),
+
+        # membrane mirror: wide-swing cascode from IN to VMEM
+        Device("mirror", "M1", "pfet", "SIN", "IN", "AVDD", "AVDD", d.mirror_width, d.mirror_fingers, "4F",
+               "mirror", 100e-9),
+        Device("mirror", "M2", "pfet", "SOUT", "IN", "AVDD", "AVDD", d.mirror_width, d.mirror_fingers, "4F",
+               "mirror", 100e-9),
+        Device("mirror", "MC1", "pfet", "IN", "CBIAS", "SIN", "AVDD", d.mirror_cascode_width,
+               d.mirror_cascode_fingers, "2F", "cascode", 100e-9),
+        Device("mirror", "MC2", "pfet", "VMEM", "CBIAS", "SOUT", "AVDD", d.mirror_cascode_width,
+               d.mirror_cascode_fingers, "2F", "cascode", 100e-9),
+        Device("mirror", "MB", "pfet", "CBIAS", "CBIAS", "AVDD", "AVDD", d.mirror_bias_width,
+               d.mirror_bias_fingers, "12F", "bias", cascode),
+
+        # preamplifier: NMOS pair, diode loads and PMOS sources of three quarters of the current
+        Device("preamp", "MA1", "nfet", "P1", "VMEM", "T1", "VSS", d.preamp_pair_width, d.preamp_pair_fingers,
+               "1.25F", "pair", IBIAS / 2),
+        Device("preamp", "MA2", "nfet", "P2", "VTH", "T1", "VSS", d.preamp_pair_width, d.preamp_pair_fingers,
+               "1.25F", "pair", IBIAS / 2),
+        Device("preamp", "MAT", "nfet", "T1", "IBIAS", "VSS", "VSS", nw, nnf, "4F", "mirror", IBIAS),
+        Device("preamp", "MAD1", "pfet", "P1", "P1", "AVDD", "AVDD", d.preamp_load_width, d.preamp_load_fingers,
+               "4F", "mirror", load_current),
+        Device("preamp", "MAD2", "pfet", "P2", "P2", "AVDD", "AVDD", d.preamp_load_width, d.preamp_load_fingers,
+               "4F", "mirror", load_current),
+        Device("preamp", "MAS1", "pfet", "P1", "PBIAS", "AVDD", "AVDD", d.preamp_source_width,
+               d.preamp_source_fingers, "4F", "mirror", source_current),
+        Device("preamp", "MAS2", "pfet", "P2", "PBIAS", "AVDD", "AVDD", d.preamp_source_width,
+               d.preamp_source_fingers, "4F", "mirror", source_current),
+
+        # second stage: NMOS pair into a PMOS mirror, output O2
+        Device("stage", "MB1", "nfet", "O1", "P1", "T2", "VSS", d.stage_pair_width, d.stage_pair_fingers,
+               "1.25F", "pair", IBIAS / 2),
+        Device("stage", "MB2", "nfet", "O2", "P2", "T2", "VSS", d.stage_pair_width, d.stage_pair_fingers,
+               "1.25F", "pair", IBIAS / 2),
+        Device("stage", "MBT", "nfet", "T2", "IBIAS", "VSS", "VSS", nw, nnf, "4F", "mirror", IBIAS),
+        Device("stage", "MBM1", "pfet", "O1", "O1", "AVDD", "AVDD", d.stage_load_width, d.stage_load_fingers,
+               "4F", "mirror", IBIAS / 2),
+        Device("stage", "MBM2", "pfet", "O2", "O1", "AVDD", "AVDD", d.stage_load_width, d.stage_load_fingers,
+               "4F", "mirror", IBIAS / 2),
+
+        # output stage: PMOS common source into a 100 nA NMOS load
+        Device("output", "MO", "pfet", "FIRE", "O2", "AVDD", "AVDD", d.output_width, 2, "1F", "digital",
+               IBIAS),
+        Device("output", "MOL", "nfet", "FIRE", "IBIAS", "VSS", "VSS", nw, nnf, "4F", "mirror", IBIAS),
+
+        # refractory timer, detector and reset
+        Device("refractory", "MTD", "nfet", "TIMER", "FIRE", "VSS", "VSS", d.switch_width, 2, "1F", "switch"),
+        Device("refractory", "MTR", "pfet", "TIMER", "PBIAS", "AVDD", "AVDD", d.recharge_width, d.recharge_fingers,
+               "4F", "mirror", pcopy(d.recharge_fingers, d.recharge_width)),
+        Device("refractory", "MDN", "nfet", "DET", "TIMER", "VSS", "VSS", d.switch_width, 2, "1F", "digital",
+               detector),
+        Device("refractory", "MDP", "pfet", "DET", "PBIAS", "AVDD", "AVDD", d.detector_width, d.detector_fingers,
+               "4F", "mirror", detector),
+        Device("refractory", "MIAN", "nfet", "DETB", "DET", "VSS", "VSS", d.switch_width, 2, "1F", "digital"),
+        Device("refractory", "MIAP", "pfet", "DETB", "DET", "AVDD", "AVDD", d.digital_pfet_width, 2, "1F",
+               "digital"),
+        Device("refractory", "MIBN", "nfet", "RESET", "DETB", "VSS", "VSS", d.switch_width, 2, "1F", "digital"),
+        Device("refractory", "MIBP", "pfet", "RESET", "DETB", "AVDD", "AVDD", d.digital_pfet_width, 2, "1F",
+               "digital"),
+        Device("refractory", "MRS", "nfet", "VMEM", "RESET", "VSS", "VSS", d.switch_width, 2, "4F", "hold"),
+
+        # level shifter: 3.3 V inverter, then an inverter in the DVDD well
+        Device("shifter", "MLN", "nfet", "RESETB", "RESET", "VSS", "VSS", d.switch_width, 2, "1F", "digital"),
+        Device("shifter", "MLP", "pfet", "RESETB", "RESET", "AVDD", "AVDD", d.digital_pfet_width, 2, "1F",
+               "digital"),
+        Device("shifter", "MSN", "nfet", "SPIKE", "RESETB", "VSS", "VSS", d.switch_width, 2, "1F", "digital"),
+        Device("shifter", "MSP", "pfet", "SPIKE", "RESETB", "DVDD", "DVDD", d.digital_pfet_width, 2, "1F",
+               "digital"),
+    ]
+
+    # leak: 50 nA into a 12F PMOS diode of units, one unit out into a 4F NMOS diode of units, and a
+    # stack of the same units on VMEM
+    table += [
+        Device("leak", "MNK", "nfet", "KR", "IBIAS", "VSS", "VSS", d.leak_copy_width, d.leak_copy_fingers, "4F",
+               "mirror",
+               leak_copy),
+        Device("leak", "MKR", "pfet", "KR", "KR", "AVDD", "AVDD", d.leak_pfet_width, 2 * d.leak_pfet_units, "12F",
+               "bias", leak_copy),
+        Device("leak", "MKP", "pfet", "LK", "KR", "AVDD", "AVDD", d.leak_pfet_width, 2, "12F", "bias", leak_first),
+        Device("leak", "MKD", "nfet", "LK", "LK", "VSS", "VSS", d.leak_nfet_width, 2 * d.leak_nfet_units, "4F",
+               "mirror", leak_first)]
+    for index in range(d.leak_series):
+        drain = "VMEM" if index == 0 else f"L{index}"
+        source = "VSS" if index == d.leak_series - 1 else f"L{index + 1}"
+        table.append(Device("leak", f"MKS{index + 1}", "nfet", drain, "LK", source, "VSS", d.leak_nfet_width, 2,
+                            "4F", "mirror", leak, d.leak_series))
+    return table
+
+
+def capacitors(design):
+    return [Capacitor("membrane", "CM", "VMEM", "VSS", design.membrane_unit, design.membrane_unit, 2, 2),
+            Capacitor("refractory", "CT", "TIMER", "VSS", design.timer_unit, design.timer_unit, 1, 1)]
+
+
+class Neuron:
+    """The sized neuron and its budgets, from the device fits."""
+
+    def __init__(self, fits, design=None, leak_curves=None):
+        self.fits = fits
+        self.design = design or Design()
+        self.leak_curves = leak_curves
+        self.devices = devices(self.design)
+        self.capacitors = capacitors(self.design)
+        self.by_name = {device.name: device for device in self.devices}
+        if len(self.by_name) != len(self.devices):
+            raise SizingError("two devices share a name")
+        self.oxide_ff = {kind: oxide_capacitance_ff(kind) for kind in kit.DEVICES}
+        self.mismatch = kit.mismatch_constants()
+
+    # device helpers
+    def fit(self, name, corner):
+        device = self.by_name[name]
+        return self.fits(device.type, corner, device.length_f, device.width)
+
+    def squares(self, name):
+        device = self.by_name[name]
+        return device.squares() / device.series
+
+    def vgs(self, name, corner, current=None):
+        current = self.by_name[name].current if current is None else current
+        return self.fit(name, corner).vgs(self.squares(name), current)
+
+    def gm(self, name, corner, current=None):
+        current = self.by_name[name].current if current is None else current
+        return self.fit(name, corner).gm(self.squares(name), current)
+
+    def saturation(self, name, corner, current=None):
+        current = self.by_name[name].current if current is None else current
+        return self.fit(name, corner).saturation_voltage(self.squares(name), current)
+
+    def off(self, name, corner, drain):
+        return self.fit(name, corner).off_current(self.squares(name), drain)
+
+    def sigma_vt(self, name):
+        """Threshold sigma of one device in V, from the kit's matching constant."""
+        device = self.by_name[name]
+        return self.mismatch[device.type] / math.sqrt(device.area() * device.series)
+
+    def gate_ff(self, name):
+        """Gate capacitance at two thirds of the oxide capacitance, the saturated value."""
+        device = self.by_name[name]
+        return 2 / 3 * self.oxide_ff[device.type] * device.area() * device.series
+
+    def node_ff(self, gates, drains):
+        return sum(self.gate_ff(name) for name in gates) + DRAIN_FF * drains + WIRING_FF
+
+    def copied(self, reference, name, corner, drain):
+        """Current of a device on the gate of a diode, with the drain voltage of each in the fits' DIBL."""
+        diode = self.fit(reference, corner)
+        squares = self.squares(reference)
+        current = self.by_name[reference].current
+        vgs = diode.vgs(squares, current)
+        for _ in range(4):
+            vgs = diode.vgs(squares, current, vds=vgs)
+        return self.fit(name, corner).current(self.squares(name), vgs, vds=drain)
+
+    def on_resistance(self, name, corner, vgs):
+        """Drain-source resistance near zero VDS, from the saturated current at the same gate voltage."""
+        fit = self.fit(name, corner)
+        saturated = fit.swept_current(self.squares(name), vgs)
+        return (vgs - fit.vt0) / (2 * saturated)
+
+    # membrane mirror
+    def mirror_headroom(self, corner, avdd=AVDD_LOW):
+        worst = None
+        for current in (min(BENCH_CURRENTS), max(BENCH_CURRENTS)):
+            vds = self.vgs("MB", corner) - self.vgs("MC1", corner, current)
+            margin = vds - self.saturation("M1", corner, current)
+            top = avdd - vds - self.saturation("MC2", corner, current)
+            headroom = top - (VTH + VMEM_MARGIN)
+            entry = {"current_na": current * 1e9, "vds_m1_v": vds, "m1_margin_v": margin,
+                     "vds_ut": vds / corner.thermal_voltage, "vmem_top_v": top, "headroom_v": headroom,
+                     "in_v": avdd - self.vgs("M1", corner, current)}
+            if worst is None or min(headroom, margin) < min(worst["headroom_v"], worst["m1_margin_v"]):
+                worst = entry
+        return worst
+
+    # leak and the zero-input sink
+    def leak(self, corner):
+        d = self.by_name
+        nominal = d["MKS1"].current
+        slope_p = self.fit("MKR", corner).slope * corner.thermal_voltage
+        slope_n = self.fit("MKD", corner).slope * corner.thermal_voltage
+        slope_bias = self.fit("MNB", corner).slope * corner.thermal_voltage
+        copy = math.hypot(self.sigma_vt("MNB"), self.sigma_vt("MNK")) / slope_bias
+        first = math.hypot(self.sigma_vt("MKR"), self.sigma_vt("MKP")) / slope_p
+        second = math.hypot(self.sigma_vt("MKD"), self.sigma_vt("MKS1")) / slope_n
+        sigma = math.sqrt(copy ** 2 + first ** 2 + second ** 2)
+        return nominal, sigma
+
+    def leak_curve(self, corner):
+        """VMEM levels and the divider's sink at each, from its kit operating points."""
+        if self.leak_curves is None or corner.name not in self.leak_curves:
+            raise SizingError(f"no leak operating points at {corner.name}")
+        levels, currents = self.leak_curves[corner.name]
+        return np.asarray(levels, dtype=float), np.abs(np.asarray(currents, dtype=float))
+
+    def sink(self, corner, avdd=AVDD):
+        """The sink on VMEM against the off-current sources into it, from 0.2 V to VTH."""
+        ratio, sigma = self.leak(corner)
+        levels, leak = self.leak_curve(corner)
+        switch = np.array([self.off("MRS", corner, level) for level in levels])
+        sources = np.array([self.off("M2", corner, avdd - level) + self.off("MC2", corner, avdd - level)
+                            for level in levels]) + SYNAPSES * SYNAPSE_CODE0
+        least = leak * (1 - 3 * sigma) + switch
+        margin = least - sources
+        worst = int(np.argmin(margin))
+        middle = int(np.argmin(abs(levels - VTH / 2)))
+        return {"leak_ratio_na": ratio * 1e9, "leak_na": float(leak[middle]) * 1e9, "leak_sigma_pct": sigma * 100,
+                "leak_low_na": float(leak.min() * (1 - 3 * sigma)) * 1e9,
+                "leak_high_na": float(leak.max() * (1 + 3 * sigma)) * 1e9, "switch_na": float(switch[-1]) * 1e9,
+                "sink_low_na": float(least.min()) * 1e9, "sink_high_na": float((leak + switch).max()) * 1e9,
+                "sources_na": float(sources.max()) * 1e9, "sink_margin_na": float(margin[worst]) * 1e9,
+                "worst_vmem_v": float(levels[worst])}
+
+    # comparator
+    def offset(self, corner):
+        pair = self.gm("MA1", corner)
+        terms = [self.sigma_vt("MA1"),
+                 self.gm("MAD1", corner) / pair * self.sigma_vt("MAD1"),
+                 self.gm("MAS1", corner) / pair * self.sigma_vt("MAS1")]
+        gain = pair / self.gm("MAD1", corner)
+        stage = self.gm("MB1", corner)
+        second = math.hypot(self.sigma_vt("MB1"), self.gm("MBM1", corner) / stage * self.sigma_vt("MBM1")) / gain
+        sigma = math.sqrt(2 * sum(term ** 2 for term in terms) + 2 * second ** 2)
+        return {"offset_sigma_mv": sigma * 1e3, "preamp_gain": gain, "pair_mv": math.sqrt(2) * terms[0] * 1e3,
+                "loads_mv": math.sqrt(2) * math.hypot(terms[1], terms[2]) * 1e3,
+                "stage_mv": math.sqrt(2) * second * 1e3}
+
+    def levels(self, corner, avdd=AVDD):
+        """Node voltages of the comparator at its trip point."""
+        preamp = avdd - self.vgs("MAD1", corner)
+        tail = preamp - self.vgs("MB1", corner)
+        return {"P": preamp, "T2": tail, "O2_low": tail, "VSG_on": avdd - tail}
+
+    def comparator_delay(self, corner, avdd=AVDD):
+        ut = corner.thermal_voltage
+        levels = self.levels(corner, avdd)
+        preamp_ff = self.node_ff(["MAD1", "MB1"], 3)
+        stage_ff = self.node_ff(["MO"], 2)
+        fire_ff = self.node_ff(["MTD"], 2)
+        steer = 3 * self.fit("MB1", corner).slope * ut
+        preamp = preamp_ff * 1e-15 * steer / self.by_name["MA1"].current
+        stage = stage_ff * 1e-15 * self.vgs("MO", corner) / self.by_name["MBT"].current
+        drive = self.fit("MO", corner).swept_current(self.squares("MO"), levels["VSG_on"]) - self.by_name["MOL"].current
+        if drive <= 0:
+            raise SizingError(f"MO cannot drive FIRE above its load at {corner.name}")
+        fire = fire_ff * 1e-15 * avdd / 2 / drive
+        return preamp + stage + fire
+
+    def fire_levels(self, corner, avdd=AVDD):
+        levels = self.levels(corner, avdd)
+        load = self.by_name["MOL"].current
+        drop = load * self.on_resistance("MO", corner, levels["VSG_on"])
+        leak = self.off("MO", corner, avdd)
+        low = -corner.thermal_voltage * math.log(1 - leak / load) if leak < load else avdd
+        return {"fire_high_drop_v": drop, "fire_low_v": low}
+
+    # refractory, reset and dead time
+    def refractory(self, corner, avdd=AVDD):
+        """Timer and reset delays. The refractory time runs from FIRE falling to RESET falling."""
+        detector = self.copied("MPB", "MDP", corner, avdd / 2)
+        timer_ff = self.capacitors[1].capacitance_ff() + self.node_ff(["MDN"], 2)
+        trip = self.fit("MDN", corner).vgs(self.squares("MDN"), detector, vds=avdd / 2)
+        recharge_current = self.copied("MPB", "MTR", corner, avdd - trip / 2)
+        recharge = timer_ff * 1e-15 * trip / recharge_current
+        detector_delay = self.node_ff(["MIAN", "MIAP"], 2) * 1e-15 * avdd / 2 / detector
+        inverters = 0.0
+        for load, (n, p) in ((["MIBN", "MIBP"], ("MIAN", "MIAP")), (["MRS", "MLN", "MLP"], ("MIBN", "MIBP"))):
+            strength = min(self.fit(n, corner).swept_current(self.squares(n), avdd),
+                           self.fit(p, corner).swept_current(self.squares(p), avdd))
+            inverters += self.node_ff(load, 2) * 1e-15 * avdd / 2 / strength
+        reset = 5 * self.on_resistance("MRS", corner, avdd) * self.membrane_ff() * 1e-15
+        comparator = self.comparator_delay(corner, avdd)
+        refractory = recharge + inverters
+        pulse = reset + comparator + refractory
+        return {"trip_v": trip, "recharge_na": recharge_current * 1e9, "detector_na": detector * 1e9,
+                "recharge_ns": recharge * 1e9, "detector_ns": detector_delay * 1e9,
+                "inverters_ns": inverters * 1e9, "reset_ns": reset * 1e9, "comparator_ns": comparator * 1e9,
+                "refractory_ns": refractory * 1e9, "pulse_ns": pulse * 1e9,
+                "dead_ns": (comparator + detector_delay + inverters + pulse) * 1e9}
+
+    def membrane_ff(self):
+        return self.capacitors[0].capacitance_ff() + self.node_ff(["MA1"], 4)
+
+    # rate
+    def rates(self, corner):
+        timing = self.refractory(corner)
+        sink = self.sink(corner)
+        leak = (sink["leak_na"] + self.off("MRS", corner, VTH / 2) * 1e9) * 1e-9
+        dead = timing["dead_ns"] * 1e-9
+        charge = self.membrane_ff() * 1e-15 * VTH
+        currents = np.array(BENCH_CURRENTS)
+        rates = (currents - leak) / (charge + (currents - leak) * dead)
+        slope, offset = np.polyfit(currents, rates, 1)
+        return rates, leak, dead, linearity_pct(currents, rates)
+
+    # supply current
+    def quiescent(self, corner, avdd=AVDD):
+        static = sum(self.by_name[name].current for name in ("MNB", "MNP", "MNC", "MAT", "MBT", "MDP", "MNK", "MKP"))
+        leakage = (self.off("MO", corner, avdd) + self.off("MTD", corner, avdd) + self.off("MIAN", corner, avdd)
+                   + self.off("MIBP", corner, avdd) + self.off("MLN", corner, avdd) + self.off("MSP", corner, DVDD)
+                   + self.off("MTR", corner, 0.0))
+        return {"quiescent_ua": (static + leakage) * 1e6, "leakage_na": leakage * 1e9}
+
+    def pair_need(self, corner):
+        return self.vgs("MA1", corner) + self.saturation("MAT", corner)
+
+    def shifter(self, corner):
+        on = self.fit("MSP", corner).swept_current(self.squares("MSP"), DVDD)
+        off = self.off("MSN", corner, DVDD)
+        return {"shifter_on_na": on * 1e9, "shifter_off_na": off * 1e9, "shifter_on_off": on / max(off, 1e-30),
+                "spike_edge_ns": SPIKE_LOAD_FF * 1e-15 * DVDD / 2 / on * 1e9}
+
+    def budgets(self, corner):
+        """Every budget at one corner."""
+        figures = {}
+        figures.update(self.quiescent(corner))
+        figures.update(self.sink(corner))
+        figures.update(self.offset(corner))
+        figures.update(self.refractory(corner))
+        mirror = self.mirror_headroom(corner)
+        figures.update({"mirror_headroom_v": mirror["headroom_v"], "mirror_vds_ut": mirror["vds_ut"],
+                        "mirror_vds_v": mirror["vds_m1_v"], "mirror_at_na": mirror["current_na"],
+                        "vmem_top_v": mirror["vmem_top_v"], "in_v": mirror["in_v"]})
+        figures["pair_need_v"] = self.pair_need(corner)
+        figures.update(self.fire_levels(corner))
+        figures.update(self.shifter(corner))
+        rates, leak, dead, linearity = self.rates(corner)
+        figures["linearity_pct"] = linearity
+        figures["rate_leak_na"] = leak * 1e9
+        figures["rates_hz"] = [float(rate) for rate in rates]
+        return figures
+
+    def area(self):
+        return block_areas(self)
+
+
+def linearity_pct(currents, rates):
+    """Largest deviation of the rates from their least-squares line, in percent of the largest rate."""
+    currents = np.asarray(currents, dtype=float)
+    rates = np.asarray(rates, dtype=float)
+    if len(currents) != len(rates) or len(currents) < 3:
+        raise SizingError("linearity needs three rates or more, one for each current")
+    if not (np.all(np.isfinite(rates)) and np.all(np.isfinite(currents))):
+        raise SizingError("a rate or a current is not finite")
+    slope, offset = np.polyfit(currents, rates, 1)
+    deviation = np.abs(rates - (slope * currents + offset))
+    return float(100 * deviation.max() / np.abs(rates).max())
+
+
+def oxide_capacitance_ff(device, kit_name=kit.KIT):
+    """Gate oxide capacitance in fF/um2, from toxe and epsrox of the device's first model bin."""
+    text = kit.kit_file(kit.MODEL_LIBRARY, kit_name).read_text()
+    name = kit.device_name(device)
+    lines = kit._logical_lines(text)
+    model = None
+    inside = False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+        elif inside and words[0][0] in "mM" and len(words) > 5:
+            model = words[5]
+            break
+    if model is None:
+        raise SizingError(f"no device line for {name} in the kit's model file")
+    for line in lines:
+        if line.lower().startswith(f".model {model.lower()}."):
+            values = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
+            try:
+                oxide = float(values["toxe"])
+                permittivity = float(values.get("epsrox", 3.9))
+            except (KeyError, ValueError):
+                raise SizingError(f"{model} has no readable toxe") from None
+            return 8.854e-12 * permittivity / oxide * 1e3
+    raise SizingError(f"no model bin of {model}")
+
+
+def misses(budgets):
+    """Every budget outside its limit, as (corner, name, figure, limit)."""
+    found = []
+    for corner, figures in budgets.items():
+        for name, (sense, limit, _) in LIMITS.items():
+            if name not in figures:
+                raise SizingError(f"budget {name} is missing at {corner}")
+            value = figures[name]
+            if not math.isfinite(value):
+                raise SizingError(f"budget {name} is {value} at {corner}")
+            if ((sense == "max" and value > limit) or (sense == "min" and value < limit)
+                    or (sense == "range" and not limit[0] <= value <= limit[1])):
+                found.append((corner, name, value, limit))
+    return found
+
+
+def worst(budgets, name):
+    """The corner where a budget is closest to its limit, and the figure there."""
+    sense = LIMITS[name][0]
+    pick = max if sense == "max" else min
+    corner = pick(budgets, key=lambda key: budgets[key][name])
+    return corner, budgets[corner][name]
+
+
+def result(neuron):
+    """The sizing as one dictionary, as neuron.json holds it."""
+    budgets = {corner.name: neuron.budgets(corner) for corner in neuron.fits.corners}
+    blocks = neuron.area()
+    tt = neuron.fits.corners[0]
+    voltages = operating_point(neuron, tt)
+    table = []
+    for device in neuron.devices:
+        entry = record(device)
+        if device.current and device.role not in ("digital", "switch", "hold"):
+            fit = neuron.fit(device.name, tt)
+            entry["inversion"] = fit.inversion(neuron.squares(device.name), device.current)
+            entry["vgs_v"] = fit.vgs(neuron.squares(device.name), device.current)
+            entry["headroom_v"] = headroom(neuron, device, voltages, tt)
+        table.append(entry)
+    return {"generator": "python3 -m sanecells.sizing", "kit": kit.KIT, "corners": [c.name for c in neuron.fits.corners],
+            "conditions": {"avdd": AVDD, "avdd_low": AVDD_LOW, "dvdd": DVDD, "vth": VTH, "ibias": IBIAS,
+                           "bench_currents_na": [current * 1e9 for current in BENCH_CURRENTS]},
+            "design": asdict(neuron.design),
+            "devices": table,
+            "capacitors": [dict(asdict(capacitor), capacitance_ff=capacitor.capacitance_ff())
+                           for capacitor in neuron.capacitors],
+            "budgets": budgets, "area": blocks,
+            "misses": [{"corner": c, "budget": n, "figure": v, "limit": l} for c, n, v, l in misses(budgets)]
+            + ([{"corner": "all", "budget": "area_um2", "figure": blocks["total_um2"], "limit": AREA_LIMIT}]
+               if blocks["total_um2"] > AREA_LIMIT else [])}
+
+
+def write(data, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def operating_point(neuron, corner, avdd=AVDD):
+    """Node voltages of the analog nets at the trip point, VMEM at VTH and 100 nA in the mirror."""
+    vgs = neuron.vgs
+    preamp = avdd - vgs("MAD1", corner)
+    stage = avdd - vgs("MBM1", corner)
+    cascode = avdd - vgs("MB", corner)
+    return {"VSS": 0.0, "AVDD": avdd, "DVDD": DVDD, "VTH": VTH, "VMEM": VTH,
+            "IBIAS": vgs("MNB", corner), "PBIAS": avdd - vgs("MPB", corner), "CBIAS": cascode,
+            "IN": avdd - vgs("M1", corner), "SIN": cascode + vgs("MC1", corner), "SOUT": cascode + vgs("MC2", corner),
+            "T1": VTH - vgs("MA1", corner), "P1": preamp, "P2": preamp, "T2": preamp - vgs("MB1", corner),
+            "O1": stage, "O2": stage, "FIRE": avdd / 2, "LK": vgs("MKD", corner)}
+
+
+def headroom(neuron, device, voltages, corner):
+    """Drain-source voltage less the saturation voltage, where both ends are known."""
+    if not device.current or device.role in ("digital", "switch", "hold"):
+        return None
+    source = device.body if device.series > 1 else device.source
+    if device.drain not in voltages or source not in voltages:
+        return None
+    vds = abs(voltages[device.drain] - voltages[source])
+    return vds - neuron.saturation(device.name, corner)
+
+
+def record(device):
+    """A device as neuron.json holds it."""
+    entry = asdict(device)
+    entry.update({"model": device.model, "length_um": device.length(), "w_um": round(device.width * device.fingers, 4)})
+    return entry
+
+
+def spice_lines(devices, blocks=None):
+    """Device lines of the sized devices in neuron.json, written as the cell netlists write them."""
+    lines = []
+    for device in devices:
+        if blocks is not None and device["block"] not in blocks:
+            continue
+        total = format_um(round(device["width"] * device["fingers"] * 1000))
+        length = format_um(round(device["length_um"] * 1000))
+        lines.append(f"X{device['name']} {device['drain']} {device['gate']} {device['source']} {device['body']} "
+                     f"{device['model']} w={total} l={length} nf={device['fingers']}")
+    if not lines:
+        raise SizingError(f"no device of blocks {blocks} in the sizing")
+    return lines

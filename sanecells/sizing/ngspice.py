@@ -1,0 +1,86 @@
+"""ngspice runs for the sizing"""
+
+import math
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from sanecells import kit
+from sanecells.sizing import SizingError
+
+LIBRARY = "libs.tech/combined/sky130.lib.spice"
+SPINIT = "libs.tech/combined/spinit"
+
+
+def header(process, temp, kit_name=kit.KIT):
+    """Title, model library and temperature lines of a deck."""
+    library = kit.kit_file(LIBRARY, kit_name)
+    return f".lib {library} {process}\n.temp {temp}\n"
+
+
+def run(folder, deck, kit_name=kit.KIT):
+    """Run one deck in its own folder on one thread, and return ngspice's output."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(kit.kit_file(SPINIT, kit_name), folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as spinit:
+        spinit.write("set num_threads=1\n")
+    (folder / "deck.sp").write_text(deck)
+    if shutil.which("ngspice") is None:
+        raise SizingError("ngspice is not on PATH")
+    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=environment)
+    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SizingError(f"ngspice failed in {folder} (exit {result.returncode}): "
+                          f"{(result.stdout + result.stderr)[-600:]}")
+    return result.stdout
+
+
+def read_table(path, columns, rows):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"ngspice wrote no {path.name} in {path.parent}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise SizingError(f"{path} is empty")
+    names = [name.lower() for name in lines[0]]
+    missing = [name for name in columns if name.lower() not in names]
+    if missing:
+        raise SizingError(f"{path} has no column {missing[0]}")
+    body = lines[1:]
+    if len(body) != rows:
+        raise SizingError(f"{path} has {len(body)} rows, {rows} expected")
+    table = {name: [] for name in columns}
+    for number, words in enumerate(body, start=2):
+        if len(words) != len(names):
+            raise SizingError(f"{path} line {number} has {len(words)} values, {len(names)} expected")
+        for name in columns:
+            try:
+                value = float(words[names.index(name.lower())])
+            except ValueError:
+                raise SizingError(f"{path} line {number}: {name} is not a number") from None
+            if not math.isfinite(value):
+                raise SizingError(f"{path} line {number}: {name} is {value}")
+            table[name].append(value)
+    return table
+
+
+def printed(text, name):
+    """The one finite value that a deck printed as 'name = value'."""
+    found = [line.split("=", 1)[1].strip() for line in text.splitlines()
+             if line.split("=", 1)[0].strip() == name and "=" in line]
+    if len(found) != 1:
+        raise SizingError(f"{name} was printed {len(found)} times, once expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise SizingError(f"{name} = {found[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise SizingError(f"{name} is {value}")
+    return value
