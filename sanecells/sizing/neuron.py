@@ -380,7 +380,10 @@ class Neuron:
         margin = least - sources
         worst = int(np.argmin(margin))
         middle = int(np.argmin(abs(levels - VTH / 2)))
-        return {"leak_ratio_na": ratio * 1e9, "leak_na": float(leak[middle]) * 1e9, "leak_sigma_pct": sigma * 100,
+        half = VTH / 2
+        mirror_half = self.off("M2", corner, avdd - half) + self.off("MC2", corner, avdd - half)
+        return {"sink_half_na": float(leak[middle] + switch[middle]) * 1e9, "mirror_off_half_na": mirror_half * 1e9,
+                "leak_ratio_na": ratio * 1e9, "leak_na": float(leak[middle]) * 1e9, "leak_sigma_pct": sigma * 100,
                 "leak_low_na": float(leak.min() * (1 - 3 * sigma)) * 1e9,
                 "leak_high_na": float(leak.max() * (1 + 3 * sigma)) * 1e9, "switch_na": float(switch[-1]) * 1e9,
                 "sink_low_na": float(least.min()) * 1e9, "sink_high_na": float((leak + switch).max()) * 1e9,
@@ -499,6 +502,8 @@ class Neuron:
                         "vmem_top_v": mirror["vmem_top_v"], "in_v": mirror["in_v"]})
         figures["pair_need_v"] = self.pair_need(corner)
         figures.update(self.fire_levels(corner))
+        levels = self.levels(corner)
+        figures.update({"o2_low_v": levels["O2_low"], "preamp_out_v": levels["P"]})
         figures.update(self.shifter(corner))
         rates, leak, dead, linearity = self.rates(corner)
         figures["linearity_pct"] = linearity
@@ -567,6 +572,15 @@ def misses(budgets):
     return found
 
 
+def area_miss(total):
+    """The area as a miss when it is over the specification's cell area."""
+    if not math.isfinite(total):
+        raise SizingError(f"area is {total}")
+    if total > AREA_LIMIT:
+        return {"corner": "all", "budget": "area_um2", "figure": total, "limit": AREA_LIMIT}
+    return None
+
+
 def worst(budgets, name):
     """The corner where a budget is closest to its limit, and the figure there."""
     sense = LIMITS[name][0]
@@ -579,6 +593,7 @@ def result(neuron):
     """The sizing as one dictionary, as neuron.json holds it."""
     budgets = {corner.name: neuron.budgets(corner) for corner in neuron.fits.corners}
     blocks = neuron.area()
+    over = area_miss(blocks["total_um2"])
     tt = neuron.fits.corners[0]
     voltages = operating_point(neuron, tt)
     table = []
@@ -599,8 +614,7 @@ def result(neuron):
                            for capacitor in neuron.capacitors],
             "budgets": budgets, "area": blocks,
             "misses": [{"corner": c, "budget": n, "figure": v, "limit": l} for c, n, v, l in misses(budgets)]
-            + ([{"corner": "all", "budget": "area_um2", "figure": blocks["total_um2"], "limit": AREA_LIMIT}]
-               if blocks["total_um2"] > AREA_LIMIT else [])}
+            + ([over] if over else [])}
 
 
 def write(data, path):
