@@ -26,8 +26,8 @@ cells: setup
 sizing: $(BUILD)/sizing/fits.json
 	$(PYTHON) -m sanecells.sizing $(BUILD)/sizing
 
-$(BUILD)/sizing/fits.json: $(BUILD)/.setup signoff/neuron.limits.toml $(wildcard sanecells/sizing/*.py)
-	$(PYTHON) -m sanecells.sizing.fits $(BUILD)/sizing --doc doc/device_fits.rst
+$(BUILD)/sizing/fits.json: $(BUILD)/.setup signoff/neuron.limits.toml sanecells/sizing/fits.py sanecells/sizing/ngspice.py
+	$(PYTHON) -m sanecells.sizing.fits $(BUILD)/sizing --doc $(BUILD)/sizing/device_fits.rst
 
 # style checker on every built cell; every cell is checked before the exit status is set
 style: cells

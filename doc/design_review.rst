@@ -8,9 +8,12 @@ reason for none, and the test or sign-off row that covers it. Where that test
 or row is not built yet, the last column gives its key in ``signoff/pending``.
 
 The figures of rows R1 to R17 come from the review of the plan, which worked by
-hand calculation and small decks on the kit's tt models. The project has not
-run them again yet, and each row's covering test will. The figures of C1 are
-by hand, and those of C2 name the study deck that printed them.
+hand calculation and small decks on the kit's tt models. Rows R4, R4b, R13,
+R15 and L3 also give the figure that the hand sizing printed for them, from
+``make sizing`` (``python3 -m sanecells.sizing``); the other rows have not been
+run again yet, and each row's covering test will. The figures of C1 are by
+hand, and those of C2 name the study deck that printed them. The rows S1 to S4
+are cases that the hand sizing found in the plan.
 
 First review
 ------------
@@ -64,9 +67,10 @@ First review
      - The leak is divided from the bias in two steps (100 nA to 5 nA, then
        5 nA to 0.2 nA). The reset switch has W/L of 2 or less, and the whole
        sink on VMEM stays under 0.5 nA at every corner.
-     - Hand-sizing test that prints the VMEM sink at every corner against
-       0.5 nA (``neuron:sizing:membrane_sink``). ``neuron:spec:rate_linearity`` at
-       ff and 125 C.
+     - ``make sizing`` prints the VMEM sink at every corner against 0.5 nA.
+       The whole sink is highest at ff and 125 C, 0.490 nA, with the leak
+       divider at 0.456 nA and the reset switch at 33 pA (S1 gives the
+       divider). ``neuron:spec:rate_linearity`` at ff and 125 C.
    * - R5
      - From a discharged membrane the rate bench needs 3.8 ms of simulated
        time at tt and 5.3 ms at ff and 125 C, not 2 ms. The aggressor at
@@ -140,7 +144,10 @@ First review
      - minor
      - The refractory time stays under 300 ns, and its trip point is a
        device threshold that does not follow AVDD.
-     - ``neuron:spec:line_sensitivity``.
+     - ``neuron:spec:line_sensitivity``. In ``make sizing`` the timer trips
+       at the threshold of its 1F NMOS detector at 50 nA (0.34 V at ff and
+       125 C to 0.77 V at ss and -40 C), and the refractory time is 145 ns
+       at worst (ss, -40 C).
    * - R14
      - The membrane charge is drawn from AVDD twice per spike, so a spike
        costs at least 6.6 pJ with the planned C and VTH, against a stretch of
@@ -155,7 +162,11 @@ First review
      - minor
      - None, because the offset budget still comes to about 7 mV against
        10 mV.
-     - ``neuron:spec:threshold_offset_sigma``.
+     - ``neuron:spec:threshold_offset_sigma``. ``make sizing`` gives a gain of
+       3.39 to 3.53 from the fitted slope factors (n of 2.1 for the NMOS pair
+       and 1.6 to 1.7 for the PMOS loads) and an offset sigma of 6.35 mV at
+       worst (tt): 3.67 mV from the pair, 4.34 mV from its loads and 2.48 mV
+       from the second stage.
    * - R16
      - The mim row compared the array with 2 fF/um2 times the drawn area.
        The kit model adds 0.15 um to each side, so units under about 6.6 um
@@ -208,14 +219,166 @@ Cases found after the first review
        code 0 (``branch_leakage.sp``), and the neuron fires at about 5 kHz
        with every weight at zero.
      - serious
-     - The synapse must sink at most 0.1 nA from OUT at code 0 at every
-       corner, with OUT at 0.5 V and at 2.8 V. This is half the neuron's
-       0.2 nA leak sink. At ff and 125 C two switches in series per branch
-       (2.29 nA) and 2 um switches (0.44 nA, switches alone) stay above it,
-       so an off switch needs almost no drain-source voltage or a negative
-       gate-source voltage.
+     - The synapse steers each branch current to OUT or to AVDD through a
+       pair of switches whose off switch has its gate below its source
+       (about 6 pA each at ff and 125 C). The code0_current row holds the OUT
+       current at code 0 to 0.05 nA at every corner. At ff and 125 C two
+       switches in series per branch (2.29 nA) and 2 um switches (0.44 nA,
+       switches alone) stay far above that row.
      - ``synapse:spec:code0_current``. The synapse is not built yet. Studies
        ``switch_leakage.sp`` and ``branch_leakage.sp``.
+   * - R4b
+     - The same study gives 0.77 nA at 1.5 V at ff and 125 C for a reset
+       switch of W/L 2 at 1F, which alone exceeds the 0.5 nA budget of the
+       membrane sink.
+     - serious
+     - The reset switch is two 0.5 um fingers at 4F with its own role,
+       hold. Every switch on a nanoamp node is drawn at 4F or held off with
+       its gate below its source.
+     - ``make sizing``: the reset switch MRS (hold, two 0.5 um fingers at
+       2 um) leaks 33 pA at VTH at ff and 125 C, from the fitted off current
+       with its drain junction. ``neuron:spec:rate_linearity`` at ff and
+       125 C.
+
+Review of the leakage changes
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The hand rate formula had no leak term. At 2 nA and tt a 0.2 nA leak
+       gives 1790 Hz against the formula's 1988 Hz, so a model built on it
+       fails the 5% model row at 2, 3 and 5 nA.
+     - minor
+     - The rate formula and the behavioural model subtract the whole VMEM
+       sink, taken from the hand sizing.
+     - ``neuron:spec:model_rate_error``. ``make sizing`` prints the rate at
+       every bench current and corner from
+       f = (I - I_leak) / (C x VTH + (I - I_leak) x t_dead).
+   * - L2
+     - The reset switch was labelled hold, which no role list or length
+       table named, so the style checker could not decide its length. Its
+       0.42 um fingers were no F multiple.
+     - minor
+     - Role hold at 4F is in the length table, the generators and the style
+       checker. Switches take 1F (0.5 um) fingers.
+     - ``test_hold_length_is_4f`` (cases at 4F and at 4F + 0.01 um) and
+       ``test_hold_role_takes_4f``.
+   * - L3
+     - Four synapses at the 0.05 nA code-0 limit sink 0.2 nA through IN,
+       which the membrane mirror copies into VMEM. With a 0.2 nA leak, a
+       leak 5% low lets the neuron fire about every 0.1 s with every weight
+       at zero.
+     - minor
+     - The leak stays above 0.25 nA over corners and 3 sigma of mismatch.
+       The synapse's design target is 25 pA, and the row stays as locked.
+     - ``make sizing``: the leak is 0.362 nA (ss, -40 C) to 0.456 nA (ff,
+       125 C), 0.269 nA at 3 sigma low at worst (ss, -40 C); the sources,
+       four synapses at the limit and the mirror's own off current, are
+       0.200 to 0.207 nA; the least sink exceeds them by 0.069 nA (ss,
+       -40 C). ``synapse:spec:code0_current``.
+   * - L4
+     - A code-0 deck with the neuron's PMOS diode on OUT left IN nearly
+       floating at ff and -40 C, and ngspice returned +8.0 nA and -7.6 nA in
+       two runs.
+     - minor
+     - A leakage bench drives every nanoamp node from a source. The code-0
+       bench holds OUT at 2.8 V.
+     - The code0_current bench (``synapse:spec:code0_current``). The sizing's
+       leak points hold VMEM from a source.
+   * - L5
+     - R9 took n x UT as about 36 mV, but the kit's 140 mV a decade gives
+       61 mV, so 12 um2 units pass all 40 samples in about 96% of draws, and
+       48 um2 units put 1.3 pF on IREF.
+     - minor
+     - Units have at least 24 um2 of gate (0.107 LSB sigma for the step from
+       7 to 8). R9's fix is replaced by this one.
+     - ``synapse:spec:weight_dnl_mismatch``. The fits give n of 2.0 to 2.2
+       for the NMOS at every length, 130 to 140 mV a decade at 27 C.
+
+Cases found by the hand sizing
+------------------------------
+
+The hand sizing (``make sizing``) fits the kit's devices at every corner and
+sizes every block from the fits. These cases came out of it. Each figure is
+printed by ``make sizing`` unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - The plan's leak divider (100 nA to 5 nA, then to 0.3 nA, in 4F
+       mirrors) does not keep its unit ratios in the kit. A 4F PMOS copy at
+       2.8 V of source-drain voltage carries 64% more than its diode at 0.9 V
+       (DIBL of 9.8 mV/V at tt in the fits), and a stack of weak-inversion
+       units carries 4% (-40 C) to 25% (125 C) more than its ratio. A first
+       sizing with a 4F PMOS stack read 0.53 nA at ss and -40 C and 1.08 nA
+       at ff and 125 C in ngspice, against 0.42 nA by its ratios, so no
+       nominal fits between the 0.25 nA floor and the 0.5 nA sink.
+     - serious
+     - The first step is a 12F PMOS diode of four units with one unit out
+       (DIBL 2.9 mV/V), fed 50 nA by an NMOS copy of the bias diode. The
+       second is a 4F NMOS diode of six units against a stack of seven on
+       VMEM. The sizing takes the leak from kit operating points of the
+       divider at every corner, with VMEM held from 0.2 V to VTH: 0.362 nA
+       (ss, -40 C) to 0.456 nA (ff, 125 C), against 0.298 nA by the ratios.
+       The nominal is above the plan's 0.3 nA, because the 0.25 nA floor at
+       3 sigma (8.3% at -40 C) needs it.
+     - The sink test of ``tests/test_sizing_second.py`` (a deck of the whole
+       VMEM node at ff and 125 C).
+   * - S2
+     - The leak's floor at 3 sigma needs about 450 um2 of gate in weak
+       inversion, where a current's sigma is its threshold sigma over n UT
+       (42 mV for the NMOS and 34 mV for the PMOS at -40 C). Drawn as rows of
+       the row drawer, the divider takes 1660 um2, and the neuron comes to
+       4283 um2 without the wiring between rows, against the 3000 um2 of the
+       cell area row. The plan allowed 100 um2 for the divider and the output
+       stage.
+     - serious
+     - None in the sizing. The area is printed as a miss and listed as
+       ``neuron:sizing:area_um2``. The floorplan must take it back, for
+       example with a primitive that draws a series stack on one diffusion
+       without a track for each inner node, or with rows that share their
+       rings. A change of the leak's floor or of the cell area is not an
+       option.
+     - ``neuron:sizing:area_um2``, ``neuron:layout:floorplan``,
+       ``neuron:spec:cell_area``.
+   * - S3
+     - With the plan's 25 nA cascode bias, the membrane mirror's M1 and M2
+       keep 3.5 thermal voltages of VDS at ss and -40 C and 100 nA, the case
+       that gave 0.70% of ratio error in the pair and mirror study.
+     - minor
+     - The cascode bias is 50 nA, which gives 4.5 thermal voltages at worst
+       (ss, -40 C) and keeps VMEM saturated up to 2.80 V at AVDD = 3.0 V,
+       1.1 V above VTH + 0.2 V.
+     - ``make sizing`` (membrane mirror rows). The headroom test of
+       ``tests/test_sizing_second.py`` at ss and -40 C.
+   * - S4
+     - In weak inversion a copy with other fingers than its diode is off by
+       the threshold difference over n UT. The fits give 14 mV between 2 um
+       and 4 um PMOS fingers at 4F (about 30% of current) and a 4F PMOS copy
+       gains 1.6 times at 3 V over its diode.
+     - minor
+     - Every bias copy has the finger width of its diode: 4 um for the NMOS
+       bias and for the one PMOS diode of 100 nA, which replaces the plan's
+       25 nA PMOS branch. The sizing copies currents through the fitted DIBL
+       at each device's own drain voltage (the timer recharge reads 122 to
+       132 nA). The quiescent current is 0.56 uA to 0.57 uA against 5 uA.
+     - ``make sizing``. The refractory test of
+       ``tests/test_sizing_second.py``.
 
 Leakage studies
 ---------------
@@ -333,8 +496,8 @@ With OUT at 2.8 V the code-0 figures rise by less than 0.2%.
 Note that the single switch is close in size to the neuron's reset switch
 (W/L of 2 at most). Its 398 pA at 0.5 V and 1.09 nA at 2.3 V at ff and
 125 C are far above the 50 pA for W/L = 1 on which the leakage budget of R4
-rests, so the membrane-sink test (``neuron:sizing:membrane_sink``) must take its
-off-state currents from the kit models at every corner.
+rests, so the hand sizing takes its off-state currents from the kit models at
+every corner.
 
 Running the studies
 -------------------

@@ -246,8 +246,7 @@ def devices(design):
     # stack of the same units on VMEM
     table += [
         Device("leak", "MNK", "nfet", "KR", "IBIAS", "VSS", "VSS", d.leak_copy_width, d.leak_copy_fingers, "4F",
-               "mirror",
-               leak_copy),
+               "mirror", leak_copy),
         Device("leak", "MKR", "pfet", "KR", "KR", "AVDD", "AVDD", d.leak_pfet_width, 2 * d.leak_pfet_units, "12F",
                "bias", leak_copy),
         Device("leak", "MKP", "pfet", "LK", "KR", "AVDD", "AVDD", d.leak_pfet_width, 2, "12F", "bias", leak_first),
@@ -469,7 +468,6 @@ class Neuron:
         charge = self.membrane_ff() * 1e-15 * VTH
         currents = np.array(BENCH_CURRENTS)
         rates = (currents - leak) / (charge + (currents - leak) * dead)
-        slope, offset = np.polyfit(currents, rates, 1)
         return rates, leak, dead, linearity_pct(currents, rates)
 
     # supply current
@@ -583,9 +581,13 @@ def area_miss(total):
 
 def worst(budgets, name):
     """The corner where a budget is closest to its limit, and the figure there."""
-    sense = LIMITS[name][0]
-    pick = max if sense == "max" else min
-    corner = pick(budgets, key=lambda key: budgets[key][name])
+    sense, limit, _ = LIMITS[name]
+    if sense == "range":
+        low, high = limit
+        corner = min(budgets, key=lambda key: min(budgets[key][name] - low, high - budgets[key][name]))
+    else:
+        pick = max if sense == "max" else min
+        corner = pick(budgets, key=lambda key: budgets[key][name])
     return corner, budgets[corner][name]
 
 

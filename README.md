@@ -32,6 +32,9 @@ make test       # pytest, after installing the Python packages
 make signoff    # builds every cell, then runs signoff on every configuration in signoff/
 ```
 
+`make sizing` fits the kit's devices and prints the hand sizing of the neuron (see Neuron hand
+sizing below). The tests read its output, so run it before `make test`.
+
 `make style` builds every cell and runs the style checker on each one.
 
 `make` alone builds every layout and netlist into `build/gds` and `build/spice`.
@@ -205,6 +208,75 @@ wiring between the plates as a share of the kit units:
 | 1 x 1 of 3.01 um (20 fF) | 2.0% | 8.5% |
 
 Arrays with a ring therefore use units of 4 um or more to stay within the 5% of the mim row.
+
+## Neuron hand sizing
+
+The neuron is sized in code before it is drawn. `make sizing` runs three steps, each in its own
+folders under `build/sizing` with one ngspice thread a run:
+
+1. `python3 -m sanecells.sizing.fits` sweeps both g5v0d10v5 devices at every F length of the
+   table and at finger widths of 0.5, 1, 2, 4 and 8 um, at the seven corners of
+   `signoff/neuron.limits.toml`. It fits an EKV model to each gate sweep (threshold vt0, slope
+   factor n and specific current per square), takes the threshold shift per volt of drain
+   voltage (DIBL) from sweeps at 0.5 V and 2.8 V, and keeps the off current per square against
+   drain voltage with the gate at the source and the drain junction of a row device. It writes
+   `fits.json` and the table `device_fits.rst`, of which `doc/device_fits.rst` is a copy for the
+   2 um fingers.
+2. `python3 -m sanecells.sizing` runs the leak divider at every corner as a kit operating point,
+   with VMEM held by a source from 0.2 V to VTH, because weak-inversion stacks in the kit do not
+   keep their unit ratios (design review S1).
+3. It sizes every block from the fits, prints the device table and the budgets at every corner,
+   and writes `neuron.json`, from which the schematic and the layout take their devices, nets
+   and sizes.
+
+A device is sized by its inversion coefficient, the current over its specific current. A
+device that copies a diode takes the diode's gate voltage at the diode's own drain voltage and
+is evaluated at its own, so DIBL enters every copy. A current's mismatch in weak inversion is
+its threshold sigma, from the kit's matching constant over the root of the gate area, divided
+by n UT.
+
+| Block | Devices | Current |
+|---|---|---|
+| Bias | MNB (IBIAS diode), MNP, MNC, MPB, 4F with 4 um fingers | 100 nA; 50 nA of cascode bias |
+| Membrane mirror | M1, M2 (4F), MC1, MC2 (2F), MB (12F) | the input; 50 nA of cascode bias |
+| Leak | MNK (4F), MKR, MKP (12F PMOS), MKD, MKS1 to MKS7 (4F NMOS stack on VMEM) | 50 nA, 12.5 nA, 0.36 nA to 0.46 nA |
+| Preamplifier | MA1, MA2 (1.25F pair), MAT (tail), MAD1, MAD2 (diode loads), MAS1, MAS2 (sources) | 100 nA tail, 12.5 nA in each diode |
+| Second stage | MB1, MB2 (1.25F pair), MBT, MBM1, MBM2 | 100 nA |
+| Output stage | MO (1F PMOS), MOL (4F load) | 100 nA while FIRE is high |
+| Refractory and reset | MTD (1F), MTR (4F), CT (20 fF), MDN, MDP (detector), two inverters, MRS (hold, 4F) | 123 nA to 132 nA of recharge, 50 nA of detector |
+| Level shifter | MLN, MLP (3.3 V inverter), MSN, MSP (DVDD inverter) | none |
+| Membrane | CM, four 9 um MiM units | 669.8 fF |
+
+The budgets below are the worst corner of each, as `make sizing` printed them.
+
+| Budget | Worst figure | Limit |
+|---|---|---|
+| Quiescent current | 0.567 uA (ff, 125 C) | 5 uA |
+| Leak at 3 sigma low | 0.269 nA (ss, -40 C) | at least 0.25 nA |
+| Whole VMEM sink | 0.490 nA (ff, 125 C) | 0.5 nA |
+| Least sink less the off-current sources into VMEM | 0.069 nA (ss, -40 C) | above 0 |
+| Threshold offset sigma | 6.35 mV (tt) | 10 mV |
+| Refractory time | 145 ns (ss, -40 C) | 300 ns |
+| RESET high time | 276 ns (ff, 125 C) to 318 ns (ss, 125 C) | 20 ns to 1000 ns |
+| Rate linearity from the hand rate formula | 0.96% (ss, 125 C) | 3% of full scale |
+| VDS of M1 and M2 at 100 nA | 4.5 UT (ss, -40 C) | at least 4 UT |
+| VMEM saturated above VTH + 0.2 V at AVDD = 3.0 V | 0.95 V (ff, 125 C) | above 0 |
+| Area | 4283 um2 | 3000 um2, missed |
+
+The off-current sources into VMEM are the membrane mirror's M2 and MC2 with IN at AVDD and four
+synapses at the 0.05 nA limit of the synapse's code0_current row. The rate is
+f = (I - I_leak) / (C x VTH + (I - I_leak) x t_dead), with the dead time from the comparator
+delay, the detector, the inverters, the reset of VMEM and the refractory time (0.62 us to
+0.69 us).
+
+The area is the sum of rows of the row drawer, one row for each block and device type, packed
+into one ring for each region (the substrate, the AVDD well and the DVDD well). The wiring
+between rows is left out, so the figure is a lower bound for the floorplan. It misses the
+3000 um2 of the specification, mostly through the leak divider (1660 um2), and is listed in
+`signoff/pending` as `neuron:sizing:area_um2`.
+
+Every budget that misses its limit is printed as `MISS` with its figure and corner, and must
+have a row `neuron:sizing:BUDGET` in `signoff/pending`, which a test checks.
 
 ## Using the generators
 
