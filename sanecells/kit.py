@@ -19,6 +19,9 @@ GLOBALS = "libs.tech/combined/continuous/models_global.spice"
 LAYER_MAP = "libs.tech/klayout/tech/sky130A.lyp"
 
 
+VACUUM_PERMITTIVITY = 8.854187817e-12
+
+
 class KitError(RuntimeError):
     pass
 
@@ -75,13 +78,8 @@ def _number(text):
     return float(match.group(1))
 
 
-def bins_from_text(text, device):
-    """Return (lmin, lmax, wmin, wmax) in metres for each model bin of device."""
-    name = device_name(device)
-    lines = _logical_lines(text)
-
-    # find the model that the device's subcircuit instantiates
-    model = None
+def _device_model(lines, name):
+    """The model that a device's subcircuit instantiates."""
     inside = False
     for line in lines:
         words = line.split()
@@ -93,10 +91,15 @@ def bins_from_text(text, device):
         if inside and words[0][0] in "mM":
             if len(words) < 6:
                 raise KitError(f"garbled device line in {name}: {line!r}")
-            model = words[5]
-            break
-    if model is None:
-        raise KitError(f"no subcircuit for {name} in the model file")
+            return words[5]
+    raise KitError(f"no subcircuit for {name} in the model file")
+
+
+def bins_from_text(text, device):
+    """Return (lmin, lmax, wmin, wmax) in metres for each model bin of device."""
+    name = device_name(device)
+    lines = _logical_lines(text)
+    model = _device_model(lines, name)
 
     bins = []
     pattern = re.compile(rf"^\.model\s+{re.escape(model)}\.\d+\s", re.IGNORECASE)
@@ -111,6 +114,28 @@ def bins_from_text(text, device):
     if not bins:
         raise KitError(f"no binned model {model}.N for {name} in the model file")
     return bins
+
+
+def oxide_from_text(text, device):
+    """Gate oxide capacitance in fF/um2 from toxe and epsrox of the device's first model bin."""
+    name = device_name(device)
+    lines = _logical_lines(text)
+    model = _device_model(lines, name)
+    for line in lines:
+        if line.lower().startswith(f".model {model.lower()}."):
+            values = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
+            if "toxe" not in values:
+                raise KitError(f"model bin of {model} has no toxe")
+            oxide = _number(values["toxe"])
+            permittivity = _number(values.get("epsrox", "3.9"))
+            if oxide <= 0:
+                raise KitError(f"model bin of {model} has toxe = {oxide}")
+            return VACUUM_PERMITTIVITY * permittivity / oxide * 1e3
+    raise KitError(f"no binned model {model}.N for {name} in the model file")
+
+
+def oxide_capacitance_ff(device, kit=KIT):
+    return oxide_from_text(kit_file(MODEL_LIBRARY, kit).read_text(), device)
 
 
 @lru_cache(maxsize=None)

@@ -126,3 +126,28 @@ def test_empty_layer_map_is_refused():
 def test_unknown_layer_is_refused():
     with pytest.raises(kit.KitError, match="'nokit.drawing' is not in"):
         kit.layer("nokit.drawing")
+
+
+# Oxide capacitance of the model: epsrox = 3.9 and toxe = 11.6 nm give 2.977 fF/um2 by hand
+OXIDE_FF = 3.9 * 8.854e-12 / 11.6e-9 * 1e3
+
+
+@pytest.mark.parametrize("device", ["nfet", "pfet"])
+def test_oxide_capacitance_matches_a_hand_figure(device):
+    value = kit.oxide_capacitance_ff(device)
+    print(f"{device}: {value:.3f} fF/um2 against {OXIDE_FF:.3f} by hand")
+    assert value == pytest.approx(OXIDE_FF, rel=0.02)
+
+
+def test_oxide_capacitance_refuses_a_model_without_toxe(cases):
+    print("reading toxe from the garbled model file")
+    with pytest.raises(kit.KitError, match="no toxe"):
+        kit.oxide_from_text((cases / "garbled_models.spice").read_text(), "nfet")
+
+
+def test_oxide_capacitance_refuses_a_garbled_toxe():
+    text = (".subckt sky130_fd_pr__nfet_g5v0d10v5 d g s b\n"
+            "Mn d g s b nhv_model l = 1 w = 1\n.ends\n"
+            ".model nhv_model.1 nmos toxe = 1.16E-8x\n")
+    with pytest.raises(kit.KitError, match="cannot read"):
+        kit.oxide_from_text(text, "nfet")

@@ -2,7 +2,6 @@
 
 import json
 import math
-import re
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -277,7 +276,7 @@ class Neuron:
         self.by_name = {device.name: device for device in self.devices}
         if len(self.by_name) != len(self.devices):
             raise SizingError("two devices share a name")
-        self.oxide_ff = {kind: oxide_capacitance_ff(kind) for kind in kit.DEVICES}
+        self.oxide_ff = {kind: kit.oxide_capacitance_ff(kind) for kind in kit.DEVICES}
         self.mismatch = kit.mismatch_constants()
 
     # device helpers
@@ -524,34 +523,6 @@ def linearity_pct(currents, rates):
     slope, offset = np.polyfit(currents, rates, 1)
     deviation = np.abs(rates - (slope * currents + offset))
     return float(100 * deviation.max() / np.abs(rates).max())
-
-
-def oxide_capacitance_ff(device, kit_name=kit.KIT):
-    """Gate oxide capacitance in fF/um2, from toxe and epsrox of the device's first model bin."""
-    text = kit.kit_file(kit.MODEL_LIBRARY, kit_name).read_text()
-    name = kit.device_name(device)
-    lines = kit._logical_lines(text)
-    model = None
-    inside = False
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-            inside = True
-        elif inside and words[0][0] in "mM" and len(words) > 5:
-            model = words[5]
-            break
-    if model is None:
-        raise SizingError(f"no device line for {name} in the kit's model file")
-    for line in lines:
-        if line.lower().startswith(f".model {model.lower()}."):
-            values = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
-            try:
-                oxide = float(values["toxe"])
-                permittivity = float(values.get("epsrox", 3.9))
-            except (KeyError, ValueError):
-                raise SizingError(f"{model} has no readable toxe") from None
-            return 8.854e-12 * permittivity / oxide * 1e3
-    raise SizingError(f"no model bin of {model}")
 
 
 def misses(budgets):
