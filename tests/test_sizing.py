@@ -12,8 +12,10 @@ from sanecells.kit import KitError
 from sanecells.primitives.device import check
 from sanecells.rules import ROLE_LENGTH
 from sanecells.sizing import SizingError, leak, ngspice
-from sanecells.sizing.fits import SATURATED_DRAIN, DRAINS, Fit, Fits, corners, fit_curve, fit_dibl, table
-from sanecells.sizing.neuron import AREA_LIMIT, LIMITS, area_miss, linearity_pct, misses, worst
+from sanecells.sizing.fits import (DRAINS, SATURATED_DRAIN, SOURCE_LIFT, Fit, Fits, corners, fit_body, fit_curve,
+                                   fit_dibl, table)
+from sanecells.sizing.neuron import (AREA_LIMIT, LIMITS, VTH, Neuron, area_miss, detector_fall, linearity_pct, misses,
+                                     worst)
 
 ROOT = Path(__file__).parent.parent
 BUILT = ROOT / "build" / "sizing"
@@ -38,8 +40,8 @@ def ekv(vgs, vt0, slope, ispec):
     return ispec * np.log1p(np.exp((vgs - vt0) / (2 * slope * UT))) ** 2 + OFF_FLOOR
 
 
-def synthetic_fit(vt0=0.9, slope=1.5, ispec_square=1e-6, dibl=0.02):
-    return Fit("nfet", "tt", "4F", 2.0, 2.0, 27.0, vt0, slope, ispec_square, 0.0, dibl,
+def synthetic_fit(vt0=0.9, slope=1.5, ispec_square=1e-6, dibl=0.02, body=0.3):
+    return Fit("nfet", "tt", "4F", 2.0, 2.0, 27.0, vt0, slope, ispec_square, 0.0, dibl, body,
                [0.0, 3.3], [1e-15, 1e-4], [0.0, 3.3], [0.0, 1e-15])
 
 
@@ -110,6 +112,26 @@ def test_fit_dibl_gives_the_threshold_shift_per_volt():
     low[np.nonzero(chosen)[0][2]] = 0.0
     with pytest.raises(SizingError):
         fit_dibl(low, weak(DRAINS["high"]), chosen, slope, UT)
+
+
+def test_fit_body_gives_the_threshold_rise_per_volt_of_lift():
+    print("fitting the body effect from a sweep with the source lifted")
+    body, slope, vt0 = 0.35, 1.8, 0.9
+
+    def weak(lift):
+        return 1e-7 * np.exp((GATE - vt0 - body * lift) / (slope * UT))
+
+    chosen = (GATE > 0.3) & (GATE < 0.7)
+    assert fit_body(weak(0.0), weak(SOURCE_LIFT), chosen, slope, UT) == pytest.approx(body, rel=1e-9)
+    assert fit_body(weak(SOURCE_LIFT), weak(0.0), chosen, slope, UT) == pytest.approx(-body, rel=1e-9)
+
+
+def test_threshold_rises_with_source_body_voltage():
+    print("threshold of a synthetic fit with the source lifted by 0.4 V")
+    fit = synthetic_fit(body=0.3)
+    assert fit.threshold(vsb=0.4) == pytest.approx(fit.vt0 + 0.12)
+    squares, current = 4.0, 50e-9
+    assert fit.vgs(squares, current, vsb=0.4) - fit.vgs(squares, current) == pytest.approx(0.12)
 
 
 # Fit model
@@ -394,3 +416,35 @@ def test_every_pending_sizing_row_is_a_built_miss():
 def test_device_fits_doc_matches_its_generator():
     print("comparing doc/device_fits.rst with the table of fits.json")
     assert (ROOT / "doc" / "device_fits.rst").read_text() == table(Fits.read(built("fits.json")))
+
+
+# detector fall and source followers
+def test_detector_fall_matches_its_small_charge_limit_and_its_equation():
+    print("detector fall against x^2 / 2 for a small charge and the full equation for a large one")
+    bias, slope, swing = 50e-9, 5e6, 0.057
+    small = 1e-21
+    assert detector_fall(small, bias, slope, swing) == pytest.approx(math.sqrt(2 * small * swing / (bias * slope)),
+                                                                     rel=1e-3)
+    charge = 11.5e-15
+    time = detector_fall(charge, bias, slope, swing)
+    x = time * slope / swing
+    assert bias * swing / slope * (math.expm1(x) - x) == pytest.approx(charge, rel=1e-6)
+    assert 30e-9 < time < 45e-9
+
+
+def test_detector_fall_refuses_a_zero_bias():
+    print("detector fall with no bias current")
+    with pytest.raises(SizingError):
+        detector_fall(1e-15, 0.0, 5e6, 0.057)
+
+
+def test_follower_source_holds_its_own_body_effect():
+    print("source of the preamplifier pair at VTH, with its body effect, at tt")
+    fits = Fits.read(built("fits.json"))
+    neuron = Neuron(fits)
+    corner = fits.corners[0]
+    source = neuron.follower("MA1", corner, VTH)
+    fit = neuron.fit("MA1", corner)
+    vgs = fit.vgs(neuron.squares("MA1"), neuron.by_name["MA1"].current, vsb=source)
+    assert VTH - source == pytest.approx(vgs, abs=1e-9)
+    assert 0 < source < VTH - fit.vt0 + 0.3

@@ -28,6 +28,9 @@ FINGERS = 2
 SUPPLY = 3.3
 SATURATED_DRAIN = 1.65
 DRAINS = {"low": 0.5, "fit": SATURATED_DRAIN, "high": 2.8}
+
+# One more gate sweep at the fit's drain voltage with the source this far from the body
+SOURCE_LIFT = 0.5
 GATE_STEP = 0.02
 DRAIN_STEP = 0.1
 
@@ -107,6 +110,7 @@ class Fit:
     ispec_square: float
     worst_log_error: float
     dibl: float
+    body: float
     gate: list
     on_per_square: list
     off_drain: list
@@ -119,24 +123,24 @@ class Fit:
     def squares(self, width, fingers, length=None):
         return width * fingers / (length or self.length_um)
 
-    def threshold(self, vds=SATURATED_DRAIN):
-        """vt0 at a drain-source voltage magnitude, lowered by drain-induced barrier lowering."""
-        return self.vt0 - self.dibl * (vds - SATURATED_DRAIN)
+    def threshold(self, vds=SATURATED_DRAIN, vsb=0.0):
+        """vt0 at drain-source and source-body voltage magnitudes, with DIBL and body effect."""
+        return self.vt0 - self.dibl * (vds - SATURATED_DRAIN) + self.body * vsb
 
-    def current(self, squares, vgs, vds=SATURATED_DRAIN):
+    def current(self, squares, vgs, vds=SATURATED_DRAIN, vsb=0.0):
         """Saturated drain current magnitude at gate-source and drain-source voltage magnitudes."""
-        x = (vgs - self.threshold(vds)) / (2 * self.slope * self.thermal_voltage)
+        x = (vgs - self.threshold(vds, vsb)) / (2 * self.slope * self.thermal_voltage)
         return self.ispec_square * squares * _ln_squared(x)
 
     def inversion(self, squares, current):
         return current / (self.ispec_square * squares)
 
-    def vgs(self, squares, current, vds=SATURATED_DRAIN):
+    def vgs(self, squares, current, vds=SATURATED_DRAIN, vsb=0.0):
         """Gate-source voltage magnitude that carries a saturated current."""
         coefficient = self.inversion(squares, current)
         root = math.sqrt(coefficient)
         log = math.log(math.expm1(root)) if root < 30 else root
-        return self.threshold(vds) + 2 * self.slope * self.thermal_voltage * log
+        return self.threshold(vds, vsb) + 2 * self.slope * self.thermal_voltage * log
 
     def gm(self, squares, current):
         coefficient = self.inversion(squares, current)
@@ -204,14 +208,23 @@ def fit_curve(vgs, current, thermal_voltage):
     return float(vt0), float(slope), float(math.exp(log_ispec)), float(np.max(np.abs(result.fun))), chosen
 
 
+def threshold_shift(before, after, chosen, slope, thermal_voltage):
+    """Threshold shift between two gate sweeps, from their current ratio where the fit was made."""
+    before = np.abs(np.asarray(before, dtype=float))[chosen]
+    after = np.abs(np.asarray(after, dtype=float))[chosen]
+    if len(before) == 0 or np.any(before <= 0) or np.any(after <= 0):
+        raise SizingError("the sweeps hold no current where the fit was made")
+    return slope * thermal_voltage * float(np.median(np.log(before / after)))
+
+
 def fit_dibl(low, high, chosen, slope, thermal_voltage):
-    """Threshold shift per volt of drain voltage, from two gate sweeps at the low and high drain voltage."""
-    low = np.abs(np.asarray(low, dtype=float))[chosen]
-    high = np.abs(np.asarray(high, dtype=float))[chosen]
-    if len(low) == 0 or np.any(low <= 0) or np.any(high <= 0):
-        raise SizingError("the drain sweeps hold no current where the fit was made")
-    ratio = float(np.median(np.log(high / low)))
-    return slope * thermal_voltage * ratio / (DRAINS["high"] - DRAINS["low"])
+    """Threshold shift per volt of drain voltage, from gate sweeps at the low and high drain voltage."""
+    return threshold_shift(high, low, chosen, slope, thermal_voltage) / (DRAINS["high"] - DRAINS["low"])
+
+
+def fit_body(grounded, lifted, chosen, slope, thermal_voltage):
+    """Threshold rise per volt of source-body voltage, from gate sweeps with the source at the body and lifted."""
+    return threshold_shift(grounded, lifted, chosen, slope, thermal_voltage) / SOURCE_LIFT
 
 
 def _sweep_deck(device, corner, lengths, kit_name):
@@ -221,7 +234,8 @@ def _sweep_deck(device, corner, lengths, kit_name):
     lines = [f"Fits of {model} at {corner.name}", ngspice.header(corner.process, corner.temp, kit_name),
              ".option gmin=1e-18",
              f"Vsupply rail 0 {SUPPLY if sign < 0 else 0}",
-             "Vgate gate rail 0", "Vdrain_off off rail 0"]
+             "Vgate gate rail 0", "Vdrain_off off rail 0",
+             f"Vlift lift rail {sign * SOURCE_LIFT}", "Elift lifted lift gate rail 1"]
     names = []
     for length_f, length in lengths.items():
         for width in FIT_WIDTHS:
@@ -232,11 +246,13 @@ def _sweep_deck(device, corner, lengths, kit_name):
             for drain, voltage in DRAINS.items():
                 lines.append(f"V{drain}_{name} {drain}_{name} rail {sign * voltage}")
                 lines.append(f"X{drain}_{name} {drain}_{name} gate rail rail {model} {size}")
+            lines.append(f"Vbody_{name} body_{name} lift {sign * SATURATED_DRAIN}")
+            lines.append(f"Xbody_{name} body_{name} lifted lift rail {model} {size}")
             lines.append(f"Voff_{name} off_{name} off 0")
             lines.append(f"Xoff_{name} off_{name} rail rail rail {model} {size}")
     gate_points = round(SUPPLY / GATE_STEP)
     drain_points = round(SUPPLY / DRAIN_STEP)
-    gate_columns = " ".join(f"i(v{drain}_{name})" for name, *_ in names for drain in DRAINS)
+    gate_columns = " ".join(f"i(v{drain}_{name})" for name, *_ in names for drain in (*DRAINS, "body"))
     drain_columns = " ".join(f"i(voff_{name})" for name, *_ in names)
     lines += [
         ".control",
@@ -262,7 +278,7 @@ def fit_corner(device, corner, folder, kit_name=kit.KIT):
 def read_corner(device, corner, folder, names, gate_rows, drain_rows):
     """Fits of one corner from the tables that its deck wrote."""
     folder = Path(folder)
-    gate_columns = [f"i(v{drain}_{name})" for name, *_ in names for drain in DRAINS]
+    gate_columns = [f"i(v{drain}_{name})" for name, *_ in names for drain in (*DRAINS, "body")]
     gate = ngspice.read_table(folder / "gate.txt", ["v-sweep"] + gate_columns, gate_rows)
     drain = ngspice.read_table(folder / "drain.txt", ["v-sweep"] + [f"i(voff_{name})" for name, *_ in names],
                                drain_rows)
@@ -274,13 +290,15 @@ def read_corner(device, corner, folder, names, gate_rows, drain_rows):
             vt0, slope, ispec, error, chosen = fit_curve(vgs, gate[f"i(vfit_{name})"], corner.thermal_voltage)
             dibl = fit_dibl(gate[f"i(vlow_{name})"], gate[f"i(vhigh_{name})"], chosen, slope,
                             corner.thermal_voltage)
+            body = fit_body(gate[f"i(vfit_{name})"], gate[f"i(vbody_{name})"], chosen, slope,
+                            corner.thermal_voltage)
         except SizingError as failure:
             raise SizingError(f"{device} {name} at {corner.name}: {failure}") from None
         squares = width * FINGERS / length
         on = np.abs(np.array(gate[f"i(vfit_{name})"])) / squares
         off = np.abs(np.array(drain[f"i(voff_{name})"])) / squares
         fits.append(Fit(device, corner.name, length_f, length, width, corner.temp, vt0, slope, ispec / squares,
-                        error, dibl, _listed(vgs), _listed(on), _listed(vds), _listed(off)))
+                        error, dibl, body, _listed(vgs), _listed(on), _listed(vds), _listed(off)))
     return fits
 
 
@@ -342,14 +360,14 @@ def measure(folder, corner_list=None, jobs=None, kit_name=kit.KIT):
 
 def table(fits, width=2.0):
     """The fitted values at one finger width as an RST table, with the command that made it."""
-    header = ("Device", "Corner", "L", "vt0 (V)", "n", "Ispec (nA/sq)", "DIBL (mV/V)", "Fit error (%)",
-              "Off at 1.5 V (pA/sq)")
+    header = ("Device", "Corner", "L", "vt0 (V)", "n", "Ispec (nA/sq)", "DIBL (mV/V)", "Body (mV/V)",
+              "Fit error (%)", "Off at 1.5 V (pA/sq)")
     rows = []
     order = [corner.name for corner in fits.corners]
     for fit in sorted((fit for fit in fits.all() if fit.width_um == width),
                       key=lambda fit: (fit.device, order.index(fit.corner), fit.length_um)):
         rows.append((fit.device, fit.corner, fit.length_f, f"{fit.vt0:.3f}", f"{fit.slope:.2f}",
-                     f"{fit.ispec_square * 1e9:.0f}", f"{fit.dibl * 1e3:.1f}",
+                     f"{fit.ispec_square * 1e9:.0f}", f"{fit.dibl * 1e3:.1f}", f"{fit.body * 1e3:.0f}",
                      f"{100 * math.expm1(fit.worst_log_error):.0f}", f"{fit.off_current(1.0, 1.5) * 1e12:.3g}"))
     widths = [max(len(row[column]) for row in rows + [header]) for column in range(len(header))]
     rule = " ".join("=" * width for width in widths)
@@ -365,7 +383,8 @@ def table(fits, width=2.0):
         "",
         f"These are the EKV fits of the kit's g5v0d10v5 devices with two fingers of {width:g} um, the drain "
         f"at {SATURATED_DRAIN:g} V and the body at the source. DIBL is the threshold shift per volt of drain "
-        f"voltage between {DRAINS['low']:g} V and {DRAINS['high']:g} V. The fit error is the largest error "
+        f"voltage between {DRAINS['low']:g} V and {DRAINS['high']:g} V, and body the threshold rise per volt "
+        f"of source-body voltage with the source {SOURCE_LIFT:g} V from the body. The fit error is the largest error "
         "of the fitted current over the fitted range. The off current is per square, with the gate at the "
         "source, the drain at 1.5 V and the drain junction included.",
         "",

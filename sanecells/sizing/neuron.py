@@ -29,8 +29,12 @@ SYNAPSE_CODE0 = 0.05e-9
 # VMEM overshoots VTH by the comparator delay times the fastest slope; keep 0.2 V above VTH
 VMEM_MARGIN = 0.2
 
-# Node capacitance by hand: gate area, plus this much for each drain and for the wiring
-DRAIN_FF = 1.0
+# A weak-inversion current is within 1% of saturation at ln(100) thermal voltages of VDS
+SETTLED = math.log(100)
+
+# Node capacitance by hand: two thirds of the gate oxide, the drains' overlap and fringe, which the
+# kit gives as about 0.31 fF per um of width at tt, and the wiring
+DRAIN_FF_PER_UM = 0.31
 WIRING_FF = 2.0
 
 # Load on SPIKE for its edge time, a few gates and a short wire
@@ -110,11 +114,11 @@ class Design:
     nbias_fingers: int = 4
     pbias_width: float = 4.0
     pbias_fingers: int = 4
-    cascode_bias_fingers: int = 2
+    cascode_bias_fingers: int = 4
     mirror_width: float = 4.0
     mirror_fingers: int = 2
     mirror_cascode_width: float = 4.0
-    mirror_cascode_fingers: int = 2
+    mirror_cascode_fingers: int = 4
     mirror_bias_width: float = 0.5
     mirror_bias_fingers: int = 2
     leak_copy_width: float = 4.0
@@ -292,6 +296,12 @@ class Neuron:
         current = self.by_name[name].current if current is None else current
         return self.fit(name, corner).vgs(self.squares(name), current)
 
+    def follower(self, name, corner, gate, current=None):
+        """Source voltage, from the body, of a device whose gate sits gate volts from the body."""
+        fit = self.fit(name, corner)
+        vgs = self.vgs(name, corner, current)
+        return (gate - vgs) / (1 + fit.body)
+
     def gm(self, name, corner, current=None):
         current = self.by_name[name].current if current is None else current
         return self.fit(name, corner).gm(self.squares(name), current)
@@ -314,7 +324,9 @@ class Neuron:
         return 2 / 3 * self.oxide_ff[device.type] * device.area() * device.series
 
     def node_ff(self, gates, drains):
-        return sum(self.gate_ff(name) for name in gates) + DRAIN_FF * drains + WIRING_FF
+        """Capacitance of a node with the gates and the drains of the named devices."""
+        widths = sum(self.by_name[name].width * self.by_name[name].fingers for name in drains)
+        return sum(self.gate_ff(name) for name in gates) + DRAIN_FF_PER_UM * widths + WIRING_FF
 
     def copied(self, reference, name, corner, drain):
         """Current of a device on the gate of a diode, with the drain voltage of each in the fits' DIBL."""
@@ -336,9 +348,11 @@ class Neuron:
     def mirror_headroom(self, corner, avdd=AVDD_LOW):
         worst = None
         for current in (min(BENCH_CURRENTS), max(BENCH_CURRENTS)):
-            vds = self.vgs("MB", corner) - self.vgs("MC1", corner, current)
+            # the cascode's source sits VDS from its body, so the body effect raises its VSG
+            vds = self.follower("MC1", corner, self.vgs("MB", corner), current)
             margin = vds - self.saturation("M1", corner, current)
-            top = avdd - vds - self.saturation("MC2", corner, current)
+            edge = max(self.saturation("MC2", corner, current), SETTLED * corner.thermal_voltage)
+            top = avdd - vds - edge
             headroom = top - (VTH + VMEM_MARGIN)
             entry = {"current_na": current * 1e9, "vds_m1_v": vds, "m1_margin_v": margin,
                      "vds_ut": vds / corner.thermal_voltage, "vmem_top_v": top, "headroom_v": headroom,
@@ -403,17 +417,18 @@ class Neuron:
                 "stage_mv": math.sqrt(2) * second * 1e3}
 
     def levels(self, corner, avdd=AVDD):
-        """Node voltages of the comparator at its trip point."""
+        """Node voltages of the comparator at its trip point, the pairs' sources with their body effect."""
         preamp = avdd - self.vgs("MAD1", corner)
-        tail = preamp - self.vgs("MB1", corner)
-        return {"P": preamp, "T2": tail, "O2_low": tail, "VSG_on": avdd - tail}
+        tail = self.follower("MB1", corner, preamp)
+        return {"T1": self.follower("MA1", corner, VTH), "P": preamp, "T2": tail, "O2_low": tail,
+                "VSG_on": avdd - tail}
 
     def comparator_delay(self, corner, avdd=AVDD):
         ut = corner.thermal_voltage
         levels = self.levels(corner, avdd)
-        preamp_ff = self.node_ff(["MAD1", "MB1"], 3)
-        stage_ff = self.node_ff(["MO"], 2)
-        fire_ff = self.node_ff(["MTD"], 2)
+        preamp_ff = self.node_ff(["MAD1", "MB1"], ["MA1", "MAD1", "MAS1"])
+        stage_ff = self.node_ff(["MO"], ["MB2", "MBM2"])
+        fire_ff = self.node_ff(["MTD"], ["MO", "MOL"])
         steer = 3 * self.fit("MB1", corner).slope * ut
         preamp = preamp_ff * 1e-15 * steer / self.by_name["MA1"].current
         stage = stage_ff * 1e-15 * self.vgs("MO", corner) / self.by_name["MBT"].current
@@ -435,28 +450,33 @@ class Neuron:
     def refractory(self, corner, avdd=AVDD):
         """Timer and reset delays. The refractory time runs from FIRE falling to RESET falling."""
         detector = self.copied("MPB", "MDP", corner, avdd / 2)
-        timer_ff = self.capacitors[1].capacitance_ff() + self.node_ff(["MDN"], 2)
-        trip = self.fit("MDN", corner).vgs(self.squares("MDN"), detector, vds=avdd / 2)
+        timer_ff = self.capacitors[1].capacitance_ff() + self.node_ff(["MDN"], ["MTD", "MTR"])
+        detector_ff = self.node_ff(["MIAN", "MIAP"], ["MDN", "MDP"])
+        sensor = self.fit("MDN", corner)
+        trip = sensor.vgs(self.squares("MDN"), detector, vds=avdd / 2)
         recharge_current = self.copied("MPB", "MTR", corner, avdd - trip / 2)
         recharge = timer_ff * 1e-15 * trip / recharge_current
-        detector_delay = self.node_ff(["MIAN", "MIAP"], 2) * 1e-15 * avdd / 2 / detector
+        detector_delay = detector_ff * 1e-15 * avdd / 2 / detector
+        falling = detector_fall(detector_ff * 1e-15 * avdd / 2, detector, recharge_current / (timer_ff * 1e-15),
+                                sensor.slope * corner.thermal_voltage)
         inverters = 0.0
-        for load, (n, p) in ((["MIBN", "MIBP"], ("MIAN", "MIAP")), (["MRS", "MLN", "MLP"], ("MIBN", "MIBP"))):
+        for load, drains, (n, p) in ((["MIBN", "MIBP"], ["MIAN", "MIAP"], ("MIAN", "MIAP")),
+                                     (["MRS", "MLN", "MLP"], ["MIBN", "MIBP"], ("MIBN", "MIBP"))):
             strength = min(self.fit(n, corner).swept_current(self.squares(n), avdd),
                            self.fit(p, corner).swept_current(self.squares(p), avdd))
-            inverters += self.node_ff(load, 2) * 1e-15 * avdd / 2 / strength
+            inverters += self.node_ff(load, drains) * 1e-15 * avdd / 2 / strength
         reset = 5 * self.on_resistance("MRS", corner, avdd) * self.membrane_ff() * 1e-15
         comparator = self.comparator_delay(corner, avdd)
-        refractory = recharge + inverters
+        refractory = recharge + falling + inverters
         pulse = reset + comparator + refractory
         return {"trip_v": trip, "recharge_na": recharge_current * 1e9, "detector_na": detector * 1e9,
-                "recharge_ns": recharge * 1e9, "detector_ns": detector_delay * 1e9,
+                "recharge_ns": recharge * 1e9, "detector_ns": detector_delay * 1e9, "detector_fall_ns": falling * 1e9,
                 "inverters_ns": inverters * 1e9, "reset_ns": reset * 1e9, "comparator_ns": comparator * 1e9,
                 "refractory_ns": refractory * 1e9, "pulse_ns": pulse * 1e9,
                 "dead_ns": (comparator + detector_delay + inverters + pulse) * 1e9}
 
     def membrane_ff(self):
-        return self.capacitors[0].capacitance_ff() + self.node_ff(["MA1"], 4)
+        return self.capacitors[0].capacitance_ff() + self.node_ff(["MA1"], ["MC2", "MRS", "MKS1"])
 
     # rate
     def rates(self, corner):
@@ -478,7 +498,8 @@ class Neuron:
         return {"quiescent_ua": (static + leakage) * 1e6, "leakage_na": leakage * 1e9}
 
     def pair_need(self, corner):
-        return self.vgs("MA1", corner) + self.saturation("MAT", corner)
+        """VMEM that the preamplifier pair needs: its VGS, with the body effect, over the tail's saturation."""
+        return VTH - self.follower("MA1", corner, VTH) + self.saturation("MAT", corner)
 
     def shifter(self, corner):
         on = self.fit("MSP", corner).swept_current(self.squares("MSP"), DVDD)
@@ -541,6 +562,30 @@ def misses(budgets):
     return found
 
 
+def detector_fall(charge, bias, slope, swing):
+    """Time for a detector to pull its output down by a charge, once its gate ramps past the trip point.
+
+    The gate rises at slope V/s and the sensor's weak-inversion current grows as
+    bias x exp(t slope / swing), swing being n UT, so the charge that it removes beyond the
+    bias is bias x swing / slope x (exp(x) - 1 - x) with x = t slope / swing.
+    """
+    if not all(math.isfinite(value) and value > 0 for value in (charge, bias, slope, swing)):
+        raise SizingError(f"detector fall needs positive figures, not {charge}, {bias}, {slope}, {swing}")
+    target = charge * slope / (bias * swing)
+    if not (math.isfinite(target) and target > 0):
+        raise SizingError(f"detector fall has no solution for a charge ratio of {target}")
+    low, high = 0.0, max(1.0, math.log1p(target) + 1)
+    while math.expm1(high) - high < target:
+        high *= 2
+    for _ in range(100):
+        middle = (low + high) / 2
+        if math.expm1(middle) - middle < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2 * swing / slope
+
+
 def area_miss(total):
     """The area as a miss when it is over the specification's cell area."""
     if not math.isfinite(total):
@@ -599,13 +644,14 @@ def write(data, path):
 def operating_point(neuron, corner, avdd=AVDD):
     """Node voltages of the analog nets at the trip point, VMEM at VTH and 100 nA in the mirror."""
     vgs = neuron.vgs
-    preamp = avdd - vgs("MAD1", corner)
+    levels = neuron.levels(corner, avdd)
     stage = avdd - vgs("MBM1", corner)
-    cascode = avdd - vgs("MB", corner)
+    cascode = vgs("MB", corner)
+    mirror = avdd - neuron.follower("MC1", corner, cascode)
     return {"VSS": 0.0, "AVDD": avdd, "DVDD": DVDD, "VTH": VTH, "VMEM": VTH,
-            "IBIAS": vgs("MNB", corner), "PBIAS": avdd - vgs("MPB", corner), "CBIAS": cascode,
-            "IN": avdd - vgs("M1", corner), "SIN": cascode + vgs("MC1", corner), "SOUT": cascode + vgs("MC2", corner),
-            "T1": VTH - vgs("MA1", corner), "P1": preamp, "P2": preamp, "T2": preamp - vgs("MB1", corner),
+            "IBIAS": vgs("MNB", corner), "PBIAS": avdd - vgs("MPB", corner), "CBIAS": avdd - cascode,
+            "IN": avdd - vgs("M1", corner), "SIN": mirror, "SOUT": mirror,
+            "T1": levels["T1"], "P1": levels["P"], "P2": levels["P"], "T2": levels["T2"],
             "O1": stage, "O2": stage, "FIRE": avdd / 2, "LK": vgs("MKD", corner)}
 
 

@@ -1,0 +1,227 @@
+"""Second simulations of the neuron budgets"""
+
+import json
+import os
+import shutil
+import statistics
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+from conftest import CASES, printed
+
+from sanecells.kit import kit_file
+from sanecells.primitives.mim import MODEL as MIM_MODEL
+from sanecells.sizing.fits import LIMITS, corners, junctions
+from sanecells.sizing.neuron import VMEM_MARGIN, spice_lines
+from sanecells.sizing.ngspice import LIBRARY, SPINIT
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZING = ROOT / "build" / "sizing" / "neuron.json"
+
+SAMPLES = 40
+
+# Within 5%. The deck holds the divider that gave the hand leak, and the off devices at widths
+# that the fits swept, so only the mirror branch is estimated, near 1% of the sink.
+SINK_TOLERANCE = 0.05
+
+# Within 25%, about 34 mV: the hand VSD is the difference of two gate voltages from the fits,
+# each good to a few mV, over one plus the fitted body effect. A factor of 2 moves it by 68 mV.
+MIRROR_VSD_TOLERANCE = 0.25
+
+# Within 10%, about 0.1 V: the hand puts the top where the cascode keeps ln(100) thermal
+# voltages of VDS, and M2's own current drifts a little before that.
+HEADROOM_TOLERANCE = 0.10
+
+# As the pair bench test: three sigmas of a sigma from 40 samples
+PAIR_TOLERANCE = 0.35
+
+# Within 30%. The hand charges TIMER at the recharge current up to the detector's trip point,
+# with node capacitance from gate area, drain width and 2 fF of wiring where the deck has the
+# kit's own, and adds the detector's fall and the inverters.
+REFRACTORY_TOLERANCE = 0.30
+
+# Both FIRE figures are a millivolt or less, so they get an absolute bound. 0.3 mV still tells
+# 1 mV from 2 mV or 0.5 mV, and a swapped O2 level moves FIRE by volts.
+FIRE_BOUND_V = 0.3e-3
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    if not SIZING.is_file():
+        pytest.fail(f"no {SIZING.relative_to(ROOT)}; run make sizing")
+    return json.loads(SIZING.read_text())
+
+
+@pytest.fixture(scope="module")
+def kit_corners():
+    return {corner.name: corner for corner in corners(ROOT / LIMITS)}
+
+
+def device_lines(sizing, names, diffusion=()):
+    """Deck lines of the named devices, with the row's drain and source diffusion on those in diffusion."""
+    chosen = [device for device in sizing["devices"] if device["name"] in names]
+    missing = sorted(set(names) - {device["name"] for device in chosen})
+    if missing:
+        raise ValueError(f"the sizing has no device {', '.join(missing)}")
+    stray = sorted(set(diffusion) - set(names))
+    if stray:
+        raise ValueError(f"diffusion asked for {', '.join(stray)}, which the deck does not hold")
+
+    by_name = {device["name"]: device for device in chosen}
+    lines = []
+    for line in spice_lines(chosen):
+        device = by_name[line.split()[0][1:]]
+        if device["name"] in diffusion:
+            areas = junctions(device["width"], device["fingers"])
+            line += " " + " ".join(f"{key}={value:.6g}" for key, value in areas.items())
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def capacitor_lines(sizing, name):
+    """Kit MiM units of one capacitor, top plate first."""
+    found = [capacitor for capacitor in sizing["capacitors"] if capacitor["name"] == name]
+    if len(found) != 1:
+        raise ValueError(f"the sizing has {len(found)} capacitors {name}")
+    capacitor = found[0]
+    return "\n".join(f"X{name}{unit} {capacitor['top']} {capacitor['bottom']} {MIM_MODEL} "
+                     f"w={capacitor['unit_width']:g} l={capacitor['unit_length']:g}"
+                     for unit in range(1, capacitor["rows"] * capacitor["columns"] + 1))
+
+
+def run_deck(folder, case, **values):
+    """Fill a deck of tests/cases with the kit's library and run it in folder on one thread."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_file(SPINIT), folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as spinit:
+        spinit.write("set num_threads=1\n")
+    deck = (CASES / case).read_text().format(models=kit_file(LIBRARY), **values)
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return result.stdout
+
+
+# deck lines
+def test_device_lines_refuse_a_device_the_sizing_lacks(sizing):
+    print("asking for a device that the sizing does not hold")
+    with pytest.raises(ValueError, match="no device MXX"):
+        device_lines(sizing, ["MNB", "MXX"])
+    with pytest.raises(ValueError, match="diffusion asked for MRS"):
+        device_lines(sizing, ["MNB"], diffusion=["MRS"])
+
+
+# VMEM sink
+def test_vmem_sink_matches_the_hand_figure_at_ff_hot(tmp_path, sizing, kit_corners):
+    corner = kit_corners["ff_hot"]
+    conditions = sizing["conditions"]
+    figures = sizing["budgets"][corner.name]
+    hand = figures["sink_half_na"] - figures["mirror_off_half_na"]
+
+    # The fits measured every off current with the row's diffusion, so the switch and the mirror
+    # output carry it too. The leak curve was run without it, so the divider goes without.
+    leak = [device["name"] for device in sizing["devices"] if device["block"] == "leak"]
+    devices = device_lines(sizing, ["MNB", *leak, "MRS", "M2", "MC2", "MB", "MNC"], diffusion=["MRS", "M2", "MC2"])
+
+    vmem = conditions["vth"] / 2
+    print(f"running the VMEM sink at {corner.name} with VMEM held at {vmem:g} V")
+    output = run_deck(tmp_path, "vmem_sink_op.sp", process=corner.process, temp=corner.temp,
+                      avdd=conditions["avdd"], ibias=conditions["ibias"], vmem=vmem, devices=devices)
+    sink = printed(output, "sink_na")
+    print(f"net sink: deck {sink:.4f} nA, hand {hand:.4f} nA "
+          f"({figures['sink_half_na']:.4f} nA sink less {figures['mirror_off_half_na']:.4f} nA mirror)")
+    assert sink == pytest.approx(hand, rel=SINK_TOLERANCE)
+
+
+# membrane mirror headroom
+@pytest.fixture(scope="module")
+def headroom_output(tmp_path_factory, sizing, kit_corners):
+    corner = kit_corners["ss_cold"]
+    conditions = sizing["conditions"]
+    current = sizing["budgets"][corner.name]["mirror_at_na"] * 1e-9
+    devices = device_lines(sizing, ["MNB", "MNP", "MPB", "MNC", "M1", "M2", "MC1", "MC2", "MB"])
+    print(f"running the membrane mirror at {corner.name}, AVDD {conditions['avdd_low']:g} V, "
+          f"{current * 1e9:g} nA out of IN, VMEM swept")
+    return run_deck(tmp_path_factory.mktemp("headroom"), "mirror_headroom_dc.sp", process=corner.process,
+                    temp=corner.temp, avdd=conditions["avdd_low"], ibias=conditions["ibias"], input=current,
+                    vth=conditions["vth"], step=0.005, devices=devices)
+
+
+def test_mirror_vsd_matches_the_hand_figure_at_ss_cold(sizing, headroom_output):
+    hand = sizing["budgets"]["ss_cold"]["mirror_vds_v"]
+    deck = printed(headroom_output, "m1_vsd_v")
+    print(f"VSD of M1 at VMEM = VTH: deck {deck * 1e3:.1f} mV, hand {hand * 1e3:.1f} mV")
+    assert deck == pytest.approx(hand, rel=MIRROR_VSD_TOLERANCE)
+
+
+def test_vmem_top_matches_the_hand_figure_at_ss_cold(sizing, headroom_output):
+    floor = sizing["conditions"]["vth"] + VMEM_MARGIN
+    hand = sizing["budgets"]["ss_cold"]["vmem_top_v"] - floor
+    deck = printed(headroom_output, "vmem_top_v") - floor
+    print(f"VMEM top above {floor:g} V, output within 1% of its value at VTH: "
+          f"deck {deck:.3f} V, hand {hand:.3f} V")
+    assert deck == pytest.approx(hand, rel=HEADROOM_TOLERANCE)
+
+
+# preamplifier offset
+def test_pair_offset_sigma_matches_pelgrom_at_tt(tmp_path, sizing, kit_corners):
+    corner = kit_corners["tt"]
+    conditions = sizing["conditions"]
+    figures = sizing["budgets"][corner.name]
+    hand = figures["pair_mv"]
+    devices = device_lines(sizing, ["MNB", "MA1", "MA2", "MAT"])
+
+    def offset_mv(seed):
+        output = run_deck(tmp_path / f"seed_{seed}", "pair_offset_dc.sp", process=corner.process,
+                          temp=corner.temp, seed=seed, ibias=conditions["ibias"], vth=conditions["vth"],
+                          preamp=figures["preamp_out_v"], devices=devices)
+        return printed(output, "offset_mv")
+
+    print(f"running {SAMPLES} mismatch samples of the preamplifier pair at {corner.name}, seeds 1 to {SAMPLES}")
+    with ThreadPoolExecutor(max_workers=min(8, os.cpu_count() or 1)) as pool:
+        offsets = list(pool.map(offset_mv, range(1, SAMPLES + 1)))
+    deck = statistics.stdev(offsets)
+    print(f"pair offset sigma: deck {deck:.3f} mV from {len(offsets)} samples "
+          f"(mean {statistics.mean(offsets):+.3f} mV), Pelgrom {hand:.3f} mV")
+    assert deck == pytest.approx(hand, rel=PAIR_TOLERANCE)
+
+
+# refractory time
+def test_refractory_time_matches_the_hand_figure_at_tt(tmp_path, sizing, kit_corners):
+    corner = kit_corners["tt"]
+    conditions = sizing["conditions"]
+    hand = sizing["budgets"][corner.name]["refractory_ns"]
+    devices = device_lines(sizing, ["MNB", "MNP", "MPB", "MTR", "MTD", "MDN", "MDP", "MIAN", "MIAP", "MIBN",
+                                    "MIBP", "MRS", "MLN", "MLP"])
+
+    print(f"running the refractory timer at {corner.name} with FIRE pulsed")
+    output = run_deck(tmp_path, "refractory_tran.sp", process=corner.process, temp=corner.temp,
+                      avdd=conditions["avdd"], half=conditions["avdd"] / 2, ibias=conditions["ibias"],
+                      devices=devices, capacitors=capacitor_lines(sizing, "CT"))
+    deck = printed(output, "refractory_ns")
+    print(f"FIRE falling to RESET falling: deck {deck:.1f} ns, hand {hand:.1f} ns")
+    assert deck == pytest.approx(hand, rel=REFRACTORY_TOLERANCE)
+
+
+# FIRE levels
+@pytest.fixture(scope="module")
+def fire_output(tmp_path_factory, sizing, kit_corners):
+    corner = kit_corners["tt"]
+    conditions = sizing["conditions"]
+    o2_low = sizing["budgets"][corner.name]["o2_low_v"]
+    print(f"running the output stage at {corner.name} with O2 at {o2_low:.3f} V, then at AVDD")
+    return run_deck(tmp_path_factory.mktemp("fire"), "fire_levels_op.sp", process=corner.process,
+                    temp=corner.temp, avdd=conditions["avdd"], ibias=conditions["ibias"], o2_low=o2_low,
+                    devices=device_lines(sizing, ["MNB", "MO", "MOL", "MTD"]))
+
+
+@pytest.mark.parametrize("name, what", [("fire_high_drop_v", "FIRE high, below AVDD"),
+                                        ("fire_low_v", "FIRE low")])
+def test_fire_level_matches_the_hand_figure_at_tt(sizing, fire_output, name, what):
+    hand = sizing["budgets"]["tt"][name]
+    deck = printed(fire_output, name)
+    print(f"{what}: deck {deck * 1e3:.3g} mV, hand {hand * 1e3:.3g} mV")
+    assert deck == pytest.approx(hand, abs=FIRE_BOUND_V, rel=0)
