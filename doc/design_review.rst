@@ -146,8 +146,10 @@ First review
        device threshold that does not follow AVDD.
      - ``neuron:spec:line_sensitivity``. In ``make sizing`` the timer trips
        at the threshold of its 1F NMOS detector at 50 nA (0.34 V at ff and
-       125 C to 0.77 V at ss and -40 C), and the refractory time is 145 ns
-       at worst (ss, -40 C).
+       125 C to 0.77 V at ss and -40 C), and the refractory time is 198 ns
+       at worst (ss, -40 C). The refractory test of
+       ``tests/test_sizing_second.py`` reads 175 ns at tt in a deck of the
+       timer and detector, against 175 ns by hand.
    * - R14
      - The membrane charge is drawn from AVDD twice per spike, so a spike
        costs at least 6.6 pJ with the planned C and VTH, against a stretch of
@@ -165,7 +167,7 @@ First review
      - ``neuron:spec:threshold_offset_sigma``. ``make sizing`` gives a gain of
        3.39 to 3.53 from the fitted slope factors (n of 2.1 for the NMOS pair
        and 1.6 to 1.7 for the PMOS loads) and an offset sigma of 6.35 mV at
-       worst (tt): 3.67 mV from the pair, 4.34 mV from its loads and 2.48 mV
+       worst (tt): 3.67 mV from the pair, 4.56 mV from its loads and 2.48 mV
        from the second stage.
    * - R16
      - The mim row compared the array with 2 fF/um2 times the drawn area.
@@ -344,7 +346,7 @@ printed by ``make sizing`` unless the row names another run.
        inversion, where a current's sigma is its threshold sigma over n UT
        (42 mV for the NMOS and 34 mV for the PMOS at -40 C). Drawn as rows of
        the row drawer, the divider takes 1660 um2, and the neuron comes to
-       4283 um2 without the wiring between rows, against the 3000 um2 of the
+       4377 um2 without the wiring between rows, against the 3000 um2 of the
        cell area row. The plan allowed 100 um2 for the divider and the output
        stage.
      - serious
@@ -358,13 +360,18 @@ printed by ``make sizing`` unless the row names another run.
        ``neuron:spec:cell_area``.
    * - S3
      - With the plan's 25 nA cascode bias, the membrane mirror's M1 and M2
-       keep 3.5 thermal voltages of VDS at ss and -40 C and 100 nA, the case
-       that gave 0.70% of ratio error in the pair and mirror study.
+       keep about three thermal voltages of VDS at ss and -40 C and 100 nA,
+       the case that gave 0.70% of ratio error in the pair and mirror study.
+       The cascode's source sits that VDS from its body, and the body effect
+       raises its VSG, which takes another quarter of the VDS. At 50 nA with
+       cascodes of W/L 8, a deck of the mirror gave 67.6 mV (3.4 thermal
+       voltages) at ss and -40 C.
      - minor
-     - The cascode bias is 50 nA, which gives 4.5 thermal voltages at worst
-       (ss, -40 C) and keeps VMEM saturated up to 2.80 V at AVDD = 3.0 V,
-       1.1 V above VTH + 0.2 V.
-     - ``make sizing`` (membrane mirror rows). The headroom test of
+     - The cascode bias is 100 nA and the cascodes have W/L 16. The hand
+       sizing gives 135 mV of VDS (6.7 thermal voltages) at worst (ss,
+       -40 C) and keeps VMEM within 1% of its current up to 2.77 V at
+       AVDD = 3.0 V, 1.07 V above VTH + 0.2 V.
+     - ``make sizing`` (membrane mirror rows). The headroom tests of
        ``tests/test_sizing_second.py`` at ss and -40 C.
    * - S4
      - In weak inversion a copy with other fingers than its diode is off by
@@ -376,7 +383,7 @@ printed by ``make sizing`` unless the row names another run.
        bias and for the one PMOS diode of 100 nA, which replaces the plan's
        25 nA PMOS branch. The sizing copies currents through the fitted DIBL
        at each device's own drain voltage (the timer recharge reads 122 to
-       132 nA). The quiescent current is 0.56 uA to 0.57 uA against 5 uA.
+       132 nA). The quiescent current is 0.61 uA to 0.62 uA against 5 uA.
      - ``make sizing``. The refractory test of
        ``tests/test_sizing_second.py``.
 

@@ -218,7 +218,8 @@ folders under `build/sizing` with one ngspice thread a run:
    table and at finger widths of 0.5, 1, 2, 4 and 8 um, at the seven corners of
    `signoff/neuron.limits.toml`. It fits an EKV model to each gate sweep (threshold vt0, slope
    factor n and specific current per square), takes the threshold shift per volt of drain
-   voltage (DIBL) from sweeps at 0.5 V and 2.8 V, and keeps the off current per square against
+   voltage (DIBL) from sweeps at 0.5 V and 2.8 V and the body effect from a sweep with the
+   source 0.5 V from the body, and keeps the off current per square against
    drain voltage with the gate at the source and the drain junction of a row device. It writes
    `fits.json` and the table `device_fits.rst`, of which `doc/device_fits.rst` is a copy for the
    2 um fingers.
@@ -231,14 +232,17 @@ folders under `build/sizing` with one ngspice thread a run:
 
 A device is sized by its inversion coefficient, the current over its specific current. A
 device that copies a diode takes the diode's gate voltage at the diode's own drain voltage and
-is evaluated at its own, so DIBL enters every copy. A current's mismatch in weak inversion is
+is evaluated at its own, so DIBL enters every copy. The sources of the cascodes and of the pairs
+sit above their body, and the fitted body effect (0.26 V/V to 0.40 V/V) raises their gate
+voltage. Node capacitances are two thirds of the gate oxide, 0.31 fF per um of drain width and
+2 fF of wiring. A current's mismatch in weak inversion is
 its threshold sigma, from the kit's matching constant over the root of the gate area, divided
 by n UT.
 
 | Block | Devices | Current |
 |---|---|---|
-| Bias | MNB (IBIAS diode), MNP, MNC, MPB, 4F with 4 um fingers | 100 nA; 50 nA of cascode bias |
-| Membrane mirror | M1, M2 (4F), MC1, MC2 (2F), MB (12F) | the input; 50 nA of cascode bias |
+| Bias | MNB (IBIAS diode), MNP, MNC, MPB, 4F with 4 um fingers | 100 nA in each |
+| Membrane mirror | M1, M2 (4F), MC1, MC2 (2F), MB (12F) | the input; 100 nA of cascode bias in MB |
 | Leak | MNK (4F), MKR, MKP (12F PMOS), MKD, MKS1 to MKS7 (4F NMOS stack on VMEM) | 50 nA, 12.5 nA, 0.36 nA to 0.46 nA |
 | Preamplifier | MA1, MA2 (1.25F pair), MAT (tail), MAD1, MAD2 (diode loads), MAS1, MAS2 (sources) | 100 nA tail, 12.5 nA in each diode |
 | Second stage | MB1, MB2 (1.25F pair), MBT, MBM1, MBM2 | 100 nA |
@@ -251,23 +255,23 @@ The budgets below are the worst corner of each, as `make sizing` printed them.
 
 | Budget | Worst figure | Limit |
 |---|---|---|
-| Quiescent current | 0.567 uA (ff, 125 C) | 5 uA |
+| Quiescent current | 0.617 uA (ff, 125 C) | 5 uA |
 | Leak at 3 sigma low | 0.269 nA (ss, -40 C) | at least 0.25 nA |
 | Whole VMEM sink | 0.490 nA (ff, 125 C) | 0.5 nA |
 | Least sink less the off-current sources into VMEM | 0.069 nA (ss, -40 C) | above 0 |
 | Threshold offset sigma | 6.35 mV (tt) | 10 mV |
-| Refractory time | 145 ns (ss, -40 C) | 300 ns |
-| RESET high time | 276 ns (ff, 125 C) to 318 ns (ss, 125 C) | 20 ns to 1000 ns |
-| Rate linearity from the hand rate formula | 0.96% (ss, 125 C) | 3% of full scale |
-| VDS of M1 and M2 at 100 nA | 4.5 UT (ss, -40 C) | at least 4 UT |
-| VMEM saturated above VTH + 0.2 V at AVDD = 3.0 V | 0.95 V (ff, 125 C) | above 0 |
-| Area | 4283 um2 | 3000 um2, missed |
+| Refractory time | 198 ns (ss, -40 C) | 300 ns |
+| RESET high time | 361 ns (ff, -40 C) to 408 ns (ss, 125 C) | 20 ns to 1000 ns |
+| Rate linearity from the hand rate formula | 1.14% (ss, 125 C) | 3% of full scale |
+| VDS of M1 and M2 at 100 nA | 6.7 UT (ss, -40 C) | at least 4 UT |
+| VMEM saturated above VTH + 0.2 V at AVDD = 3.0 V | 0.89 V (ff, 125 C) | above 0 |
+| Area | 4377 um2 | 3000 um2, missed |
 
 The off-current sources into VMEM are the membrane mirror's M2 and MC2 with IN at AVDD and four
 synapses at the 0.05 nA limit of the synapse's code0_current row. The rate is
 f = (I - I_leak) / (C x VTH + (I - I_leak) x t_dead), with the dead time from the comparator
-delay, the detector, the inverters, the reset of VMEM and the refractory time (0.62 us to
-0.69 us).
+delay, the detector, the inverters, the reset of VMEM and the refractory time (0.76 us to
+0.83 us).
 
 The area is the sum of rows of the row drawer, one row for each block and device type, packed
 into one ring for each region (the substrate, the AVDD well and the DVDD well). The wiring
