@@ -20,6 +20,7 @@ PRINTED = [
     ("sink_high_na", "VMEM sink, nominal, highest", "nA", "{:.3f}"),
     ("sources_na", "off-current sources into VMEM", "nA", "{:.3f}"),
     ("sink_margin_na", "least sink less sources, 0.2 V to VTH", "nA", "{:.3f}"),
+    ("rest_v", "highest VMEM where the sink is short", "V", "{:.3f}"),
     ("offset_sigma_mv", "threshold offset sigma", "mV", "{:.2f}"),
     ("preamp_gain", "preamplifier gain", "", "{:.2f}"),
     ("trip_v", "timer trip point", "V", "{:.3f}"),

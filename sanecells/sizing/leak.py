@@ -9,8 +9,8 @@ import numpy as np
 from sanecells import kit
 from sanecells.sizing import SizingError, ngspice
 
-# VMEM held from 0.2 V to VTH in steps
-LEVELS = np.round(np.arange(0.2, 1.5001, 0.05), 3)
+# VMEM held from VSS to VTH in steps
+LEVELS = np.round(np.arange(0.0, 1.5001, 0.025), 3)
 
 
 def deck(lines, corner, ibias, avdd, kit_name=kit.KIT):

@@ -32,6 +32,9 @@ VMEM_MARGIN = 0.2
 # A weak-inversion current is within 1% of saturation at ln(100) thermal voltages of VDS
 SETTLED = math.log(100)
 
+# Highest VMEM at which an idle membrane may rest, where the sink first exceeds the sources
+REST_LIMIT = 0.2
+
 # Node capacitance by hand: two thirds of the gate oxide, the drains' overlap and fringe, which the
 # kit gives as about 0.31 fF per um of width at tt, and the wiring
 DRAIN_FF_PER_UM = 0.31
@@ -46,6 +49,7 @@ LIMITS = {
     "leak_low_na": ("min", 0.25, "nA"),
     "sink_high_na": ("max", 0.5, "nA"),
     "sink_margin_na": ("min", 0.0, "nA"),
+    "rest_v": ("max", REST_LIMIT, "V"),
     "offset_sigma_mv": ("max", 10.0, "mV"),
     "refractory_ns": ("max", 300.0, "ns"),
     "pulse_ns": ("range", (20.0, 1000.0), "ns"),
@@ -382,7 +386,12 @@ class Neuron:
         return np.asarray(levels, dtype=float), np.abs(np.asarray(currents, dtype=float))
 
     def sink(self, corner, avdd=AVDD):
-        """The sink on VMEM against the off-current sources into it, from 0.2 V to VTH."""
+        """The sink on VMEM against the off-current sources into it, from VSS to VTH.
+
+        Near VSS the divider has no drain voltage and sinks nothing, so an idle membrane rests
+        where the sink meets the sources. The margin is taken above that resting point, which
+        must lie within a few thermal voltages of VSS.
+        """
         ratio, sigma = self.leak(corner)
         levels, leak = self.leak_curve(corner)
         switch = np.array([self.off("MRS", corner, level) for level in levels])
@@ -390,17 +399,20 @@ class Neuron:
                             for level in levels]) + SYNAPSES * SYNAPSE_CODE0
         least = leak * (1 - 3 * sigma) + switch
         margin = least - sources
-        worst = int(np.argmin(margin))
+        short = np.nonzero(margin < 0)[0]
+        rest = float(levels[short[-1]]) if len(short) else float(levels[0])
+        above = levels >= REST_LIMIT
+        worst = int(np.argmin(np.where(above, margin, np.inf)))
         middle = int(np.argmin(abs(levels - VTH / 2)))
         half = VTH / 2
         mirror_half = self.off("M2", corner, avdd - half) + self.off("MC2", corner, avdd - half)
         return {"sink_half_na": float(leak[middle] + switch[middle]) * 1e9, "mirror_off_half_na": mirror_half * 1e9,
                 "leak_ratio_na": ratio * 1e9, "leak_na": float(leak[middle]) * 1e9, "leak_sigma_pct": sigma * 100,
-                "leak_low_na": float(leak.min() * (1 - 3 * sigma)) * 1e9,
+                "leak_low_na": float(leak[above].min() * (1 - 3 * sigma)) * 1e9,
                 "leak_high_na": float(leak.max() * (1 + 3 * sigma)) * 1e9, "switch_na": float(switch[-1]) * 1e9,
-                "sink_low_na": float(least.min()) * 1e9, "sink_high_na": float((leak + switch).max()) * 1e9,
+                "sink_low_na": float(least[above].min()) * 1e9, "sink_high_na": float((leak + switch).max()) * 1e9,
                 "sources_na": float(sources.max()) * 1e9, "sink_margin_na": float(margin[worst]) * 1e9,
-                "worst_vmem_v": float(levels[worst])}
+                "worst_vmem_v": float(levels[worst]), "rest_v": rest}
 
     # comparator
     def offset(self, corner):

@@ -224,7 +224,7 @@ folders under `build/sizing` with one ngspice thread a run:
    `fits.json` and the table `device_fits.rst`, of which `doc/device_fits.rst` is a copy for the
    2 um fingers.
 2. `python3 -m sanecells.sizing` runs the leak divider at every corner as a kit operating point,
-   with VMEM held by a source from 0.2 V to VTH, because weak-inversion stacks in the kit do not
+   with VMEM held by a source from VSS to VTH, because weak-inversion stacks in the kit do not
    keep their unit ratios (design review S1).
 3. It sizes every block from the fits, prints the device table and the budgets at every corner,
    and writes `neuron.json`, from which the schematic and the layout take their devices, nets
@@ -258,7 +258,8 @@ The budgets below are the worst corner of each, as `make sizing` printed them.
 | Quiescent current | 0.617 uA (ff, 125 C) | 5 uA |
 | Leak at 3 sigma low | 0.269 nA (ss, -40 C) | at least 0.25 nA |
 | Whole VMEM sink | 0.490 nA (ff, 125 C) | 0.5 nA |
-| Least sink less the off-current sources into VMEM | 0.069 nA (ss, -40 C) | above 0 |
+| Least sink less the off-current sources into VMEM, 0.2 V to VTH | 0.069 nA (ss, -40 C) | above 0 |
+| Highest VMEM where the sink is short of the sources | 0.025 V at every corner | 0.2 V |
 | Threshold offset sigma | 6.35 mV (tt) | 10 mV |
 | Refractory time | 198 ns (ss, -40 C) | 300 ns |
 | RESET high time | 361 ns (ff, -40 C) to 408 ns (ss, 125 C) | 20 ns to 1000 ns |
@@ -268,7 +269,9 @@ The budgets below are the worst corner of each, as `make sizing` printed them.
 | Area | 4377 um2 | 3000 um2, missed |
 
 The off-current sources into VMEM are the membrane mirror's M2 and MC2 with IN at AVDD and four
-synapses at the 0.05 nA limit of the synapse's code0_current row. The rate is
+synapses at the 0.05 nA limit of the synapse's code0_current row. Near VSS the divider has no
+drain voltage and sinks nothing, so an idle membrane rests where the sink meets the sources, a
+few tens of millivolts above VSS. The rate is
 f = (I - I_leak) / (C x VTH + (I - I_leak) x t_dead), with the dead time from the comparator
 delay, the detector, the inverters, the reset of VMEM and the refractory time (0.76 us to
 0.83 us).
