@@ -209,14 +209,6 @@ def test_read_table_refuses_a_missing_file(tmp_path):
         ngspice.read_table(tmp_path / "gate.txt", ["v-sweep"], 1)
 
 
-def test_printed_takes_one_finite_value():
-    print("reading printed values")
-    assert ngspice.printed("header\nsink_na = 0.25\nother = 3\n", "sink_na") == 0.25
-    for text in ("other = 3\n", "sink_na = 0.25\nsink_na = 0.25\n", "sink_na = low\n", "sink_na = nan\n"):
-        with pytest.raises(SizingError):
-            ngspice.printed(text, "sink_na")
-
-
 def test_header_refuses_an_unknown_kit():
     print("asking for a deck header from kit nokit")
     with pytest.raises(KitError):

@@ -28,11 +28,11 @@ FINGERS = 2
 SUPPLY = 3.3
 SATURATED_DRAIN = 1.65
 DRAINS = {"low": 0.5, "fit": SATURATED_DRAIN, "high": 2.8}
+GATE_STEP = 0.02
+DRAIN_STEP = 0.1
 
 # One more gate sweep at the fit's drain voltage with the source this far from the body
 SOURCE_LIFT = 0.5
-GATE_STEP = 0.02
-DRAIN_STEP = 0.1
 
 # Fit the channel current from this far above the off current and above 10 pA, where the
 # 12F bins bend, up to where the log slope falls to a quarter of its weak-inversion value

@@ -14,7 +14,7 @@ SPINIT = "libs.tech/combined/spinit"
 
 
 def header(process, temp, kit_name=kit.KIT):
-    """Title, model library and temperature lines of a deck."""
+    """Model library and temperature lines of a deck."""
     library = kit.kit_file(LIBRARY, kit_name)
     return f".lib {library} {process}\n.temp {temp}\n"
 
@@ -69,18 +69,3 @@ def read_table(path, columns, rows):
                 raise SizingError(f"{path} line {number}: {name} is {value}")
             table[name].append(value)
     return table
-
-
-def printed(text, name):
-    """The one finite value that a deck printed as 'name = value'."""
-    found = [line.split("=", 1)[1].strip() for line in text.splitlines()
-             if line.split("=", 1)[0].strip() == name and "=" in line]
-    if len(found) != 1:
-        raise SizingError(f"{name} was printed {len(found)} times, once expected")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise SizingError(f"{name} = {found[0]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise SizingError(f"{name} is {value}")
-    return value
