@@ -12,7 +12,7 @@ hand calculation and small decks on the kit's tt models. Rows R4, R4b, R13,
 R15 and L3 also give the figure that the hand sizing printed for them, from
 ``make sizing`` (``python3 -m sanecells.sizing``); the other rows have not been
 run again yet, and each row's covering test will. The figures of C1 are by
-hand, and those of C2 name the study deck that printed them. The rows S1 to S4
+hand, and those of C2 name the study deck that printed them. The rows S1 to S5
 are cases that the hand sizing found in the plan.
 
 First review
@@ -165,10 +165,11 @@ First review
      - None, because the offset budget still comes to about 7 mV against
        10 mV.
      - ``neuron:spec:threshold_offset_sigma``. ``make sizing`` gives a gain of
-       3.39 to 3.53 from the fitted slope factors (n of 2.1 for the NMOS pair
-       and 1.6 to 1.7 for the PMOS loads) and an offset sigma of 6.35 mV at
-       worst (tt): 3.67 mV from the pair, 4.56 mV from its loads and 2.48 mV
-       from the second stage.
+       3.71 to 3.88 from the fitted slope factors (n of 2.1 for the NMOS pair
+       and 1.6 to 1.7 for the PMOS loads) and an offset sigma of 6.74 mV at
+       worst (tt): 3.67 mV from the pair, 4.78 mV from its loads and 3.03 mV
+       from the second stage. The pair test of ``tests/test_sizing_second.py``
+       reads 4.01 mV from 40 samples of the pair against 3.67 mV.
    * - R16
      - The mim row compared the array with 2 fF/um2 times the drawn area.
        The kit model adds 0.15 um to each side, so units under about 6.6 um
@@ -346,7 +347,7 @@ printed by ``make sizing`` unless the row names another run.
        inversion, where a current's sigma is its threshold sigma over n UT
        (42 mV for the NMOS and 34 mV for the PMOS at -40 C). Drawn as rows of
        the row drawer, the divider takes 1660 um2, and the neuron comes to
-       4377 um2 without the wiring between rows, against the 3000 um2 of the
+       4312 um2 without the wiring between rows, against the 3000 um2 of the
        cell area row. The plan allowed 100 um2 for the divider and the output
        stage.
      - serious
@@ -386,6 +387,26 @@ printed by ``make sizing`` unless the row names another run.
        132 nA). The quiescent current is 0.61 uA to 0.62 uA against 5 uA.
      - ``make sizing``. The refractory test of
        ``tests/test_sizing_second.py``.
+
+   * - S5
+     - The preamplifier's PMOS sources carry three quarters of the pair
+       current, so while VMEM is below VTH the VMEM-side output rests near
+       AVDD, 0.73 V above its balance, and slews back at each crossing. The
+       plan's 0.5 us of dead time assumed a small-signal comparator. With the
+       first loads (8 um2 diodes and mirror devices, a second pair of four
+       fingers), a deck of the comparator at tt gave 570 ns from VMEM
+       crossing VTH at 0.15 V/us to FIRE rising and 425 ns from a reset to
+       FIRE falling, so the RESET high time and the dead time nearly doubled.
+     - serious
+     - The loads are halved (4 um2 diodes and mirror devices, two fingers in
+       the second pair), which costs 0.4 mV of offset. The hand sizing slews
+       the railed output over the VMEM ramp and takes the dead time at each
+       input current. ``make sizing`` gives a RESET high time of 584 ns and
+       a rate linearity of 1.76% at worst. A clamp on the preamplifier
+       outputs would remove the slew, and is left to the schematic.
+     - The comparator tests of ``tests/test_sizing_second.py`` at tt: deck
+       428 ns and 306 ns against 559 ns and 361 ns by hand.
+       ``neuron:spec:rate_linearity``, ``neuron:spec:spike_pulse_width``.
 
 Leakage studies
 ---------------

@@ -42,6 +42,11 @@ PAIR_TOLERANCE = 0.35
 # kit's own, and adds the detector's fall and the inverters.
 REFRACTORY_TOLERANCE = 0.30
 
+# Within 45%, so that a factor of 2 either way still fails. The hand delays add a slew time for
+# each node, with the capacitance by hand and the average of each node's current, which reads
+# slow against the deck.
+COMPARATOR_TOLERANCE = 0.45
+
 # Both FIRE figures are a millivolt or less, so they get an absolute bound. 0.3 mV still tells
 # 1 mV from 2 mV or 0.5 mV, and a swapped O2 level moves FIRE by volts.
 FIRE_BOUND_V = 0.3e-3
@@ -225,3 +230,36 @@ def test_fire_level_matches_the_hand_figure_at_tt(sizing, fire_output, name, wha
     deck = printed(fire_output, name)
     print(f"{what}: deck {deck * 1e3:.3g} mV, hand {hand * 1e3:.3g} mV")
     assert deck == pytest.approx(hand, abs=FIRE_BOUND_V, rel=0)
+
+
+# comparator delays
+@pytest.fixture(scope="module")
+def comparator_output(tmp_path_factory, sizing, kit_corners):
+    corner = kit_corners["tt"]
+    conditions = sizing["conditions"]
+    figures = sizing["budgets"][corner.name]
+    membrane = next(capacitor for capacitor in sizing["capacitors"] if capacitor["name"] == "CM")
+    slope = max(conditions["bench_currents_na"]) * 1e-9 / (membrane["capacitance_ff"] * 1e-15)
+    start = conditions["vth"] - 0.05
+
+    # ramp well past the hand delay, hold, then reset and wait for FIRE to fall
+    ramp_end = 0.05 / slope + 3 * figures["comparator_ns"] * 1e-9
+    hold_end = ramp_end + 0.5e-6
+    reset_end = hold_end + 10e-9
+    stop = reset_end + 3 * figures["comparator_return_ns"] * 1e-9
+    devices = device_lines(sizing, ["MNB", "MNP", "MPB", "MA1", "MA2", "MAT", "MAD1", "MAD2", "MAS1", "MAS2",
+                                    "MB1", "MB2", "MBT", "MBM1", "MBM2", "MO", "MOL", "MTD"])
+    print(f"running the comparator at {corner.name} on a VMEM ramp of {slope * 1e-6:.3f} V/us, then a reset")
+    return run_deck(tmp_path_factory.mktemp("comparator"), "comparator_tran.sp", process=corner.process,
+                    temp=corner.temp, avdd=conditions["avdd"], ibias=conditions["ibias"], vth=conditions["vth"],
+                    half=conditions["avdd"] / 2, start=start, ramp_end=ramp_end, top=start + slope * ramp_end,
+                    hold_end=hold_end, reset_end=reset_end, stop=stop, devices=devices)
+
+
+@pytest.mark.parametrize("name, what", [("comparator_ns", "VMEM rising through VTH to FIRE rising"),
+                                        ("comparator_return_ns", "VMEM reset through VTH to FIRE falling")])
+def test_comparator_delay_matches_the_hand_figure_at_tt(sizing, comparator_output, name, what):
+    hand = sizing["budgets"]["tt"][name]
+    deck = printed(comparator_output, name)
+    print(f"{what}: deck {deck:.1f} ns, hand {hand:.1f} ns")
+    assert deck == pytest.approx(hand, rel=COMPARATOR_TOLERANCE)

@@ -26,9 +26,11 @@ PRINTED = [
     ("trip_v", "timer trip point", "V", "{:.3f}"),
     ("recharge_na", "timer recharge current", "nA", "{:.1f}"),
     ("refractory_ns", "refractory time", "ns", "{:.0f}"),
-    ("comparator_ns", "comparator delay", "ns", "{:.0f}"),
+    ("comparator_ns", "comparator delay at 100 nA", "ns", "{:.0f}"),
+    ("comparator_return_ns", "comparator return after reset", "ns", "{:.0f}"),
     ("pulse_ns", "RESET high time", "ns", "{:.0f}"),
-    ("dead_ns", "dead time", "ns", "{:.0f}"),
+    ("dead_ns", "dead time at 100 nA", "ns", "{:.0f}"),
+    ("dead_low_ns", "dead time at 2 nA", "ns", "{:.0f}"),
     ("linearity_pct", "rate linearity, of full scale", "%", "{:.2f}"),
     ("mirror_vds_ut", "membrane mirror VDS of M1, M2", "UT", "{:.2f}"),
     ("mirror_headroom_v", "VMEM saturated above VTH + 0.2 V at 3.0 V", "V", "{:.3f}"),
@@ -82,7 +84,7 @@ def budget_table(data):
         lines.append(f"{what:44}{unit:5}" + "".join(cells) + f"  {limit_text(name)}")
     currents = data["conditions"]["bench_currents_na"]
     lines.append("")
-    lines.append("Rate in kHz, f = (I - I_leak) / (C x VTH + (I - I_leak) x t_dead)")
+    lines.append("Rate in kHz, f = (I - I_leak) / (C x VTH + (I - I_leak) x t_dead), t_dead at each current")
     lines.append(f"{'input':49}" + "".join(f"{corner:>10}" for corner in corners))
     for index, current in enumerate(currents):
         lines.append(f"{current:>5g} nA{'':42}" + "".join(

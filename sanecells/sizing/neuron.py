@@ -32,6 +32,9 @@ VMEM_MARGIN = 0.2
 # A weak-inversion current is within 1% of saturation at ln(100) thermal voltages of VDS
 SETTLED = math.log(100)
 
+# The second stage's mirror diode idles at this fraction of its current while its side is off
+MIRROR_REST = 100
+
 # Highest VMEM at which an idle membrane may rest, where the sink first exceeds the sources
 REST_LIMIT = 0.2
 
@@ -134,13 +137,13 @@ class Design:
     leak_series: int = 7
     preamp_pair_width: float = 4.0
     preamp_pair_fingers: int = 4
-    preamp_load_width: float = 2.0
+    preamp_load_width: float = 1.0
     preamp_load_fingers: int = 2
     preamp_source_width: float = 3.0
     preamp_source_fingers: int = 2
     stage_pair_width: float = 2.0
-    stage_pair_fingers: int = 4
-    stage_load_width: float = 2.0
+    stage_pair_fingers: int = 2
+    stage_load_width: float = 1.0
     stage_load_fingers: int = 2
     output_width: float = 1.0
     recharge_width: float = 4.0
@@ -322,15 +325,20 @@ class Neuron:
         device = self.by_name[name]
         return self.mismatch[device.type] / math.sqrt(device.area() * device.series)
 
-    def gate_ff(self, name):
-        """Gate capacitance at two thirds of the oxide capacitance, the saturated value."""
+    def gate_ff(self, name, corner):
+        """Gate capacitance: in weak inversion the oxide in series with the depletion layer, Cox (n - 1) / n,
+        and two thirds of the oxide for the switches and logic, which switch in strong inversion."""
         device = self.by_name[name]
-        return 2 / 3 * self.oxide_ff[device.type] * device.area() * device.series
+        oxide = self.oxide_ff[device.type] * device.area() * device.series
+        if device.role in ("digital", "switch", "hold"):
+            return 2 / 3 * oxide
+        slope = self.fit(name, corner).slope
+        return oxide * (slope - 1) / slope
 
-    def node_ff(self, gates, drains):
+    def node_ff(self, corner, gates, drains):
         """Capacitance of a node with the gates and the drains of the named devices."""
         widths = sum(self.by_name[name].width * self.by_name[name].fingers for name in drains)
-        return sum(self.gate_ff(name) for name in gates) + DRAIN_FF_PER_UM * widths + WIRING_FF
+        return sum(self.gate_ff(name, corner) for name in gates) + DRAIN_FF_PER_UM * widths + WIRING_FF
 
     def copied(self, reference, name, corner, drain):
         """Current of a device on the gate of a diode, with the drain voltage of each in the fits' DIBL."""
@@ -435,20 +443,74 @@ class Neuron:
         return {"T1": self.follower("MA1", corner, VTH), "P": preamp, "T2": tail, "O2_low": tail,
                 "VSG_on": avdd - tail}
 
-    def comparator_delay(self, corner, avdd=AVDD):
+    def comparator_nodes(self, corner, avdd=AVDD):
+        """Capacitance in F and voltages of the comparator's inner nodes."""
         ut = corner.thermal_voltage
+        diode = self.by_name["MAD1"].current
+        load = self.by_name["MBM1"].current
+        nodes = {
+            "preamp_f": self.node_ff(corner, ["MAD1", "MB1"], ["MA1", "MAD1", "MAS1"]) * 1e-15,
+            "mirror_f": self.node_ff(corner, ["MBM1", "MBM2"], ["MB1", "MBM1"]) * 1e-15,
+            "stage_f": self.node_ff(corner, ["MO"], ["MB2", "MBM2"]) * 1e-15,
+            "fire_f": self.node_ff(corner, ["MTD"], ["MO", "MOL"]) * 1e-15,
+            "preamp_balance": avdd - self.vgs("MAD1", corner),
+            "preamp_rail": avdd - SETTLED * ut,
+            "preamp_low": avdd - self.vgs("MAD1", corner, self.by_name["MAT"].current - self.by_name["MAS1"].current),
+            "mirror_swing": self.vgs("MBM1", corner, load) - self.vgs("MBM1", corner, load / MIRROR_REST),
+            "stage_trip": avdd - self.vgs("MO", corner),
+            "stage_low": self.levels(corner, avdd)["O2_low"]}
+        if nodes["preamp_low"] >= nodes["preamp_balance"]:
+            raise SizingError(f"the preamplifier output has no swing at {corner.name}")
+        return nodes
+
+    def preamp_slew(self, corner, slope, avdd=AVDD):
+        """Time from VMEM crossing VTH at a slope until the railed preamplifier output reaches balance.
+
+        The output rests near AVDD while VMEM is below VTH, because its source pushes more
+        current than the pair draws. The pair's current into it grows as VMEM ramps, so the
+        charge is integrated over the ramp.
+        """
+        nodes = self.comparator_nodes(corner, avdd)
+        tail = self.by_name["MAT"].current
+        source = self.by_name["MAS1"].current
+        swing = self.fit("MA1", corner).slope * corner.thermal_voltage
+        charge = nodes["preamp_f"] * (nodes["preamp_rail"] - nodes["preamp_balance"])
+        start = -swing / slope * math.log(tail / source - 1)
+        step = swing / slope / 50
+        time, delivered = start, 0.0
+        while delivered < charge:
+            pulled = tail / (1 + math.exp(-slope * time / swing)) - source
+            delivered += max(pulled, 0.0) * step
+            time += step
+            if time > start + 1e4 * swing / slope:
+                raise SizingError(f"the preamplifier output never reaches balance at {corner.name}")
+        return time
+
+    def comparator_delay(self, corner, slope, avdd=AVDD):
+        """Time from VMEM crossing VTH upwards at a slope until FIRE rises through AVDD/2."""
+        nodes = self.comparator_nodes(corner, avdd)
+        stage = self.by_name["MBT"].current
         levels = self.levels(corner, avdd)
-        preamp_ff = self.node_ff(["MAD1", "MB1"], ["MA1", "MAD1", "MAS1"])
-        stage_ff = self.node_ff(["MO"], ["MB2", "MBM2"])
-        fire_ff = self.node_ff(["MTD"], ["MO", "MOL"])
-        steer = 3 * self.fit("MB1", corner).slope * ut
-        preamp = preamp_ff * 1e-15 * steer / self.by_name["MA1"].current
-        stage = stage_ff * 1e-15 * self.vgs("MO", corner) / self.by_name["MBT"].current
         drive = self.fit("MO", corner).swept_current(self.squares("MO"), levels["VSG_on"]) - self.by_name["MOL"].current
         if drive <= 0:
             raise SizingError(f"MO cannot drive FIRE above its load at {corner.name}")
-        fire = fire_ff * 1e-15 * avdd / 2 / drive
-        return preamp + stage + fire
+        preamp = max(self.preamp_slew(corner, slope, avdd), 0.0)
+        output = nodes["stage_f"] * (avdd - nodes["stage_trip"]) / (stage / 2)
+        fire = nodes["fire_f"] * avdd / 2 / drive
+        return preamp + output + fire
+
+    def comparator_return(self, corner, avdd=AVDD):
+        """Time from VMEM stepping below VTH until FIRE falls through AVDD/2."""
+        nodes = self.comparator_nodes(corner, avdd)
+        source = self.by_name["MAS1"].current
+        stage = self.by_name["MBT"].current
+        load = self.by_name["MOL"].current
+        preamp = nodes["preamp_f"] * (nodes["preamp_balance"] - nodes["preamp_low"]) / source
+        mirror = nodes["mirror_f"] * nodes["mirror_swing"] / (stage * 3 / 4)
+        output = nodes["stage_f"] * max(nodes["stage_trip"] - nodes["stage_low"], 0.0) / (stage / 2)
+        # MO is off by the time O2 passes its trip point, so the load discharges FIRE alone
+        fire = nodes["fire_f"] * avdd / 2 / load
+        return preamp + mirror + output + fire
 
     def fire_levels(self, corner, avdd=AVDD):
         levels = self.levels(corner, avdd)
@@ -462,8 +524,8 @@ class Neuron:
     def refractory(self, corner, avdd=AVDD):
         """Timer and reset delays. The refractory time runs from FIRE falling to RESET falling."""
         detector = self.copied("MPB", "MDP", corner, avdd / 2)
-        timer_ff = self.capacitors[1].capacitance_ff() + self.node_ff(["MDN"], ["MTD", "MTR"])
-        detector_ff = self.node_ff(["MIAN", "MIAP"], ["MDN", "MDP"])
+        timer_ff = self.capacitors[1].capacitance_ff() + self.node_ff(corner, ["MDN"], ["MTD", "MTR"])
+        detector_ff = self.node_ff(corner, ["MIAN", "MIAP"], ["MDN", "MDP"])
         sensor = self.fit("MDN", corner)
         trip = sensor.vgs(self.squares("MDN"), detector, vds=avdd / 2)
         recharge_current = self.copied("MPB", "MTR", corner, avdd - trip / 2)
@@ -476,28 +538,36 @@ class Neuron:
                                      (["MRS", "MLN", "MLP"], ["MIBN", "MIBP"], ("MIBN", "MIBP"))):
             strength = min(self.fit(n, corner).swept_current(self.squares(n), avdd),
                            self.fit(p, corner).swept_current(self.squares(p), avdd))
-            inverters += self.node_ff(load, drains) * 1e-15 * avdd / 2 / strength
-        reset = 5 * self.on_resistance("MRS", corner, avdd) * self.membrane_ff() * 1e-15
-        comparator = self.comparator_delay(corner, avdd)
+            inverters += self.node_ff(corner, load, drains) * 1e-15 * avdd / 2 / strength
+        reset = 5 * self.on_resistance("MRS", corner, avdd) * self.membrane_ff(corner) * 1e-15
+        comparator = self.comparator_delay(corner, self.slope(corner, max(BENCH_CURRENTS)), avdd)
+        back = self.comparator_return(corner, avdd)
         refractory = recharge + falling + inverters
-        pulse = reset + comparator + refractory
+        pulse = reset + back + refractory
         return {"trip_v": trip, "recharge_na": recharge_current * 1e9, "detector_na": detector * 1e9,
                 "recharge_ns": recharge * 1e9, "detector_ns": detector_delay * 1e9, "detector_fall_ns": falling * 1e9,
                 "inverters_ns": inverters * 1e9, "reset_ns": reset * 1e9, "comparator_ns": comparator * 1e9,
+                "comparator_return_ns": back * 1e9,
                 "refractory_ns": refractory * 1e9, "pulse_ns": pulse * 1e9,
                 "dead_ns": (comparator + detector_delay + inverters + pulse) * 1e9}
 
-    def membrane_ff(self):
-        return self.capacitors[0].capacitance_ff() + self.node_ff(["MA1"], ["MC2", "MRS", "MKS1"])
+    def slope(self, corner, current):
+        """VMEM slope in V/s at an input current."""
+        return current / (self.membrane_ff(corner) * 1e-15)
+
+    def membrane_ff(self, corner):
+        return self.capacitors[0].capacitance_ff() + self.node_ff(corner, ["MA1"], ["MC2", "MRS", "MKS1"])
 
     # rate
     def rates(self, corner):
+        """Rate at each bench current, with the comparator delay of that current's VMEM slope."""
         timing = self.refractory(corner)
         sink = self.sink(corner)
         leak = (sink["leak_na"] + self.off("MRS", corner, VTH / 2) * 1e9) * 1e-9
-        dead = timing["dead_ns"] * 1e-9
-        charge = self.membrane_ff() * 1e-15 * VTH
+        rest = (timing["dead_ns"] - timing["comparator_ns"]) * 1e-9
+        charge = self.membrane_ff(corner) * 1e-15 * VTH
         currents = np.array(BENCH_CURRENTS)
+        dead = np.array([rest + self.comparator_delay(corner, self.slope(corner, current - leak)) for current in currents])
         rates = (currents - leak) / (charge + (currents - leak) * dead)
         return rates, leak, dead, linearity_pct(currents, rates)
 
@@ -538,6 +608,7 @@ class Neuron:
         rates, leak, dead, linearity = self.rates(corner)
         figures["linearity_pct"] = linearity
         figures["rate_leak_na"] = leak * 1e9
+        figures["dead_low_ns"] = float(dead[0]) * 1e9
         figures["rates_hz"] = [float(rate) for rate in rates]
         return figures
 

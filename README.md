@@ -260,21 +260,23 @@ The budgets below are the worst corner of each, as `make sizing` printed them.
 | Whole VMEM sink | 0.490 nA (ff, 125 C) | 0.5 nA |
 | Least sink less the off-current sources into VMEM, 0.2 V to VTH | 0.069 nA (ss, -40 C) | above 0 |
 | Highest VMEM where the sink is short of the sources | 0.025 V at every corner | 0.2 V |
-| Threshold offset sigma | 6.35 mV (tt) | 10 mV |
+| Threshold offset sigma | 6.74 mV (tt) | 10 mV |
 | Refractory time | 198 ns (ss, -40 C) | 300 ns |
-| RESET high time | 361 ns (ff, -40 C) to 408 ns (ss, 125 C) | 20 ns to 1000 ns |
-| Rate linearity from the hand rate formula | 1.14% (ss, 125 C) | 3% of full scale |
+| RESET high time | 542 ns (ff, 125 C) to 584 ns (ss, 125 C) | 20 ns to 1000 ns |
+| Rate linearity from the hand rate formula | 1.76% (ss, -40 C) | 3% of full scale |
 | VDS of M1 and M2 at 100 nA | 6.7 UT (ss, -40 C) | at least 4 UT |
 | VMEM saturated above VTH + 0.2 V at AVDD = 3.0 V | 0.89 V (ff, 125 C) | above 0 |
-| Area | 4377 um2 | 3000 um2, missed |
+| Area | 4312 um2 | 3000 um2, missed |
 
 The off-current sources into VMEM are the membrane mirror's M2 and MC2 with IN at AVDD and four
 synapses at the 0.05 nA limit of the synapse's code0_current row. Near VSS the divider has no
 drain voltage and sinks nothing, so an idle membrane rests where the sink meets the sources, a
 few tens of millivolts above VSS. The rate is
 f = (I - I_leak) / (C x VTH + (I - I_leak) x t_dead), with the dead time from the comparator
-delay, the detector, the inverters, the reset of VMEM and the refractory time (0.76 us to
-0.83 us).
+delay, the detector, the inverters, the reset of VMEM, the comparator's return and the refractory
+time. The comparator delay depends on the slope of VMEM, because the preamplifier's VMEM-side
+output rests near AVDD below the threshold and slews back at each crossing, so the dead time is
+taken at each current: 0.84 us to 0.93 us at 2 nA and 1.16 us to 1.45 us at 100 nA.
 
 The area is the sum of rows of the row drawer, one row for each block and device type, packed
 into one ring for each region (the substrate, the AVDD well and the DVDD well). The wiring
