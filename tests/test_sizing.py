@@ -14,8 +14,9 @@ from sanecells.rules import ROLE_LENGTH
 from sanecells.sizing import SizingError, leak, ngspice
 from sanecells.sizing.fits import (DRAINS, SATURATED_DRAIN, SOURCE_LIFT, Fit, Fits, corners, fit_body, fit_curve,
                                    fit_dibl, table)
-from sanecells.sizing.neuron import (AREA_LIMIT, LIMITS, VTH, Neuron, area_miss, detector_fall, linearity_pct, misses,
-                                     worst)
+from sanecells.sizing.area import row_area
+from sanecells.sizing.neuron import (AREA_LIMIT, LIMITS, VTH, Device, Neuron, area_miss, detector_fall, linearity_pct,
+                                     misses, worst)
 
 ROOT = Path(__file__).parent.parent
 BUILT = ROOT / "build" / "sizing"
@@ -440,3 +441,33 @@ def test_follower_source_holds_its_own_body_effect():
     vgs = fit.vgs(neuron.squares("MA1"), neuron.by_name["MA1"].current, vsb=source)
     assert VTH - source == pytest.approx(vgs, abs=1e-9)
     assert 0 < source < VTH - fit.vt0 + 0.3
+
+
+# area of one row against a hand figure
+@pytest.mark.parametrize("width, fingers, length_f", [(4.0, 2, "4F"), (4.0, 4, "4F"), (0.5, 2, "1F"),
+                                                       (4.0, 2, "12F")])
+def test_row_content_matches_a_hand_figure(width, fingers, length_f):
+    print(f"one row of an nfet, {fingers} fingers of {width} um at {length_f}")
+    device = Device("block", "M1", "nfet", "D", "G", "VSS", "VSS", width, fingers, length_f, "mirror")
+    content, _ = row_area("one", "nfet", [device])
+
+    # by hand: the poly span, gates and dummies one gap apart, times the finger width and about 3 um
+    # for the gate bar and the D, G and S tracks with their clearances
+    length, gap = device.length(), 0.645
+    span = fingers * length + (fingers + 1) * gap + 2 * min(length, 2.0)
+    hand = span * (width + 3.0)
+    print(f"content {content:.1f} um2, hand {hand:.1f} um2")
+    assert content == pytest.approx(hand, rel=0.10)
+
+
+# ngspice workers
+def test_workers_follow_sizing_jobs_and_refuse_a_bad_count(monkeypatch):
+    print("reading SIZING_JOBS")
+    monkeypatch.setenv("SIZING_JOBS", "3")
+    assert ngspice.workers() == 3
+    for bad in ("0", "two"):
+        monkeypatch.setenv("SIZING_JOBS", bad)
+        with pytest.raises(SizingError):
+            ngspice.workers()
+    monkeypatch.delenv("SIZING_JOBS")
+    assert ngspice.workers() >= 1

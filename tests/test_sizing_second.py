@@ -15,7 +15,7 @@ from sanecells.kit import kit_file
 from sanecells.primitives.mim import MODEL as MIM_MODEL
 from sanecells.sizing.fits import LIMITS, corners, junctions
 from sanecells.sizing.neuron import VMEM_MARGIN, spice_lines
-from sanecells.sizing.ngspice import LIBRARY, SPINIT
+from sanecells.sizing.ngspice import LIBRARY, SPINIT, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "build" / "sizing" / "neuron.json"
@@ -186,7 +186,7 @@ def test_pair_offset_sigma_matches_pelgrom_at_tt(tmp_path, sizing, kit_corners):
         return printed(output, "offset_mv")
 
     print(f"running {SAMPLES} mismatch samples of the preamplifier pair at {corner.name}, seeds 1 to {SAMPLES}")
-    with ThreadPoolExecutor(max_workers=min(8, os.cpu_count() or 1)) as pool:
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
         offsets = list(pool.map(offset_mv, range(1, SAMPLES + 1)))
     deck = statistics.stdev(offsets)
     print(f"pair offset sigma: deck {deck:.3f} mV from {len(offsets)} samples "

@@ -13,7 +13,7 @@ RAILS = ("AVDD", "DVDD", "VSS")
 UNDER_CAPACITOR = ("digital", "switch", "hold")
 
 
-def _row(name, kind, devices):
+def row_area(name, kind, devices):
     """One row of devices in one tap ring with a met2 track for every net: its content and its margin."""
     segments, top, bottom = [], [], []
     for device in devices:
@@ -50,7 +50,7 @@ def block_areas(neuron):
         region = "dvdd well" if device.body == "DVDD" else ("avdd well" if device.type == "pfet" else "substrate")
         rows.setdefault((device.block, region), []).append(device)
     for (block, region), devices in rows.items():
-        content, margin = _row(f"{block}_{region.split()[0]}", devices[0].type, devices)
+        content, margin = row_area(f"{block}_{region.split()[0]}", devices[0].type, devices)
         blocks[block] = blocks.get(block, 0.0) + content
         regions[region] = regions.get(region, 0.0) + content
         margins[region] = max(margins.get(region, 0.0), margin)

@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
@@ -349,7 +348,7 @@ class Fits:
 def measure(folder, corner_list=None, jobs=None, kit_name=kit.KIT):
     """Sweep both devices at every corner, one ngspice run and folder each."""
     corner_list = corner_list or corners()
-    jobs = jobs or int(os.environ.get("SIZING_JOBS", os.cpu_count() or 1))
+    jobs = jobs or ngspice.workers()
     tasks = [(device, corner) for device in kit.DEVICES for corner in corner_list]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = pool.map(lambda task: fit_corner(task[0], task[1], Path(folder) / f"{task[0]}_{task[1].name}",

@@ -1,6 +1,5 @@
 """Leak divider operating points from the kit"""
 
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -38,7 +37,7 @@ def curve(folder):
 
 def points(lines, corners, folder, ibias, avdd, jobs=None, kit_name=kit.KIT):
     """Sink curve of the divider at every corner, one ngspice run and folder each."""
-    jobs = jobs or int(os.environ.get("SIZING_JOBS", os.cpu_count() or 1))
+    jobs = jobs or ngspice.workers()
 
     def one(corner):
         place = Path(folder) / corner.name

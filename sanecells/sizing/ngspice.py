@@ -13,6 +13,19 @@ LIBRARY = "libs.tech/combined/sky130.lib.spice"
 SPINIT = "libs.tech/combined/spinit"
 
 
+def workers():
+    """ngspice runs to start at once: SIZING_JOBS, or one for each core this process may use."""
+    if "SIZING_JOBS" in os.environ:
+        try:
+            jobs = int(os.environ["SIZING_JOBS"])
+        except ValueError:
+            raise SizingError(f"SIZING_JOBS = {os.environ['SIZING_JOBS']!r} is not a whole number") from None
+        if jobs < 1:
+            raise SizingError(f"SIZING_JOBS = {jobs} must be 1 or more")
+        return jobs
+    return len(os.sched_getaffinity(0))
+
+
 def header(process, temp, kit_name=kit.KIT):
     """Model library and temperature lines of a deck."""
     library = kit.kit_file(LIBRARY, kit_name)

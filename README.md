@@ -212,7 +212,8 @@ Arrays with a ring therefore use units of 4 um or more to stay within the 5% of 
 ## Neuron hand sizing
 
 The neuron is sized in code before it is drawn. `make sizing` runs three steps, each in its own
-folders under `build/sizing` with one ngspice thread a run:
+folders under `build/sizing` with one ngspice thread a run and as many runs at once as the
+process may use cores (set `SIZING_JOBS` to change that):
 
 1. `python3 -m sanecells.sizing.fits` sweeps both g5v0d10v5 devices at every F length of the
    table and at finger widths of 0.5, 1, 2, 4 and 8 um, at the seven corners of
