@@ -332,8 +332,10 @@ printed by ``make sizing`` unless the row names another run.
        at ff and 125 C in ngspice, against 0.42 nA by its ratios, so no
        nominal fits between the 0.25 nA floor and the 0.5 nA sink.
      - serious
-     - The first step is a 12F PMOS diode of four units with one unit out
-       (DIBL 2.9 mV/V), fed 50 nA by an NMOS copy of the bias diode. The
+     - An NMOS copy sinks current and an NMOS diode must be fed, so the
+       divider turns once through PMOS. The first step is a 12F PMOS diode
+       of four units with one unit out (DIBL 2.9 mV/V), fed 50 nA by an NMOS
+       copy of the bias diode. The
        second is a 4F NMOS diode of six units against a stack of seven on
        VMEM. The sizing takes the leak from kit operating points of the
        divider at every corner, with VMEM held from 0.2 V to VTH: 0.362 nA

@@ -235,10 +235,10 @@ A device is sized by its inversion coefficient, the current over its specific cu
 device that copies a diode takes the diode's gate voltage at the diode's own drain voltage and
 is evaluated at its own, so DIBL enters every copy. The sources of the cascodes and of the pairs
 sit above their body, and the fitted body effect (0.26 V/V to 0.40 V/V) raises their gate
-voltage. Node capacitances are two thirds of the gate oxide, 0.31 fF per um of drain width and
-2 fF of wiring. A current's mismatch in weak inversion is
-its threshold sigma, from the kit's matching constant over the root of the gate area, divided
-by n UT.
+voltage. A node's capacitance is the gate oxide of its gates, times (n - 1) / n for a device in
+weak inversion and two thirds for a switch or a logic gate, with 0.31 fF per um of drain width
+and 2 fF of wiring. A current's mismatch in weak inversion is its threshold sigma, from the kit's
+matching constant over the root of the gate area, divided by n UT.
 
 | Block | Devices | Current |
 |---|---|---|
@@ -281,7 +281,7 @@ taken at each current: 0.84 us to 0.93 us at 2 nA and 1.16 us to 1.45 us at 100 
 
 The area is the sum of rows of the row drawer, one row for each block and device type, packed
 into one ring for each region (the substrate, the AVDD well and the DVDD well). The wiring
-between rows is left out, so the figure is a lower bound for the floorplan. It misses the
+between rows is left out, so the floorplan will add to it. It misses the
 3000 um2 of the specification, mostly through the leak divider (1660 um2), and is listed in
 `signoff/pending` as `neuron:sizing:area_um2`.
 
