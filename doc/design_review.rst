@@ -396,7 +396,8 @@ printed by ``make sizing`` unless the row names another run.
        AVDD, 0.73 V above its balance, and slews back at each crossing. The
        plan's 0.5 us of dead time assumed a small-signal comparator. With the
        first loads (8 um2 diodes and mirror devices, a second pair of four
-       fingers), a deck of the comparator at tt gave 570 ns from VMEM
+       fingers), the comparator deck of ``tests/test_sizing_second.py``, run
+       on those sizes at tt, gave 570 ns from VMEM
        crossing VTH at 0.15 V/us to FIRE rising and 425 ns from a reset to
        FIRE falling, so the RESET high time and the dead time nearly doubled.
      - serious

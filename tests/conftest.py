@@ -133,12 +133,15 @@ def printed(text, name):
 
 
 def run_case(folder, case, **values):
-    """Fill a deck of tests/cases with the kit's library and run it in folder."""
+    """Fill a deck of tests/cases with the kit's library and run it in folder on one thread."""
     combined = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+    folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(combined / "spinit", folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as spinit:
+        spinit.write("set num_threads=1\n")
     deck = (CASES / case).read_text().format(models=combined / "sky130.lib.spice", **values)
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=300)
-    assert result.returncode == 0, result.stdout[-2000:]
+                            text=True, timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     return result.stdout

@@ -1,21 +1,18 @@
 """Second simulations of the neuron budgets"""
 
 import json
-import os
-import shutil
 import statistics
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
-from conftest import CASES, printed
+from conftest import printed, run_case
 
-from sanecells.kit import kit_file
 from sanecells.primitives.mim import MODEL as MIM_MODEL
 from sanecells.sizing.fits import LIMITS, corners, junctions
-from sanecells.sizing.neuron import VMEM_MARGIN, spice_lines
-from sanecells.sizing.ngspice import LIBRARY, SPINIT, workers
+from sanecells import kit
+from sanecells.sizing.neuron import DRAIN_FF_PER_UM, VMEM_MARGIN, spice_lines
+from sanecells.sizing.ngspice import workers
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "build" / "sizing" / "neuron.json"
@@ -96,20 +93,6 @@ def capacitor_lines(sizing, name):
                      for unit in range(1, capacitor["rows"] * capacitor["columns"] + 1))
 
 
-def run_deck(folder, case, **values):
-    """Fill a deck of tests/cases with the kit's library and run it in folder on one thread."""
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_file(SPINIT), folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as spinit:
-        spinit.write("set num_threads=1\n")
-    deck = (CASES / case).read_text().format(models=kit_file(LIBRARY), **values)
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    return result.stdout
-
-
 # deck lines
 def test_device_lines_refuse_a_device_the_sizing_lacks(sizing):
     print("asking for a device that the sizing does not hold")
@@ -133,7 +116,7 @@ def test_vmem_sink_matches_the_hand_figure_at_ff_hot(tmp_path, sizing, kit_corne
 
     vmem = conditions["vth"] / 2
     print(f"running the VMEM sink at {corner.name} with VMEM held at {vmem:g} V")
-    output = run_deck(tmp_path, "vmem_sink_op.sp", process=corner.process, temp=corner.temp,
+    output = run_case(tmp_path, "vmem_sink_op.sp", process=corner.process, temp=corner.temp,
                       avdd=conditions["avdd"], ibias=conditions["ibias"], vmem=vmem, devices=devices)
     sink = printed(output, "sink_na")
     print(f"net sink: deck {sink:.4f} nA, hand {hand:.4f} nA "
@@ -150,7 +133,7 @@ def headroom_output(tmp_path_factory, sizing, kit_corners):
     devices = device_lines(sizing, ["MNB", "MNP", "MPB", "MNC", "M1", "M2", "MC1", "MC2", "MB"])
     print(f"running the membrane mirror at {corner.name}, AVDD {conditions['avdd_low']:g} V, "
           f"{current * 1e9:g} nA out of IN, VMEM swept")
-    return run_deck(tmp_path_factory.mktemp("headroom"), "mirror_headroom_dc.sp", process=corner.process,
+    return run_case(tmp_path_factory.mktemp("headroom"), "mirror_headroom_dc.sp", process=corner.process,
                     temp=corner.temp, avdd=conditions["avdd_low"], ibias=conditions["ibias"], input=current,
                     vth=conditions["vth"], step=0.005, devices=devices)
 
@@ -180,7 +163,7 @@ def test_pair_offset_sigma_matches_pelgrom_at_tt(tmp_path, sizing, kit_corners):
     devices = device_lines(sizing, ["MNB", "MA1", "MA2", "MAT"])
 
     def offset_mv(seed):
-        output = run_deck(tmp_path / f"seed_{seed}", "pair_offset_dc.sp", process=corner.process,
+        output = run_case(tmp_path / f"seed_{seed}", "pair_offset_dc.sp", process=corner.process,
                           temp=corner.temp, seed=seed, ibias=conditions["ibias"], vth=conditions["vth"],
                           preamp=figures["preamp_out_v"], devices=devices)
         return printed(output, "offset_mv")
@@ -203,7 +186,7 @@ def test_refractory_time_matches_the_hand_figure_at_tt(tmp_path, sizing, kit_cor
                                     "MIBP", "MRS", "MLN", "MLP"])
 
     print(f"running the refractory timer at {corner.name} with FIRE pulsed")
-    output = run_deck(tmp_path, "refractory_tran.sp", process=corner.process, temp=corner.temp,
+    output = run_case(tmp_path, "refractory_tran.sp", process=corner.process, temp=corner.temp,
                       avdd=conditions["avdd"], half=conditions["avdd"] / 2, ibias=conditions["ibias"],
                       devices=devices, capacitors=capacitor_lines(sizing, "CT"))
     deck = printed(output, "refractory_ns")
@@ -218,7 +201,7 @@ def fire_output(tmp_path_factory, sizing, kit_corners):
     conditions = sizing["conditions"]
     o2_low = sizing["budgets"][corner.name]["o2_low_v"]
     print(f"running the output stage at {corner.name} with O2 at {o2_low:.3f} V, then at AVDD")
-    return run_deck(tmp_path_factory.mktemp("fire"), "fire_levels_op.sp", process=corner.process,
+    return run_case(tmp_path_factory.mktemp("fire"), "fire_levels_op.sp", process=corner.process,
                     temp=corner.temp, avdd=conditions["avdd"], ibias=conditions["ibias"], o2_low=o2_low,
                     devices=device_lines(sizing, ["MNB", "MO", "MOL", "MTD"]))
 
@@ -250,7 +233,7 @@ def comparator_output(tmp_path_factory, sizing, kit_corners):
     devices = device_lines(sizing, ["MNB", "MNP", "MPB", "MA1", "MA2", "MAT", "MAD1", "MAD2", "MAS1", "MAS2",
                                     "MB1", "MB2", "MBT", "MBM1", "MBM2", "MO", "MOL", "MTD"])
     print(f"running the comparator at {corner.name} on a VMEM ramp of {slope * 1e-6:.3f} V/us, then a reset")
-    return run_deck(tmp_path_factory.mktemp("comparator"), "comparator_tran.sp", process=corner.process,
+    return run_case(tmp_path_factory.mktemp("comparator"), "comparator_tran.sp", process=corner.process,
                     temp=corner.temp, avdd=conditions["avdd"], ibias=conditions["ibias"], vth=conditions["vth"],
                     half=conditions["avdd"] / 2, start=start, ramp_end=ramp_end, top=start + slope * ramp_end,
                     hold_end=hold_end, reset_end=reset_end, stop=stop, devices=devices)
@@ -263,3 +246,16 @@ def test_comparator_delay_matches_the_hand_figure_at_tt(sizing, comparator_outpu
     deck = printed(comparator_output, name)
     print(f"{what}: deck {deck:.1f} ns, hand {hand:.1f} ns")
     assert deck == pytest.approx(hand, rel=COMPARATOR_TOLERANCE)
+
+
+# drain capacitance of the hand nodes
+@pytest.mark.parametrize("kind, supply, gate, drain, width, length", [
+    ("nfet", 0.0, 0.3, 1.65, 1.0, 0.5),
+    ("pfet", 3.3, 2.4, 0.3, 16.0, 2.0)])
+def test_drain_capacitance_matches_the_hand_figure(tmp_path, kind, supply, gate, drain, width, length):
+    print(f"measuring the drain capacitance of a {width:g} um {kind} at {length:g} um")
+    output = run_case(tmp_path, "drain_capacitance_ac.sp", supply=supply, gate=gate, drain=drain,
+                      model=kit.device_name(kind), width=width, length=length)
+    deck = printed(output, "drain_ff_per_um")
+    print(f"drain capacitance: deck {deck:.3f} fF/um, hand {DRAIN_FF_PER_UM:.3f} fF/um")
+    assert deck == pytest.approx(DRAIN_FF_PER_UM, rel=0.2)

@@ -38,8 +38,8 @@ MIRROR_REST = 100
 # Highest VMEM at which an idle membrane may rest, where the sink first exceeds the sources
 REST_LIMIT = 0.2
 
-# Node capacitance by hand: two thirds of the gate oxide, the drains' overlap and fringe, which the
-# kit gives as about 0.31 fF per um of width at tt, and the wiring
+# Node capacitance by hand: the gates, the drains' overlap and fringe, which the kit gives as about
+# 0.31 fF per um of width at tt (an AC test of a drain compares it), and the wiring
 DRAIN_FF_PER_UM = 0.31
 WIRING_FF = 2.0
 

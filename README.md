@@ -237,7 +237,8 @@ is evaluated at its own, so DIBL enters every copy. The sources of the cascodes 
 sit above their body, and the fitted body effect (0.26 V/V to 0.40 V/V) raises their gate
 voltage. A node's capacitance is the gate oxide of its gates, times (n - 1) / n for a device in
 weak inversion and two thirds for a switch or a logic gate, with 0.31 fF per um of drain width
-and 2 fF of wiring. A current's mismatch in weak inversion is its threshold sigma, from the kit's
+(0.30 fF to 0.31 fF in the drain capacitance test of `tests/test_sizing_second.py`) and 2 fF
+of wiring. A current's mismatch in weak inversion is its threshold sigma, from the kit's
 matching constant over the root of the gate area, divided by n UT.
 
 | Block | Devices | Current |
