@@ -58,7 +58,7 @@ def test_printed_fails_on_a_missing_or_garbled_figure():
     with pytest.raises(ValueError):
         printed("nfet_100n_hi_error_pct = 0.1.2\n", "nfet_100n_hi_error_pct")
     with pytest.raises(ValueError):
-        finite(printed("nfet_100n_hi_error_pct = nan\n", "nfet_100n_hi_error_pct"), "error")
+        printed("nfet_100n_hi_error_pct = nan\n", "nfet_100n_hi_error_pct")
 
 
 def test_worst_value_picks_the_largest_in_either_order():
@@ -83,7 +83,7 @@ def run_second_simulation(folder, kind, sizes):
                       supply=3.3, rail="0" if kind == "nfet" else "supply",
                       input=100e-9 * forward, magnitude=100e-9, bias=BIAS[kind] * forward,
                       output=2.8, start=2.7, stop=2.9, sign=-forward, **values)
-    return finite(printed(output, "error_pct"), "error_pct")
+    return printed(output, "error_pct")
 
 
 def test_bench_error_matches_a_plain_schematic(tmp_path):
@@ -106,7 +106,7 @@ def test_bench_error_matches_a_plain_schematic(tmp_path):
     for kind in MODEL:
         block = simulated[simulated.index(f".subckt {kind}_mirror"):]
         assert cell_sizes(block[:block.index(".ends")]) == cell_sizes(netlists[kind])
-        bench = finite(printed(log, f"{kind}_100n_hi_error_pct"), kind)
+        bench = printed(log, f"{kind}_100n_hi_error_pct")
         print(f"second simulation of {kind}_mirror")
         swept = run_second_simulation(tmp_path, kind, cell_sizes(netlists[kind]))
         print(f"{kind}: bench {bench:+.4f}%, plain schematic {swept:+.4f}%")
