@@ -609,6 +609,8 @@ class Neuron:
         figures["linearity_pct"] = linearity
         figures["rate_leak_na"] = leak * 1e9
         figures["dead_low_ns"] = float(dead[0]) * 1e9
+        figures["rate_dead_ns"] = [float(time) * 1e9 for time in dead]
+        figures["membrane_ff"] = self.membrane_ff(corner)
         figures["rates_hz"] = [float(rate) for rate in rates]
         return figures
 
