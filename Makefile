@@ -3,13 +3,17 @@
 PYTHON ?= python3
 BUILD ?= build
 SIGNOFF ?= signoff
+XSCHEM ?= xschem
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export SANECELLS_BUILD := $(BUILD)
+export PDK_ROOT
 
-.PHONY: all cells setup sizing style test signoff clean
+.PHONY: all cells setup sizing schematic netlist style test signoff clean
 
-all: cells
+all: cells netlist
 
 # install the Python packages that the project imports
 setup: $(BUILD)/.setup
@@ -29,6 +33,23 @@ sizing: $(BUILD)/sizing/fits.json
 $(BUILD)/sizing/fits.json: $(BUILD)/.setup signoff/neuron.limits.toml sanecells/sizing/fits.py sanecells/sizing/ngspice.py
 	$(PYTHON) -m sanecells.sizing.fits $(BUILD)/sizing --doc $(BUILD)/sizing/device_fits.rst
 
+# rewrite the xschem views of the neuron from the sizing
+schematic: sizing
+	$(PYTHON) -m sanecells.views.schematic $(BUILD)/sizing/neuron.json xschem
+
+# netlist the neuron with the kit's xschemrc; xschem keeps a user folder under HOME,
+# so it gets one inside the build folder, and its TCP listener is switched off
+netlist: $(BUILD)/spice/neuron.spice
+
+$(BUILD)/spice/neuron.spice: $(wildcard xschem/*.sch xschem/*.sym)
+	@command -v $(XSCHEM) >/dev/null || { echo "xschem is missing: it netlists the neuron schematic" >&2; exit 1; }
+	mkdir -p $(BUILD)/spice $(BUILD)/xschem-home
+	rm -f $@
+	cd xschem && HOME=$(abspath $(BUILD))/xschem-home $(XSCHEM) --rcfile $(XSCHEMRC) \
+		--tcl 'set top_is_subckt 1; set bespice_listen_port {}' -n -s -q -x -r \
+		-o $(abspath $(BUILD))/spice -N neuron.spice neuron.sch
+	test -s $@
+
 # style checker on every built cell; every cell is checked before the exit status is set
 style: cells
 	@status=0; \
@@ -40,7 +61,7 @@ style: cells
 test: setup
 	$(PYTHON) -m pytest -q
 
-signoff: cells
+signoff: cells netlist
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
