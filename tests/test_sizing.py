@@ -61,7 +61,7 @@ def sizing():
 def pending_budgets():
     keys = [line.split()[0] for line in PENDING.read_text().splitlines()
             if line.strip() and not line.startswith("#")]
-    prefix = "neuron:sizing:"
+    prefix = "tests:sizing:"
     return {key[len(prefix):] for key in keys if key.startswith(prefix)}
 
 
