@@ -35,9 +35,13 @@ First review
      - serious
      - A PMOS common-source stage with a 100 nA current-source load follows
        the second stage and drives FIRE from rail to rail.
-     - Schematic DC sweep of VMEM across VTH, FIRE within 0.2 V of each rail
-       at every corner (``neuron:bench:comparator_sweep``).
-       ``neuron:spec:quiescent_current``, ``neuron:spec:zero_input_spikes``.
+     - The comparator_sweep bench sweeps VMEM from VSS to 2.0 V with the
+       whole neuron, and the project's rows comparator_fire_low and
+       comparator_fire_high hold FIRE within 0.2 V of each rail from 50 mV
+       on either side of VTH. On the schematic at all seven corners FIRE
+       stays 32 uV above VSS (ff, 125 C) and 1.1 mV below AVDD (ss, 125 C)
+       at worst. ``neuron:spec:quiescent_current``,
+       ``neuron:spec:zero_input_spikes``.
    * - R2
      - A level shifter that inverts RESET keeps SPIKE low for the refractory
        time and high otherwise. The pulse bench would read about 10 us at
@@ -45,8 +49,10 @@ First review
      - serious
      - A 3.3 V inverter of RESET drives the DVDD inverter, so SPIKE is high
        while RESET is.
-     - ``neuron:spec:spike_pulse_width``. ``neuron:spec:zero_input_spikes``
-       also counts a SPIKE that rests high (R17).
+     - ``neuron:spec:spike_pulse_width``: 440 ns (ff, 125 C, 2 nA) to
+       627 ns (tt, -40 C, 100 nA) on the schematic.
+       ``neuron:spec:zero_input_spikes`` also counts a SPIKE that rests high
+       (R17).
    * - R3
      - A 0.67 pF membrane in 3 um units with a dummy ring takes 961 um2, and
        the neuron grows to 3063 to 3450 um2 against the 3000 um2 limit.
@@ -55,7 +61,7 @@ First review
        plate without a dummy ring. Their size includes the 0.15 um that the
        kit model adds to each side of a unit.
      - Floorplan bounding box before the full layout
-       (``neuron:layout:floorplan``). ``neuron:spec:cell_area``. The
+       (``tests:neuron:floorplan``). ``neuron:spec:cell_area``. The
        membrane as drawn in four 9 um units (mim_plate_wide) takes
        365.6 um2, the figure mim_plate_wide.area_um2 of
        ``signoff run signoff/primitives.toml``.
@@ -79,8 +85,8 @@ First review
      - Each input current starts with VMEM near VTH by an initial condition,
        and the first full period is timed (1.3 ms in all). Every bench counts
        its time points on the extracted netlist before its CI form is fixed.
-     - Time of each bench on 2 cores, entered in this table when measured
-       (``neuron:bench:ci_time``).
+     - Time of each bench on 2 cores, in the table below for the schematic.
+       The extracted netlist is not timed yet (``tests:neuron:ci_time``).
    * - R6
      - A short of the VTH-side preamplifier load moves the trip point by
        about 30 mV and leaves its sigma near 8.5 mV, so the offset row passes.
@@ -91,8 +97,9 @@ First review
      - The fault shorts the VMEM-side load. Where no spike comes, the
        threshold bench prints the final VMEM less VTH, and VMEM is a labelled
        port. The VTH-side short is a second entry, expected as a listed miss.
-     - ``neuron:faults:preamp_load_short``,
-       ``neuron:faults:preamp_load_short_vth_side``.
+     - Fault entries preamp_load_short and preamp_load_short_vth_side, not
+       written yet (``tests:neuron:fault_preamp_load_short``,
+       ``tests:neuron:fault_preamp_load_short_vth_side``).
    * - R7
      - A membrane mirror 1.5 times too wide is a gain error, which the
        best-fit line absorbs. With 0.5 us of dead time the linearity moves
@@ -102,8 +109,9 @@ First review
      - The design is not weakened. The entry stays as a listed miss with this
        calculation, and a second entry with the same patch fails the model
        row, which is then 50% off.
-     - ``neuron:faults:membrane_mirror_1p5x``,
-       ``neuron:faults:membrane_mirror_1p5x_model``.
+     - Fault entries membrane_mirror_1p5x and membrane_mirror_1p5x_model,
+       not written yet (``tests:neuron:fault_membrane_mirror_1p5x``,
+       ``tests:neuron:fault_membrane_mirror_1p5x_model``).
    * - R8
      - With the guard ring removed, every device still has its own tie within
        5 um, and LVS treats taps as wires. Neither the tie rule nor LVS fails.
@@ -112,7 +120,8 @@ First review
        supply domain, every matched and bias device lies inside a closed tap
        ring of its body type.
      - The ring rule's cases with a closed ring and with a 0.5 um gap, in
-       ``tests/test_style.py``. ``neuron:faults:guard_ring_removed``.
+       ``tests/test_style.py``. Fault entry guard_ring_removed, not written
+       yet (``tests:neuron:fault_guard_ring_removed``).
    * - R9
      - Synapse units of 12 um2 have a current sigma of 6.5% in weak
        inversion. The step from code 7 to code 8 then has a sigma of
@@ -137,7 +146,9 @@ First review
      - A shift printed as -0.3% fails a row that has only a maximum.
      - minor
      - Benches print shifts and errors as magnitudes.
-     - Tests of the printed bench figures (``neuron:bench:magnitudes``).
+     - Every figure of ``python3 -m sanecells.figures`` is a magnitude or a
+       count. ``tests/test_figures.py`` checks a trip point below VTH, which
+       prints a positive offset, and supply currents of either sign.
    * - R13
      - A refractory detector that trips at AVDD/2 makes the refractory time
        grow with AVDD, which costs up to 1.9%/V at 100 nA against 2%/V.
@@ -157,7 +168,8 @@ First review
      - minor
      - The stretch row asks for 5 pJ at most, which needs a smaller membrane
        charge. It stays a stretch row.
-     - ``neuron:spec:energy_per_spike``, printed and gating nothing.
+     - ``neuron:spec:energy_per_spike``, printed and gating nothing. Its
+       bench is not written yet (``tests:neuron:energy_bench``).
    * - R15
      - With the measured slopes the preamplifier gain is about 3.1 rather
        than 4.
@@ -185,8 +197,66 @@ First review
      - minor
      - The zero-input bench counts every interval with SPIKE above DVDD/2,
        including one that is high at the start.
-     - ``neuron:spec:zero_input_spikes`` and a test of the bench's counting
-       (``neuron:bench:zero_input_count``).
+     - ``neuron:spec:zero_input_spikes`` and the counting tests of
+       ``tests/test_figures.py``, among them a SPIKE that is high at the first
+       point.
+
+Bench time
+----------
+
+R5 asks that every bench count its time points before its CI form is fixed.
+The table gives the neuron's benches on the schematic netlist at all seven
+corners, as printed by
+``taskset -c 0,1 python3 benches/studies/bench_times.py signoff/neuron.toml
+rate quiescent zero_input pulse comparator_sweep``. CPU seconds are those of
+``signoff sim`` and its ngspice runs on two cores, about 0.7 s of which is
+loading the models in each run. The comparator sweep counts DC points, which
+cost about 15 ms each, against 0.3 ms for a time point of the rate bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Time points, seven corners
+     - Most in one run
+     - CPU s
+     - Wall s on 2 cores
+   * - rate
+     - 76116
+     - 11292
+     - 37.9
+     - 21.1
+   * - quiescent
+     - 3556
+     - 508
+     - 6.8
+     - 4.3
+   * - zero_input
+     - 3556
+     - 508
+     - 5.9
+     - 3.8
+   * - pulse
+     - 33856
+     - 4906
+     - 16.7
+     - 10.0
+   * - comparator_sweep
+     - 2051 (DC)
+     - 293
+     - 35.6
+     - 20.0
+
+The whole ``signoff run signoff/neuron.toml`` took 56 s on two cores, against
+the 35 minutes that the plan's CI budget gives the neuron with its faults.
+The rate bench limits its step to a five-hundredth of each current's run and
+lets ngspice shorten it at the edges. That is only accurate with a charge
+tolerance of 0.1 fC and reltol of 1e-4. With ngspice's default of 10 fC,
+which is 15 mV on the membrane, the reset edges lost charge in a first
+version of the deck, and the 3 nA rate read 6% low at tt. With the tighter
+tolerances, ``test_rate_step_limit_does_not_move_the_3na_rate`` reads
+2438.67 Hz at 3 nA and tt against 2438.63 Hz with a step limit forty times
+smaller.
 
 Cases found after the first review
 ----------------------------------
@@ -213,8 +283,10 @@ Cases found after the first review
        0.11 ms (count 1) and would move VMEM by 0.90 V in 2 ms. Any net
        charging current above 17 pA gives a spike in the window, and a
        smaller one fails the VMEM check.
-     - ``neuron:spec:zero_input_spikes`` and ``neuron:bench:zero_input_count``.
-       The bench is not built yet.
+     - ``neuron:spec:zero_input_spikes`` and the counting tests of
+       ``tests/test_figures.py``, among them a VMEM that ends above its
+       start. On the schematic no corner spikes, and VMEM falls from 1.45 V
+       to 0.42 V (ss, -40 C) or lower in the 2 ms.
    * - C2
      - No synapse row bounds the OUT current at code 0. DNL takes
        differences, the INL line passes through code 0 and compliance uses
@@ -354,12 +426,12 @@ printed by ``make sizing`` unless the row names another run.
        stage.
      - serious
      - None in the sizing. The area is printed as a miss and listed as
-       ``neuron:sizing:area_um2``. The floorplan must take it back, for
+       ``tests:sizing:area_um2``. The floorplan must take it back, for
        example with a primitive that draws a series stack on one diffusion
        without a track for each inner node, or with rows that share their
        rings. A change of the leak's floor or of the cell area is not an
        option.
-     - ``neuron:sizing:area_um2``, ``neuron:layout:floorplan``,
+     - ``tests:sizing:area_um2``, ``tests:neuron:floorplan``,
        ``neuron:spec:cell_area``.
    * - S3
      - With the plan's 25 nA cascode bias, the membrane mirror's M1 and M2

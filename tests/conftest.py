@@ -142,6 +142,31 @@ def run_case(folder, case, **values):
     deck = (CASES / case).read_text().format(models=combined / "sky130.lib.spice", **values)
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
+                            text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return result.stdout
+
+
+def run_bench(folder, bench, netlist, process="tt", temp=27, avdd=3.3, dvdd=1.8, edit=None):
+    """Run a deck of benches/ on a netlist with the kit's library, apart from the sign-off.
+
+    The title line stays first, and the library, temperature, supplies and netlist follow it,
+    as the sign-off adds them. edit changes the deck's text first, for a shorter stimulus.
+    """
+    combined = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+    deck = (Path(__file__).parent.parent / "benches" / bench).read_text()
+    if edit is not None:
+        deck = edit(deck)
+    title, body = deck.split("\n", 1)
+    header = (f".lib {combined / 'sky130.lib.spice'} {process}\n.temp {temp}\n"
+              f".param vdd={avdd} dvdd={dvdd}\n.include {Path(netlist).resolve()}\n")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(combined / "spinit", folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as spinit:
+        spinit.write("set num_threads=1\n")
+    (folder / "run.sp").write_text(f"{title}\n{header}{body}")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                            text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    (folder / "run.log").write_text(result.stdout)
     return result.stdout

@@ -8,7 +8,9 @@ era" (sections F based transistor design, Transistor layout rules, Well proximit
 in multiples of F, two fingers at least, gates in one direction, dummy poly at both ends,
 diffusion longer than the minimum, matched devices far from well edges and ties close by.
 
-A leaky integrate-and-fire neuron and a 4-bit synapse will be built from these primitives.
+A leaky integrate-and-fire neuron is built from these primitives, and a 4-bit synapse will be.
+The neuron's schematic and its first benches are signed off on the schematic at every corner,
+and its layout is not drawn yet (see Neuron below).
 
 ## Requirements
 
@@ -17,6 +19,7 @@ A leaky integrate-and-fire neuron and a 4-bit synapse will be built from these p
 | Python 3.10 or newer with numpy, scipy, klayout and pytest | generators and tests (`make setup` installs the packages with pip) |
 | The sky130A PDK under `$PDK_ROOT` | device models, layer map |
 | ngspice 45 | benches and tests |
+| xschem 3.4 | netlists the neuron schematic with the kit's xschemrc |
 | `signoff` | the project's sign-off: KLayout and Magic DRC, Magic extraction with netgen LVS, and the benches on the extracted netlists |
 
 `signoff` is a tool that the project needs and does not ship. Only a run whose last line
@@ -33,11 +36,13 @@ make signoff    # builds every cell, then runs signoff on every configuration in
 ```
 
 `make sizing` fits the kit's devices and prints the hand sizing of the neuron (see Neuron hand
-sizing below). The tests read its output, so run it before `make test`.
+sizing below). `make netlist` netlists the neuron schematic into `build/spice/neuron.spice`.
+The tests read both outputs, so run them before `make test`.
 
 `make style` builds every cell and runs the style checker on each one.
 
-`make` alone builds every layout and netlist into `build/gds` and `build/spice`.
+`make` alone builds every layout and netlist into `build/gds` and `build/spice`, the neuron's
+netlist from its xschem schematic.
 
 ## Cells
 
@@ -284,10 +289,102 @@ The area is the sum of rows of the row drawer, one row for each block and device
 into one ring for each region (the substrate, the AVDD well and the DVDD well). The wiring
 between rows is left out, so the floorplan will add to it. It misses the
 3000 um2 of the specification, mostly through the leak divider (1660 um2), and is listed in
-`signoff/pending` as `neuron:sizing:area_um2`.
+`signoff/pending` as `tests:sizing:area_um2`.
 
 Every budget that misses its limit is printed as `MISS` with its figure and corner, and must
-have a row `neuron:sizing:BUDGET` in `signoff/pending`, which a test checks.
+have a row `tests:sizing:BUDGET` in `signoff/pending`, which a test checks. The sizing is not
+a configuration of `signoff`, so its rows sit under the project's own name `tests`.
+
+## Neuron
+
+The neuron integrates its input current on the membrane capacitor CM (VMEM), compares VMEM with
+VTH through a preamplifier, a second stage and a PMOS output stage (FIRE), then resets the
+membrane and holds it at VSS for the refractory time while SPIKE is high. The input current is
+drawn out of IN and copied onto VMEM by the membrane mirror, and the leak divider sinks about
+0.4 nA from VMEM.
+
+| Pin | Direction | Supply | Function |
+|---|---|---|---|
+| AVDD | supply | 3.3 V (3.0 V to 3.6 V) | analog supply |
+| DVDD | supply | 1.8 V | spike output supply |
+| VSS | ground | | ground of both supplies and the substrate |
+| IN | input | AVDD | input current, 0 to 100 nA drawn out of the pin, which sits near AVDD - 1 V |
+| VTH | input | AVDD | threshold, 1.5 V |
+| IBIAS | input | AVDD | bias current, 100 nA pushed into the pin |
+| SPIKE | output | DVDD | high for the refractory time after each crossing |
+| VMEM | output | AVDD | membrane, a port so that benches can probe it; left open in use |
+
+### Schematic
+
+The schematic is `xschem/neuron.sch`, with one sub-schematic and symbol a block
+(`xschem/neuron_bias.sch` to `xschem/neuron_shifter.sch`) drawn with the kit's
+nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1 symbols. Every device takes its width,
+fingers, length and nets from `build/sizing/neuron.json`, with the drain and source areas of
+the row drawer, so the views are written by code:
+
+```
+make schematic    # make sizing, then python3 -m sanecells.views.schematic build/sizing/neuron.json xschem
+make netlist      # xschem in batch mode with the kit's xschemrc, into build/spice/neuron.spice
+python3 -m sanecells.views.netlist_check build/spice/neuron.spice build/sizing/neuron.json
+```
+
+Change the sizing rather than the schematic, then run `make schematic` and commit the views. A
+test fails when the committed views differ from what the sizing writes. `make netlist` gives
+xschem a HOME folder under `build/` and switches off its TCP listener. The netlist check
+compares model, W, L, nf, multiplier, nets and the length of each device's role in both
+directions, so a device missing on either side or a size changed on one side fails. The
+neuron's netlist holds only kit devices. Sources live in the benches.
+
+### Benches
+
+Each bench is an ngspice deck in `benches/` that instantiates the neuron as `Xdut` and drives it
+from ideal sources: AVDD and DVDD from the corner, VTH at 1.5 V and IBIAS at 100 nA, which do not
+move with AVDD. Each deck prints raw measurements or writes a table in its run folder, and
+`python3 -m sanecells.figures BENCH` turns them into the figures that `signoff` judges. Every
+figure is a magnitude or a count, and a missing or garbled output prints nothing, so the run
+fails.
+
+| Bench | Stimulus | Figures |
+|---|---|---|
+| rate | IN at 2, 3, 5, 10, 20, 30, 50, 70 and 100 nA, each started with VMEM at 1.45 V; the first full period after the first spike | rate_{I}na_hz, linearity_pct (largest deviation from the least-squares line, in percent of the largest rate) |
+| quiescent | IN = 0, 1 ms, currents averaged over the last 100 us | current_ua (magnitudes of the AVDD, DVDD and IBIAS currents, added) |
+| zero_input | IN = 0 for 2 ms, VMEM started at 1.45 V | spikes: every interval with SPIKE above DVDD/2, one that starts high included, and one more when VMEM ends above its start |
+| pulse | IN at 2 nA and 100 nA, VMEM started at 1.48 V | width_ns, SPIKE high time at DVDD/2, for each current |
+| comparator_sweep | DC sweep of VMEM from VSS to 2.0 V, 1 mV steps within 50 mV of VTH | fire_low_v, fire_high_drop_v (FIRE from each rail, 50 mV or more from VTH), trip_offset_mv |
+
+To run one bench at one corner on the schematic, for example the rate at tt:
+
+```
+make sizing netlist
+signoff sim signoff/neuron.toml rate --corner tt --schematic
+```
+
+`signoff run signoff/neuron.toml` runs every bench at the seven corners of the specification.
+Until the layout is drawn, each row is judged on the schematic (its item ROW/schematic), and
+the row itself stays open in `signoff/pending`.
+
+### Figures on the schematic
+
+The figures below are the worst of the seven corners, as `signoff run signoff/neuron.toml`
+printed them in `build/signoff/neuron/spec/table.md`, and the rate at 10 nA from the rate
+bench's post log at tt.
+
+| Row | Worst figure | Corner | Limit |
+|---|---|---|---|
+| rate_linearity | 1.50% of full scale | ss, -40 C | 3% |
+| quiescent_current | 0.658 uA | ss, 125 C | 5 uA |
+| zero_input_spikes | 0 | every corner | 0 |
+| spike_pulse_width | 440 ns (2 nA) to 627 ns (100 nA) | ff, 125 C and tt, -40 C | 20 ns to 1000 ns |
+| comparator_fire_low | 32 uV | ff, 125 C | 0.2 V |
+| comparator_fire_high | 1.1 mV below AVDD | ss, 125 C | 0.2 V |
+| rate at 10 nA | 8916 Hz | tt | none |
+
+Two figures are compared with a second computation in `tests/test_neuron_second.py`. At tt the
+rate bench gives 8916 Hz at 10 nA against 9106 Hz from the sizing's
+f = (I - I_leak) / (C x VTH + (I - I_leak) x t_dead) with I_leak = 0.41 nA, t_dead = 1.09 us
+and C = 695 fF, and the quiescent bench gives 0.646 uA against the sizing's 0.613 uA. The
+least-squares line of the rate figure is checked against a worked hand calculation in
+`tests/test_figures.py`.
 
 ## Using the generators
 
