@@ -4,12 +4,10 @@ PYTHON ?= python3
 BUILD ?= build
 SIGNOFF ?= signoff
 XSCHEM ?= xschem
-PDK_ROOT ?= /opt/pdk
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export SANECELLS_BUILD := $(BUILD)
-export PDK_ROOT
 
 .PHONY: all cells setup sizing schematic netlist style test signoff clean
 
@@ -43,6 +41,7 @@ netlist: $(BUILD)/spice/neuron.spice
 
 $(BUILD)/spice/neuron.spice: $(wildcard xschem/*.sch xschem/*.sym)
 	@command -v $(XSCHEM) >/dev/null || { echo "xschem is missing: it netlists the neuron schematic" >&2; exit 1; }
+	@test -f "$(XSCHEMRC)" || { echo "no xschemrc at $(XSCHEMRC): set PDK_ROOT to the kit's root" >&2; exit 1; }
 	mkdir -p $(BUILD)/spice $(BUILD)/xschem-home
 	rm -f $@
 	cd xschem && HOME=$(abspath $(BUILD))/xschem-home $(XSCHEM) --rcfile $(XSCHEMRC) \

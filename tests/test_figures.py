@@ -330,6 +330,15 @@ def test_comparator_sweep_without_a_crossing_gives_the_whole_sweep(tmp_path):
     assert value(found, "fire_high_drop_v") == pytest.approx(1.8)
 
 
+@pytest.mark.parametrize("low, high, fire_low, drop", [(1.4495, 1.5505, 0.9, 0.8), (1.4505, 1.5495, 0.02, 0.05)],
+                         ids=["inside_the_sides", "just_past_the_margin"])
+def test_comparator_sweep_sides_end_50mv_from_vth(tmp_path, low, high, fire_low, drop):
+    text = sweep([0.02, 0.9, 0.30, 1.00, 2.60, 2.50, 3.25], [1.40, low, 1.48, 1.50, 1.52, high, 1.62])
+    found = run(tmp_path, "comparator_sweep", text)
+    assert value(found, "fire_low_v") == pytest.approx(fire_low)
+    assert value(found, "fire_high_drop_v") == pytest.approx(drop)
+
+
 @pytest.mark.parametrize("vmem", [[1.46, 1.47, 1.48, 1.50, 1.52, 1.56, 1.62],
                                   [1.40, 1.44, 1.48, 1.50, 1.52, 1.53, 1.54]], ids=["no_low_side", "no_high_side"])
 def test_comparator_sweep_without_a_side_fails(tmp_path, vmem):
