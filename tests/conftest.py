@@ -132,19 +132,27 @@ def printed(text, name):
     return value
 
 
-def run_case(folder, case, **values):
-    """Fill a deck of tests/cases with the kit's library and run it in folder on one thread."""
-    combined = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+def combined():
+    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+
+
+def run_ngspice(folder, deck, name="deck.sp"):
+    """Run one deck in folder with the kit's spinit on one thread, and return ngspice's output."""
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(combined / "spinit", folder / ".spiceinit")
+    shutil.copy(combined() / "spinit", folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as spinit:
         spinit.write("set num_threads=1\n")
-    deck = (CASES / case).read_text().format(models=combined / "sky130.lib.spice", **values)
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+    (folder / name).write_text(deck)
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True,
                             text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     return result.stdout
+
+
+def run_case(folder, case, **values):
+    """Fill a deck of tests/cases with the kit's library and run it in folder."""
+    deck = (CASES / case).read_text().format(models=combined() / "sky130.lib.spice", **values)
+    return run_ngspice(folder, deck)
 
 
 def run_bench(folder, bench, netlist, process="tt", temp=27, avdd=3.3, dvdd=1.8, edit=None):
@@ -153,20 +161,12 @@ def run_bench(folder, bench, netlist, process="tt", temp=27, avdd=3.3, dvdd=1.8,
     The title line stays first, and the library, temperature, supplies and netlist follow it,
     as the sign-off adds them. edit changes the deck's text first, for a shorter stimulus.
     """
-    combined = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
     deck = (Path(__file__).parent.parent / "benches" / bench).read_text()
     if edit is not None:
         deck = edit(deck)
     title, body = deck.split("\n", 1)
-    header = (f".lib {combined / 'sky130.lib.spice'} {process}\n.temp {temp}\n"
+    header = (f".lib {combined() / 'sky130.lib.spice'} {process}\n.temp {temp}\n"
               f".param vdd={avdd} dvdd={dvdd}\n.include {Path(netlist).resolve()}\n")
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(combined / "spinit", folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as spinit:
-        spinit.write("set num_threads=1\n")
-    (folder / "run.sp").write_text(f"{title}\n{header}{body}")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    (folder / "run.log").write_text(result.stdout)
-    return result.stdout
+    output = run_ngspice(folder, f"{title}\n{header}{body}", "run.sp")
+    (folder / "run.log").write_text(output)
+    return output

@@ -12,8 +12,6 @@ import pytest
 
 from sanecells import figures
 from sanecells.figures import FigureError
-from sanecells.sizing.neuron import BENCH_CURRENTS
-from sanecells.sizing.neuron import linearity_pct as sizing_linearity_pct
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -133,14 +131,6 @@ def test_rate_linearity_by_hand(tmp_path):
 
     found = run(tmp_path, "rate", with_rates(case("rate"), rates))
     assert value(found, "linearity_pct") == pytest.approx(expected, rel=0.005)
-
-
-def test_rate_linearity_agrees_with_the_sizing(tmp_path):
-    rates = [1502.91, 2438.67, 4301.86, 8915.58, 17976.4, 26843.0, 44044.0, 60583.6, 84261.9]
-    found = run(tmp_path, "rate", with_rates(case("rate"), rates))
-    sizing = sizing_linearity_pct(BENCH_CURRENTS, rates)
-    print(f"sizing gives {sizing:.6f} %")
-    assert value(found, "linearity_pct") == pytest.approx(sizing, rel=1e-6)
 
 
 def test_rate_without_a_second_edge_is_zero(tmp_path):

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from conftest import printed, run_bench
+from sanecells.figures import printed as printed_meas
 
 ROOT = Path(__file__).parent.parent
 NETLIST = ROOT / "build" / "spice" / "neuron.spice"
@@ -53,12 +54,6 @@ def test_quiescent_current_matches_the_sizing_budget_at_tt(tmp_path, budgets):
     # 10% catches a missing 100 nA bias input (11%) or a doubled branch
     assert total == pytest.approx(hand, rel=0.10)
 
-
-def printed_meas(log, name):
-    """The value of one ngspice meas line, which carries its window after the value."""
-    lines = [line for line in log.splitlines() if line.split("=")[0].strip() == name]
-    assert len(lines) == 1, f"{name} printed {len(lines)} times"
-    return float(lines[0].split("=")[1].split()[0])
 
 
 def test_rate_step_limit_does_not_move_the_3na_rate(tmp_path, budgets):

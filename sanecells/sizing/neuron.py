@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sanecells import kit
+from sanecells import figures, kit
 from sanecells.netlist import format_um
 from sanecells.primitives.mim import hand_capacitance_ff
 from sanecells.sizing.area import block_areas
@@ -626,9 +626,7 @@ def linearity_pct(currents, rates):
         raise SizingError("linearity needs three rates or more, one for each current")
     if not (np.all(np.isfinite(rates)) and np.all(np.isfinite(currents))):
         raise SizingError("a rate or a current is not finite")
-    slope, offset = np.polyfit(currents, rates, 1)
-    deviation = np.abs(rates - (slope * currents + offset))
-    return float(100 * deviation.max() / np.abs(rates).max())
+    return figures.linearity_pct(currents, rates)
 
 
 def misses(budgets):
