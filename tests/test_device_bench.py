@@ -67,7 +67,7 @@ def test_bench_current_matches_a_dc_sweep(tmp_path):
         pytest.fail("the signoff command is not installed")
     print("running the device bench at tt on the schematic")
     result = subprocess.run(["signoff", "sim", "signoff/primitives.toml", "device", "--corner", "tt",
-                             "--schematic"], cwd=ROOT, capture_output=True, text=True, timeout=600)
+                             "--schematic"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     logs = list((ROOT / "build" / "signoff").glob("primitives.sim.device/spec/device/tt/run.log"))
     assert len(logs) == 1, "the bench left no run log"

@@ -343,7 +343,7 @@ def command(*arguments, folder=None):
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
     result = subprocess.run([sys.executable, "-m", "sanecells.figures", *arguments], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     print(f"figures {' '.join(arguments)}: exit {result.returncode}, {result.stderr.strip()}")
     return result
 

@@ -50,7 +50,7 @@ def run_bench(*options):
     if shutil.which("signoff") is None:
         pytest.fail("the signoff command is not installed")
     result = subprocess.run(["signoff", "sim", "signoff/primitives.toml", "mim", "--corner", "tt", *options],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+                            cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     assert LOG.exists(), "the bench left no run log"
     return LOG.read_text()

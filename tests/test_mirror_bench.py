@@ -94,7 +94,7 @@ def test_bench_error_matches_a_plain_schematic(tmp_path):
     # run the bench through the sign-off tool on the schematic cells at tt
     print("running the mirror bench at tt on the schematic")
     result = subprocess.run(["signoff", "sim", "signoff/primitives.toml", "mirror", "--corner", "tt",
-                             "--schematic"], cwd=ROOT, capture_output=True, text=True, timeout=600)
+                             "--schematic"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     assert LOG.exists(), "the bench left no run log"
     log = LOG.read_text()

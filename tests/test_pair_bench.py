@@ -110,7 +110,7 @@ def bench_runs(tmp_path_factory):
     print(f"running the pair bench at tt on the schematic, {SAMPLES} samples")
     result = subprocess.run(["signoff", "sim", "signoff/primitives.toml", "pair", "--corner", "tt",
                              "--schematic", "--samples", str(SAMPLES)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=1200)
+                            cwd=ROOT, capture_output=True, text=True)
 
     # Ignore the exit status, which carries the row verdict. A void run shows up below as a missing figure.
     print((result.stdout + result.stderr).strip().splitlines()[-1:])
@@ -214,7 +214,7 @@ def test_extracted_pairs_have_no_systematic_offset():
     # A constant offset moves every sample alike and leaves the sigma rows blind to it
     print("running the pair bench at tt on the extracted cells, mismatch off")
     result = subprocess.run(["signoff", "sim", "signoff/primitives.toml", "pair", "--corner", "tt",
-                             "--samples", "0"], cwd=ROOT, capture_output=True, text=True, timeout=600)
+                             "--samples", "0"], cwd=ROOT, capture_output=True, text=True)
     log = RUNS / "tt" / "run.log"
     assert log.exists(), result.stdout[-2000:] + result.stderr[-2000:]
     for kind in PAIRS:

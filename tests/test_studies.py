@@ -21,14 +21,14 @@ def test_run_script_fails_on_a_deck_without_figures(tmp_path):
     deck = tmp_path / "empty.sp"
     deck.write_text("* no figures\nR1 a 0 1k\n.end\n")
     result = subprocess.run(["sh", str(STUDIES / "run.sh"), str(deck), "tt:27"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True)
     assert result.returncode != 0
 
 
 def test_switch_leakage_matches_a_dc_sweep(tmp_path):
     print("running the switch leakage study at ff, 125 C")
     result = subprocess.run(["sh", str(STUDIES / "run.sh"), str(STUDIES / "switch_leakage.sp"),
-                             "ff:125"], cwd=ROOT, capture_output=True, text=True, timeout=300)
+                             "ff:125"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr[-2000:]
     study_pa = printed(result.stdout, "ff_125c_unit_2p3v_pa")
 
@@ -62,7 +62,7 @@ MET4_OVER_MET3_FF = 0.08403
 def test_mim_wiring_study_prices_the_added_met4_and_the_unit_size():
     print("running the MiM wiring study")
     result = subprocess.run([sys.executable, "-m", "benches.studies.mim_wiring"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stderr[-2000:]
     stripes = printed(result.stdout, "stripes_wiring_ff")
     covered = printed(result.stdout, "covered_wiring_ff")

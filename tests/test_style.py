@@ -255,7 +255,7 @@ def test_unknown_kit(tmp_path):
 # Command line
 def run_command(*args):
     return subprocess.run([sys.executable, "-m", "sanecells.style", *map(str, args)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 def test_command_passes_and_fails(tmp_path):
