@@ -38,7 +38,8 @@ First review
      - The comparator_sweep bench sweeps VMEM from VSS to 2.0 V with the
        whole neuron, and the project's rows comparator_fire_low and
        comparator_fire_high hold FIRE within 0.2 V of each rail from 50 mV
-       on either side of VTH. On the schematic at all seven corners FIRE
+       on either side of VTH. In ``signoff run signoff/neuron.toml`` on the
+       schematic at all seven corners, FIRE
        stays 32 uV above VSS (ff, 125 C) and 1.1 mV below AVDD (ss, 125 C)
        at worst. ``neuron:spec:quiescent_current``,
        ``neuron:spec:zero_input_spikes``.
@@ -50,7 +51,8 @@ First review
      - A 3.3 V inverter of RESET drives the DVDD inverter, so SPIKE is high
        while RESET is.
      - ``neuron:spec:spike_pulse_width``: 440 ns (ff, 125 C, 2 nA) to
-       627 ns (tt, -40 C, 100 nA) on the schematic.
+       627 ns (tt, -40 C, 100 nA) on the schematic, in
+       ``signoff run signoff/neuron.toml``.
        ``neuron:spec:zero_input_spikes`` also counts a SPIKE that rests high
        (R17).
    * - R3
@@ -209,9 +211,11 @@ The table gives the neuron's benches on the schematic netlist at all seven
 corners, as printed by
 ``taskset -c 0,1 python3 benches/studies/bench_times.py signoff/neuron.toml
 rate quiescent zero_input pulse comparator_sweep``. CPU seconds are those of
-``signoff sim`` and its ngspice runs on two cores, about 0.7 s of which is
-loading the models in each run. The comparator sweep counts DC points, which
-cost about 15 ms each, against 0.3 ms for a time point of the rate bench.
+``signoff sim`` and its ngspice runs on two cores, loading of the models
+included. The quiescent and zero_input benches, at 508 points a run, show that
+loading takes under 1 s a run. The comparator sweep counts DC points, which
+cost at most 17 ms each (35.6 s over 2051 points), against at most 0.5 ms for
+a time point of the rate bench.
 
 .. list-table::
    :header-rows: 1
@@ -285,8 +289,9 @@ Cases found after the first review
        smaller one fails the VMEM check.
      - ``neuron:spec:zero_input_spikes`` and the counting tests of
        ``tests/test_figures.py``, among them a VMEM that ends above its
-       start. On the schematic no corner spikes, and VMEM falls from 1.45 V
-       to 0.42 V (ss, -40 C) or lower in the 2 ms.
+       start. In ``signoff run signoff/neuron.toml`` on the schematic no
+       corner spikes, and VMEM falls from 1.45 V to 0.42 V (ss, -40 C) or
+       lower in the 2 ms, as the zero_input post log prints.
    * - C2
      - No synapse row bounds the OUT current at code 0. DNL takes
        differences, the INL line passes through code 0 and compliance uses
