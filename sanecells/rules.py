@@ -47,6 +47,13 @@ RULES = {
     "m2.4": 55,           # met2 enclosure of via1
     "m2.5": 85,           # met2 enclosure of via1 on one of two adjacent sides
     "m2.6": 67600,        # met2 area in nm2
+    "via2.1a": 200,       # via2 size
+    "via2.2": 200,        # via2 spacing
+    "via2.4": 40,         # met2 enclosure of via2
+    "via2.4a": 85,        # met2 enclosure of via2 on one of two adjacent sides
+    "via2.5": 65,         # met3 enclosure of via2
+    "m3.1": 300,
+    "m3.2": 300,
     "via3.1": 200,        # via3 size
     "via3.2": 200,        # via3 spacing
     "m4.1": 300,

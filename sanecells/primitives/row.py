@@ -25,7 +25,9 @@ BAR_CLEARANCE_SHARED = RULES["poly.8"] + RULES["poly.2"]
 # Routing tracks on met2, each with one via1 per riser
 VIA = RULES["via.1a"]
 TRACK_WIDTH = VIA + 2 * RULES["m2.4"]
-TRACK_PITCH = TRACK_WIDTH + RULES["m2.2"]
+
+# Tracks that also take a via2 from met3 above
+VIA2_TRACK_WIDTH = RULES["via2.1a"] + 2 * RULES["via2.4"]
 RISER_WIDTH = VIA + 2 * RULES["via.4a"]
 CHANNEL_CLEARANCE = 200
 
@@ -157,6 +159,8 @@ class Row:
     tracks: dict
     ring: list
     devices: list
+    spans: list = field(default_factory=list)
+    opening: Box = None
 
 
 def _check_segment(segment):
@@ -177,13 +181,20 @@ def _channel_of(net, channels):
     raise ValueError(f"net {net} has no routing track")
 
 
-def draw_row(drawing, kind, model, segments, channels, body_net="B"):
+def draw_row(drawing, kind, model, segments, channels, body_net="B", sides=True, trim=False,
+             track_width=TRACK_WIDTH):
     """Draw segments left to right with their tracks and a closed tie ring.
 
     channels maps "top" and "bottom" to the nets of the met2 tracks above and
     below the row, nearest first. A gate net is joined by a poly bar on the
     side of its track, and every column and gate pad rises to its net's track.
+    Without sides, only the tap strips above and below the row are drawn, and
+    the caller closes the ring. With trim, a track ends at its net's last
+    riser, for a caller that joins every track at the left end of the row.
     """
+    if track_width < TRACK_WIDTH:
+        raise ValueError(f"tracks of {track_width} nm cannot hold a via1 landing of {TRACK_WIDTH} nm")
+    track_pitch = track_width + RULES["m2.2"]
     for segment in segments:
         _check_segment(segment)
         for net in segment.columns + segment.gate_nets():
@@ -193,18 +204,19 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B"):
     rises = []
     poly_boxes, diffusions, bars = [], [], []
     devices = {}
+    spans = []
     x = 0
 
     for segment in segments:
         w, l = segment.width, segment.length
         pitch = l + GAP
-        sides = {}
+        gate_sides = {}
         for net in segment.gate_nets():
-            sides.setdefault(_channel_of(net, channels), set()).add(net)
-        for side, nets in sides.items():
+            gate_sides.setdefault(_channel_of(net, channels), set()).add(net)
+        for side, nets in gate_sides.items():
             if len(nets) > 1:
                 raise ValueError(f"two gate nets on the {side} side of one segment")
-        shared = len(sides) == 2
+        shared = len(gate_sides) == 2
 
         # dummy, gates and diffusion
         dummy_width = min(l, widest_dummy)
@@ -221,7 +233,7 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B"):
 
         # gate bars, contacts and pads
         clearance = BAR_CLEARANCE_SHARED if shared else BAR_CLEARANCE
-        for side, nets in sides.items():
+        for side, nets in gate_sides.items():
             net = next(iter(nets))
             own = [gate for gate, name in zip(gates, segment.fingers)
                    if segment.transistors[name].gate == net]
@@ -268,6 +280,7 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B"):
                                                  transistor.source, body_net),
                                    {"w": format_um(w * fingers), "l": format_um(l), "nf": fingers})
         drawing.role(segment.role, diffusion)
+        spans.append((x, gates[-1].x2 + GAP + dummy_width))
         x = gates[-1].x2 + GAP + dummy_width + RULES["poly.2"]
 
     # channels above and below everything drawn so far
@@ -276,12 +289,16 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B"):
     top = max([box.y2 for box in poly_boxes + bars] + [box.y2 for _, box in rises])
     bottom = min([box.y1 for box in poly_boxes + bars] + [box.y1 for _, box in rises])
     tracks = {}
+    ends = {}
+    for net, start in rises:
+        via_x = snap_down(snap_down((start.x1 + start.x2) // 2) - VIA // 2)
+        ends[net] = max(ends.get(net, left), via_x + VIA + RULES["m2.5"])
     for index, net in enumerate(channels.get("top", [])):
-        y1 = top + CHANNEL_CLEARANCE + index * TRACK_PITCH
-        tracks[net] = ("top", Box(left, y1, right, y1 + TRACK_WIDTH))
+        y1 = top + CHANNEL_CLEARANCE + index * track_pitch
+        tracks[net] = ("top", Box(left, y1, ends[net] if trim and net in ends else right, y1 + track_width))
     for index, net in enumerate(channels.get("bottom", [])):
-        y2 = bottom - CHANNEL_CLEARANCE - index * TRACK_PITCH
-        tracks[net] = ("bottom", Box(left, y2 - TRACK_WIDTH, right, y2))
+        y2 = bottom - CHANNEL_CLEARANCE - index * track_pitch
+        tracks[net] = ("bottom", Box(left, y2 - track_width, ends[net] if trim and net in ends else right, y2))
     for net, (_, track) in tracks.items():
         drawing.box("met2.drawing", track)
 
@@ -309,6 +326,8 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B"):
     for diffusion in diffusions:
         opening = opening.union(diffusion.grow(RING_FROM_DIFFUSION))
     boxes = ring_boxes(opening)
+    if not sides:
+        boxes = boxes[:2]
     body = BODY[kind]
     ring = draw_taps(drawing, boxes, body, closed=True)
     outline = opening.grow(boxes[0].height)
@@ -330,7 +349,7 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B"):
         drawing.box("nwell.drawing", well)
         drawing.box("hvi.drawing", well)
 
-    return Row({net: track for net, (_, track) in tracks.items()}, ring, list(devices.values()))
+    return Row({net: track for net, (_, track) in tracks.items()}, ring, list(devices.values()), spans, opening)
 
 
 def draw_cell(name, kind, model, segments, channels, ports, body_net="B"):
