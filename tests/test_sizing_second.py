@@ -11,7 +11,7 @@ from conftest import printed, run_case
 from sanecells.primitives.mim import MODEL as MIM_MODEL
 from sanecells.sizing.fits import LIMITS, corners, junctions
 from sanecells import kit
-from sanecells.sizing.neuron import DRAIN_FF_PER_UM, VMEM_MARGIN, spice_lines
+from sanecells.sizing.neuron import DRAIN_FF_PER_UM, VMEM_MARGIN, WIRING_FF, spice_lines
 from sanecells.sizing.ngspice import workers
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -185,10 +185,13 @@ def test_refractory_time_matches_the_hand_figure_at_tt(tmp_path, sizing, kit_cor
     devices = device_lines(sizing, ["MNB", "MNP", "MPB", "MTR", "MTD", "MDN", "MDP", "MIAN", "MIAP", "MIBN",
                                     "MIBP", "MRS", "MLN", "MLP"])
 
-    print(f"running the refractory timer at {corner.name} with FIRE pulsed")
+    # give each node the wiring that the hand figure allows it
+    wiring = "\n".join(f"Cwiring_{node} {node} 0 {WIRING_FF:g}f" for node in ("TIMER", "DET", "DETB", "RESET"))
+
+    print(f"running the refractory timer at {corner.name} with FIRE pulsed and {WIRING_FF:g} fF of wiring a node")
     output = run_case(tmp_path, "refractory_tran.sp", process=corner.process, temp=corner.temp,
                       avdd=conditions["avdd"], half=conditions["avdd"] / 2, ibias=conditions["ibias"],
-                      devices=devices, capacitors=capacitor_lines(sizing, "CT"))
+                      devices=devices, capacitors=capacitor_lines(sizing, "CT") + "\n" + wiring)
     deck = printed(output, "refractory_ns")
     print(f"FIRE falling to RESET falling: deck {deck:.1f} ns, hand {hand:.1f} ns")
     assert deck == pytest.approx(hand, rel=REFRACTORY_TOLERANCE)
@@ -232,11 +235,13 @@ def comparator_output(tmp_path_factory, sizing, kit_corners):
     stop = reset_end + 3 * figures["comparator_return_ns"] * 1e-9
     devices = device_lines(sizing, ["MNB", "MNP", "MPB", "MA1", "MA2", "MAT", "MAD1", "MAD2", "MAS1", "MAS2",
                                     "MB1", "MB2", "MBT", "MBM1", "MBM2", "MO", "MOL", "MTD"])
-    print(f"running the comparator at {corner.name} on a VMEM ramp of {slope * 1e-6:.3f} V/us, then a reset")
+    wiring = "\n".join(f"Cwiring_{node} {node} 0 {WIRING_FF:g}f" for node in ("P1", "P2", "O1", "O2", "FIRE"))
+    print(f"running the comparator at {corner.name} on a VMEM ramp of {slope * 1e-6:.3f} V/us, then a reset, "
+          f"with {WIRING_FF:g} fF of wiring a node")
     return run_case(tmp_path_factory.mktemp("comparator"), "comparator_tran.sp", process=corner.process,
                     temp=corner.temp, avdd=conditions["avdd"], ibias=conditions["ibias"], vth=conditions["vth"],
                     half=conditions["avdd"] / 2, start=start, ramp_end=ramp_end, top=start + slope * ramp_end,
-                    hold_end=hold_end, reset_end=reset_end, stop=stop, devices=devices)
+                    hold_end=hold_end, reset_end=reset_end, stop=stop, devices=devices, wiring=wiring)
 
 
 @pytest.mark.parametrize("name, what", [("comparator_ns", "VMEM rising through VTH to FIRE rising"),

@@ -28,14 +28,14 @@ C {lab_pin.sym} 20 -30 0 1 {name=l_20_-30 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 20 30 0 1 {name=l_20_30 sig_type=std_logic lab=FIRE}
 C {lab_pin.sym} 20 0 0 1 {name=l_20_0 sig_type=std_logic lab=AVDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 0 0 0 {name=MOL
-W=16
+W=48
 L=2
-nf=4
+nf=12
 mult=1
-ad=5.16
-pd=18.58
-as=7.14
-ps=27.57
+ad=15.48
+pd=55.74
+as=17.46
+ps=64.73
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5

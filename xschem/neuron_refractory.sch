@@ -29,14 +29,14 @@ C {lab_pin.sym} 20 -30 0 1 {name=l_20_-30 sig_type=std_logic lab=TIMER}
 C {lab_pin.sym} 20 30 0 1 {name=l_20_30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l_20_0 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 0 0 0 {name=MTR
-W=16
+W=32
 L=2
-nf=4
+nf=8
 mult=1
-ad=5.16
-pd=18.58
-as=7.14
-ps=27.57
+ad=10.32
+pd=37.16
+as=12.3
+ps=46.15
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -63,14 +63,14 @@ C {lab_pin.sym} 500 -30 0 1 {name=l_500_-30 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 500 30 0 1 {name=l_500_30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 500 0 0 1 {name=l_500_0 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 0 0 0 {name=MDP
-W=8
+W=24
 L=2
-nf=2
+nf=6
 mult=1
-ad=2.58
-pd=9.29
-as=4.56
-ps=18.28
+ad=7.74
+pd=27.87
+as=9.72
+ps=36.86
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5

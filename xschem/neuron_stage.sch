@@ -46,14 +46,14 @@ C {lab_pin.sym} 260 -30 0 1 {name=l_260_-30 sig_type=std_logic lab=O2}
 C {lab_pin.sym} 260 30 0 1 {name=l_260_30 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 260 0 0 1 {name=l_260_0 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 0 0 0 {name=MBT
-W=16
+W=48
 L=2
-nf=4
+nf=12
 mult=1
-ad=5.16
-pd=18.58
-as=7.14
-ps=27.57
+ad=15.48
+pd=55.74
+as=17.46
+ps=64.73
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -63,14 +63,14 @@ C {lab_pin.sym} 500 -30 0 1 {name=l_500_-30 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 500 30 0 1 {name=l_500_30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 500 0 0 1 {name=l_500_0 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 0 0 0 {name=MBM1
-W=2
+W=6
 L=2
 nf=2
 mult=1
-ad=0.645
-pd=3.29
-as=1.14
-ps=6.28
+ad=1.935
+pd=7.29
+as=3.42
+ps=14.28
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -80,14 +80,14 @@ C {lab_pin.sym} 740 -30 0 1 {name=l_740_-30 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 740 30 0 1 {name=l_740_30 sig_type=std_logic lab=O1}
 C {lab_pin.sym} 740 0 0 1 {name=l_740_0 sig_type=std_logic lab=AVDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 0 0 0 {name=MBM2
-W=2
+W=6
 L=2
 nf=2
 mult=1
-ad=0.645
-pd=3.29
-as=1.14
-ps=6.28
+ad=1.935
+pd=7.29
+as=3.42
+ps=14.28
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5

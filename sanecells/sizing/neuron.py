@@ -41,7 +41,7 @@ REST_LIMIT = 0.2
 # Node capacitance by hand: the gates, the drains' overlap and fringe, which the kit gives as about
 # 0.31 fF per um of width at tt (an AC test of a drain compares it), and the wiring
 DRAIN_FF_PER_UM = 0.31
-WIRING_FF = 2.0
+WIRING_FF = 20.0
 
 # Load on SPIKE for its edge time, a few gates and a short wire
 SPIKE_LOAD_FF = 20.0
@@ -135,21 +135,22 @@ class Design:
     leak_nfet_width: float = 4.0
     leak_nfet_units: int = 6
     leak_series: int = 7
+    tail_fingers: int = 12
     preamp_pair_width: float = 4.0
     preamp_pair_fingers: int = 4
-    preamp_load_width: float = 1.0
+    preamp_load_width: float = 3.0
     preamp_load_fingers: int = 2
     preamp_source_width: float = 3.0
-    preamp_source_fingers: int = 2
+    preamp_source_fingers: int = 6
     stage_pair_width: float = 2.0
     stage_pair_fingers: int = 2
-    stage_load_width: float = 1.0
+    stage_load_width: float = 3.0
     stage_load_fingers: int = 2
     output_width: float = 1.0
     recharge_width: float = 4.0
-    recharge_fingers: int = 4
+    recharge_fingers: int = 8
     detector_width: float = 4.0
-    detector_fingers: int = 2
+    detector_fingers: int = 6
     switch_width: float = 0.5
     digital_pfet_width: float = 1.0
     membrane_unit: float = 9.0
@@ -173,8 +174,9 @@ def devices(design):
     leak_first = leak_copy / d.leak_pfet_units
     leak = leak_first / (d.leak_nfet_units * d.leak_series)
     cascode = ncopy(d.cascode_bias_fingers)
+    tail = ncopy(d.tail_fingers)
     source_current = pcopy(d.preamp_source_fingers, d.preamp_source_width)
-    load_current = IBIAS / 2 - source_current
+    load_current = tail / 2 - source_current
     detector = pcopy(d.detector_fingers, d.detector_width)
     table = [
         # bias: IBIAS into an NMOS diode, NMOS copies, and one PMOS diode of 100 nA
@@ -198,10 +200,10 @@ def devices(design):
 
         # preamplifier: NMOS pair, diode loads and PMOS sources of three quarters of the current
         Device("preamp", "MA1", "nfet", "P1", "VMEM", "T1", "VSS", d.preamp_pair_width, d.preamp_pair_fingers,
-               "1.25F", "pair", IBIAS / 2),
+               "1.25F", "pair", tail / 2),
         Device("preamp", "MA2", "nfet", "P2", "VTH", "T1", "VSS", d.preamp_pair_width, d.preamp_pair_fingers,
-               "1.25F", "pair", IBIAS / 2),
-        Device("preamp", "MAT", "nfet", "T1", "IBIAS", "VSS", "VSS", nw, nnf, "4F", "mirror", IBIAS),
+               "1.25F", "pair", tail / 2),
+        Device("preamp", "MAT", "nfet", "T1", "IBIAS", "VSS", "VSS", nw, d.tail_fingers, "4F", "mirror", tail),
         Device("preamp", "MAD1", "pfet", "P1", "P1", "AVDD", "AVDD", d.preamp_load_width, d.preamp_load_fingers,
                "4F", "mirror", load_current),
         Device("preamp", "MAD2", "pfet", "P2", "P2", "AVDD", "AVDD", d.preamp_load_width, d.preamp_load_fingers,
@@ -213,19 +215,18 @@ def devices(design):
 
         # second stage: NMOS pair into a PMOS mirror, output O2
         Device("stage", "MB1", "nfet", "O1", "P1", "T2", "VSS", d.stage_pair_width, d.stage_pair_fingers,
-               "1.25F", "pair", IBIAS / 2),
+               "1.25F", "pair", tail / 2),
         Device("stage", "MB2", "nfet", "O2", "P2", "T2", "VSS", d.stage_pair_width, d.stage_pair_fingers,
-               "1.25F", "pair", IBIAS / 2),
-        Device("stage", "MBT", "nfet", "T2", "IBIAS", "VSS", "VSS", nw, nnf, "4F", "mirror", IBIAS),
+               "1.25F", "pair", tail / 2),
+        Device("stage", "MBT", "nfet", "T2", "IBIAS", "VSS", "VSS", nw, d.tail_fingers, "4F", "mirror", tail),
         Device("stage", "MBM1", "pfet", "O1", "O1", "AVDD", "AVDD", d.stage_load_width, d.stage_load_fingers,
-               "4F", "mirror", IBIAS / 2),
+               "4F", "mirror", tail / 2),
         Device("stage", "MBM2", "pfet", "O2", "O1", "AVDD", "AVDD", d.stage_load_width, d.stage_load_fingers,
-               "4F", "mirror", IBIAS / 2),
+               "4F", "mirror", tail / 2),
 
-        # output stage: PMOS common source into a 100 nA NMOS load
-        Device("output", "MO", "pfet", "FIRE", "O2", "AVDD", "AVDD", d.output_width, 2, "1F", "digital",
-               IBIAS),
-        Device("output", "MOL", "nfet", "FIRE", "IBIAS", "VSS", "VSS", nw, nnf, "4F", "mirror", IBIAS),
+        # output stage: PMOS common source into an NMOS load of the tail current
+        Device("output", "MO", "pfet", "FIRE", "O2", "AVDD", "AVDD", d.output_width, 2, "1F", "digital", tail),
+        Device("output", "MOL", "nfet", "FIRE", "IBIAS", "VSS", "VSS", nw, d.tail_fingers, "4F", "mirror", tail),
 
         # refractory timer, detector and reset
         Device("refractory", "MTD", "nfet", "TIMER", "FIRE", "VSS", "VSS", d.switch_width, 2, "1F", "switch"),

@@ -15,6 +15,9 @@ Vtimer TIMER 0 0
 
 {devices}
 
+* wiring that the hand figures allow each node
+{wiring}
+
 .control
 tran 1n {stop}
 meas tran crossing when v(vmem)={vth} rise=1
