@@ -9,9 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export SANECELLS_BUILD := $(BUILD)
 
-.PHONY: all cells setup sizing schematic netlist style test signoff clean
+.PHONY: all cells setup sizing schematic netlist neuron extract style test signoff clean
 
-all: cells netlist
+all: cells netlist neuron
 
 # install the Python packages that the project imports
 setup: $(BUILD)/.setup
@@ -49,8 +49,21 @@ $(BUILD)/spice/neuron.spice: $(wildcard xschem/*.sch xschem/*.sym)
 		-o $(abspath $(BUILD))/spice -N neuron.spice neuron.sch
 	test -s $@
 
+$(BUILD)/sizing/neuron.json: $(BUILD)/sizing/fits.json $(wildcard sanecells/sizing/*.py)
+	$(PYTHON) -m sanecells.sizing $(BUILD)/sizing
+
+# neuron layout from the sizing, after its floorplan printout
+neuron: $(BUILD)/sizing/neuron.json
+	$(PYTHON) -m sanecells.blocks.neuron --floorplan $(BUILD)/doc/neuron_floorplan.txt
+
+# Magic's RC netlist of the neuron through signoff, with every net whose RC stays under 1 ns
+# merged into one node, because the full mesh of the tap rings and wells slows ngspice fifty-fold
+extract: neuron netlist
+	$(SIGNOFF) extract signoff/neuron.toml neuron -D reduced=
+	$(PYTHON) -m sanecells.reduce build/extracted/neuron.spice build/extracted/neuron_reduced.spice
+
 # style checker on every built cell; every cell is checked before the exit status is set
-style: cells
+style: cells neuron
 	@status=0; \
 	for gds in $(BUILD)/gds/*.gds; do \
 		$(PYTHON) -m sanecells.style $$gds || status=1; \
@@ -60,7 +73,7 @@ style: cells
 test: setup
 	$(PYTHON) -m pytest -q
 
-signoff: cells netlist
+signoff: cells netlist neuron extract
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -1,0 +1,669 @@
+"""Neuron layout"""
+
+import argparse
+import json
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from sanecells import kit
+from sanecells.draw import ROLE_LAYER, Box, Drawing
+from sanecells.primitives import build_dir
+from sanecells.primitives.mim import draw_mim
+from sanecells.primitives.row import (VIA2_TRACK_WIDTH, Segment, Transistor, common_source_segment,
+                                      draw_row, plain_segment)
+from sanecells.primitives.ties import TAP_WIDTH, draw_taps
+from sanecells.rules import RULES
+
+# Regions top to bottom, each with its rail and its rows: segments, then the nets of the tracks
+# above and below. The refractory PMOS devices have their own AVDD well beside the logic row,
+# because the timing and detector nodes are slowed by every femtofarad of wiring.
+REGIONS = [
+    ("analog well", "AVDD", [
+        ("leak_pfet", [("shared", "MKR", "MKP")], ["KR"], ["LK", "AVDD"]),
+        ("mirror", [("plain", "MC2"), ("centroid", "M1", "M2"), ("plain", "MC1"), ("plain", "MB"),
+                    ("plain", "MPB")],
+         ["VMEM", "CBIAS", "IN", "PBIAS"], ["SIN", "SOUT", "AVDD"]),
+        ("loads", [("plain", "MO"), ("centroid", "MBM1", "MBM2"), ("centroid", "MAD1", "MAD2"),
+                   ("centroid", "MAS1", "MAS2")],
+         ["O1", "P1", "PBIAS"], ["O2", "P2", "FIRE", "AVDD"]),
+    ]),
+    ("substrate", "VSS", [
+        ("pairs", [("centroid", "MB1", "MB2"), ("centroid", "MA1", "MA2"), ("shared", "MKD", "MKS7")],
+         ["O1", "P1", "T1", "LK", "VMEM"], ["O2", "P2", "T2", "VTH", "L6", "VSS"]),
+        ("tails", [("shared", "MAT", "MBT")], ["T1", "IBIAS"], ["T2", "VSS"]),
+        ("bias", [("shared", "MOL", "MNB", "MNP", "MNC", "MNK")],
+         ["IBIAS", "PBIAS", "CBIAS"], ["FIRE", "VSS", "KR"]),
+        ("leak_stack", [("plain", "MKS1"), ("plain", "MKS2"), ("plain", "MKS3"), ("plain", "MKS4"),
+                        ("plain", "MKS5"), ("plain", "MKS6")],
+         ["LK", "VMEM", "L1", "L2"], ["L3", "L4", "L5", "L6"]),
+        ("logic", [("plain", "MTD"), ("plain", "MDN"), ("plain", "MIAN"), ("plain", "MIBN"), ("plain", "MRS"),
+                   ("plain", "MLN"), ("plain", "MSN")],
+         ["FIRE", "VMEM", "RESETB", "SPIKE", "VSS"], ["TIMER", "DET", "DETB", "RESET"]),
+    ]),
+    ("timer well", "AVDD", [
+        ("timer", [("shared", "MTR", "MDP"), ("plain", "MIAP"), ("plain", "MIBP"), ("plain", "MLP")],
+         ["TIMER", "DET", "DETB", "RESET", "RESETB"], ["PBIAS", "AVDD"]),
+    ]),
+    ("spike well", "DVDD", [
+        ("spike", [("plain", "MSP")], ["RESETB", "SPIKE"], ["DVDD"]),
+    ]),
+]
+
+COMMAND = "python3 -m sanecells.blocks.neuron"
+
+RAILS = ("AVDD", "VSS", "DVDD")
+
+# Clearance from an n-well edge to the taps and diffusions outside it
+WELL_CLEARANCE = 1000
+
+# HV n-well to HV n-well, Magic's nwell.8
+WELL_SPACING = 2000
+
+# met3 jumpers from track to track across the rows, each on a via2 clear of the tracks' via1
+JUMPER_WIDTH = RULES["via2.1a"] + 2 * RULES["via2.5"]
+JUMPER_PITCH = JUMPER_WIDTH + RULES["m3.2"]
+JUMPER_START = 1000
+JUMPER_CLEARANCE = 350
+
+# Vias and their landings; met3 landings are drawn with the pad or jumper that holds them
+VIA = RULES["via.1a"]
+VIA2 = RULES["via2.1a"]
+VIA2_MET2 = RULES["via2.4a"]
+VIA2_MET3 = RULES["via2.5"]
+VIA3 = 200
+VIA3_MET3 = 90
+VIA3_MET4 = 65
+MET4_WIDTH = 300
+
+# MiM clearances of Magic's capm.11 and the KLayout deck's capm.2b, and the VSS strap of a plate
+CAPM_TO_MET3 = 1340
+PLATE_TO_MET3 = 1200
+STRAP = 600
+
+# The membrane's units start this far left of the logic row's right end, over its last devices
+MEMBRANE_OVERLAP = 3000
+
+PIN_LAYERS = ("met1.pin", "met1.label", "met2.pin", "met2.label", "met3.pin", "met3.label",
+              "met4.pin", "met4.label")
+
+# Inset of a ring's li and met1 band from its tap edge
+BAND_MARGIN = (TAP_WIDTH - (RULES["ct.1"] + 2 * RULES["m1.4"])) // 2
+
+
+def load(path):
+    with open(path) as handle:
+        data = json.load(handle)
+    devices = {device["name"]: device for device in data["devices"]}
+    return devices, data["capacitors"]
+
+
+def _transistor(device):
+    return Transistor(device["name"], device["drain"], device["gate"], device["source"])
+
+
+def _size(devices, names):
+    """Width a finger, length and role that the devices of one segment share, in nm."""
+    found = {(round(devices[name]["width"] * 1000), round(devices[name]["length_um"] * 1000),
+              devices[name]["role"]) for name in names}
+    if len(found) != 1:
+        raise ValueError(f"devices {', '.join(names)} differ in width, length or role: {sorted(found)}")
+    return found.pop()
+
+
+def shared_segment(transistors, fingers, width, length, role):
+    """Devices with one source on one diffusion, each in drain-sharing finger pairs."""
+    source = transistors[0].source
+    columns, order = [source], []
+    for transistor, count in zip(transistors, fingers):
+        if transistor.source != source:
+            raise ValueError(f"{transistor.name} does not share the source {source}")
+        if count < 2 or count % 2:
+            raise ValueError(f"{transistor.name} has {count} fingers, not an even count")
+        for _ in range(count // 2):
+            order += [transistor.name, transistor.name]
+            columns += [transistor.drain, source]
+    return Segment(width, length, role, order, columns, {t.name: t for t in transistors})
+
+
+def segment(spec, devices):
+    kind, names = spec[0], spec[1:]
+    width, length, role = _size(devices, names)
+    transistors = [_transistor(devices[name]) for name in names]
+    fingers = [devices[name]["fingers"] for name in names]
+    if kind == "plain":
+        return plain_segment(transistors[0], width, length, role, fingers[0])
+    if kind == "centroid":
+        return common_source_segment(*transistors, width, length, role, tuple(fingers))
+    if kind == "shared":
+        return shared_segment(transistors, fingers, width, length, role)
+    raise ValueError(f"unknown segment kind {kind!r}")
+
+
+class Shifted:
+    """A drawing seen through an offset, so that a row drawer draws in place."""
+
+    def __init__(self, drawing, dx, dy):
+        self.drawing, self.dx, self.dy = drawing, dx, dy
+
+    def box(self, layer, box):
+        self.drawing.box(layer, Box(box.x1 + self.dx, box.y1 + self.dy, box.x2 + self.dx, box.y2 + self.dy))
+        return box
+
+    def text(self, layer, string, x, y):
+        self.drawing.text(layer, string, x + self.dx, y + self.dy)
+
+    def role(self, role, box):
+        x, y = box.centre
+        self.text(ROLE_LAYER, role, x, y)
+
+
+def shift(box, dx, dy):
+    return Box(box.x1 + dx, box.y1 + dy, box.x2 + dx, box.y2 + dy)
+
+
+@dataclass
+class Row:
+    name: str
+    region: str
+    rail: str
+    kind: str
+    segments: list
+    channels: dict
+    device_blocks: dict
+    sides: bool
+    outer: Box = None
+    well: Box = None
+    spans: list = None
+    measured_tracks: dict = None
+    dx: int = 0
+    dy: int = 0
+    drawn: object = None
+
+    def draw(self, drawing):
+        model = kit.device_name(self.kind)
+        return draw_row(drawing, self.kind, model, self.segments, self.channels, self.rail, self.sides,
+                        trim=True, track_width=VIA2_TRACK_WIDTH)
+
+    def measure(self):
+        scratch = Drawing(f"measure_{self.name}")
+        drawn = self.draw(scratch)
+        self.outer = drawn.opening.grow(TAP_WIDTH)
+        self.well = scratch.region("nwell.drawing").bbox() if self.kind == "pfet" else None
+        if self.well is not None:
+            self.well = Box(self.well.left, self.well.bottom, self.well.right, self.well.top)
+        self.spans = drawn.spans
+        self.measured_tracks = drawn.tracks
+
+    def placed(self, box):
+        return shift(box, self.dx, self.dy)
+
+
+def build_rows(devices):
+    rows = []
+    for region, rail, specs in REGIONS:
+        for name, specs_of_row, top, bottom in specs:
+            segments = [segment(spec, devices) for spec in specs_of_row]
+            blocks = {device: devices[device]["block"] for spec in specs_of_row for device in spec[1:]}
+            kind = devices[specs_of_row[0][1]]["type"]
+            row = Row(name, region, rail, kind, segments, {"top": top, "bottom": bottom}, blocks,
+                      sides=(rail == "DVDD"))
+            row.measure()
+            rows.append(row)
+    return rows
+
+
+def jumper_nets(rows):
+    """Nets that leave their row, and rails that leave their region, in the order of their first row."""
+    seen = {}
+    for row in rows:
+        for net in row.channels["top"] + row.channels["bottom"]:
+            seen.setdefault(net, set()).add(row.region if net in RAILS else row.name)
+    return [net for net, where in seen.items() if len(where) > 1]
+
+
+@dataclass
+class Floorplan:
+    rows: list
+    jumpers: list
+
+
+def place(rows):
+    """Stack the rows region by region under each other, their rings on one left edge."""
+    cursor, previous = 0, None
+    for row in rows:
+        if previous is not None and row.region != previous.region:
+            above = [r for r in rows if r.region == previous.region]
+            bottom = min(r.placed(r.outer).y1 for r in above)
+            wells = [r.placed(r.well).y1 for r in above if r.well is not None]
+            cursor = min([bottom] + wells) - (WELL_SPACING if wells and row.well is not None else WELL_CLEARANCE)
+            if row.well is not None:
+                cursor -= row.well.y2 - row.outer.y2
+        row.dx = -row.outer.x1
+        row.dy = cursor - row.outer.y2
+        cursor = row.placed(row.outer).y1
+        previous = row
+    return Floorplan(rows, jumper_nets(rows))
+
+
+def centred(x, y, size):
+    half = size // 2
+    return Box(x - half, y - half, x - half + size, y - half + size)
+
+
+def paste(drawing, cell, dx, dy):
+    """Copy the shapes of a primitive's drawing into the neuron, without its pins."""
+    skipped = {(kit.layer(name).layer, kit.layer(name).datatype) for name in PIN_LAYERS}
+    source = cell.drawing.layout
+    for index in source.layer_indexes():
+        info = source.get_info(index)
+        if (info.layer, info.datatype) in skipped:
+            continue
+        for shape in cell.drawing.cell.shapes(index).each():
+            if shape.is_box():
+                box = shape.box
+                drawing.box((info.layer, info.datatype), Box(box.left + dx, box.bottom + dy, box.right + dx,
+                                                             box.top + dy))
+            elif not shape.is_text():
+                raise ValueError(f"shape {shape} of {cell.name} is no box")
+
+
+def via1(drawing, x, y):
+    """via1 centred on x, y with met1 and met2 landings."""
+    via = centred(x, y, VIA)
+    drawing.box("via.drawing", via)
+    drawing.box("met1.drawing", via.grow(RULES["via.4a"], RULES["via.5a"]))
+    drawing.box("met2.drawing", via.grow(RULES["m2.5"], RULES["m2.4"]))
+    return via
+
+
+def via2(drawing, x, y):
+    """via2 centred on x, y with its met2 landing; the caller draws the met3."""
+    via = centred(x, y, VIA2)
+    drawing.box("via2.drawing", via)
+    drawing.box("met2.drawing", via.grow(VIA2_MET2, RULES["via2.4"]))
+    return via
+
+
+def via3(drawing, x, y):
+    """via3 centred on x, y with its met4 landing; the caller draws the met3."""
+    via = centred(x, y, VIA3)
+    drawing.box("via3.drawing", via)
+    drawing.box("met4.drawing", via.grow(VIA3_MET4 + 35))
+    return via
+
+
+def left_piece(row):
+    outer = row.placed(row.outer)
+    inner = outer.grow(-TAP_WIDTH)
+    return Box(outer.x1, inner.y1, inner.x1, inner.y2)
+
+
+def right_piece(row):
+    outer = row.placed(row.outer)
+    inner = outer.grow(-TAP_WIDTH)
+    return Box(inner.x2, inner.y1, outer.x2, inner.y2)
+
+
+def guard_ring(drawing, rows, body):
+    """Close the tap strips of a region's rows into one ring round each row."""
+    pieces = []
+    for row in rows:
+        pieces += [left_piece(row), right_piece(row)]
+    draw_taps(drawing, pieces, body, closed=True)
+
+
+def join_strips(drawing, rows):
+    """Join the met1 of the abutting tap strips of two rows, one above the other."""
+    for upper, lower in zip(rows, rows[1:]):
+        top, bottom = lower.placed(lower.outer), upper.placed(upper.outer)
+        x1 = max(top.x1, bottom.x1) + BAND_MARGIN
+        x2 = min(top.x2, bottom.x2) - BAND_MARGIN
+        drawing.box("met1.drawing", Box(x1, top.y2 - TAP_WIDTH + BAND_MARGIN, x2, bottom.y1 + TAP_WIDTH - BAND_MARGIN))
+
+
+def track(row, net):
+    return row.placed(row.drawn.tracks[net])
+
+
+def draw(plan, capacitors):
+    drawing = Drawing("neuron")
+    rows = plan.rows
+
+    # rows in place
+    for row in rows:
+        row.drawn = row.draw(Shifted(drawing, row.dx, row.dy))
+
+    # guard ring round every row of a region, one n-well under each PMOS region
+    for region, rail, _ in REGIONS:
+        members = [row for row in rows if row.region == region]
+        if not members[0].sides:
+            guard_ring(drawing, members, "p" if rail == "VSS" else "n")
+            join_strips(drawing, members)
+        wells = [row.placed(row.well) for row in members if row.well is not None]
+        if wells:
+            well = wells[0]
+            for box in wells[1:]:
+                well = well.union(box)
+            drawing.box("nwell.drawing", well)
+
+    # one thick-oxide marker over the whole cell
+    marker = bounding_box(plan, capacitors)
+    drawing.box("hvi.drawing", Box(0, marker.y1, marker.x2, marker.y2))
+
+    # rails: each rail track drops on the ring piece left of its row
+    for row in rows:
+        rail = row.rail
+        if rail not in row.drawn.tracks:
+            continue
+        piece = left_piece(row)
+        line = track(row, rail)
+        x = (piece.x1 + piece.x2) // 2 // 5 * 5
+        y = (line.y1 + line.y2) // 2 // 5 * 5
+        via1(drawing, x, y)
+        drawing.box("met2.drawing", Box(x - VIA // 2 - RULES["m2.5"], line.y1, line.x1, line.y2))
+
+    # jumpers on met3, each joining every track of its net
+    jumpers = route(drawing, plan)
+
+    # membrane and timing capacitors
+    places, stack_x = capacitor_places(plan, {capacitor["name"]: capacitor for capacitor in capacitors})
+    membrane(drawing, plan, places["CM"], stack_x)
+    timer(drawing, plan, places["CT"])
+    pins(drawing, plan)
+    return drawing, jumpers
+
+
+def route(drawing, plan):
+    """Place one met3 jumper a net, left to right, clear of the via1 on its tracks and of other jumpers."""
+    vias = drawing.region("via.drawing")
+    taken, jumpers = [], {}
+    for net in plan.jumpers:
+        lines = [track(row, net) for row in plan.rows if net in row.drawn.tracks]
+        low = min(line.y1 for line in lines)
+        high = max(line.y2 for line in lines)
+        blocked = []
+        for line in lines:
+            for via in vias.interacting(kdb.Region(kdb.Box(line.x1, line.y1, line.x2, line.y2))).each():
+                box = via.bbox()
+                blocked.append((box.left - JUMPER_CLEARANCE, box.right + JUMPER_CLEARANCE))
+        for x1, y1, y2 in taken:
+            if y1 - JUMPER_PITCH < high and low < y2 + JUMPER_PITCH:
+                blocked.append((x1 - JUMPER_PITCH, x1 + JUMPER_PITCH))
+        x = JUMPER_START
+        moved = True
+        while moved:
+            moved = False
+            for start, end in blocked:
+                if start < x < end:
+                    x, moved = (end + 4) // 5 * 5, True
+        taken.append((x, low, high))
+
+        # tracks reach the jumper, which takes a via2 on each
+        for line in lines:
+            if line.x2 < x + VIA2 // 2 + VIA2_MET2:
+                drawing.box("met2.drawing", Box(line.x2 - 100, line.y1, x + VIA2 // 2 + VIA2_MET2, line.y2))
+            via2(drawing, x, (line.y1 + line.y2) // 2 // 5 * 5)
+        half = JUMPER_WIDTH // 2
+        jumpers[net] = drawing.box("met3.drawing", Box(x - half, low + (VIA2_TRACK_WIDTH - JUMPER_WIDTH) // 2 - 5,
+                                                       x - half + JUMPER_WIDTH,
+                                                       high - (VIA2_TRACK_WIDTH - JUMPER_WIDTH) // 2 + 5))
+    return jumpers
+
+
+def by_name(rows, name):
+    return next(row for row in rows if row.name == name)
+
+
+def mim(capacitor, rows, columns):
+    if rows * columns != capacitor["rows"] * capacitor["columns"]:
+        raise ValueError(f"{capacitor['name']} has {capacitor['rows'] * capacitor['columns']} units, "
+                         f"not {rows} x {columns}")
+    return draw_mim(capacitor["unit_width"], capacitor["unit_length"], rows, columns, ring=False,
+                    name=f"neuron_{capacitor['name']}")
+
+
+def stripe(cell, dx, dy):
+    """The placed met4 stripe over the first column of units, where the TOP pin was."""
+    pin = kit.layer("met4.pin")
+    shapes = cell.drawing.cell.shapes(cell.drawing.layout.layer(pin.layer, pin.datatype))
+    box = next(iter(shapes.each())).box
+    return Box(box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)
+
+
+def plate(cell, dx, dy):
+    box = cell.drawing.bbox()
+    return Box(box.x1 + dx, box.y1 + dy, box.x2 + dx, box.y2 + dy)
+
+
+def up_to_met4(drawing, x, y):
+    """via2 at x, y on met2, then via3 beside it on one met3 pad; returns the via3."""
+    via2(drawing, x, y)
+    drawing.box("met3.drawing", Box(x - VIA2 // 2 - VIA2_MET3, y - VIA3 // 2 - VIA3_MET3,
+                                    x + 500 + VIA3 // 2 + VIA3_MET3, y + VIA3 // 2 + VIA3_MET3))
+    return via3(drawing, x + 500, y)
+
+
+def lead(drawing, start, x, y):
+    """met4 from a stripe's end to a via3 at x, y, up or down and then across."""
+    middle = (start.x1 + start.x2) // 2 // 5 * 5
+    half = MET4_WIDTH // 2
+    top = max(y + half, start.y2)
+    bottom = min(y - half, start.y1)
+    drawing.box("met4.drawing", Box(middle - half, bottom if y < start.y1 else start.y1, middle + half,
+                                    top if y > start.y2 else start.y2))
+    drawing.box("met4.drawing", Box(min(x, middle) - half, y - half, max(x, middle) + half, y + half))
+
+
+def capacitor_places(plan, capacitors):
+    """Offsets of the membrane and timing units over the logic row, and the x of the VMEM stack.
+
+    Both plates hang from the logic row's VSS track. The membrane's units lie in
+    one row from the right end of the logic row, over free ground and the gap
+    above the timer well. The timing unit sits left of them, its TIMER stack
+    CAPM_TO_MET3 clear of both units.
+    """
+    row = by_name(plan.rows, "logic")
+    right = row.placed(row.outer).x2
+    ground = row.placed(row.measured_tracks["VSS"])
+    units = capacitors["CM"]["rows"] * capacitors["CM"]["columns"]
+    membrane_cell = mim(capacitors["CM"], 1, units)
+    timer_cell = mim(capacitors["CT"], 1, 1)
+    places = {}
+    x = right - MEMBRANE_OVERLAP
+    size = membrane_cell.drawing.bbox()
+    places["CM"] = (membrane_cell, x, ground.y2 + 500 - size.y2)
+    stack_x = x + size.x2 - RULES["capm.3"] + CAPM_TO_MET3 + VIA2 // 2 + VIA2_MET3
+    timer_stack = x - STRAP - PLATE_TO_MET3 - 500 - VIA3 // 2 - VIA3_MET3
+    size = timer_cell.drawing.bbox()
+    plate_right = timer_stack - VIA2 // 2 - VIA2_MET3 - CAPM_TO_MET3 - STRAP + RULES["capm.3"]
+    places["CT"] = (timer_cell, plate_right - size.x2, ground.y2 + 500 - size.y2)
+    return places, stack_x
+
+
+def capacitor_boxes(plan, capacitors):
+    """Plates of the membrane and timing capacitors in place, with their straps and via stacks."""
+    capacitors = {capacitor["name"]: capacitor for capacitor in capacitors}
+    places, _ = capacitor_places(plan, capacitors)
+    boxes = {}
+    for name, (cell, dx, dy) in places.items():
+        body = plate(cell, dx, dy)
+        if name == "CM":
+            boxes[name] = Box(body.x1 - STRAP, body.y1, body.x2, body.y2)
+        else:
+            boxes[name] = Box(body.x1, body.y1, body.x2 + STRAP + CAPM_TO_MET3 + 1000, body.y2)
+    return boxes
+
+
+def reach(drawing, line, x):
+    """Carry a track to the right as far as x."""
+    if line.x2 < x:
+        drawing.box("met2.drawing", Box(line.x2 - 100, line.y1, x, line.y2))
+
+
+def membrane(drawing, plan, place_of, stack_x):
+    """Membrane right of the logic row, its plate on the row's VSS track and its top on VMEM."""
+    row = by_name(plan.rows, "logic")
+    cell, dx, dy = place_of
+    body = plate(cell, dx, dy)
+    paste(drawing, cell, dx, dy)
+
+    # plate to VSS through a strap left of the units
+    ground = track(row, "VSS")
+    strap = Box(body.x1 - STRAP, body.y1, body.x1 + RULES["capm.3"], body.y2)
+    drawing.box("met3.drawing", strap)
+    reach(drawing, ground, strap.x2)
+    via2(drawing, strap.x1 + STRAP // 2, (ground.y1 + ground.y2) // 2 // 5 * 5)
+
+    # top plate up to met4 and down to the VMEM track right of the units
+    node = track(row, "VMEM")
+    y = (node.y1 + node.y2) // 2 // 5 * 5
+    reach(drawing, node, stack_x + VIA2 // 2 + VIA2_MET2)
+    via = up_to_met4(drawing, stack_x, y)
+    lead(drawing, stripe(cell, dx, dy), (via.x1 + via.x2) // 2, y)
+
+
+def timer(drawing, plan, place_of):
+    """Timing unit right of the membrane, its plate on the logic row's VSS track and its top on TIMER."""
+    row = by_name(plan.rows, "logic")
+    cell, dx, dy = place_of
+    body = plate(cell, dx, dy)
+    paste(drawing, cell, dx, dy)
+
+    # plate to VSS through a strap right of the unit
+    ground, node = track(row, "VSS"), track(row, "TIMER")
+    strap = Box(body.x2 - RULES["capm.3"], body.y1, body.x2 + STRAP, body.y2)
+    drawing.box("met3.drawing", strap)
+    reach(drawing, ground, strap.x2)
+    via2(drawing, strap.x2 - STRAP // 2, (ground.y1 + ground.y2) // 2 // 5 * 5)
+
+    # top plate to the TIMER track right of the strap
+    x = strap.x2 + CAPM_TO_MET3 + VIA2 // 2 + VIA2_MET3
+    y = (node.y1 + node.y2) // 2 // 5 * 5
+    reach(drawing, node, x + 500 + VIA2 // 2 + VIA2_MET2)
+    via = up_to_met4(drawing, x, y)
+    lead(drawing, stripe(cell, dx, dy), (via.x1 + via.x2) // 2, y)
+
+
+def pins(drawing, plan):
+    """Label every pin of the neuron on its metal."""
+    rows = plan.rows
+    for region, net in (("analog well", "AVDD"), ("substrate", "VSS")):
+        piece = left_piece(next(row for row in rows if row.region == region))
+        drawing.pin("met1", net, Box(piece.x1 + BAND_MARGIN, piece.y1, piece.x2 - BAND_MARGIN, piece.y2))
+    spike = by_name(rows, "spike")
+    drawing.pin("met1", "DVDD", spike.placed(spike.drawn.ring[2]))
+    for net, row_name in (("IN", "mirror"), ("VTH", "pairs"), ("IBIAS", "bias"), ("VMEM", "logic"),
+                          ("SPIKE", "spike")):
+        row = by_name(rows, row_name)
+        drawing.pin("met2", net, track(row, net))
+
+
+def um2(box):
+    return box.width * box.height / 1e6
+
+
+def bounding_box(plan, capacitors):
+    """The rows, their wells and the capacitors in place, before any routing."""
+    first = plan.rows[0].placed(plan.rows[0].outer)
+    box = Box(0, first.y1, 0, first.y2)
+    for row in plan.rows:
+        box = box.union(row.placed(row.outer))
+        if row.well is not None:
+            box = box.union(row.placed(row.well))
+    for plate_box in capacitor_boxes(plan, capacitors).values():
+        box = box.union(plate_box)
+    return box
+
+
+def areas(plan, outline):
+    """Area of each block from its segments' share of their rows, and of what lies between them."""
+    blocks = {}
+    for row in plan.rows:
+        height = row.outer.height
+        for (x1, x2), segment_of_row in zip(row.spans, row.segments):
+            area = (x2 - x1 + RULES["poly.2"]) * height / 1e6
+            for name in segment_of_row.fingers:
+                block = row.device_blocks[name]
+                blocks[block] = blocks.get(block, 0.0) + area / len(segment_of_row.fingers)
+    rows = sum(um2(row.outer) for row in plan.rows)
+    return blocks, {
+        "rings, tracks and row ends": rows - sum(blocks.values()),
+        "well margins and unused": um2(outline) - rows,
+    }
+
+
+def area_limit(path):
+    """The cell area row of the specification, in um2."""
+    with open(path, "rb") as handle:
+        limits = tomllib.load(handle)
+    rows = [row for row in limits.get("spec", []) if row.get("figure") == "neuron.area_um2"]
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise ValueError(f"{path} has no single neuron.area_um2 row with a max")
+    return float(rows[0]["max"])
+
+
+def report(plan, capacitors, limit):
+    """The floorplan printout: rows, block areas and the total against the limit."""
+    outline = bounding_box(plan, capacitors)
+    blocks, rest = areas(plan, outline)
+    lines = [f"Neuron floorplan, written by {COMMAND} --floorplan",
+             "from build/sizing/neuron.json before any routing is drawn", "",
+             f"Bounding box: {outline.width / 1000:.2f} um x {outline.height / 1000:.2f} um",
+             "", "Rows, top to bottom, in um",
+             f"  {'row':12s} {'region':10s} {'width':>7s} {'height':>7s}  blocks"]
+    for row in plan.rows:
+        names = ", ".join(dict.fromkeys(row.device_blocks.values()))
+        lines.append(f"  {row.name:12s} {row.region:10s} {row.outer.width / 1000:7.2f} "
+                     f"{row.outer.height / 1000:7.2f}  {names}")
+    lines += ["", "Capacitors, with their straps and via stacks, in um"]
+    where = {"CM": "over the right end of the logic row", "CT": "over the logic row"}
+    for name, box in capacitor_boxes(plan, capacitors).items():
+        lines.append(f"  {name:12s} {box.width / 1000:7.2f} x {box.height / 1000:6.2f}  {where[name]}")
+    lines += ["", "Area in um2"]
+    for block, area in blocks.items():
+        lines.append(f"  {block:28s} {area:8.1f}")
+    for what, area in rest.items():
+        lines.append(f"  {what:28s} {area:8.1f}")
+    total = um2(outline)
+    verdict = "within" if total <= limit else "MISS, over"
+    lines += [f"  {'total':28s} {total:8.1f}  {verdict} the {limit:g} um2 cell area"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Draw the neuron layout.")
+    parser.add_argument("--sizing", default=None, help="neuron.json of make sizing")
+    parser.add_argument("--limits", default="signoff/neuron.limits.toml")
+    parser.add_argument("--floorplan", metavar="FILE", help="write the floorplan printout here too")
+    args = parser.parse_args(argv)
+    sizing = Path(args.sizing) if args.sizing else build_dir() / "sizing" / "neuron.json"
+    try:
+        devices, capacitors = load(sizing)
+        limit = area_limit(args.limits)
+    except (OSError, ValueError, KeyError) as error:
+        print(f"neuron: {error}", file=sys.stderr)
+        return 1
+
+    # floorplan first
+    plan = place(build_rows(devices))
+    text = report(plan, capacitors, limit)
+    print(text, end="")
+    if args.floorplan:
+        Path(args.floorplan).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.floorplan).write_text(text)
+
+    # rows, rings, routing and capacitors
+    drawing, _ = draw(plan, capacitors)
+    gds = build_dir() / "gds" / "neuron.gds"
+    drawing.write_gds(gds)
+    outline = drawing.bbox()
+    print(f"wrote {gds}: {outline.width / 1000:.2f} um x {outline.height / 1000:.2f} um = {um2(outline):.0f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,147 @@
+"""Neuron floorplan and layout"""
+
+import json
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from sanecells.blocks import neuron
+from sanecells.draw import Box
+from sanecells.primitives.row import Transistor
+
+ROOT = Path(__file__).parent.parent
+SIZING = ROOT / "build" / "sizing" / "neuron.json"
+LIMITS = ROOT / "signoff" / "neuron.limits.toml"
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    assert SIZING.exists(), f"{SIZING} is missing: run make sizing"
+    return neuron.load(SIZING)
+
+
+@pytest.fixture(scope="module")
+def plan(sizing):
+    devices, _ = sizing
+    print("placing the rows of the sizing")
+    return neuron.place(neuron.build_rows(devices))
+
+
+def test_shared_segment_puts_each_device_in_drain_sharing_pairs():
+    first, second = Transistor("MA", "DA", "G", "S"), Transistor("MB", "DB", "G", "S")
+    segment = neuron.shared_segment([first, second], [2, 4], 4000, 2000, "mirror")
+    assert segment.fingers == ["MA", "MA", "MB", "MB", "MB", "MB"]
+    assert segment.columns == ["S", "DA", "S", "DB", "S", "DB", "S"]
+
+
+@pytest.mark.parametrize("fingers, source, message", [((3, 2), "S", "not an even count"),
+                                                      ((2, 2), "T", "does not share the source")])
+def test_shared_segment_refuses_odd_fingers_and_a_foreign_source(fingers, source, message):
+    first, second = Transistor("MA", "DA", "G", "S"), Transistor("MB", "DB", "G", source)
+    with pytest.raises(ValueError, match=message):
+        neuron.shared_segment([first, second], list(fingers), 4000, 2000, "mirror")
+
+
+def test_a_segment_of_unlike_devices_is_refused(sizing):
+    devices, _ = sizing
+    with pytest.raises(ValueError, match="differ in width, length or role"):
+        neuron.segment(("shared", "MAT", "MO"), devices)
+
+
+def test_every_transistor_of_the_sizing_lies_in_exactly_one_row(sizing):
+    devices, _ = sizing
+    placed = [name for _, _, rows in neuron.REGIONS for _, specs, _, _ in rows for spec in specs
+              for name in spec[1:]]
+    assert sorted(placed) == sorted(devices)
+
+
+def test_a_region_starts_below_the_lowest_well_above_it_in_either_order():
+    def row(name, region, top, well_bottom):
+        outer = Box(0, top - 5000, 10000, top)
+        well = None if well_bottom is None else Box(-2000, well_bottom, 12000, top + 2000)
+        return neuron.Row(name, region, "AVDD", "pfet", [], {"top": [], "bottom": []}, {}, False, outer=outer,
+                          well=well)
+
+    for wells in ((-7000, -9000), (-9000, -7000)):
+        rows = [row("first", "well", 0, wells[0]), row("second", "well", 0, wells[1]),
+                row("third", "substrate", 0, None)]
+        plan = neuron.place(rows)
+        print(f"wells ending at {wells}: third row top at {plan.rows[2].placed(plan.rows[2].outer).y2}")
+        lowest = min(r.placed(r.well).y1 for r in plan.rows[:2])
+        assert plan.rows[2].placed(plan.rows[2].outer).y2 == lowest - neuron.WELL_CLEARANCE
+
+
+def test_area_limit_is_the_cell_area_row():
+    assert neuron.area_limit(LIMITS) == 3000.0
+
+
+@pytest.mark.parametrize("text", ["", "[[spec]]\nname = 'cell_area'\nfigure = 'neuron.area_um2'\n",
+                                  "[[spec]\nfigure = 'neuron.area_um2'\nmax = 3000\n",
+                                  "[[spec]]\nfigure = 'neuron.area_um2'\nmax = 1\n"
+                                  "[[spec]]\nfigure = 'neuron.area_um2'\nmax = 2\n"])
+def test_area_limit_fails_on_a_missing_or_garbled_row(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        neuron.area_limit(path)
+
+
+def test_report_says_miss_just_past_the_limit(plan, sizing):
+    _, capacitors = sizing
+    total = neuron.um2(neuron.bounding_box(plan, capacitors))
+    assert "within the" in neuron.report(plan, capacitors, total + 0.1)
+    assert "MISS, over the" in neuron.report(plan, capacitors, total - 0.1)
+
+
+def test_block_areas_and_the_rest_add_up_to_the_bounding_box(plan, sizing):
+    _, capacitors = sizing
+    outline = neuron.bounding_box(plan, capacitors)
+    blocks, rest = neuron.areas(plan, outline)
+    assert sum(blocks.values()) + sum(rest.values()) == pytest.approx(neuron.um2(outline), rel=1e-9)
+    assert set(blocks) == {"bias", "mirror", "leak", "preamp", "stage", "output", "refractory", "shifter"}
+
+
+def test_drawn_layout_keeps_the_floorplan_bounding_box(tmp_path, monkeypatch, plan, sizing):
+    _, capacitors = sizing
+    monkeypatch.setenv("SANECELLS_BUILD", str(tmp_path))
+    (tmp_path / "sizing").mkdir()
+    (tmp_path / "sizing" / "neuron.json").write_text(SIZING.read_text())
+    assert neuron.main(["--limits", str(LIMITS)]) == 0
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "gds" / "neuron.gds"))
+    drawn = layout.top_cell().bbox()
+    predicted = neuron.um2(neuron.bounding_box(plan, capacitors))
+    area = drawn.width() * drawn.height() / 1e6
+    print(f"floorplan {predicted:.1f} um2, drawn {area:.1f} um2")
+    assert area == pytest.approx(predicted, rel=0.01)
+
+
+def test_drawn_layout_labels_every_pin_of_the_symbol(tmp_path, monkeypatch):
+    monkeypatch.setenv("SANECELLS_BUILD", str(tmp_path))
+    (tmp_path / "sizing").mkdir()
+    (tmp_path / "sizing" / "neuron.json").write_text(SIZING.read_text())
+    assert neuron.main(["--limits", str(LIMITS)]) == 0
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "gds" / "neuron.gds"))
+    labels = set()
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype == 5:
+            labels |= {shape.text.string for shape in layout.top_cell().shapes(index).each() if shape.is_text()}
+    assert labels == {"AVDD", "DVDD", "VSS", "IN", "VTH", "IBIAS", "SPIKE", "VMEM"}
+
+
+def test_command_fails_without_writing_on_a_missing_sizing(tmp_path, monkeypatch):
+    monkeypatch.setenv("SANECELLS_BUILD", str(tmp_path))
+    assert neuron.main(["--limits", str(LIMITS)]) == 1
+    assert not (tmp_path / "gds" / "neuron.gds").exists()
+
+
+def test_command_fails_on_a_garbled_sizing(tmp_path, monkeypatch):
+    monkeypatch.setenv("SANECELLS_BUILD", str(tmp_path))
+    (tmp_path / "sizing").mkdir()
+    data = json.loads(SIZING.read_text())
+    del data["capacitors"]
+    (tmp_path / "sizing" / "neuron.json").write_text(json.dumps(data))
+    assert neuron.main(["--limits", str(LIMITS)]) == 1
+    assert not (tmp_path / "gds" / "neuron.gds").exists()
