@@ -102,14 +102,20 @@ def test_block_areas_and_the_rest_add_up_to_the_bounding_box(plan, sizing):
     assert set(blocks) == {"bias", "mirror", "leak", "preamp", "stage", "output", "refractory", "shifter"}
 
 
-def test_drawn_layout_keeps_the_floorplan_bounding_box(tmp_path, monkeypatch, plan, sizing):
-    _, capacitors = sizing
-    monkeypatch.setenv("SANECELLS_BUILD", str(tmp_path))
-    (tmp_path / "sizing").mkdir()
-    (tmp_path / "sizing" / "neuron.json").write_text(SIZING.read_text())
+def build(folder, monkeypatch):
+    """Draw the neuron from the sizing into a build folder of its own, and read it back."""
+    monkeypatch.setenv("SANECELLS_BUILD", str(folder))
+    (folder / "sizing").mkdir()
+    (folder / "sizing" / "neuron.json").write_text(SIZING.read_text())
     assert neuron.main(["--limits", str(LIMITS)]) == 0
     layout = kdb.Layout()
-    layout.read(str(tmp_path / "gds" / "neuron.gds"))
+    layout.read(str(folder / "gds" / "neuron.gds"))
+    return layout
+
+
+def test_drawn_layout_keeps_the_floorplan_bounding_box(tmp_path, monkeypatch, plan, sizing):
+    _, capacitors = sizing
+    layout = build(tmp_path, monkeypatch)
     drawn = layout.top_cell().bbox()
     predicted = neuron.um2(neuron.bounding_box(plan, capacitors))
     area = drawn.width() * drawn.height() / 1e6
@@ -118,12 +124,7 @@ def test_drawn_layout_keeps_the_floorplan_bounding_box(tmp_path, monkeypatch, pl
 
 
 def test_drawn_layout_labels_every_pin_of_the_symbol(tmp_path, monkeypatch):
-    monkeypatch.setenv("SANECELLS_BUILD", str(tmp_path))
-    (tmp_path / "sizing").mkdir()
-    (tmp_path / "sizing" / "neuron.json").write_text(SIZING.read_text())
-    assert neuron.main(["--limits", str(LIMITS)]) == 0
-    layout = kdb.Layout()
-    layout.read(str(tmp_path / "gds" / "neuron.gds"))
+    layout = build(tmp_path, monkeypatch)
     labels = set()
     for index in layout.layer_indexes():
         if layout.get_info(index).datatype == 5:

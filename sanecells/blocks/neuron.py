@@ -79,6 +79,10 @@ VIA3_MET3 = 90
 VIA3_MET4 = 65
 MET4_WIDTH = 300
 
+# A via stack from met2 to met4 sets its via3 this far right of its via2
+VIA3_OFFSET = 500
+STACK_REACH = VIA2 // 2 + VIA2_MET3 + VIA3_OFFSET + VIA3 // 2 + VIA3_MET3
+
 # MiM clearances of Magic's capm.11 and the KLayout deck's capm.2b, and the VSS strap of a plate
 CAPM_TO_MET3 = 1340
 PLATE_TO_MET3 = 1200
@@ -177,6 +181,7 @@ class Row:
     sides: bool
     outer: Box = None
     well: Box = None
+    extent: Box = None
     spans: list = None
     measured_tracks: dict = None
     dx: int = 0
@@ -192,6 +197,7 @@ class Row:
         scratch = Drawing(f"measure_{self.name}")
         drawn = self.draw(scratch)
         self.outer = drawn.opening.grow(TAP_WIDTH)
+        self.extent = scratch.bbox()
         self.well = scratch.region("nwell.drawing").bbox() if self.kind == "pfet" else None
         if self.well is not None:
             self.well = Box(self.well.left, self.well.bottom, self.well.right, self.well.top)
@@ -443,8 +449,8 @@ def up_to_met4(drawing, x, y):
     """via2 at x, y on met2, then via3 beside it on one met3 pad; returns the via3."""
     via2(drawing, x, y)
     drawing.box("met3.drawing", Box(x - VIA2 // 2 - VIA2_MET3, y - VIA3 // 2 - VIA3_MET3,
-                                    x + 500 + VIA3 // 2 + VIA3_MET3, y + VIA3 // 2 + VIA3_MET3))
-    return via3(drawing, x + 500, y)
+                                    x + VIA3_OFFSET + VIA3 // 2 + VIA3_MET3, y + VIA3 // 2 + VIA3_MET3))
+    return via3(drawing, x + VIA3_OFFSET, y)
 
 
 def lead(drawing, start, x, y):
@@ -464,7 +470,7 @@ def capacitor_places(plan, capacitors):
     Both plates hang from the logic row's VSS track. The membrane's units lie in
     one row from the right end of the logic row, over free ground and the gap
     above the timer well. The timing unit sits left of them, its TIMER stack
-    CAPM_TO_MET3 clear of both units.
+    clear of both units and of the membrane's plate strap.
     """
     row = by_name(plan.rows, "logic")
     right = row.placed(row.outer).x2
@@ -477,7 +483,7 @@ def capacitor_places(plan, capacitors):
     size = membrane_cell.drawing.bbox()
     places["CM"] = (membrane_cell, x, ground.y2 + 500 - size.y2)
     stack_x = x + size.x2 - RULES["capm.3"] + CAPM_TO_MET3 + VIA2 // 2 + VIA2_MET3
-    timer_stack = x - STRAP - PLATE_TO_MET3 - 500 - VIA3 // 2 - VIA3_MET3
+    timer_stack = x - STRAP - PLATE_TO_MET3 - VIA3_OFFSET - VIA3 // 2 - VIA3_MET3
     size = timer_cell.drawing.bbox()
     plate_right = timer_stack - VIA2 // 2 - VIA2_MET3 - CAPM_TO_MET3 - STRAP + RULES["capm.3"]
     places["CT"] = (timer_cell, plate_right - size.x2, ground.y2 + 500 - size.y2)
@@ -492,9 +498,10 @@ def capacitor_boxes(plan, capacitors):
     for name, (cell, dx, dy) in places.items():
         body = plate(cell, dx, dy)
         if name == "CM":
-            boxes[name] = Box(body.x1 - STRAP, body.y1, body.x2, body.y2)
+            stack = body.x2 - RULES["capm.3"] + CAPM_TO_MET3 + STACK_REACH
+            boxes[name] = Box(body.x1 - STRAP, body.y1, stack, body.y2)
         else:
-            boxes[name] = Box(body.x1, body.y1, body.x2 + STRAP + CAPM_TO_MET3 + 1000, body.y2)
+            boxes[name] = Box(body.x1, body.y1, body.x2 + STRAP + CAPM_TO_MET3 + STACK_REACH, body.y2)
     return boxes
 
 
@@ -505,7 +512,7 @@ def reach(drawing, line, x):
 
 
 def membrane(drawing, plan, place_of, stack_x):
-    """Membrane right of the logic row, its plate on the row's VSS track and its top on VMEM."""
+    """Membrane over the right end of the logic row, its plate on the row's VSS track and its top on VMEM."""
     row = by_name(plan.rows, "logic")
     cell, dx, dy = place_of
     body = plate(cell, dx, dy)
@@ -527,7 +534,7 @@ def membrane(drawing, plan, place_of, stack_x):
 
 
 def timer(drawing, plan, place_of):
-    """Timing unit right of the membrane, its plate on the logic row's VSS track and its top on TIMER."""
+    """Timing unit left of the membrane, its plate on the logic row's VSS track and its top on TIMER."""
     row = by_name(plan.rows, "logic")
     cell, dx, dy = place_of
     body = plate(cell, dx, dy)
@@ -543,7 +550,7 @@ def timer(drawing, plan, place_of):
     # top plate to the TIMER track right of the strap
     x = strap.x2 + CAPM_TO_MET3 + VIA2 // 2 + VIA2_MET3
     y = (node.y1 + node.y2) // 2 // 5 * 5
-    reach(drawing, node, x + 500 + VIA2 // 2 + VIA2_MET2)
+    reach(drawing, node, x + VIA3_OFFSET + VIA2 // 2 + VIA2_MET2)
     via = up_to_met4(drawing, x, y)
     lead(drawing, stripe(cell, dx, dy), (via.x1 + via.x2) // 2, y)
 
@@ -567,13 +574,11 @@ def um2(box):
 
 
 def bounding_box(plan, capacitors):
-    """The rows, their wells and the capacitors in place, before any routing."""
+    """The rows with their wells and markers, and the capacitors in place, before any routing."""
     first = plan.rows[0].placed(plan.rows[0].outer)
     box = Box(0, first.y1, 0, first.y2)
     for row in plan.rows:
-        box = box.union(row.placed(row.outer))
-        if row.well is not None:
-            box = box.union(row.placed(row.well))
+        box = box.union(row.placed(row.extent))
     for plate_box in capacitor_boxes(plan, capacitors).values():
         box = box.union(plate_box)
     return box
