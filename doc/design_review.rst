@@ -62,9 +62,12 @@ First review
      - The membrane and timing capacitors use large units on one bottom
        plate without a dummy ring. Their size includes the 0.15 um that the
        kit model adds to each side of a unit.
-     - Floorplan bounding box before the full layout
-       (``tests:neuron:floorplan``). ``neuron:spec:cell_area``. The
-       membrane as drawn in four 9 um units (mim_plate_wide) takes
+     - The floorplan printout of ``make neuron``
+       (``doc/neuron_floorplan.txt``) gives 76.28 um x 93.50 um, 7132 um2,
+       before any routing, and the drawn layout takes the same, the figure
+       neuron.area_um2 of ``signoff run signoff/neuron.toml``, so
+       ``neuron:spec:cell_area`` stays open (see Area of the layout below).
+       The membrane as drawn in four 9 um units (mim_plate_wide) takes
        365.6 um2, the figure mim_plate_wide.area_um2 of
        ``signoff run signoff/primitives.toml``.
    * - R4
@@ -87,8 +90,8 @@ First review
      - Each input current starts with VMEM near VTH by an initial condition,
        and the first full period is timed (1.3 ms in all). Every bench counts
        its time points on the extracted netlist before its CI form is fixed.
-     - Time of each bench on 2 cores, in the table below for the schematic.
-       The extracted netlist is not timed yet (``tests:neuron:ci_time``).
+     - Time of each bench on 2 cores, on the schematic and on the extracted
+       netlist, in the tables below, and the time of the whole CI run.
    * - R6
      - A short of the VTH-side preamplifier load moves the trip point by
        about 30 mV and leaves its sigma near 8.5 mV, so the offset row passes.
@@ -99,7 +102,9 @@ First review
      - The fault shorts the VMEM-side load. Where no spike comes, the
        threshold bench prints the final VMEM less VTH, and VMEM is a labelled
        port. The VTH-side short is a second entry, expected as a listed miss.
-     - Fault entries preamp_load_short and preamp_load_short_vth_side, not
+     - VMEM is labelled on met2 in the layout, which
+       ``test_drawn_layout_labels_every_pin_of_the_symbol`` checks. Fault
+       entries preamp_load_short and preamp_load_short_vth_side, not
        written yet (``tests:neuron:fault_preamp_load_short``,
        ``tests:neuron:fault_preamp_load_short_vth_side``).
    * - R7
@@ -122,8 +127,11 @@ First review
        supply domain, every matched and bias device lies inside a closed tap
        ring of its body type.
      - The ring rule's cases with a closed ring and with a 0.5 um gap, in
-       ``tests/test_style.py``. Fault entry guard_ring_removed, not written
-       yet (``tests:neuron:fault_guard_ring_removed``).
+       ``tests/test_style.py``. Fault entry guard_ring_removed of
+       ``signoff/neuron.toml``: its patch leaves out the side pieces that
+       close the tap strips of each row into a ring, and the style checker
+       prints FAIL guard_ring for every matched and bias device while every
+       device keeps a tap strip within reach.
    * - R9
      - Synapse units of 12 um2 have a current sigma of 6.5% in weak
        inversion. The step from code 7 to code 8 then has a sigma of
@@ -253,6 +261,49 @@ a time point of the rate bench.
 
 The whole ``signoff run signoff/neuron.toml`` took 56 s on two cores, against
 the 35 minutes that the plan's CI budget gives the neuron with its faults.
+
+On the reduced extraction of the layout (E2), the same benches gave the
+table below, printed by the same command with ``--view extracted``. The rate
+bench needs about the same time points as on the schematic and six times the
+CPU time, because the netlist holds about 300 capacitors between the nets.
+The comparator sweep costs at most 64 ms a DC point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Time points, seven corners
+     - Most in one run
+     - CPU s
+     - Wall s on 2 cores
+   * - rate
+     - 77852
+     - 11509
+     - 236.5
+     - 133.5
+   * - quiescent
+     - 3556
+     - 508
+     - 17.5
+     - 11.5
+   * - zero_input
+     - 3556
+     - 508
+     - 19.1
+     - 12.9
+   * - pulse
+     - 34038
+     - 4927
+     - 85.3
+     - 48.2
+   * - comparator_sweep
+     - 2051 (DC)
+     - 293
+     - 130.2
+     - 67.8
+
+The five benches take 274 s of wall time on two cores, so none was shortened
+further.
 The rate bench limits its step to a five-hundredth of each current's run and
 lets ngspice shorten it at the edges. That is only accurate with a charge
 tolerance of 0.1 fC and reltol of 1e-4. With ngspice's default of 10 fC,
@@ -487,6 +538,116 @@ printed by ``make sizing`` unless the row names another run.
      - The comparator tests of ``tests/test_sizing_second.py`` at tt: deck
        428 ns and 306 ns against 559 ns and 361 ns by hand.
        ``neuron:spec:rate_linearity``, ``neuron:spec:spike_pulse_width``.
+
+Cases found on the extracted layout
+-----------------------------------
+
+The layout (``make neuron``) is extracted by ``signoff`` with Magic, and the
+benches run on that netlist at the seven corners. These cases came out of it.
+Each figure is from ``signoff run signoff/neuron.toml`` on the layout of its
+time unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - The hand sizing allowed 2 fF of wiring on each node. The first routed
+       layout, with a channel of met1 spines left of the rows and every
+       track across its whole row, put 16 fF to 52 fF on the comparator and
+       refractory nodes, which are driven by 12.5 nA to 100 nA. The
+       comparator delay at 100 nA doubled, the RESET high time nearly
+       tripled, and rate_linearity read 4.04% to 4.43% at the seven corners.
+       Met3 jumpers in place of the channel, tracks cut at their last riser
+       and the refractory PMOS devices in a well of their own beside the
+       logic row brought the nodes down to 11 fF to 25 fF, and still
+       rate_linearity read 3.12% to 3.42% and spike_pulse_width 1743 ns at
+       worst, against 3% and 1000 ns.
+     - serious
+     - The hand sizing allows 20 fF of wiring a node. The tails of the
+       preamplifier, the second stage and the output stage carry 300 nA
+       (MAT, MBT and MOL of twelve fingers), and their loads keep their
+       current density (MAS1 and MAS2 of six fingers, MAD and MBM with 3 um
+       fingers). The detector carries 150 nA (MDP of six fingers) and the
+       timer recharges at about 250 nA (MTR of eight fingers). The hand
+       quiescent current rises from 0.61 uA to 1.11 uA, and the offset sigma
+       falls from 6.7 mV to 5.3 mV.
+     - On the extraction, rate_linearity 1.64% (ss, -40 C) and
+       spike_pulse_width 567 ns to 756 ns (tt, -40 C). The refractory test
+       of ``tests/test_sizing_second.py`` gives each node of its deck the
+       same 20 fF: deck 195.8 ns against 178.2 ns by hand at tt.
+   * - E2
+     - ``signoff`` extracts with Magic's extresist and no simplification.
+       The neuron's netlist then holds 18,000 to 31,000 resistors, nearly
+       all in the meshes of the tap rings and the wells, some of them over
+       1e9 ohm. A 120 us transient at 20 nA, one thread with the benches'
+       tolerances, took 929 s on it against 10 s on the reduced netlist
+       below, so the benches would take hours a corner.
+     - serious
+     - ``make extract`` takes Magic's netlist with ``signoff extract`` and
+       reduces it with ``python3 -m sanecells.reduce``. A net becomes one
+       node when twice its largest resistance from its port (or first device
+       terminal) to a device terminal, times all capacitance on it, stays
+       under 1 ns, and it keeps all its capacitance. A piece that no device
+       or port touches, such as a dummy poly stripe, goes to ground. Every
+       net of this layout stays under 0.75 ns (AVDD: 1471 ohm and 501 fF),
+       so the reduced netlist holds the devices and about 300 capacitors.
+       ``signoff`` checks that it matches the schematic and holds at least
+       half of Magic's capacitance.
+     - ``tests/test_reduce.py``: two 1 kohm paths (1000 ohm doubled), 300 ohm
+       and 700 ohm branches in both orders, a net just under and at the
+       bound, and garbled netlists. The study
+       ``benches/studies/reduction_check.py`` compares the spike times of
+       both netlists at 20 nA and tt, VMEM started at 1.45 V: the first
+       rising and falling SPIKE edges and the second rising edge differ by
+       -1.4 ns, -6.3 ns and +2.4 ns, and the period of 59.52 us by 0.006%.
+
+Area of the layout
+------------------
+
+The cell_area row holds the bounding box to 3000 um2. The rows of the row
+drawer take 4955 um2 by themselves, their tracks and rings included, so no
+packing of them meets the row. The leak divider alone takes 1603 um2 of rows
+for the 3-sigma floor of its current (S2). Each layout below was drawn,
+checked by DRC and LVS and measured. The printouts of the first layouts
+left out the thick-oxide marker's 0.26 um beyond the rings of the NMOS rows,
+which the printout of the layout kept includes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Layout
+     - Floorplan printout
+     - Drawn bounding box
+   * - Rows in three regions (AVDD well, substrate, DVDD well), a channel of
+       met1 spines left of them, the membrane in one column over the
+       channel, first sizing
+     - 6843 um2
+     - 6863 um2
+   * - Met3 jumpers in place of the channel, tracks cut at their last
+       riser, the refractory PMOS devices in a second AVDD well beside the
+       logic row, both capacitors over the logic row (E1), first sizing
+     - 7094 um2
+     - 7118 um2
+   * - As above with the sizing of E1, the tails in two rows and the
+       sources merged into the mirror and load rows (the layout kept)
+     - 7132 um2
+     - 7132 um2
+   * - As above with the DVDD row right of the timer row instead of under
+       it. The jumpers of SPIKE and RESETB then had to cross the membrane's
+       plate, and LVS found the short, so this layout was not kept.
+     - 6424 um2
+     - not kept
+
+Meeting 3000 um2 needs a smaller leak divider and rows that share their
+tracks, which are both larger changes than this layout. The row stays in
+``signoff/pending`` with its figure.
 
 Leakage studies
 ---------------

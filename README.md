@@ -9,8 +9,9 @@ in multiples of F, two fingers at least, gates in one direction, dummy poly at b
 diffusion longer than the minimum, matched devices far from well edges and ties close by.
 
 A leaky integrate-and-fire neuron is built from these primitives, and a 4-bit synapse will be.
-The neuron's schematic and its first benches are signed off on the schematic at every corner,
-and its layout is not drawn yet (see Neuron below).
+The neuron is laid out whole, passes DRC and LVS, and meets its first rows on the extracted
+layout at every corner. Its bounding box misses the specification's cell area (see Neuron
+below).
 
 ## Requirements
 
@@ -42,7 +43,8 @@ The tests read both outputs, so run them before `make test`.
 `make style` builds every cell and runs the style checker on each one.
 
 `make` alone builds every layout and netlist into `build/gds` and `build/spice`, the neuron's
-netlist from its xschem schematic.
+netlist from its xschem schematic and its layout from the sizing (`make neuron`). `make extract`
+takes the neuron's extracted netlist from `signoff` and reduces it for the benches.
 
 ## Cells
 
@@ -242,8 +244,9 @@ is evaluated at its own, so DIBL enters every copy. The sources of the cascodes 
 sit above their body, and the fitted body effect (0.26 V/V to 0.40 V/V) raises their gate
 voltage. A node's capacitance is the gate oxide of its gates, times (n - 1) / n for a device in
 weak inversion and two thirds for a switch or a logic gate, with 0.31 fF per um of drain width
-(0.30 fF to 0.31 fF in the drain capacitance test of `tests/test_sizing_second.py`) and 2 fF
-of wiring. A current's mismatch in weak inversion is its threshold sigma, from the kit's
+(0.30 fF to 0.31 fF in the drain capacitance test of `tests/test_sizing_second.py`) and 20 fF
+of wiring, which is what the extracted layout puts on the comparator and refractory nodes
+(design review E1). A current's mismatch in weak inversion is its threshold sigma, from the kit's
 matching constant over the root of the gate area, divided by n UT.
 
 | Block | Devices | Current |
@@ -251,10 +254,10 @@ matching constant over the root of the gate area, divided by n UT.
 | Bias | MNB (IBIAS diode), MNP, MNC, MPB, 4F with 4 um fingers | 100 nA in each |
 | Membrane mirror | M1, M2 (4F), MC1, MC2 (2F), MB (12F) | the input; 100 nA of cascode bias in MB |
 | Leak | MNK (4F), MKR, MKP (12F PMOS), MKD, MKS1 to MKS7 (4F NMOS stack on VMEM) | 50 nA, 12.5 nA, 0.36 nA to 0.46 nA |
-| Preamplifier | MA1, MA2 (1.25F pair), MAT (tail), MAD1, MAD2 (diode loads), MAS1, MAS2 (sources) | 100 nA tail, 12.5 nA in each diode |
-| Second stage | MB1, MB2 (1.25F pair), MBT, MBM1, MBM2 | 100 nA |
-| Output stage | MO (1F PMOS), MOL (4F load) | 100 nA while FIRE is high |
-| Refractory and reset | MTD (1F), MTR (4F), CT (20 fF), MDN, MDP (detector), two inverters, MRS (hold, 4F) | 123 nA to 132 nA of recharge, 50 nA of detector |
+| Preamplifier | MA1, MA2 (1.25F pair), MAT (tail), MAD1, MAD2 (diode loads), MAS1, MAS2 (sources) | 300 nA tail, 37.5 nA in each diode |
+| Second stage | MB1, MB2 (1.25F pair), MBT, MBM1, MBM2 | 300 nA |
+| Output stage | MO (1F PMOS), MOL (4F load) | 300 nA while FIRE is high |
+| Refractory and reset | MTD (1F), MTR (4F), CT (20 fF), MDN, MDP (detector), two inverters, MRS (hold, 4F) | 242 nA to 262 nA of recharge, 150 nA of detector |
 | Level shifter | MLN, MLP (3.3 V inverter), MSN, MSP (DVDD inverter) | none |
 | Membrane | CM, four 9 um MiM units | 669.8 fF |
 
@@ -262,18 +265,18 @@ The budgets below are the worst corner of each, as `make sizing` printed them.
 
 | Budget | Worst figure | Limit |
 |---|---|---|
-| Quiescent current | 0.617 uA (ff, 125 C) | 5 uA |
+| Quiescent current | 1.117 uA (ff, 125 C) | 5 uA |
 | Leak at 3 sigma low | 0.269 nA (ss, -40 C) | at least 0.25 nA |
 | Whole VMEM sink | 0.490 nA (ff, 125 C) | 0.5 nA |
 | Least sink less the off-current sources into VMEM, 0.2 V to VTH | 0.069 nA (ss, -40 C) | above 0 |
 | Highest VMEM where the sink is short of the sources | 0.025 V at every corner | 0.2 V |
-| Threshold offset sigma | 6.74 mV (tt) | 10 mV |
-| Refractory time | 198 ns (ss, -40 C) | 300 ns |
-| RESET high time | 542 ns (ff, 125 C) to 584 ns (ss, 125 C) | 20 ns to 1000 ns |
-| Rate linearity from the hand rate formula | 1.76% (ss, -40 C) | 3% of full scale |
+| Threshold offset sigma | 5.31 mV (tt) | 10 mV |
+| Refractory time | 194 ns (ss, -40 C) | 300 ns |
+| RESET high time | 665 ns (ff, 125 C) to 706 ns (ss, -40 C) | 20 ns to 1000 ns |
+| Rate linearity from the hand rate formula | 2.02% (ss, -40 C) | 3% of full scale |
 | VDS of M1 and M2 at 100 nA | 6.7 UT (ss, -40 C) | at least 4 UT |
 | VMEM saturated above VTH + 0.2 V at AVDD = 3.0 V | 0.89 V (ff, 125 C) | above 0 |
-| Area | 4312 um2 | 3000 um2, missed |
+| Area | 5167 um2 | 3000 um2, missed |
 
 The off-current sources into VMEM are the membrane mirror's M2 and MC2 with IN at AVDD and four
 synapses at the 0.05 nA limit of the synapse's code0_current row. Near VSS the divider has no
@@ -283,13 +286,13 @@ f = (I - I_leak) / (C x VTH + (I - I_leak) x t_dead), with the dead time from th
 delay, the detector, the inverters, the reset of VMEM, the comparator's return and the refractory
 time. The comparator delay depends on the slope of VMEM, because the preamplifier's VMEM-side
 output rests near AVDD below the threshold and slews back at each crossing, so the dead time is
-taken at each current: 0.84 us to 0.93 us at 2 nA and 1.16 us to 1.45 us at 100 nA.
+taken at each current: 1.07 us to 1.19 us at 2 nA and 1.41 us to 1.69 us at 100 nA.
 
 The area is the sum of rows of the row drawer, one row for each block and device type, packed
 into one ring for each region (the substrate, the AVDD well and the DVDD well). The wiring
-between rows is left out, so the floorplan will add to it. It misses the
-3000 um2 of the specification, mostly through the leak divider (1660 um2), and is listed in
-`signoff/pending` as `tests:sizing:area_um2`.
+between rows is left out, and the layout's own floorplan (see Layout below) gives more. It
+misses the 3000 um2 of the specification, mostly through the leak divider (1660 um2), and is
+listed in `signoff/pending` as `tests:sizing:area_um2`.
 
 Every budget that misses its limit is printed as `MISS` with its figure and corner, and must
 have a row `tests:sizing:BUDGET` in `signoff/pending`, which a test checks. The sizing is not
@@ -359,32 +362,105 @@ make sizing netlist
 signoff sim signoff/neuron.toml rate --corner tt --schematic
 ```
 
-`signoff run signoff/neuron.toml` runs every bench at the seven corners of the specification.
-Until the layout is drawn, each row is judged on the schematic (its item ROW/schematic), and
-the row itself stays open in `signoff/pending`.
+`signoff run signoff/neuron.toml` runs every bench at the seven corners of the specification
+on the extracted layout. `signoff sim signoff/neuron.toml BENCH --schematic` runs one on the
+schematic.
 
-### Figures on the schematic
+### Layout
 
-The figures below are the worst of the seven corners, as `signoff run signoff/neuron.toml`
-printed them in `build/signoff/neuron/spec/table.md`, and the rate at 10 nA from the rate
-bench's post log at tt.
+![Neuron layout](doc/neuron_floorplan.png)
 
-| Row | Worst figure | Corner | Limit |
-|---|---|---|---|
-| rate_linearity | 1.50% of full scale | ss, -40 C | 3% |
-| quiescent_current | 0.658 uA | ss, 125 C | 5 uA |
-| zero_input_spikes | 0 | every corner | 0 |
-| spike_pulse_width | 440 ns (2 nA) to 627 ns (100 nA) | ff, 125 C and tt, -40 C | 20 ns to 1000 ns |
-| comparator_fire_low | 32 uV | ff, 125 C | 0.2 V |
-| comparator_fire_high | 1.1 mV below AVDD | ss, 125 C | 0.2 V |
-| rate at 10 nA | 8916 Hz | tt | none |
+`make neuron` draws the neuron as one cell into `build/gds/neuron.gds` with
+`python3 -m sanecells.blocks.neuron`, from the devices of `build/sizing/neuron.json`. It prints
+the floorplan before it routes anything, and writes the printout to
+`build/doc/neuron_floorplan.txt`, of which `doc/neuron_floorplan.txt` is the committed copy.
+The picture above is drawn from the built GDS by
+`python3 -m sanecells.views.picture build/gds/neuron.gds doc/neuron_floorplan.png --width 1000`,
+with the kit's layer colours and the implants hidden.
 
-Two figures are compared with a second computation in `tests/test_neuron_second.py`. At tt the
-rate bench gives 8916 Hz at 10 nA against 9106 Hz from the sizing's
-f = (I - I_leak) / (C x VTH + (I - I_leak) x t_dead) with I_leak = 0.41 nA, t_dead = 1.09 us
-and C = 695 fF, and the quiescent bench gives 0.646 uA against the sizing's 0.613 uA. The
-least-squares line of the rate figure is checked against a worked hand calculation in
-`tests/test_figures.py`.
+Every device sits in a row of the primitives' row drawer, with its role label, dummy poly at
+both ends of each diffusion and tap strips above and below the row. The rows are stacked in
+four regions, top to bottom:
+
+| Region | Rows | Ring |
+|---|---|---|
+| AVDD well | leak PMOS (12F), membrane mirror with MPB, preamplifier and second-stage loads with MO | n-tap |
+| Substrate | second-stage and preamplifier pairs with MKD and MKS7, tails, bias with MOL, leak stack, logic | p-tap |
+| Timer well (AVDD) | timer recharge and detector, the refractory inverters, the 3.3 V inverter of the level shifter | n-tap |
+| DVDD well | MSP of the level shifter | n-tap, tied to DVDD |
+
+The membrane mirror and both pairs are common-centroid with dummies, as in their primitives.
+The tap strips of each region's rows are closed into a ring round every row by side pieces,
+and these rings are the guard ring that keeps the matched and bias devices of the AVDD domain
+apart from the DVDD well. Each row's met2 tracks end at their last riser, and a net that
+leaves its row runs on a met3 jumper left of the devices with a via2 on each of its tracks.
+The membrane's four 9 um units lie in one row over the right end of the logic row and the gap
+below it, and the 20 fF timing unit over the logic row, each with its plate on the logic
+row's VSS track. Every pin of the symbol is labelled on metal, VMEM on the logic row's VMEM
+track.
+
+The floorplan printout gives 76.28 um x 93.50 um, the size of the drawn cell.
+
+| Block | Area of its rows (um2) |
+|---|---|
+| Leak divider | 1602.8 |
+| Preamplifier | 848.0 |
+| Refractory and reset | 622.4 |
+| Second stage | 475.1 |
+| Membrane mirror | 466.5 |
+| Bias | 425.3 |
+| Output stage | 323.7 |
+| Level shifter | 109.0 |
+| Rings, tracks and row ends | 82.0 |
+| Well margins and unused | 2177.1 |
+| Total | 7131.8, against 3000 |
+
+The cell area misses the specification by 2.4 times. The rows alone take 4955 um2, so no
+packing of them meets 3000 um2. The row stays in `signoff/pending`, and the design review
+(section Area of the layout) lists the layouts tried.
+
+### Extraction
+
+`signoff` extracts the layout with Magic and wire resistance (parasitics "rc"). That netlist
+holds 18,000 to 31,000 resistors, mostly in the meshes of the tap rings and wells, and ngspice
+runs it far too slowly for the benches. `make extract` therefore takes it with
+`signoff extract signoff/neuron.toml neuron -D reduced=` and runs
+`python3 -m sanecells.reduce`, which merges each net whose wiring time constant (twice its
+largest resistance to a device terminal, times all its capacitance) stays under 1 ns into one
+node and keeps every capacitor. A piece that touches no device or port, such as a dummy poly
+stripe, goes to ground. `signoff/neuron.toml` names the result as the neuron's extracted
+netlist, and `signoff` checks it against the schematic and against Magic's capacitance.
+
+Every net of this layout stays under 0.75 ns (AVDD, with 1471 ohm and 501 fF), so the benches
+see the wiring capacitance and no wire resistance. The study
+`python3 benches/studies/reduction_check.py build/extracted/neuron.spice build/extracted/neuron_reduced.spice`
+runs both netlists at 20 nA and tt with the benches' tolerances. Its spike edges differ by
+1.4 ns to 6.3 ns and its period by 0.006%, and Magic's full netlist took 929 s against 10 s.
+
+### Figures on the extracted layout
+
+The figures below are the worst of the seven corners on the extracted layout, as
+`signoff run signoff/neuron.toml` printed them in `build/signoff/neuron/spec/table.md`,
+beside the same benches on the schematic as `signoff sim signoff/neuron.toml BENCH --schematic`
+printed them. The pulse width gives the range over the corners and both input currents, with
+the corner of its largest value.
+
+| Row | Extracted | Worst corner | Schematic | Worst corner | Limit |
+|---|---|---|---|---|---|
+| rate_linearity | 1.64% of full scale | ss, -40 C | 0.90% | ss, 125 C | 3% |
+| quiescent_current | 1.219 uA | ss, 125 C | 1.222 uA | ss, 125 C | 5 uA |
+| zero_input_spikes | 0 | every corner | 0 | every corner | 0 |
+| spike_pulse_width | 567 ns to 756 ns | tt, -40 C | 208 ns to 305 ns | ss, 125 C | 20 ns to 1000 ns |
+| comparator_fire_low | 12 uV | ff, 125 C | 11 uV | ff, 125 C | 0.2 V |
+| comparator_fire_high | 3.2 mV below AVDD | ss, 125 C | 3.1 mV below AVDD | ss, 125 C | 0.2 V |
+| cell_area | 7132 um2 | | | | 3000 um2, missed |
+
+The wiring slows the comparator and the refractory timer, so the pulse is about 2.5 times
+longer on the extraction. Two figures are compared with a second computation in
+`tests/test_neuron_second.py`, on the schematic: the rate at 10 nA and tt against the
+sizing's f = (I - I_leak) / (C x VTH + (I - I_leak) x t_dead), and the quiescent current
+against the sizing's budget. The least-squares line of the rate figure is checked against a
+worked hand calculation in `tests/test_figures.py`.
 
 ## Using the generators
 
