@@ -57,7 +57,7 @@ neuron: $(BUILD)/sizing/neuron.json
 	$(PYTHON) -m sanecells.blocks.neuron --floorplan $(BUILD)/doc/neuron_floorplan.txt
 
 # Magic's RC netlist of the neuron through signoff, with every net whose RC stays under 1 ns
-# merged into one node, because the full mesh of the tap rings and wells slows ngspice fifty-fold
+# merged into one node, because the meshes of the tap rings and wells slow ngspice about ninety-fold
 extract: neuron netlist
 	$(SIGNOFF) extract signoff/neuron.toml neuron -D reduced=
 	$(PYTHON) -m sanecells.reduce build/extracted/neuron.spice build/extracted/neuron_reduced.spice

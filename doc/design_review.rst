@@ -303,7 +303,10 @@ The comparator sweep costs at most 64 ms a DC point.
      - 67.8
 
 The five benches take 274 s of wall time on two cores, so none was shortened
-further.
+further. The whole ``.ci/run`` on a clean clone of commit 6cb82e6, with an
+empty HOME on two cores (``taskset -c 0,1``), took 802 s against the 60
+minutes of the budget. Its two configurations are both in it, and the spec
+check of the neuron took 262 s.
 The rate bench limits its step to a five-hundredth of each current's run and
 lets ngspice shorten it at the edges. That is only accurate with a charge
 tolerance of 0.1 fC and reltol of 1e-4. With ngspice's default of 10 fC,
@@ -486,9 +489,11 @@ printed by ``make sizing`` unless the row names another run.
        example with a primitive that draws a series stack on one diffusion
        without a track for each inner node, or with rows that share their
        rings. A change of the leak's floor or of the cell area is not an
-       option.
-     - ``tests:sizing:area_um2``, ``tests:neuron:floorplan``,
-       ``neuron:spec:cell_area``.
+       option. The layout abuts the rows' rings but still draws the stack
+       one segment a device, and its leak rows take 1603 um2 (Area of the
+       layout).
+     - ``tests:sizing:area_um2``, the floorplan printout
+       ``doc/neuron_floorplan.txt``, ``neuron:spec:cell_area``.
    * - S3
      - With the plan's 25 nA cascode bias, the membrane mirror's M1 and M2
        keep about three thermal voltages of VDS at ss and -40 C and 100 nA,

@@ -440,7 +440,8 @@ runs both netlists at 20 nA and tt with the benches' tolerances. Its spike edges
 ### Figures on the extracted layout
 
 The figures below are the worst of the seven corners on the extracted layout, as
-`signoff run signoff/neuron.toml` printed them in `build/signoff/neuron/spec/table.md`,
+`signoff run signoff/neuron.toml` printed them in `build/signoff/neuron/spec/table.md` (the CI
+run of commit 6cb82e6 printed the same table),
 beside the same benches on the schematic as `signoff sim signoff/neuron.toml BENCH --schematic`
 printed them. The pulse width gives the range over the corners and both input currents, with
 the corner of its largest value.
