@@ -203,7 +203,7 @@ def reduce(netlist, time_constant=TIME_CONSTANT):
         own = resistors.get(net, [])
         ends = sorted(terminals.get(net, ()))
 
-        # a piece that no device or port touches, such as a dummy poly stripe, goes to ground
+        # send a piece that no device or port touches, such as a dummy poly stripe, to ground
         if not ends:
             for node in nodes:
                 rename[node] = GROUND

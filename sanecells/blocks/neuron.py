@@ -69,7 +69,7 @@ JUMPER_PITCH = JUMPER_WIDTH + RULES["m3.2"]
 JUMPER_START = 1000
 JUMPER_CLEARANCE = 350
 
-# Vias and their landings; met3 landings are drawn with the pad or jumper that holds them
+# Vias and their landings. The met3 of a via is drawn with the pad or jumper that holds it.
 VIA = RULES["via.1a"]
 VIA2 = RULES["via2.1a"]
 VIA2_MET2 = RULES["via2.4a"]
@@ -339,11 +339,11 @@ def draw(plan, capacitors):
     drawing = Drawing("neuron")
     rows = plan.rows
 
-    # rows in place
+    # draw the rows in place
     for row in rows:
         row.drawn = row.draw(Shifted(drawing, row.dx, row.dy))
 
-    # guard ring round every row of a region, one n-well under each PMOS region
+    # close the guard rings and draw one n-well a PMOS region
     for region, rail, _ in REGIONS:
         members = [row for row in rows if row.region == region]
         if not members[0].sides:
@@ -356,11 +356,11 @@ def draw(plan, capacitors):
                 well = well.union(box)
             drawing.box("nwell.drawing", well)
 
-    # one thick-oxide marker over the whole cell
+    # cover the cell with one thick-oxide marker
     marker = bounding_box(plan, capacitors)
     drawing.box("hvi.drawing", Box(0, marker.y1, marker.x2, marker.y2))
 
-    # rails: each rail track drops on the ring piece left of its row
+    # drop each rail track on the ring piece left of its row
     for row in rows:
         rail = row.rail
         if rail not in row.drawn.tracks:
@@ -372,10 +372,10 @@ def draw(plan, capacitors):
         via1(drawing, x, y)
         drawing.box("met2.drawing", Box(x - VIA // 2 - RULES["m2.5"], line.y1, line.x1, line.y2))
 
-    # jumpers on met3, each joining every track of its net
+    # join the tracks of each net on a met3 jumper
     jumpers = route(drawing, plan)
 
-    # membrane and timing capacitors
+    # place the membrane and timing capacitors
     places, stack_x = capacitor_places(plan, {capacitor["name"]: capacitor for capacitor in capacitors})
     membrane(drawing, plan, places["CM"], stack_x)
     timer(drawing, plan, places["CT"])
@@ -408,7 +408,7 @@ def route(drawing, plan):
                     x, moved = (end + 4) // 5 * 5, True
         taken.append((x, low, high))
 
-        # tracks reach the jumper, which takes a via2 on each
+        # carry the tracks to the jumper, with a via2 on each
         for line in lines:
             if line.x2 < x + VIA2 // 2 + VIA2_MET2:
                 drawing.box("met2.drawing", Box(line.x2 - 100, line.y1, x + VIA2 // 2 + VIA2_MET2, line.y2))
@@ -518,14 +518,14 @@ def membrane(drawing, plan, place_of, stack_x):
     body = plate(cell, dx, dy)
     paste(drawing, cell, dx, dy)
 
-    # plate to VSS through a strap left of the units
+    # tie the plate to VSS through a strap left of the units
     ground = track(row, "VSS")
     strap = Box(body.x1 - STRAP, body.y1, body.x1 + RULES["capm.3"], body.y2)
     drawing.box("met3.drawing", strap)
     reach(drawing, ground, strap.x2)
     via2(drawing, strap.x1 + STRAP // 2, (ground.y1 + ground.y2) // 2 // 5 * 5)
 
-    # top plate up to met4 and down to the VMEM track right of the units
+    # take the top plate to the VMEM track right of the units
     node = track(row, "VMEM")
     y = (node.y1 + node.y2) // 2 // 5 * 5
     reach(drawing, node, stack_x + VIA2 // 2 + VIA2_MET2)
@@ -540,14 +540,14 @@ def timer(drawing, plan, place_of):
     body = plate(cell, dx, dy)
     paste(drawing, cell, dx, dy)
 
-    # plate to VSS through a strap right of the unit
+    # tie the plate to VSS through a strap right of the unit
     ground, node = track(row, "VSS"), track(row, "TIMER")
     strap = Box(body.x2 - RULES["capm.3"], body.y1, body.x2 + STRAP, body.y2)
     drawing.box("met3.drawing", strap)
     reach(drawing, ground, strap.x2)
     via2(drawing, strap.x2 - STRAP // 2, (ground.y1 + ground.y2) // 2 // 5 * 5)
 
-    # top plate to the TIMER track right of the strap
+    # take the top plate to the TIMER track right of the strap
     x = strap.x2 + CAPM_TO_MET3 + VIA2 // 2 + VIA2_MET3
     y = (node.y1 + node.y2) // 2 // 5 * 5
     reach(drawing, node, x + VIA3_OFFSET + VIA2 // 2 + VIA2_MET2)
@@ -653,7 +653,7 @@ def main(argv=None):
         print(f"neuron: {error}", file=sys.stderr)
         return 1
 
-    # floorplan first
+    # print the floorplan first
     plan = place(build_rows(devices))
     text = report(plan, capacitors, limit)
     print(text, end="")
@@ -661,7 +661,7 @@ def main(argv=None):
         Path(args.floorplan).parent.mkdir(parents=True, exist_ok=True)
         Path(args.floorplan).write_text(text)
 
-    # rows, rings, routing and capacitors
+    # draw rows, rings, routing and capacitors
     drawing, _ = draw(plan, capacitors)
     gds = build_dir() / "gds" / "neuron.gds"
     drawing.write_gds(gds)
