@@ -33,15 +33,16 @@ First review
        so FIRE never rises. A wider inverter PMOS leaves 0.1 V of margin at
        3.6 V and draws 0.12 mA while FIRE is high.
      - serious
-     - A PMOS common-source stage with a 100 nA current-source load follows
-       the second stage and drives FIRE from rail to rail.
+     - A PMOS common-source stage with a current-source load (100 nA, and
+       300 nA since E1) follows the second stage and drives FIRE from rail
+       to rail.
      - The comparator_sweep bench sweeps VMEM from VSS to 2.0 V with the
        whole neuron, and the project's rows comparator_fire_low and
        comparator_fire_high hold FIRE within 0.2 V of each rail from 50 mV
        on either side of VTH. In ``signoff run signoff/neuron.toml`` on the
-       schematic at all seven corners, FIRE
-       stays 32 uV above VSS (ff, 125 C) and 1.1 mV below AVDD (ss, 125 C)
-       at worst. ``neuron:spec:quiescent_current``,
+       extracted layout at all seven corners, FIRE stays 12 uV above VSS
+       (ff, 125 C) and 3.2 mV below AVDD (ss, 125 C) at worst.
+       ``neuron:spec:quiescent_current``,
        ``neuron:spec:zero_input_spikes``.
    * - R2
      - A level shifter that inverts RESET keeps SPIKE low for the refractory
@@ -50,9 +51,8 @@ First review
      - serious
      - A 3.3 V inverter of RESET drives the DVDD inverter, so SPIKE is high
        while RESET is.
-     - ``neuron:spec:spike_pulse_width``: 440 ns (ff, 125 C, 2 nA) to
-       627 ns (tt, -40 C, 100 nA) on the schematic, in
-       ``signoff run signoff/neuron.toml``.
+     - ``neuron:spec:spike_pulse_width``: 567 ns to 756 ns (tt, -40 C) on
+       the extracted layout, in ``signoff run signoff/neuron.toml``.
        ``neuron:spec:zero_input_spikes`` also counts a SPIKE that rests high
        (R17).
    * - R3
@@ -215,8 +215,8 @@ Bench time
 ----------
 
 R5 asks that every bench count its time points before its CI form is fixed.
-The table gives the neuron's benches on the schematic netlist at all seven
-corners, as printed by
+The first table gives the neuron's benches with the first sizing, before
+E1, on the schematic netlist at all seven corners, as printed by
 ``taskset -c 0,1 python3 benches/studies/bench_times.py signoff/neuron.toml
 rate quiescent zero_input pulse comparator_sweep``. CPU seconds are those of
 ``signoff sim`` and its ngspice runs on two cores, loading of the models
@@ -259,8 +259,9 @@ a time point of the rate bench.
      - 35.6
      - 20.0
 
-The whole ``signoff run signoff/neuron.toml`` took 56 s on two cores, against
-the 35 minutes that the plan's CI budget gives the neuron with its faults.
+The whole ``signoff run signoff/neuron.toml`` on that schematic took 56 s on
+two cores, against the 35 minutes that the plan's CI budget gives the neuron
+with its faults.
 
 On the reduced extraction of the layout (E2), the same benches gave the
 table below, printed by the same command with ``--view extracted``. The rate
@@ -537,11 +538,13 @@ printed by ``make sizing`` unless the row names another run.
      - The loads are halved (4 um2 diodes and mirror devices, two fingers in
        the second pair), which costs 0.4 mV of offset. The hand sizing slews
        the railed output over the VMEM ramp and takes the dead time at each
-       input current. ``make sizing`` gives a RESET high time of 584 ns and
-       a rate linearity of 1.76% at worst. A clamp on the preamplifier
-       outputs would remove the slew, and is left to the schematic.
-     - The comparator tests of ``tests/test_sizing_second.py`` at tt: deck
-       428 ns and 306 ns against 559 ns and 361 ns by hand.
+       input current. ``make sizing`` gave a RESET high time of 584 ns and
+       a rate linearity of 1.76% at worst, before E1 raised the currents;
+       it now gives 706 ns and 2.02%, with 20 fF of wiring a node. A clamp
+       on the preamplifier outputs would remove the slew, and is not drawn.
+     - The comparator tests of ``tests/test_sizing_second.py`` at tt, with
+       the sizing of E1 and 20 fF on each node of the deck: deck 482.8 ns
+       and 432.1 ns against 597.5 ns and 481.4 ns by hand.
        ``neuron:spec:rate_linearity``, ``neuron:spec:spike_pulse_width``.
 
 Cases found on the extracted layout
