@@ -154,7 +154,7 @@ class Shifted:
         self.drawing, self.dx, self.dy = drawing, dx, dy
 
     def box(self, layer, box):
-        self.drawing.box(layer, Box(box.x1 + self.dx, box.y1 + self.dy, box.x2 + self.dx, box.y2 + self.dy))
+        self.drawing.box(layer, shift(box, self.dx, self.dy))
         return box
 
     def text(self, layer, string, x, y):
@@ -271,8 +271,7 @@ def paste(drawing, cell, dx, dy):
         for shape in cell.drawing.cell.shapes(index).each():
             if shape.is_box():
                 box = shape.box
-                drawing.box((info.layer, info.datatype), Box(box.left + dx, box.bottom + dy, box.right + dx,
-                                                             box.top + dy))
+                drawing.box((info.layer, info.datatype), shift(Box(box.left, box.bottom, box.right, box.top), dx, dy))
             elif not shape.is_text():
                 raise ValueError(f"shape {shape} of {cell.name} is no box")
 
@@ -437,12 +436,11 @@ def stripe(cell, dx, dy):
     pin = kit.layer("met4.pin")
     shapes = cell.drawing.cell.shapes(cell.drawing.layout.layer(pin.layer, pin.datatype))
     box = next(iter(shapes.each())).box
-    return Box(box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)
+    return shift(Box(box.left, box.bottom, box.right, box.top), dx, dy)
 
 
 def plate(cell, dx, dy):
-    box = cell.drawing.bbox()
-    return Box(box.x1 + dx, box.y1 + dy, box.x2 + dx, box.y2 + dy)
+    return shift(cell.drawing.bbox(), dx, dy)
 
 
 def up_to_met4(drawing, x, y):
