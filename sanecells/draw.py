@@ -138,11 +138,12 @@ def cut_array(drawing, layer, area, size, space, enclosure_x, enclosure_y):
     return Box(x1, y1, x1 + nx * size + (nx - 1) * space, y1 + ny * size + (ny - 1) * space)
 
 
-def stack_to_met1(drawing, licons, vertical):
+def stack_to_met1(drawing, licons, vertical, within=None):
     """li over a row of licons, mcons on the li and met1 over those.
 
     The li and met1 reach past the cuts along the row, where li.5 and m1.5 ask
-    for their larger enclosure. Returns the met1 box.
+    for their larger enclosure. With within, the mcons stay inside that box.
+    Returns the met1 box.
     """
     li_end = RULES["li.5"]
     if vertical:
@@ -151,12 +152,17 @@ def stack_to_met1(drawing, licons, vertical):
         li = licons.grow(li_end, 0)
     drawing.box("li1.drawing", li)
 
+    # mcon area on the li
+    area = li
+    if within is not None:
+        area = Box(max(li.x1, within.x1), max(li.y1, within.y1),
+                   min(li.x2, within.x2), min(li.y2, within.y2))
+
     size, space = RULES["ct.1"], RULES["ct.2"]
+    mcons = cut_array(drawing, "mcon.drawing", area, size, space, 0, 0)
     if vertical:
-        mcons = cut_array(drawing, "mcon.drawing", li, size, space, 0, 0)
         met1 = mcons.grow(RULES["m1.4"], RULES["m1.5"])
     else:
-        mcons = cut_array(drawing, "mcon.drawing", li, size, space, 0, 0)
         met1 = mcons.grow(RULES["m1.5"], RULES["m1.4"])
     drawing.box("met1.drawing", met1)
     return met1

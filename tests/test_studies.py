@@ -83,3 +83,42 @@ def test_mim_wiring_study_prices_the_added_met4_and_the_unit_size():
     print("rings " + ", ".join(f"{value:.2f}%" for value in rings))
     assert plates == sorted(plates, reverse=True)
     assert all(ring > plate for ring, plate in zip(rings, plates))
+
+
+# Ring corner study
+
+def test_ring_corner_gap_matches_a_hand_calculation():
+    from benches.studies.ring_corner import end_gaps
+
+    # A 9.25 um side holds (9250 - 70) // 340 = 27 licons over 27 x 340 - 170 = 9010 nm,
+    # centred, and its li reaches 80 nm past them: 9170 nm long, 40 nm from each end.
+    # (9170 + 190) // 360 = 26 mcons take 26 x 360 - 190 = 9170 nm, the whole li.
+    bottom, top, licons = end_gaps(9250, closed=False)
+    assert (bottom, top, licons) == (40, 40, 27)
+
+
+def test_ring_corner_range_ends_just_past_its_last_short_height():
+    from benches.studies.ring_corner import short_ranges
+
+    # 9.305 um ends 65 nm short, 9.31 um exactly at the kept 70 nm
+    assert short_ranges(9300, 9315) == [(9300, 9305, 27, 65)]
+    assert short_ranges(9310, 9315) == []
+
+
+@pytest.mark.parametrize("gaps", [[(65, 65, 27), (40, 45, 27)], [(40, 45, 27), (65, 65, 27)]],
+                         ids=["least_last", "least_first"])
+def test_ring_corner_range_keeps_its_least_gap(monkeypatch, gaps):
+    from benches.studies import ring_corner
+
+    found = iter(gaps)
+    monkeypatch.setattr(ring_corner, "end_gaps", lambda height, closed: next(found))
+    assert ring_corner.short_ranges(9300, 9305) == [(9300, 9305, 27, 40)]
+
+
+@pytest.mark.parametrize("options", [["--lowest", "0.5"], ["--lowest", "1.0025"],
+                                     ["--lowest", "3", "--highest", "2"], ["--lowest", "x"]],
+                         ids=["under_1um", "off_grid", "reversed", "garbled"])
+def test_ring_corner_refuses_bad_heights(options):
+    result = subprocess.run([sys.executable, "-m", "benches.studies.ring_corner", *options], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode != 0

@@ -5,9 +5,12 @@ from dataclasses import dataclass
 import klayout.db as kdb
 import pytest
 
+from benches.studies.ring_corner import end_gaps
+from sanecells.draw import Box, Drawing, stack_to_met1
 from sanecells.primitives import ParameterError
-from sanecells.primitives.ties import (draw_ring, draw_strip, ntap_ring, ntap_strip,
-                                       ptap_ring, ptap_strip)
+from sanecells.primitives.ties import (CORNER_KEEP, TAP_WIDTH, draw_ring, draw_strip, ntap_ring,
+                                       ntap_strip, ptap_ring, ptap_strip)
+from sanecells.rules import RULES
 
 STACK = ["tap", "licon", "li", "mcon", "met1"]
 
@@ -183,3 +186,44 @@ def test_stray_met1_forms_second_net(tmp_path, readback, layers):
 
     nets = tie_nets(write_and_read(cell, tmp_path, readback))
     assert sorted(found.name for found in nets) == ["", "VSS"]
+
+
+# Ring corners
+
+# Side heights whose li ends 60, 50 and 40 nm short of the side's ends, and 9.25 um,
+# which repeats the last one 18 licons higher
+CORNER_HEIGHTS_NM = [2450, 2790, 3130, 9250]
+
+
+@pytest.mark.parametrize("body", ["p", "n"])
+@pytest.mark.parametrize("height", CORNER_HEIGHTS_NM)
+def test_ring_side_keeps_its_mcons_from_the_corners(body, height):
+    print(f"{body}-tap side of {height} nm")
+    assert min(end_gaps(height, closed=True, body=body)[:2]) >= CORNER_KEEP
+
+
+@pytest.mark.parametrize("height", CORNER_HEIGHTS_NM)
+def test_open_strip_fills_its_li(height):
+    assert min(end_gaps(height, closed=False)[:2]) < CORNER_KEEP
+
+
+def test_corner_keep_reaches_the_strip_spacing():
+    assert CORNER_KEEP + (TAP_WIDTH - RULES["ct.1"]) // 2 == RULES["ct.2"]
+
+
+# Six mcons at 360 nm pitch take 1970 nm of the 2000 nm box, nine take 3050 nm of the 3160 nm li
+@pytest.mark.parametrize("within, count", [(Box(0, 500, 170, 2500), 6), (None, 9)])
+def test_mcons_stay_within_their_box(within, count):
+    drawing = Drawing("stack")
+    stack_to_met1(drawing, Box(0, 0, 170, 3000), vertical=True, within=within)
+    mcons = [polygon.bbox() for polygon in drawing.region("mcon.drawing").each()]
+    assert len(mcons) == count
+    if within is not None:
+        assert min(box.bottom for box in mcons) >= within.y1
+        assert max(box.top for box in mcons) <= within.y2
+
+
+def test_mcons_without_room_are_refused():
+    drawing = Drawing("stack")
+    with pytest.raises(ValueError):
+        stack_to_met1(drawing, Box(0, 0, 170, 3000), vertical=True, within=Box(0, 4000, 170, 5000))

@@ -16,12 +16,21 @@ BODY = {
 # Shortest strip that still holds one contact and meets the met1 area rule
 LEAST_LENGTH = 1000
 
+# A strip's mcon row runs out to the ring's corners, where it passes
+# (TAP_WIDTH - ct.1) / 2 beyond each end of a side piece. The side's li is
+# centred on its licons and can end 40 nm short of the side's end, so an mcon
+# row filling it came within 160 nm of the strip's row for some side heights
+# (a third of the licon counts, repeating every 18 licons). The sides keep
+# their mcons this far inside their ends, which holds ct.2 across the corner.
+CORNER_KEEP = RULES["ct.2"] - (TAP_WIDTH - RULES["ct.1"]) // 2
 
-def draw_tap(drawing, box, body):
+
+def draw_tap(drawing, box, body, ends=0):
     """Draw a contacted tap over box, running along its longer side.
 
-    Returns the met1 box. The caller draws the implant, the well and hvi, so
-    that neighbouring taps of one cell can share them.
+    The mcons keep ends nm inside both ends of the run. Returns the met1 box.
+    The caller draws the implant, the well and hvi, so that neighbouring taps
+    of one cell can share them.
     """
     if body not in BODY:
         raise ParameterError(f"body must be 'p' or 'n', not {body!r}")
@@ -33,7 +42,8 @@ def draw_tap(drawing, box, body):
 
     size, space, enclosure = RULES["licon.1"], RULES["licon.2"], RULES["licon.7"]
     licons = cut_array(drawing, "licon1.drawing", box, size, space, enclosure, enclosure)
-    return stack_to_met1(drawing, licons, vertical)
+    within = box.grow(0, -ends) if vertical else box.grow(-ends, 0)
+    return stack_to_met1(drawing, licons, vertical, within)
 
 
 def tap_implant(drawing, box, body):
@@ -53,8 +63,13 @@ def ring_boxes(inner):
 
 
 def draw_taps(drawing, boxes, body, closed=False):
-    """Draw contacted taps with their implant, and return their met1 boxes."""
-    metals = [draw_tap(drawing, box, body) for box in boxes]
+    """Draw contacted taps with their implant, and return their met1 boxes.
+
+    In a closed ring the vertical boxes are the sides, which meet the strips
+    above and below at the corners.
+    """
+    metals = [draw_tap(drawing, box, body, CORNER_KEEP if closed and box.height >= box.width else 0)
+              for box in boxes]
 
     # close li and met1 round a ring, because the cut rows of two sides stop short of each other
     if closed:
