@@ -615,6 +615,41 @@ time unless the row names another run.
        rising and falling SPIKE edges and the second rising edge differ by
        -1.4 ns, -6.3 ns and +2.4 ns, and the period of 59.52 us by 0.006%.
 
+Cases found in the primitives
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - A draw of random generator parameters found
+       ``device("nfet", width=6.915, fingers=8, role="pair")`` failing the
+       mcon spacing of 0.19 um at all four ring corners in both decks. The
+       side pieces filled their li with mcons, which for 7, 8 or 9 licons
+       more than a multiple of 18 ended 40 nm to 65 nm from the side's end,
+       while the strip's mcon row passes 120 nm beyond it. The corner
+       spacing was 160 nm in that cell. No side of the neuron's rings has
+       such a height, since the fix leaves the neuron unchanged.
+     - serious
+     - Each side of a closed ring keeps its mcons 70 nm inside its ends
+       (``CORNER_KEEP`` in the tie drawer), which holds 190 nm across the
+       corner at every height. Every other cell of the library and the
+       neuron is unchanged on every layer (a KLayout XOR against the
+       drawing before the fix).
+     - The eight ring corner cells in ``signoff run
+       signoff/primitives.toml`` (drc, lvs, pex), which failed drc on the
+       drawing before the fix at 160 nm to 180 nm; the fault
+       ``ring_corner_keep_dropped``; the study
+       ``python3 -m benches.studies.ring_corner`` with its tests in
+       ``tests/test_studies.py``, and the side tests of
+       ``tests/test_ties.py``.
+
 Area of the layout
 ------------------
 

@@ -14,6 +14,7 @@ NARROW = {"width": 0.42, "fingers": 2}
 MIRROR_NARROW = {**NARROW, "cascode_width": 0.42, "cascode_fingers": 2, "bias_width": 0.42, "bias_fingers": 2}
 MIRROR_WIDE = {"width": 12.0, "fingers": 4, "cascode_width": 12.0, "cascode_fingers": 2, "bias_width": 12.0,
                "bias_fingers": 4, "ratio": 2}
+RING_CORNER = {"fingers": 8, "role": "pair"}
 
 # Generator and parameters of each cell
 CELLS = {
@@ -44,6 +45,17 @@ CELLS = {
     "pfet_mirror_narrow": (mirror, {"device": "pfet", **MIRROR_NARROW}),
     "nfet_mirror_wide": (mirror, {"device": "nfet", **MIRROR_WIDE}),
     "pfet_mirror_wide": (mirror, {"device": "pfet", **MIRROR_WIDE}),
+
+    # limit cells at the ring's corners, in rings 8.57 um to 9.31 um tall. The suffix is the
+    # corner's mcon spacing in nm before the sides kept CORNER_KEEP, 160 nm without one.
+    "nfet_device_ring_corner": (device, {"device": "nfet", **RING_CORNER, "width": 6.915}),
+    "nfet_device_ring_corner_170": (device, {"device": "nfet", **RING_CORNER, "width": 6.575}),
+    "nfet_device_ring_corner_180": (device, {"device": "nfet", **RING_CORNER, "width": 6.235}),
+    "nfet_device_ring_corner_190": (device, {"device": "nfet", **RING_CORNER, "width": 6.975}),
+    "pfet_device_ring_corner": (device, {"device": "pfet", **RING_CORNER, "width": 6.915}),
+    "pfet_device_ring_corner_170": (device, {"device": "pfet", **RING_CORNER, "width": 6.575}),
+    "pfet_device_ring_corner_180": (device, {"device": "pfet", **RING_CORNER, "width": 6.235}),
+    "pfet_device_ring_corner_190": (device, {"device": "pfet", **RING_CORNER, "width": 6.975}),
 
     # four 4 um MiM units, with a dummy ring and without one
     "mim_array": (mim_array, {"unit_width": 4.0, "unit_length": 4.0, "rows": 2, "columns": 2, "ring": True}),

@@ -61,6 +61,10 @@ takes the neuron's extracted netlist from `signoff` and reduces it for the bench
 | nfet_diffpair_narrow, pfet_diffpair_narrow, nfet_mirror_narrow, pfet_mirror_narrow | 0.42 um fingers, two a device | limit cells |
 | nfet_diffpair_wide, pfet_diffpair_wide | `pair(..., width=12.0, fingers=6)` | limit cells |
 | nfet_mirror_wide, pfet_mirror_wide | every finger 12 um, `ratio=2` | limit cells |
+| nfet_device_ring_corner, pfet_device_ring_corner | `device(..., width=6.915, fingers=8, role="pair")` | limit cells of the ring corner (see Tap rings below), opening 9.25 um tall |
+| nfet_device_ring_corner_170, pfet_device_ring_corner_170 | `device(..., width=6.575, fingers=8, role="pair")` | the same, opening 8.91 um tall |
+| nfet_device_ring_corner_180, pfet_device_ring_corner_180 | `device(..., width=6.235, fingers=8, role="pair")` | the same, opening 8.57 um tall |
+| nfet_device_ring_corner_190, pfet_device_ring_corner_190 | `device(..., width=6.975, fingers=8, role="pair")` | the same, opening 9.31 um tall |
 | ptap_ring, ntap_ring | `ptap_ring()`, `ntap_ring()` | closed tap ring round a 5 um by 5 um opening |
 | ptap_strip, ntap_strip | `ptap_strip()`, `ntap_strip()` | straight tap strip, 5 um long |
 | mim_array | `mim_array(unit_width=4.0, unit_length=4.0, rows=2, columns=2, ring=True)` | four 4 um MiM units in parallel (137.8 fF) inside a ring of twelve dummy units |
@@ -71,6 +75,47 @@ takes the neuron's extracted netlist from `signoff` and reduces it for the bench
 Every device, pair and mirror sits in a closed tap ring of its body type, which is its body
 tie and its guard ring. Device pins are D, G and S on met2 and B on the ring's met1. A tie cell
 has one pin, VSS for a p-tap and VDD for an n-tap, which the `net` parameter renames.
+
+## Tap rings
+
+A ring is drawn as two horizontal strips across its full width and two side pieces between
+them. Each piece holds one row of licons and one row of mcons on its li, centred along the
+piece. The strips' mcon rows run out to the ring's outer corners, 0.12 um beyond each end of
+the sides, so every side keeps its mcons 0.07 um inside its ends, which holds the 0.19 um mcon
+spacing (ct.2) across each corner.
+
+Before the sides kept that margin, their mcons filled the li. Eighteen licon pitches of
+0.34 um equal seventeen mcon pitches of 0.36 um, so in a side of 7, 8 or 9 licons more than a
+multiple of 18 the mcon row could end 40 nm to 65 nm from the side's ends, and its last mcon
+came 160 nm to 185 nm from the strip's row. `python3 -m benches.studies.ring_corner` draws
+one side at every height from 1 um to 16 um and prints these ranges:
+
+| Side height (um) | Licons | Least end gap (nm) | Corner spacing (nm) | Device width (um) |
+|---|---|---|---|---|
+| 2.450 to 2.465 | 7 | 60 | 180 | none |
+| 2.790 to 2.825 | 8 | 50 | 170 | 0.455 to 0.490 |
+| 3.130 to 3.185 | 9 | 40 | 160 | 0.795 to 0.850 |
+| 8.570 to 8.585 | 25 | 60 | 180 | 6.235 to 6.250 |
+| 8.910 to 8.945 | 26 | 50 | 170 | 6.575 to 6.610 |
+| 9.250 to 9.305 | 27 | 40 | 160 | 6.915 to 6.970 |
+| 14.690 to 14.705 | 43 | 60 | 180 | none |
+| 15.030 to 15.065 | 44 | 50 | 170 | none |
+| 15.370 to 15.425 | 45 | 40 | 160 | none |
+
+The device width is that of a device() cell whose ring opening has the side's height, which
+is 2.335 um more than the finger width. Pairs and mirrors have other offsets. The corner
+spacing is the vertical one, because for nearly every ring width the strip's end mcon lies
+over the side's column. With the margin the study gives 70 nm at least, which is 190 nm at
+the corner.
+
+The ring corner cells are the devices at the lowest height of each of the three ranges
+between 8.57 um and 9.305 um, where the spacing was least. Their suffix gives that spacing in nm, and the cells
+without one had 160 nm. The cells with the suffix 190 lie just past the 9.25 um range, where
+the spacing is exactly 0.19 um with the margin and without it. On the rings as drawn before,
+`signoff run signoff/primitives.toml --only drc` failed the six cells of 160 nm to 180 nm in
+both decks (KLayout's ct.2 and Magic's mcon.2) and passed the two at 190 nm. The fault
+`ring_corner_keep_dropped` plants that drawing in a copy, and drc must fail on
+nfet_device_ring_corner.
 
 ## Device layout
 
