@@ -47,7 +47,7 @@ CELLS = {
     "pfet_mirror_wide": (mirror, {"device": "pfet", **MIRROR_WIDE}),
 
     # limit cells at the ring's corners, in rings 8.57 um to 9.31 um tall. The suffix is the
-    # corner's mcon spacing in nm before the sides kept CORNER_KEEP, 160 nm without one.
+    # corner's mcon spacing in nm before the sides kept CORNER_KEEP, and 160 nm for no suffix.
     "nfet_device_ring_corner": (device, {"device": "nfet", **RING_CORNER, "width": 6.915}),
     "nfet_device_ring_corner_170": (device, {"device": "nfet", **RING_CORNER, "width": 6.575}),
     "nfet_device_ring_corner_180": (device, {"device": "nfet", **RING_CORNER, "width": 6.235}),

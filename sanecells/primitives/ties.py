@@ -16,12 +16,10 @@ BODY = {
 # Shortest strip that still holds one contact and meets the met1 area rule
 LEAST_LENGTH = 1000
 
-# A strip's mcon row runs out to the ring's corners, where it passes
-# (TAP_WIDTH - ct.1) / 2 beyond each end of a side piece. The side's li is
-# centred on its licons and can end 40 nm short of the side's end, so an mcon
-# row filling it came within 160 nm of the strip's row for some side heights
-# (a third of the licon counts, repeating every 18 licons). The sides keep
-# their mcons this far inside their ends, which holds ct.2 across the corner.
+# A strip's mcon row runs out to the ring's corners, 120 nm beyond each end of
+# a side. A side's li can end 40 nm short of the side's end, and an mcon row
+# filling it came 160 nm from the strip's for 7, 8 or 9 licons over a multiple
+# of 18, so the sides keep their mcons this far inside to hold ct.2 there.
 CORNER_KEEP = RULES["ct.2"] - (TAP_WIDTH - RULES["ct.1"]) // 2
 
 
