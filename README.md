@@ -104,13 +104,14 @@ one side at every height from 1 um to 16 um and prints these ranges:
 
 The device width is that of a device() cell whose ring opening has the side's height, which
 is 2.335 um more than the finger width. Pairs and mirrors have other offsets. The corner
-spacing is the vertical one, because for nearly every ring width the strip's end mcon lies
-over the side's column. With the margin the study gives 70 nm at least, which is 190 nm at
-the corner.
+spacing is the vertical one. It is the whole spacing where the strip's end mcon lies over the
+side's column, as it does in every ring corner cell. With the margin the study gives an end
+gap of 70 nm at least, which is 190 nm at the corner.
 
 The ring corner cells are the devices at the lowest height of each of the three ranges
-between 8.57 um and 9.305 um, where the spacing was least. Their suffix gives that spacing in nm, and the cells
-without one had 160 nm. The cells with the suffix 190 lie just past the 9.25 um range, where
+between 8.57 um and 9.305 um, where the spacing was least. Their suffix gives that spacing in
+nm, and the cells without one had 160 nm. The cells with the suffix 190 lie just past the
+9.25 um range, where
 the spacing is exactly 0.19 um with the margin and without it. On the rings as drawn before,
 `signoff run signoff/primitives.toml --only drc` failed the six cells of 160 nm to 180 nm in
 both decks (KLayout's ct.2 and Magic's mcon.2) and passed the two at 190 nm. The fault
