@@ -190,8 +190,8 @@ def test_stray_met1_forms_second_net(tmp_path, readback, layers):
 
 # Ring corners
 
-# Side heights whose li ends 60, 50 and 40 nm short of the side's ends, and 9.25 um,
-# which repeats the last one 18 licons higher
+# Side heights whose filled mcon row ends 60, 50 and 40 nm short of the side's ends, and
+# 9.25 um, which repeats the last one 18 licons higher
 CORNER_HEIGHTS_NM = [2450, 2790, 3130, 9250]
 
 
