@@ -51,9 +51,24 @@ def test_a_segment_of_unlike_devices_is_refused(sizing):
 
 def test_every_transistor_of_the_sizing_lies_in_exactly_one_row(sizing):
     devices, _ = sizing
-    placed = [name for _, _, rows in neuron.REGIONS for _, specs, _, _ in rows for spec in specs
-              for name in spec[1:]]
+    placed = [name for _, _, rows in neuron.REGIONS for _, specs, _, _, _ in rows for spec in specs
+              for name in neuron._names(spec)]
     assert sorted(placed) == sorted(devices)
+
+
+def test_a_series_pair_joins_on_the_net_between_them(sizing):
+    devices, _ = sizing
+    segment = neuron.segment(("join", ("plain", "MKS1"), ("plain", "MKS2")), devices)
+    print(f"columns {segment.columns}")
+    assert segment.columns == ["L1", "VMEM", "L1", "L2", "L1"]
+
+
+@pytest.mark.parametrize("spec, message", [(("join", ("plain", "MKS1"), ("plain", "MKS3")), "shares no net"),
+                                           (("join", ("plain", "MKS1")), "two parts or more")])
+def test_a_join_without_a_common_net_or_a_second_part_is_refused(sizing, spec, message):
+    devices, _ = sizing
+    with pytest.raises(ValueError, match=message):
+        neuron.segment(spec, devices)
 
 
 def test_a_region_starts_below_the_lowest_well_above_it_in_either_order():
@@ -94,12 +109,20 @@ def test_report_says_miss_just_past_the_limit(plan, sizing):
     assert "MISS, over the" in neuron.report(plan, capacitors, total - 0.1)
 
 
-def test_block_areas_and_the_rest_add_up_to_the_bounding_box(plan, sizing):
+def test_rows_and_the_rest_add_up_to_the_bounding_box(plan, sizing):
     _, capacitors = sizing
-    outline = neuron.bounding_box(plan, capacitors)
-    blocks, rest = neuron.areas(plan, outline)
-    assert sum(blocks.values()) + sum(rest.values()) == pytest.approx(neuron.um2(outline), rel=1e-9)
-    assert set(blocks) == {"bias", "mirror", "leak", "preamp", "stage", "output", "refractory", "shifter"}
+    rows, rest = neuron.areas(plan, capacitors)
+    assert sum(area for _, area in rows.values()) == pytest.approx(rest["rows"], rel=1e-12)
+    assert rest["rows"] + rest["well margins, gaps and unused"] == pytest.approx(rest["total"], rel=1e-12)
+    assert rest["total"] == pytest.approx(neuron.um2(neuron.bounding_box(plan, capacitors)), rel=1e-12)
+
+
+def test_gate_of_the_rows_is_the_sizing_gate(plan, sizing):
+    devices, _ = sizing
+    by_hand = sum(device["width"] * device["fingers"] * device["length_um"] for device in devices.values())
+    drawn = sum(neuron.row_gate(row) for row in plan.rows)
+    print(f"gate of the rows {drawn:.2f} um2, of the sizing {by_hand:.2f} um2")
+    assert drawn == pytest.approx(by_hand, rel=1e-6)
 
 
 def build(folder, monkeypatch):
@@ -121,6 +144,15 @@ def test_drawn_layout_keeps_the_floorplan_bounding_box(tmp_path, monkeypatch, pl
     area = drawn.width() * drawn.height() / 1e6
     print(f"floorplan {predicted:.1f} um2, drawn {area:.1f} um2")
     assert area == pytest.approx(predicted, rel=0.01)
+
+
+def test_sizing_estimate_is_within_5_percent_of_the_drawn_box(tmp_path, monkeypatch):
+    estimate = json.loads(SIZING.read_text())["area"]["total_um2"]
+    layout = build(tmp_path, monkeypatch)
+    drawn = layout.top_cell().bbox()
+    area = drawn.width() * drawn.height() / 1e6
+    print(f"make sizing {estimate:.1f} um2, drawn {area:.1f} um2, {estimate / area - 1:+.2%}")
+    assert abs(estimate / area - 1) <= 0.05
 
 
 def test_drawn_layout_labels_every_pin_of_the_symbol(tmp_path, monkeypatch):

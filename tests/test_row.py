@@ -1,10 +1,13 @@
 """Row drawer tests"""
 
+import klayout.db as kdb
 import pytest
 
 from sanecells.draw import Drawing
-from sanecells.primitives.row import (Transistor, _palindrome, centroid_fingers,
-                                      common_source_segment, draw_row, plain_segment)
+from sanecells.primitives.row import (GAP, Density, Transistor, _palindrome, centroid_fingers,
+                                      common_source_segment, draw_row, dummy_width, joined_segment,
+                                      plain_segment)
+from sanecells.primitives.ties import TAP_WIDTH
 
 COUNTS = [(2, 2), (4, 4), (6, 6), (2, 4), (2, 6), (4, 8), (2, 10), (8, 8)]
 
@@ -90,3 +93,141 @@ def test_sources_at_the_ends_break_a_tie():
 def test_odd_or_missing_finger_counts_are_refused(counts):
     with pytest.raises(ValueError, match="cannot share drains"):
         centroid_fingers("A", "B", *counts)
+
+
+def stripes(drawing):
+    """Poly stripes on field oxide that span a diffusion's whole height, left to right."""
+    poly = drawing.region("poly.drawing").merged()
+    field = poly - drawing.region("diff.drawing")
+    return sorted((box.bbox().left, box.bbox().right) for box in field.each()
+                  if box.bbox().bottom < 0 and box.bbox().top > 500)
+
+
+def digital(name, drain):
+    return plain_segment(Transistor(name, drain, "G" + name, "S"), 1000, 500, "digital", 2)
+
+
+def test_plain_segment_can_put_its_drain_outside():
+    segment = plain_segment(Transistor("M", "D", "G", "S"), 1000, 500, "digital", 4, ends="D")
+    assert segment.columns == ["D", "S", "D", "S", "D"]
+    with pytest.raises(ValueError, match="no terminal on X"):
+        plain_segment(Transistor("M", "D", "G", "S"), 1000, 500, "digital", 2, ends="X")
+
+
+def test_series_devices_join_on_their_common_net():
+    first = plain_segment(Transistor("M1", "A", "G", "B"), 4000, 2000, "mirror", 2, ends="B")
+    second = plain_segment(Transistor("M2", "B", "G", "C"), 4000, 2000, "mirror", 2, ends="B")
+    joined = joined_segment([first, second])
+    assert joined.columns == ["B", "A", "B", "C", "B"]
+    assert joined.fingers == ["M1", "M1", "M2", "M2"]
+
+
+@pytest.mark.parametrize("width, start, message", [(4000, "C", "start on C"), (3000, "B", "differ")])
+def test_a_join_of_unlike_sizes_or_apart_nets_is_refused(width, start, message):
+    first = plain_segment(Transistor("M1", "A", "G", "B"), 4000, 2000, "mirror", 2, ends="B")
+    second = plain_segment(Transistor("M2", "B", "G", "C"), width, 2000, "mirror", 2, ends=start)
+    with pytest.raises(ValueError, match=message):
+        joined_segment([first, second])
+
+
+@pytest.mark.parametrize("role, length, narrow, expected", [
+    ("hold", 2000, True, 500), ("hold", 2000, False, 2000), ("mirror", 2000, True, 2000),
+    ("bias", 6000, True, 2000), ("digital", 500, True, 500), ("cascode", 1000, True, 1000)])
+def test_dummy_width_follows_the_role(role, length, narrow, expected):
+    segment = plain_segment(Transistor("M", "D", "G", "S"), 1000, length, role, 2)
+    assert dummy_width("nfet", segment, narrow) == expected
+
+
+@pytest.mark.parametrize("order", [("digital", "digital"), ("digital", "mirror"), ("mirror", "digital")])
+def test_neighbours_share_a_stripe_only_of_one_width(order):
+    segments = []
+    for index, role in enumerate(order):
+        length = 500 if role == "digital" else 2000
+        segments.append(plain_segment(Transistor(f"M{index}", f"D{index}", "G", "S"), 1000, length, role, 2))
+    drawing = Drawing("x")
+    draw_row(drawing, "nfet", "model", segments, {"top": ["G", "D0", "D1"], "bottom": ["S"]})
+    found = stripes(drawing)
+    print(f"{order}: stripes {found}")
+    assert len(found) == (3 if order[0] == order[1] else 4)
+
+
+def test_shared_stripes_can_be_switched_off():
+    drawing = Drawing("x")
+    draw_row(drawing, "nfet", "model", [digital("M0", "D0"), digital("M1", "D1")],
+             {"top": ["GM0", "GM1", "D0", "D1"], "bottom": ["S"]}, density=Density(shared_dummies=False))
+    assert len(stripes(drawing)) == 4
+
+
+def test_two_gate_nets_side_by_side_share_one_side():
+    segment = joined_segment([digital("M0", "D0"), digital("M1", "D1")])
+    drawing = Drawing("x")
+    draw_row(drawing, "nfet", "model", [segment], {"top": ["GM0", "GM1", "D0", "D1"], "bottom": ["S"]})
+    bars = [box.bbox() for box in drawing.region("poly.drawing").merged().each()]
+    print(f"poly pieces {len(bars)}")
+    assert len(bars) == 4
+
+
+def met1_piece(drawing, box):
+    """The merged met1 polygon that holds a box."""
+    region = drawing.region("met1.drawing").merged()
+    probe = kdb.Region(kdb.Box(box.x1, box.y1, box.x2, box.y2))
+    pieces = region.interacting(probe)
+    assert pieces.count() == 1
+    return pieces
+
+
+def test_body_columns_rise_to_the_ring_without_a_track():
+    segment = plain_segment(Transistor("M", "D", "G", "B"), 1000, 500, "digital", 2)
+    drawing = Drawing("x")
+    row = draw_row(drawing, "nfet", "model", [segment], {"top": ["G", "D"], "bottom": []}, body_net="B")
+    assert "B" not in row.tracks
+    piece = met1_piece(drawing, row.ring[1])
+    diffusion = drawing.region("diff.drawing").bbox()
+    outer = kdb.Region(kdb.Box(diffusion.left, 0, diffusion.left + 300, 500))
+    assert not piece.interacting(outer).is_empty()
+
+
+def test_local_nets_share_a_lane_side_by_side():
+    first = plain_segment(Transistor("M1", "A", "G", "S"), 1000, 500, "digital", 2, ends="A")
+    second = plain_segment(Transistor("M2", "C", "G", "S"), 1000, 500, "digital", 2, ends="C")
+    drawing = Drawing("x")
+    row = draw_row(drawing, "nfet", "model", [first, second], {"top": ["G", "S"], "bottom": []},
+                   lanes={"bottom": ["A", "C"]})
+    assert set(row.lanes) == {"A", "C"} and not (set(row.lanes) & set(row.tracks))
+    assert row.lanes["A"].y1 == row.lanes["C"].y1
+    assert row.lanes["A"].x2 < row.lanes["C"].x1
+
+
+def test_overlapping_local_nets_on_one_side_are_refused():
+    first = plain_segment(Transistor("M1", "A", "G", "S"), 1000, 500, "digital", 2, ends="A")
+    second = plain_segment(Transistor("M2", "A", "G", "C"), 1000, 500, "digital", 2, ends="A")
+    segment = joined_segment([plain_segment(Transistor("M0", "C", "G", "A"), 1000, 500, "digital", 2,
+                                            ends="A"), first, second])
+    with pytest.raises(ValueError, match="overlap on the bottom lane"):
+        draw_row(Drawing("x"), "nfet", "model", [segment], {"top": ["G"], "bottom": []},
+                 lanes={"bottom": ["A", "C", "S"]})
+
+
+def test_body_column_between_lanes_on_both_sides_is_refused():
+    segment = joined_segment([
+        plain_segment(Transistor("M1", "A", "G", "C"), 1000, 500, "digital", 2),
+        plain_segment(Transistor("M2", "B", "G", "C"), 1000, 500, "digital", 2),
+        plain_segment(Transistor("M3", "A", "G", "C"), 1000, 500, "digital", 2)])
+    assert segment.columns == ["C", "A", "C", "B", "C", "A", "C"]
+    with pytest.raises(ValueError, match="walled in"):
+        draw_row(Drawing("x"), "nfet", "model", [segment], {"top": ["G"], "bottom": []},
+                 body_net="B", lanes={"top": ["A"], "bottom": ["C"]})
+
+
+def test_row_outline_matches_a_hand_figure():
+    # by hand: two 4 um fingers at 4F with 2 um dummies one gap apart, the ring 200 nm outside them;
+    # above the diffusion the gate bar (155 nm clear, 330 nm high) and the 260 nm G and D tracks
+    # 200 nm clear, below it the poly end cap and the S track, and 410 nm of tap on every side
+    segment = plain_segment(Transistor("M", "D", "G", "S"), 4000, 2000, "mirror", 2)
+    drawing = Drawing("x")
+    row = draw_row(drawing, "nfet", "model", [segment], {"top": ["G", "D"], "bottom": ["S"]})
+    outer = row.opening.grow(TAP_WIDTH)
+    width = 2 * 2000 + 2 * 2000 + 3 * GAP + 2 * 200 + 2 * TAP_WIDTH
+    height = (4000 + 155 + 330 + 200 + 2 * 260 + 140 + 200) + (130 + 200 + 260 + 200) + 2 * TAP_WIDTH
+    print(f"outline {outer.width} x {outer.height} nm, hand {width} x {height} nm")
+    assert (outer.width, outer.height) == (width, height)

@@ -14,7 +14,6 @@ from sanecells.rules import ROLE_LENGTH
 from sanecells.sizing import SizingError, leak, ngspice
 from sanecells.sizing.fits import (DRAINS, SATURATED_DRAIN, SOURCE_LIFT, Fit, Fits, corners, fit_body, fit_curve,
                                    fit_dibl, table)
-from sanecells.sizing.area import row_area
 from sanecells.sizing.neuron import (AREA_LIMIT, LIMITS, VTH, Device, Neuron, area_miss, detector_fall, linearity_pct,
                                      misses, worst)
 
@@ -443,21 +442,16 @@ def test_follower_source_holds_its_own_body_effect():
     assert 0 < source < VTH - fit.vt0 + 0.3
 
 
-# area of one row against a hand figure
-@pytest.mark.parametrize("width, fingers, length_f", [(4.0, 2, "4F"), (4.0, 4, "4F"), (0.5, 2, "1F"),
-                                                       (4.0, 2, "12F")])
-def test_row_content_matches_a_hand_figure(width, fingers, length_f):
-    print(f"one row of an nfet, {fingers} fingers of {width} um at {length_f}")
-    device = Device("block", "M1", "nfet", "D", "G", "VSS", "VSS", width, fingers, length_f, "mirror")
-    content, _ = row_area("one", "nfet", [device])
-
-    # by hand: the poly span, gates and dummies one gap apart, times the finger width and about 3 um
-    # for the gate bar and the D, G and S tracks with their clearances
-    length, gap = device.length(), 0.645
-    span = fingers * length + (fingers + 1) * gap + 2 * min(length, 2.0)
-    hand = span * (width + 3.0)
-    print(f"content {content:.1f} um2, hand {hand:.1f} um2")
-    assert content == pytest.approx(hand, rel=0.10)
+# area estimate from the layout's own rows
+def test_area_estimate_is_the_layout_floorplan():
+    print("estimating the area of the sized neuron")
+    neuron = Neuron(Fits.read(built("fits.json")))
+    area = neuron.area()
+    gate = sum(device.area() for device in neuron.devices)
+    print(f"gate {area['gate_um2']:.1f} um2 in {area['rows_um2']:.1f} um2 of rows, box {area['total_um2']:.1f} um2")
+    assert area["gate_um2"] == pytest.approx(gate, rel=1e-6)
+    assert area["rows_um2"] + area["margins_um2"] == pytest.approx(area["total_um2"], rel=1e-12)
+    assert area["width_um"] * area["height_um"] == pytest.approx(area["total_um2"], rel=1e-9)
 
 
 # ngspice workers

@@ -13,49 +13,54 @@ from sanecells import kit
 from sanecells.draw import ROLE_LAYER, Box, Drawing
 from sanecells.primitives import build_dir
 from sanecells.primitives.mim import draw_mim
-from sanecells.primitives.row import (VIA2_TRACK_WIDTH, Segment, Transistor, common_source_segment,
-                                      draw_row, plain_segment)
+from sanecells.primitives.row import (VIA2_TRACK_WIDTH, Density, Segment, Transistor, common_source_segment,
+                                      draw_row, joined_segment, plain_segment)
 from sanecells.primitives.ties import TAP_WIDTH, draw_taps
 from sanecells.rules import RULES
 
-# Regions top to bottom, each with its rail and its rows: segments, then the nets of the tracks
-# above and below. The refractory PMOS devices have their own AVDD well beside the logic row,
-# because the timing and detector nodes are slowed by every femtofarad of wiring.
+# Regions top to bottom, each with its rail and its rows: segments, the nets of the tracks above
+# and below, and the nets that stay in the row on met1 lanes. The refractory PMOS devices have their
+# own AVDD well beside the logic row, because the timing and detector nodes are slowed by every
+# femtofarad of wiring. A rail without a track in a row is taken from the row's ring.
 REGIONS = [
     ("analog well", "AVDD", [
-        ("leak_pfet", [("shared", "MKR", "MKP")], ["KR"], ["LK", "AVDD"]),
-        ("mirror", [("plain", "MC2"), ("centroid", "M1", "M2"), ("plain", "MC1"), ("plain", "MB"),
+        ("leak_pfet", [("shared", "MKR", "MKP")], ["KR"], ["LK"], {}),
+        ("mirror", [("plain", "MC1"), ("plain", "MC2"), ("centroid", "M1", "M2"), ("plain", "MB"),
                     ("plain", "MPB")],
-         ["VMEM", "CBIAS", "IN", "PBIAS"], ["SIN", "SOUT", "AVDD"]),
-        ("loads", [("plain", "MO"), ("centroid", "MBM1", "MBM2"), ("centroid", "MAD1", "MAD2"),
-                   ("centroid", "MAS1", "MAS2")],
-         ["O1", "P1", "PBIAS"], ["O2", "P2", "FIRE", "AVDD"]),
+         ["VMEM", "CBIAS", "IN", "PBIAS"], ["SIN", "SOUT"], {}),
+        ("loads", [("plain", "MO"), ("centroid", "MBM1", "MBM2"),
+                   ("join", ("centroid", "MAD1", "MAD2"), ("centroid", "MAS1", "MAS2"))],
+         ["O1", "P1", "PBIAS"], ["O2", "P2", "FIRE", "AVDD"], {}),
     ]),
     ("substrate", "VSS", [
-        ("pairs", [("centroid", "MB1", "MB2"), ("centroid", "MA1", "MA2"), ("shared", "MKD", "MKS7")],
-         ["O1", "P1", "T1", "LK", "VMEM"], ["O2", "P2", "T2", "VTH", "L6", "VSS"]),
-        ("tails", [("shared", "MAT", "MBT")], ["T1", "IBIAS"], ["T2", "VSS"]),
+        ("pairs", [("centroid", "MB1", "MB2"), ("centroid", "MA1", "MA2"), ("plain", "MKD")],
+         ["O1", "P1", "T1", "LK", "VMEM"], ["O2", "P2", "T2", "VTH"], {}),
+        ("tails", [("shared", "MAT", "MBT")], ["T1", "IBIAS"], ["T2"], {}),
         ("bias", [("shared", "MOL", "MNB", "MNP", "MNC", "MNK")],
-         ["IBIAS", "PBIAS", "CBIAS"], ["FIRE", "VSS", "KR"]),
-        ("leak_stack", [("plain", "MKS1"), ("plain", "MKS2"), ("plain", "MKS3"), ("plain", "MKS4"),
-                        ("plain", "MKS5"), ("plain", "MKS6")],
-         ["LK", "VMEM", "L1", "L2"], ["L3", "L4", "L5", "L6"]),
-        ("logic", [("plain", "MTD"), ("plain", "MDN"), ("plain", "MIAN"), ("plain", "MIBN"), ("plain", "MRS"),
-                   ("plain", "MLN"), ("plain", "MSN")],
-         ["FIRE", "VMEM", "RESETB", "SPIKE", "VSS"], ["TIMER", "DET", "DETB", "RESET"]),
+         ["IBIAS", "PBIAS", "CBIAS"], ["FIRE", "KR"], {}),
+        ("leak_stack", [("join", ("plain", "MKS1"), ("plain", "MKS2")),
+                        ("join", ("plain", "MKS3"), ("plain", "MKS4")),
+                        ("join", ("plain", "MKS5"), ("plain", "MKS6")),
+                        ("plain", "MKS7")],
+         ["LK", "VMEM"], [], {"top": ["L1", "L3", "L5"], "bottom": ["L2", "L4", "L6"]}),
+        ("logic", [("plain", "MTD"), ("shared", "MDN", "MIAN", "MIBN", "MLN", "MSN"), ("plain", "MRS")],
+         ["FIRE", "VMEM", "RESETB", "SPIKE", "VSS"], ["TIMER", "DET", "DETB", "RESET"], {}),
     ]),
     ("timer well", "AVDD", [
-        ("timer", [("shared", "MTR", "MDP"), ("plain", "MIAP"), ("plain", "MIBP"), ("plain", "MLP")],
-         ["TIMER", "DET", "DETB", "RESET", "RESETB"], ["PBIAS", "AVDD"]),
+        ("timer", [("shared", "MTR", "MDP"), ("shared", "MIAP", "MIBP", "MLP")],
+         ["TIMER", "DET", "DETB", "RESET", "RESETB"], ["PBIAS", "AVDD"], {}),
     ]),
     ("spike well", "DVDD", [
-        ("spike", [("plain", "MSP")], ["RESETB", "SPIKE"], ["DVDD"]),
+        ("spike", [("plain", "MSP")], ["RESETB", "SPIKE"], [], {}),
     ]),
 ]
 
 COMMAND = "python3 -m sanecells.blocks.neuron"
 
 RAILS = ("AVDD", "VSS", "DVDD")
+
+# Tracks start just clear of the gate bars, and the ring keeps m1.2 from the tracks' via1 landings
+DENSITY = Density(channel_clearance=40, ring_clearance=100)
 
 # Clearance from an n-well edge to the taps and diffusions outside it
 WELL_CLEARANCE = 1000
@@ -133,8 +138,46 @@ def shared_segment(transistors, fingers, width, length, role):
     return Segment(width, length, role, order, columns, {t.name: t for t in transistors})
 
 
+def _names(spec):
+    if spec[0] == "join":
+        return [name for part in spec[1:] for name in _names(part)]
+    return list(spec[1:])
+
+
+def _terminals(spec, devices):
+    """Nets that a part of a join may start or end on."""
+    if spec[0] == "plain":
+        device = devices[spec[1]]
+        return {device["source"], device["drain"]}
+    return {segment(spec, devices).columns[0]}
+
+
+def joined(specs, devices):
+    """Parts on one diffusion, a lone device turned so that it starts where the part before ends."""
+    if len(specs) < 2:
+        raise ValueError(f"a join needs two parts or more, not {len(specs)}")
+    parts = []
+    for index, spec in enumerate(specs):
+        if spec[0] != "plain":
+            parts.append(segment(spec, devices))
+            continue
+        device = devices[spec[1]]
+        if parts:
+            ends = parts[-1].columns[-1]
+        else:
+            common = _terminals(spec, devices) & _terminals(specs[index + 1], devices)
+            if not common:
+                raise ValueError(f"{spec[1]} shares no net with the next part of its join")
+            ends = device["source"] if device["source"] in common else common.pop()
+        width, length, role = _size(devices, [spec[1]])
+        parts.append(plain_segment(_transistor(device), width, length, role, device["fingers"], ends))
+    return joined_segment(parts)
+
+
 def segment(spec, devices):
     kind, names = spec[0], spec[1:]
+    if kind == "join":
+        return joined(names, devices)
     width, length, role = _size(devices, names)
     transistors = [_transistor(devices[name]) for name in names]
     fingers = [devices[name]["fingers"] for name in names]
@@ -179,10 +222,11 @@ class Row:
     channels: dict
     device_blocks: dict
     sides: bool
+    lanes: dict = None
+    density: Density = DENSITY
     outer: Box = None
     well: Box = None
     extent: Box = None
-    spans: list = None
     measured_tracks: dict = None
     dx: int = 0
     dy: int = 0
@@ -191,7 +235,7 @@ class Row:
     def draw(self, drawing):
         model = kit.device_name(self.kind)
         return draw_row(drawing, self.kind, model, self.segments, self.channels, self.rail, self.sides,
-                        trim=True, track_width=VIA2_TRACK_WIDTH)
+                        trim=True, track_width=VIA2_TRACK_WIDTH, lanes=self.lanes, density=self.density)
 
     def measure(self):
         scratch = Drawing(f"measure_{self.name}")
@@ -201,22 +245,21 @@ class Row:
         self.well = scratch.region("nwell.drawing").bbox() if self.kind == "pfet" else None
         if self.well is not None:
             self.well = Box(self.well.left, self.well.bottom, self.well.right, self.well.top)
-        self.spans = drawn.spans
         self.measured_tracks = drawn.tracks
 
     def placed(self, box):
         return shift(box, self.dx, self.dy)
 
 
-def build_rows(devices):
+def build_rows(devices, regions=REGIONS, density=DENSITY):
     rows = []
-    for region, rail, specs in REGIONS:
-        for name, specs_of_row, top, bottom in specs:
+    for region, rail, specs in regions:
+        for name, specs_of_row, top, bottom, lanes in specs:
             segments = [segment(spec, devices) for spec in specs_of_row]
-            blocks = {device: devices[device]["block"] for spec in specs_of_row for device in spec[1:]}
-            kind = devices[specs_of_row[0][1]]["type"]
+            blocks = {device: devices[device]["block"] for spec in specs_of_row for device in _names(spec)}
+            kind = devices[next(iter(blocks))]["type"]
             row = Row(name, region, rail, kind, segments, {"top": top, "bottom": bottom}, blocks,
-                      sides=(rail == "DVDD"))
+                      sides=(rail == "DVDD"), lanes=lanes, density=density)
             row.measure()
             rows.append(row)
     return rows
@@ -343,7 +386,7 @@ def draw(plan, capacitors):
         row.drawn = row.draw(Shifted(drawing, row.dx, row.dy))
 
     # close the guard rings and draw one n-well a PMOS region
-    for region, rail, _ in REGIONS:
+    for region, rail in dict.fromkeys((row.region, row.rail) for row in rows):
         members = [row for row in rows if row.region == region]
         if not members[0].sides:
             guard_ring(drawing, members, "p" if rail == "VSS" else "n")
@@ -582,21 +625,17 @@ def bounding_box(plan, capacitors):
     return box
 
 
-def areas(plan, outline):
-    """Area of each block from its segments' share of their rows, and of what lies between them."""
-    blocks = {}
-    for row in plan.rows:
-        height = row.outer.height
-        for (x1, x2), segment_of_row in zip(row.spans, row.segments):
-            area = (x2 - x1 + RULES["poly.2"]) * height / 1e6
-            for name in segment_of_row.fingers:
-                block = row.device_blocks[name]
-                blocks[block] = blocks.get(block, 0.0) + area / len(segment_of_row.fingers)
-    rows = sum(um2(row.outer) for row in plan.rows)
-    return blocks, {
-        "rings, tracks and row ends": rows - sum(blocks.values()),
-        "well margins and unused": um2(outline) - rows,
-    }
+def row_gate(row):
+    """Gate area of a drawn row in um2."""
+    return sum(segment.width * segment.length * len(segment.fingers) for segment in row.segments) / 1e6
+
+
+def areas(plan, capacitors):
+    """Rows, with the gate and area of each, and what the bounding box holds besides them, in um2."""
+    outline = bounding_box(plan, capacitors)
+    rows = {row.name: (row_gate(row), um2(row.outer)) for row in plan.rows}
+    total = sum(area for _, area in rows.values())
+    return rows, {"rows": total, "well margins, gaps and unused": um2(outline) - total, "total": um2(outline)}
 
 
 def area_limit(path):
@@ -610,30 +649,33 @@ def area_limit(path):
 
 
 def report(plan, capacitors, limit):
-    """The floorplan printout: rows, block areas and the total against the limit."""
+    """The floorplan printout: rows with their gate share, capacitors and the total against the limit."""
     outline = bounding_box(plan, capacitors)
-    blocks, rest = areas(plan, outline)
+    rows, rest = areas(plan, capacitors)
     lines = [f"Neuron floorplan, written by {COMMAND} --floorplan",
              "from build/sizing/neuron.json before any routing is drawn", "",
              f"Bounding box: {outline.width / 1000:.2f} um x {outline.height / 1000:.2f} um",
-             "", "Rows, top to bottom, in um",
-             f"  {'row':12s} {'region':10s} {'width':>7s} {'height':>7s}  blocks"]
+             "", "Rows, top to bottom, in um and um2",
+             f"  {'row':12s} {'region':12s} {'width':>7s} {'height':>7s} {'gate':>7s} {'area':>7s} "
+             f"{'share':>6s}  blocks"]
     for row in plan.rows:
+        gate, area = rows[row.name]
         names = ", ".join(dict.fromkeys(row.device_blocks.values()))
-        lines.append(f"  {row.name:12s} {row.region:10s} {row.outer.width / 1000:7.2f} "
-                     f"{row.outer.height / 1000:7.2f}  {names}")
+        lines.append(f"  {row.name:12s} {row.region:12s} {row.outer.width / 1000:7.2f} "
+                     f"{row.outer.height / 1000:7.2f} {gate:7.1f} {area:7.1f} {gate / area:6.1%}  {names}")
+    gate = sum(gate for gate, _ in rows.values())
+    lines.append(f"  {'all rows':12s} {'':12s} {'':7s} {'':7s} {gate:7.1f} {rest['rows']:7.1f} "
+                 f"{gate / rest['rows']:6.1%}")
     lines += ["", "Capacitors, with their straps and via stacks, in um"]
     where = {"CM": "over the right end of the logic row", "CT": "over the logic row"}
     for name, box in capacitor_boxes(plan, capacitors).items():
         lines.append(f"  {name:12s} {box.width / 1000:7.2f} x {box.height / 1000:6.2f}  {where[name]}")
     lines += ["", "Area in um2"]
-    for block, area in blocks.items():
-        lines.append(f"  {block:28s} {area:8.1f}")
-    for what, area in rest.items():
-        lines.append(f"  {what:28s} {area:8.1f}")
-    total = um2(outline)
+    for what in ("rows", "well margins, gaps and unused"):
+        lines.append(f"  {what:32s} {rest[what]:8.1f}")
+    total = rest["total"]
     verdict = "within" if total <= limit else "MISS, over"
-    lines += [f"  {'total':28s} {total:8.1f}  {verdict} the {limit:g} um2 cell area"]
+    lines += [f"  {'bounding box':32s} {total:8.1f}  {verdict} the {limit:g} um2 cell area"]
     return "\n".join(lines) + "\n"
 
 

@@ -18,6 +18,9 @@ GAP = snap_up(EXTENSION + RULES["poly.4"])
 # Dummy stripes as wide as the gate, up to 4F, so that a 12F device keeps a short row
 DUMMY_WIDEST_F = 4
 
+# Roles whose devices are matched to no other device, whose dummies are 1F wide
+UNMATCHED_ROLES = ("digital", "switch", "hold")
+
 # Bar clearance above the diffusion: licon.9 alone, or room for the other net's end caps
 BAR_CLEARANCE = RULES["licon.9"] - RULES["licon.8a"]
 BAR_CLEARANCE_SHARED = RULES["poly.8"] + RULES["poly.2"]
@@ -34,6 +37,20 @@ CHANNEL_CLEARANCE = 200
 # Diffusion to the ring's taps, the larger of Magic's 3.3 V spacing and the hvntm clearance
 RING_FROM_DIFFUSION = max(RULES["difftap.15b"], RULES["hvntm.3"] + RULES["hvntm.5"])
 RING_FROM_CONTENT = 200
+
+# met1 lanes of the nets that stay in their row, outside the tracks
+LANE_WIDTH = RULES["m1.1"]
+
+
+@dataclass(frozen=True)
+class Density:
+    """How closely a row is drawn: shared and 1F dummies, bars near the diffusion, and clearances in nm."""
+
+    shared_dummies: bool = True
+    narrow_dummies: bool = True
+    near_bars: bool = True
+    channel_clearance: int = CHANNEL_CLEARANCE
+    ring_clearance: int = RING_FROM_CONTENT
 
 
 @dataclass
@@ -61,9 +78,13 @@ class Segment:
         return [self.transistors[name].gate for name in self.fingers]
 
 
-def plain_segment(transistor, width, length, role, fingers):
-    """One device alone, sources at both ends and drains between finger pairs."""
-    columns = [transistor.source if j % 2 == 0 else transistor.drain for j in range(fingers + 1)]
+def plain_segment(transistor, width, length, role, fingers, ends=None):
+    """One device alone, its source at both ends, or the net ends, and the other net between."""
+    outer = transistor.source if ends is None else ends
+    if outer not in (transistor.source, transistor.drain):
+        raise ValueError(f"{transistor.name} has no terminal on {outer}")
+    inner = transistor.drain if outer == transistor.source else transistor.source
+    columns = [outer if j % 2 == 0 else inner for j in range(fingers + 1)]
     return Segment(width, length, role, [transistor.name] * fingers, columns,
                    {transistor.name: transistor})
 
@@ -136,6 +157,27 @@ def centroid_fingers(first, second, first_count, second_count):
     return max(candidates, key=preference)
 
 
+def joined_segment(segments):
+    """Segments of one size and role on one diffusion, each starting on the net that the last ends on."""
+    first = segments[0]
+    columns, fingers, transistors = list(first.columns), list(first.fingers), dict(first.transistors)
+    for segment in segments[1:]:
+        size = (segment.width, segment.length, segment.role)
+        if size != (first.width, first.length, first.role):
+            raise ValueError(f"{', '.join(segment.transistors)} differ from {', '.join(first.transistors)} "
+                             f"in width, length or role")
+        if segment.columns[0] != columns[-1]:
+            raise ValueError(f"{', '.join(segment.transistors)} start on {segment.columns[0]}, "
+                             f"not on {columns[-1]}")
+        for name in segment.transistors:
+            if name in transistors:
+                raise ValueError(f"device {name} is joined twice")
+        columns += segment.columns[1:]
+        fingers += segment.fingers
+        transistors.update(segment.transistors)
+    return Segment(first.width, first.length, first.role, fingers, columns, transistors)
+
+
 def common_source_segment(first, second, width, length, role, fingers):
     """Two devices on one diffusion with a common source, in common centroid."""
     if first.source != second.source:
@@ -154,13 +196,14 @@ def common_source_segment(first, second, width, length, role, fingers):
 
 @dataclass
 class Row:
-    """What a drawn row leaves for its cell: tracks, ring and devices."""
+    """What a drawn row leaves for its cell: tracks, lanes, ring and devices."""
 
     tracks: dict
     ring: list
     devices: list
     spans: list = field(default_factory=list)
     opening: Box = None
+    lanes: dict = field(default_factory=dict)
 
 
 def _check_segment(segment):
@@ -174,102 +217,143 @@ def _check_segment(segment):
                              f"not its drain and source")
 
 
-def _channel_of(net, channels):
-    for side, nets in channels.items():
-        if net in nets:
-            return side
-    raise ValueError(f"net {net} has no routing track")
+def dummy_width(kind, segment, narrow=True):
+    """Width of a segment's dummy stripes in nm, 1F where narrow and its role is matched to nothing."""
+    f = kit.f_nm(kind)
+    if narrow and segment.role in UNMATCHED_ROLES:
+        return f
+    return min(segment.length, DUMMY_WIDEST_F * f)
+
+
+def _gate_groups(segment, sides):
+    """Gate nets of a segment by side, each with its first and last finger."""
+    groups = {}
+    for index, net in enumerate(segment.gate_nets()):
+        first, last = groups.setdefault(sides[net], {}).get(net, (index, index))
+        groups[sides[net]][net] = (min(first, index), max(last, index))
+    for side, nets in groups.items():
+        spans = sorted(nets.values())
+        for (_, last), (first, _) in zip(spans, spans[1:]):
+            if first <= last:
+                raise ValueError(f"two gate nets on the {side} side of one segment interleave")
+    return groups
+
+
+def _overlaps(box, x1, x2, space):
+    return box.x1 - space < x2 and x1 < box.x2 + space
 
 
 def draw_row(drawing, kind, model, segments, channels, body_net="B", sides=True, trim=False,
-             track_width=TRACK_WIDTH):
+             track_width=TRACK_WIDTH, lanes=None, density=Density()):
     """Draw segments left to right with their tracks and a closed tie ring.
 
     channels maps "top" and "bottom" to the nets of the met2 tracks above and
-    below the row, nearest first. A gate net is joined by a poly bar on the
-    side of its track, and every column and gate pad rises to its net's track.
-    Without sides, only the tap strips above and below the row are drawn, and
-    the caller closes the ring. With trim, a track ends at its net's last
-    riser, for a caller that joins every track at the left end of the row.
+    below the row, nearest first. lanes maps a side to the nets that stay in
+    the row, each joined on a met1 lane outside that side's tracks, and the
+    lanes of one side must not overlap. A gate net is joined by a poly bar on
+    the side of its track, and every column and gate pad rises to its net's
+    track or lane. Columns of the body net without a track rise to the ring.
+    density sets the dummies, the bars and the clearances of tracks and ring;
+    with shared dummies, neighbouring segments whose dummies have one width
+    share the stripe between them. Without sides, only the tap strips above
+    and below the row are drawn, and the caller closes the ring. With trim, a
+    track ends at its net's last riser, for a caller that joins every track at
+    the left end of the row.
     """
     if track_width < TRACK_WIDTH:
         raise ValueError(f"tracks of {track_width} nm cannot hold a via1 landing of {TRACK_WIDTH} nm")
+    lanes = lanes or {}
     track_pitch = track_width + RULES["m2.2"]
+    side_of = {}
+    for routes in (channels, lanes):
+        for side, nets in routes.items():
+            for net in nets:
+                if net in side_of:
+                    raise ValueError(f"net {net} has two routes")
+                side_of[net] = side
     for segment in segments:
         _check_segment(segment)
         for net in segment.columns + segment.gate_nets():
-            _channel_of(net, channels)
+            if net not in side_of and not (net == body_net and net in segment.columns):
+                raise ValueError(f"net {net} has no routing track")
+        if body_net in segment.gate_nets() and body_net not in side_of:
+            raise ValueError(f"gate net {body_net} has no routing track")
     licon, enclosure = RULES["licon.1"], RULES["licon.8a"]
-    widest_dummy = DUMMY_WIDEST_F * kit.f_nm(kind)
-    rises = []
-    poly_boxes, diffusions, bars = [], [], []
+    cap = RULES["poly.8"]
+    rises, rail_rises = [], []
+    diffusions, bars, dummies = [], [], []
+    gate_boxes = []
     devices = {}
     spans = []
     x = 0
+    previous = None
 
     for segment in segments:
         w, l = segment.width, segment.length
         pitch = l + GAP
-        gate_sides = {}
-        for net in segment.gate_nets():
-            gate_sides.setdefault(_channel_of(net, channels), set()).add(net)
-        for side, nets in gate_sides.items():
-            if len(nets) > 1:
-                raise ValueError(f"two gate nets on the {side} side of one segment")
-        shared = len(gate_sides) == 2
+        groups = _gate_groups(segment, side_of)
 
-        # dummy, gates and diffusion
-        dummy_width = min(l, widest_dummy)
-        first_gate = x + dummy_width + GAP
+        # left dummy, shared with the segment before where the widths agree
+        width = dummy_width(kind, segment, density.narrow_dummies)
+        if density.shared_dummies and previous is not None and previous[1] - previous[0] == width:
+            previous[3] = max(previous[3], w + cap)
+            left = previous
+        else:
+            if previous is not None:
+                x = previous[1] + RULES["poly.2"]
+            left = [x, x + width, -cap, w + cap]
+            dummies.append(left)
+
+        # gates and diffusion
+        first_gate = left[1] + GAP
         count = len(segment.fingers)
         gates = [Box(first_gate + i * pitch, 0, first_gate + i * pitch + l, w) for i in range(count)]
         diffusion = drawing.box("diff.drawing", Box(first_gate - EXTENSION, 0,
                                                     gates[-1].x2 + EXTENSION, w))
         diffusions.append(diffusion)
-        cap = RULES["poly.8"]
-        for dummy in (Box(x, -cap, x + dummy_width, w + cap),
-                      Box(gates[-1].x2 + GAP, -cap, gates[-1].x2 + GAP + dummy_width, w + cap)):
-            poly_boxes.append(drawing.box("poly.drawing", dummy))
+        right = [gates[-1].x2 + GAP, gates[-1].x2 + GAP + width, -cap, w + cap]
+        dummies.append(right)
 
-        # gate bars, contacts and pads
-        clearance = BAR_CLEARANCE_SHARED if shared else BAR_CLEARANCE
-        for side, nets in gate_sides.items():
-            net = next(iter(nets))
-            own = [gate for gate, name in zip(gates, segment.fingers)
-                   if segment.transistors[name].gate == net]
-            if side == "top":
-                cuts_y = w + clearance + enclosure
-            else:
-                cuts_y = -clearance - enclosure - licon
-            bar = Box(own[0].x1, cuts_y - enclosure, own[-1].x2, cuts_y + licon + enclosure)
-            bars.append(drawing.box("poly.drawing", bar))
-            for gate in own:
-                poly = (Box(gate.x1, -cap, gate.x2, bar.y2) if side == "top"
-                        else Box(gate.x1, bar.y1, gate.x2, w + cap))
-                poly_boxes.append(drawing.box("poly.drawing", poly))
-            cuts = cut_array(drawing, "licon1.drawing", Box(bar.x1, cuts_y, bar.x2, cuts_y + licon),
-                             licon, RULES["licon.2"], RULES["licon.8"], 0)
-            drawing.box("npc.drawing", cuts.grow(RULES["licon.15"]))
-            bar_li = drawing.box("li1.drawing", cuts.grow(RULES["li.5"], 0))
-            pad_gate = own[0]
-            mcons = cut_array(drawing, "mcon.drawing",
-                              Box(pad_gate.x1, bar_li.y1, pad_gate.x2, bar_li.y2),
-                              RULES["ct.1"], RULES["ct.2"], RULES["m1.5"], 0)
-            pad = drawing.box("met1.drawing", mcons.grow(RULES["m1.5"], RULES["m1.4"]))
-            rises.append((net, pad))
+        # gate bars, contacts and pads; a bar over the end caps of other gates keeps poly.2 from them
+        for side, nets in groups.items():
+            for net, (first, last) in nets.items():
+                own = [gate for gate, name in zip(gates, segment.fingers)
+                       if segment.transistors[name].gate == net]
+                crossed = len(own) < last - first + 1 or (not density.near_bars and len(groups) == 2)
+                clearance = BAR_CLEARANCE_SHARED if crossed else BAR_CLEARANCE
+                if side == "top":
+                    cuts_y = w + clearance + enclosure
+                else:
+                    cuts_y = -clearance - enclosure - licon
+                bar = Box(gates[first].x1, cuts_y - enclosure, gates[last].x2, cuts_y + licon + enclosure)
+                bars.append(drawing.box("poly.drawing", bar))
+                for gate in own:
+                    poly = (Box(gate.x1, -cap, gate.x2, bar.y2) if side == "top"
+                            else Box(gate.x1, bar.y1, gate.x2, w + cap))
+                    gate_boxes.append(drawing.box("poly.drawing", poly))
+                cuts = cut_array(drawing, "licon1.drawing", Box(bar.x1, cuts_y, bar.x2, cuts_y + licon),
+                                 licon, RULES["licon.2"], RULES["licon.8"], 0)
+                drawing.box("npc.drawing", cuts.grow(RULES["licon.15"]))
+                bar_li = drawing.box("li1.drawing", cuts.grow(RULES["li.5"], 0))
+                pad_gate = own[0]
+                mcons = cut_array(drawing, "mcon.drawing",
+                                  Box(pad_gate.x1, bar_li.y1, pad_gate.x2, bar_li.y2),
+                                  RULES["ct.1"], RULES["ct.2"], RULES["m1.5"], 0)
+                pad = drawing.box("met1.drawing", mcons.grow(RULES["m1.5"], RULES["m1.4"]))
+                rises.append((net, pad))
 
         # source and drain columns, contacted over the whole width
         for j, net in enumerate(segment.columns):
             x1 = diffusion.x1 if j == 0 else gates[j - 1].x2
             x2 = diffusion.x2 if j == count else gates[j].x1
-            left = snap_down((x1 + x2 - licon) // 2)
-            cuts = cut_array(drawing, "licon1.drawing", Box(left, 0, left + licon, w), licon,
+            column = snap_down((x1 + x2 - licon) // 2)
+            cuts = cut_array(drawing, "licon1.drawing", Box(column, 0, column + licon, w), licon,
                              RULES["licon.2"], 0, RULES["licon.5c"])
             strap = stack_to_met1(drawing, cuts, vertical=True)
             centre = (strap.x1 + strap.x2) // 2
             half = RISER_WIDTH // 2
-            rises.append((net, Box(snap_down(centre - half), strap.y1,
-                                   snap_down(centre - half) + RISER_WIDTH, strap.y2)))
+            riser = Box(snap_down(centre - half), strap.y1, snap_down(centre - half) + RISER_WIDTH, strap.y2)
+            (rises if net in side_of else rail_rises).append((net, riser))
 
         # devices of the segment
         for name, transistor in segment.transistors.items():
@@ -280,30 +364,61 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B", sides=True,
                                                  transistor.source, body_net),
                                    {"w": format_um(w * fingers), "l": format_um(l), "nf": fingers})
         drawing.role(segment.role, diffusion)
-        spans.append((x, gates[-1].x2 + GAP + dummy_width))
-        x = gates[-1].x2 + GAP + dummy_width + RULES["poly.2"]
+        spans.append((left[0], right[1]))
+        previous = right
+
+    # dummy stripes, each as high as the taller diffusion beside it
+    poly_boxes = gate_boxes + [drawing.box("poly.drawing", Box(x1, y1, x2, y2)) for x1, x2, y1, y2 in dummies]
 
     # channels above and below everything drawn so far
     left = min(box.x1 for box in poly_boxes)
     right = max(box.x2 for box in poly_boxes)
-    top = max([box.y2 for box in poly_boxes + bars] + [box.y2 for _, box in rises])
-    bottom = min([box.y1 for box in poly_boxes + bars] + [box.y1 for _, box in rises])
+    everything = poly_boxes + bars + [box for _, box in rises + rail_rises]
+    top = max(box.y2 for box in everything)
+    bottom = min(box.y1 for box in everything)
     tracks = {}
     ends = {}
     for net, start in rises:
         via_x = snap_down(snap_down((start.x1 + start.x2) // 2) - VIA // 2)
         ends[net] = max(ends.get(net, left), via_x + VIA + RULES["m2.5"])
     for index, net in enumerate(channels.get("top", [])):
-        y1 = top + CHANNEL_CLEARANCE + index * track_pitch
+        y1 = top + density.channel_clearance + index * track_pitch
         tracks[net] = ("top", Box(left, y1, ends[net] if trim and net in ends else right, y1 + track_width))
     for index, net in enumerate(channels.get("bottom", [])):
-        y2 = bottom - CHANNEL_CLEARANCE - index * track_pitch
+        y2 = bottom - density.channel_clearance - index * track_pitch
         tracks[net] = ("bottom", Box(left, y2 - track_width, ends[net] if trim and net in ends else right, y2))
     for net, (_, track) in tracks.items():
         drawing.box("met2.drawing", track)
 
-    # risers with their via1 on the track
+    # met1 lanes outside the tracks, one a side, m1.2 clear of the via1 landings on the tracks
+    lane_boxes = {}
+    lane_gap = RULES["m1.2"] + max(0, RULES["via.5a"] - (track_width - VIA) // 2)
+    for side in ("top", "bottom"):
+        outer = [track for where, track in tracks.values() if where == side]
+        if side == "top":
+            y1 = max([track.y2 for track in outer] + [top]) + lane_gap
+            level = (y1, y1 + LANE_WIDTH)
+        else:
+            y2 = min([track.y1 for track in outer] + [bottom]) - lane_gap
+            level = (y2 - LANE_WIDTH, y2)
+        for net in lanes.get(side, []):
+            own = [box for name, box in rises if name == net]
+            if not own:
+                raise ValueError(f"local net {net} has nothing in the row")
+            lane = Box(min(box.x1 for box in own), level[0], max(box.x2 for box in own), level[1])
+            for other, placed in lane_boxes.items():
+                if placed.y1 == lane.y1 and _overlaps(placed, lane.x1, lane.x2, RULES["m1.2"]):
+                    raise ValueError(f"local nets {other} and {net} overlap on the {side} lane")
+            lane_boxes[net] = drawing.box("met1.drawing", lane)
+
+    # risers with their via1 on the track, or up to their lane
     for net, start in rises:
+        if net in lane_boxes:
+            lane = lane_boxes[net]
+            riser = (Box(start.x1, start.y1, start.x2, lane.y2) if side_of[net] == "top"
+                     else Box(start.x1, lane.y1, start.x2, start.y2))
+            drawing.box("met1.drawing", riser)
+            continue
         side, track = tracks[net]
         centre = snap_down((start.x1 + start.x2) // 2)
         via_x = snap_down(centre - VIA // 2)
@@ -318,11 +433,11 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B", sides=True,
         drawing.box("met1.drawing", landing)
 
     # closed tie ring
-    content = Box(left, min(track.y1 for _, track in tracks.values()),
-                  right, max(track.y2 for _, track in tracks.values()))
-    for box in bars + poly_boxes:
-        content = content.union(box)
+    content = Box(left, bottom, right, top)
     opening = content.grow(RING_FROM_CONTENT)
+    for box in [track for _, track in tracks.values()] + list(lane_boxes.values()):
+        content = content.union(box)
+        opening = opening.union(box.grow(density.ring_clearance))
     for diffusion in diffusions:
         opening = opening.union(diffusion.grow(RING_FROM_DIFFUSION))
     boxes = ring_boxes(opening)
@@ -331,6 +446,19 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B", sides=True,
     body = BODY[kind]
     ring = draw_taps(drawing, boxes, body, closed=True)
     outline = opening.grow(boxes[0].height)
+
+    # body columns straight up or down to the ring, clear of the lanes on that side
+    for net, start in rail_rises:
+        for side, band in (("top", ring[1]), ("bottom", ring[0])):
+            crossed = [lane for name, lane in lane_boxes.items()
+                       if side_of[name] == side and _overlaps(lane, start.x1, start.x2, RULES["m1.2"])]
+            if not crossed:
+                break
+        else:
+            raise ValueError(f"a column of {net} at x = {start.x1} nm is walled in by lanes on both sides")
+        riser = (Box(start.x1, start.y1, start.x2, band.y2) if side == "top"
+                 else Box(start.x1, band.y1, start.x2, start.y2))
+        drawing.box("met1.drawing", riser)
 
     # implant inside the ring, to meet the ring's own
     own = "nsdm.drawing" if kind == "nfet" else "psdm.drawing"
@@ -349,7 +477,8 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B", sides=True,
         drawing.box("nwell.drawing", well)
         drawing.box("hvi.drawing", well)
 
-    return Row({net: track for net, (_, track) in tracks.items()}, ring, list(devices.values()), spans, opening)
+    return Row({net: track for net, (_, track) in tracks.items()}, ring, list(devices.values()), spans,
+               opening, lane_boxes)
 
 
 def draw_cell(name, kind, model, segments, channels, ports, body_net="B"):

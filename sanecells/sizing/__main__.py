@@ -94,15 +94,16 @@ def budget_table(data):
 
 def area_table(data):
     area = data["area"]
-    lines = ["Area from rows of the row drawer, wiring between rows left out (um2)"]
-    for block, value in area["blocks_um2"].items():
-        lines.append(f"  {block:34}{value:>9.1f}")
-    for region, value in area["regions_um2"].items():
-        lines.append(f"  {region + ', packed with ring and margin':34}{value:>9.1f}")
-    lines.append(f"  {'capacitors':34}{area['capacitors_um2']:>9.1f}")
-    lines.append(f"  {'capacitors over digital and rings':34}{-area['overlap_um2']:>9.1f}")
+    lines = ["Area from the layout's rows and placement, routing left out (um2)",
+             f"  {'row':34}{'gate':>9}{'area':>9}{'share':>8}"]
+    for row, value in area["rows"].items():
+        lines.append(f"  {row:34}{value['gate_um2']:>9.1f}{value['area_um2']:>9.1f}"
+                     f"{value['gate_um2'] / value['area_um2']:>8.1%}")
+    lines.append(f"  {'all rows':34}{area['gate_um2']:>9.1f}{area['rows_um2']:>9.1f}{area['gate_share']:>8.1%}")
+    lines.append(f"  {'well margins, gaps and unused':34}{'':>9}{area['margins_um2']:>9.1f}")
     state = "MISS" if area["total_um2"] > AREA_LIMIT else "met"
-    lines.append(f"  {'total':34}{area['total_um2']:>9.1f}  at most {AREA_LIMIT:g}, {state}")
+    lines.append(f"  {'bounding box':34}{'':>9}{area['total_um2']:>9.1f}  "
+                 f"{area['width_um']:.2f} um x {area['height_um']:.2f} um, at most {AREA_LIMIT:g}, {state}")
     return lines
 
 

@@ -10,7 +10,7 @@ import numpy as np
 from sanecells import figures, kit
 from sanecells.netlist import format_um
 from sanecells.primitives.mim import hand_capacitance_ff
-from sanecells.sizing.area import block_areas
+from sanecells.sizing.area import estimate
 from sanecells.sizing import SizingError
 from sanecells.sizing.fits import role_lengths
 
@@ -616,7 +616,7 @@ class Neuron:
         return figures
 
     def area(self):
-        return block_areas(self)
+        return estimate(self.devices, self.capacitors)
 
 
 def linearity_pct(currents, rates):
