@@ -650,16 +650,81 @@ Cases found in the primitives
        ``tests/test_studies.py``, and the side tests of
        ``tests/test_ties.py``.
 
+Review of the area plan
+-----------------------
+
+After the first whole layout drew 7132 um2 against 3000 um2, the plan gained
+targets for the gate, the rows and the margins, and a review of that plan
+found four faults. The neuron is brought under the limit in three steps: a
+denser row drawer measured on today's devices, a re-sizing with the drawer's
+estimate in the loop, and a re-packing of the rows. Only the first step is
+done, so A1, A3 and A4 give the fix that the later steps make.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A1
+     - With the bias diode MNB cut to 8 um2 and the divider unchanged, the
+       leak's sigma at ss and -40 C rises from 8.33% to 10.19% and its
+       3-sigma floor falls to 0.249 nA, because MNK copies MNB into the leak.
+     - serious
+     - MNB and MNK belong to the leak chain's budget of 230 um2, with equal
+       diode and copy areas in each step. Not applied yet: today's sizing
+       keeps MNB and MNK at 32 um2 and 16 um2, and the re-sizing applies it.
+     - The leak floor of ``make sizing`` at every corner (leak, 3 sigma
+       low) and ``neuron:spec:zero_input_spikes``, both met today.
+   * - A2
+     - With the drawer of the first layout, the re-sized neuron (563 um2 of
+       gate) draws about 3500 um2 of rows, a 16% gate share, because every
+       device keeps up to 2 um dummies, 0.645 um gaps and a met2 track for
+       each net.
+     - serious
+     - The drawer is denser, measured on today's devices in the table below:
+       shared stripes, 1F stripes for unmatched roles, nearer bars, copies
+       and series devices on one diffusion, rails from the ring, local nets
+       on met1 lanes and nearer tracks. The rows of today's devices went
+       from 4955 um2 (24.6%) to 4013 um2 (30.3%). The sizing's area estimate
+       draws the rows with the drawer and places them as the layout does.
+     - ``doc/neuron_floorplan.txt``;
+       ``test_sizing_estimate_is_within_5_percent_of_the_drawn_box`` in
+       ``tests/test_neuron_layout.py`` (the estimate equals the drawn box,
+       6411.3 um2); ``neuron:spec:cell_area`` (pending).
+   * - A3
+     - The well margins and region gaps take 12.34 um of height across the
+       cell (941 um2 at 76.28 um of width), more than the 10% unused
+       allowance.
+     - minor
+     - Margins and unused area get their own lines in the floorplan
+       printout, against 400 um2 and 200 um2. The re-packing joins the timer
+       well to the AVDD well and puts the DVDD well in a corner. Not applied
+       yet: the printout gives margins, gaps and unused area on one line,
+       2398.2 um2 today.
+     - ``doc/neuron_floorplan.txt``; ``neuron:spec:cell_area`` (pending).
+   * - A4
+     - The gate targets add up to 625 um2, not 600 um2, because the matched
+       devices and the logic keep 225 um2.
+     - minor
+     - The target is 625 um2. Not applied yet: today's sizing holds
+       1217 um2 of gate, which the floorplan printout gives as the sum of
+       its rows.
+     - ``test_gate_of_the_rows_is_the_sizing_gate`` in
+       ``tests/test_neuron_layout.py``.
+
 Area of the layout
 ------------------
 
-The cell_area row holds the bounding box to 3000 um2. The rows of the row
-drawer take 4955 um2 by themselves, their tracks and rings included, so no
-packing of them meets the row. The leak divider alone takes 1603 um2 of rows
-for the 3-sigma floor of its current (S2). Each layout below was drawn,
-checked by DRC and LVS and measured. The printouts of the first layouts
-left out the thick-oxide marker's 0.26 um beyond the rings of the NMOS rows,
-which the printout of the layout kept includes.
+The cell_area row holds the bounding box to 3000 um2. The first layouts
+below were drawn with the first row drawer, whose rows took 4955 um2 for
+1217 um2 of gate. Each layout was drawn, checked by DRC and LVS and
+measured. The printouts of the first layouts left out the thick-oxide
+marker's 0.26 um beyond the rings of the NMOS rows, which the later
+printouts include.
 
 .. list-table::
    :header-rows: 1
@@ -679,7 +744,7 @@ which the printout of the layout kept includes.
      - 7094 um2
      - 7118 um2
    * - As above with the sizing of E1, the tails in two rows and the
-       sources merged into the mirror and load rows (the layout kept)
+       sources merged into the mirror and load rows (the first layout)
      - 7132 um2
      - 7132 um2
    * - As above with the DVDD row right of the timer row instead of under
@@ -687,10 +752,86 @@ which the printout of the layout kept includes.
        plate, and LVS found the short, so this layout was not kept.
      - 6424 um2
      - not kept
+   * - The denser row drawer below on the same devices, MKD moved to the
+       pairs row and MKS7 to the leak stack (the layout kept)
+     - 6411 um2
+     - 6411 um2
 
-Meeting 3000 um2 needs a smaller leak divider and rows that share their
-tracks, which are both larger changes than this layout. The row stays in
-``signoff/pending`` with its figure.
+The changes of the row drawer were measured one at a time on today's devices
+by ``python3 -m benches.studies.row_density``, which draws the rows and
+places them without routing. Each change is measured alone on the first
+layout's rows and in turn, on top of the changes above it; the lanes are
+measured alone on the joined rows, because the interleaved nets of the
+first leak stack cannot share a lane. The first layout's rows take
+4954.7 um2 for 1217.0 um2 of gate (24.6%).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 10 12 10 16
+
+   * - Change
+     - Rows alone (um2)
+     - Share alone
+     - Rows in turn (um2)
+     - Share in turn
+     - Gain in turn (um2, share of the whole gain)
+   * - Neighbouring diffusions share a stripe of one width
+     - 4753.3
+     - 25.6%
+     - 4753.3
+     - 25.6%
+     - 201.5 (21%)
+   * - 1F stripes for digital, switch and hold devices
+     - 4935.0
+     - 24.7%
+     - 4724.1
+     - 25.8%
+     - 29.1 (3%)
+   * - A bar that crosses no other gate's end cap sits at licon.9
+     - 4941.3
+     - 24.6%
+     - 4711.5
+     - 25.8%
+     - 12.6 (1%)
+   * - Copies and series devices on one diffusion (loads, logic, timer
+       inverters, leak stack), MKD beside the pairs
+     - 4740.8
+     - 25.7%
+     - 4546.2
+     - 26.8%
+     - 165.3 (18%)
+   * - Sources on a rail rise to the ring, whose track is dropped except
+       in the loads, timer and logic rows
+     - 4806.5
+     - 25.3%
+     - 4381.6
+     - 27.8%
+     - 164.6 (17%)
+   * - L1 to L6 of the leak stack on met1 lanes, three nets to a lane
+     - 4630.5 (against 4740.8)
+     - 26.3%
+     - 4280.9
+     - 28.4%
+     - 100.6 (11%)
+   * - Tracks 40 nm from the bars, the ring 100 nm from the tracks
+     - 4653.9
+     - 26.2%
+     - 4013.2
+     - 30.3%
+     - 267.8 (28%)
+
+Fingers of 4 um gain nothing on today's devices: every device whose width an
+even count of 4 um fingers makes has them already. Other local nets were
+tried on lanes and left on tracks. SIN and SOUT of the membrane mirror
+interleave with each other and with the AVDD sources between them, so
+lanes on both sides and an AVDD track would take more height than their
+two tracks.
+
+The whole gain is 941.6 um2 of rows, and the drawn box fell from 7132 um2 to
+6411 um2, which still misses 3000 um2 by 2.1 times. The well margins, the
+gaps between regions and the rows of unequal length take 2398.2 um2. The
+re-sizing (A1, A4) and the re-packing (A3) are the levers left, and the row
+stays in ``signoff/pending`` with its figure.
 
 Leakage studies
 ---------------

@@ -122,3 +122,33 @@ def test_ring_corner_refuses_bad_heights(options):
     result = subprocess.run([sys.executable, "-m", "benches.studies.ring_corner", *options], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+# row density study
+ROWS = [("region", "VSS", [("kept", [], ["A"], ["VSS"], {}),
+                           ("laned", [], ["B"], [], {"top": ["L1"], "bottom": ["L2"]})])]
+
+
+def test_row_density_puts_lanes_and_rails_back_on_tracks():
+    from benches.studies import row_density
+    print("moving lane nets and rails back onto tracks")
+    rows = row_density.tracked(ROWS)[0][2]
+    assert rows[0][2:] == (["A"], ["VSS"], {})
+    assert rows[1][2:] == (["B", "L1"], ["L2", "VSS"], {})
+    rows = row_density.with_rails(ROWS)[0][2]
+    assert rows[1][2:] == (["B"], ["VSS"], {"top": ["L1"], "bottom": ["L2"]})
+    rows = row_density.unlaned(ROWS)[0][2]
+    assert rows[1][2:] == (["B", "L1"], ["L2"], {})
+
+
+@pytest.mark.parametrize("kept, expected", [({"kept"}, ["VSS"]), (set(), [])])
+def test_row_density_takes_rails_off_tracks_except_where_kept(kept, expected):
+    from benches.studies import row_density
+    rows = row_density.railed(ROWS, kept)[0][2]
+    assert rows[0][3] == expected
+    assert row_density.kept_rails(ROWS) == {"kept"}
+
+
+def test_row_density_refuses_a_missing_sizing(tmp_path):
+    from benches.studies import row_density
+    assert row_density.main(["--sizing", str(tmp_path / "neuron.json")]) == 2

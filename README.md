@@ -121,13 +121,46 @@ nfet_device_ring_corner.
 ## Device layout
 
 Gates run vertically at one poly pitch, the gate length plus 0.645 um, and a dummy stripe lies
-0.645 um beyond each outer gate on field oxide, as wide as the gate up to 4F, so the poly is
-uniform as in the talk's section Layout from Lanny Lewyn. The diffusion reaches 0.57 um beyond
-each outer gate, twice the least contacted extension, which is the longer-than-minimum
-diffusion that the section Transistor layout rules asks for. Every source and drain column is
-contacted over its whole width. A device is a row of one diffusion, drawn as the pair and the
-mirror are below: the gate bar and the D and G tracks lie above the diffusion, the S track
-below it.
+0.645 um beyond each outer gate on field oxide, so the poly is uniform as in the talk's section
+Layout from Lanny Lewyn. The stripe is as wide as the gate up to 4F where the device's role is
+matched (pair, mirror, cascode and bias), so that the outer fingers see the same poly as the
+inner ones. A digital, switch or hold device is matched to no other device, so its stripe only
+has to be there for the poly etch, and it is 1F wide. The 4F hold switch of the neuron's
+membrane gets 0.5 um stripes in place of 2 um ones. The diffusion reaches 0.57 um beyond each
+outer gate, twice the least contacted extension, which is the longer-than-minimum diffusion
+that the section Transistor layout rules asks for. Every source and drain column is contacted
+over its whole width. A device is a row of one diffusion, drawn as the pair and the mirror are
+below: the gate bar and the D and G tracks lie above the diffusion, the S track below it.
+
+## Row layout
+
+The row drawer (`draw_row` in `sanecells/primitives/row.py`) places diffusions left to right
+and closes a tap ring round them. The library's cells and the neuron's rows use it in the same
+way, and these rules make a row dense:
+
+- Two neighbouring diffusions whose stripes have one width share the stripe between them, which
+  then spans the taller of the two. Stripes of unequal width are kept apart by poly.2.
+- Devices of one width, length and role that share a source or drain net lie on one diffusion,
+  each starting on the column where the last one ends. The neuron joins its load devices, its
+  logic inverters and its series leak devices in this way, two at a time for the leak.
+- A gate bar that crosses no end cap of another net's gates sits at licon.9 from the diffusion.
+  Only a bar over another net's gates keeps poly.2 beyond their end caps. Several gate nets may
+  have bars on one side where their fingers do not interleave.
+- A met2 track is drawn for each net that leaves the row. A net that stays in the row can run on
+  a met1 lane outside the tracks of one side, and nets whose lanes do not overlap share one.
+  Columns of the body net without a track rise on met1 straight to the ring, on a side where no
+  lane is in the way.
+
+Fingers are 4 um wide wherever an even count of them gives the device's width. In today's
+sizing, the devices with other fingers have 18 um (MAS1, MAS2), 6 um (MAD1, MAD2, MBM1, MBM2),
+4 um (MB1, MB2) or less in all, which no even count of 4 um fingers makes, so they keep their
+fingers until the sizing changes their width.
+
+The library's cells keep 200 nm from the gate bars to the first track and from the tracks to the
+ring. The neuron's rows take 40 nm and 100 nm (`DENSITY` in `sanecells/blocks/neuron.py`): a
+via1 landing reaches 20 nm beyond its track, so 40 nm keeps the landings off the bars' li and
+pads, and 100 nm keeps m1.2 from the landings to the ring's met1. The poly, bars and diffusions
+keep their own clearances to the ring.
 
 ## Pair and mirror layout
 
@@ -135,9 +168,11 @@ A pair or a mirror is one row of diffusions with its routing above and below and
 tap ring round it all, so that it can sit in a block of several supplies as its own guard
 ring. Each diffusion has the device pitch and dummies of the device layout. The 4F cap on the
 dummy width keeps the 12F bias diode of a mirror from lengthening the row by two 6 um
-stripes. Gates of one net are joined by a poly bar above or below the diffusion, on the side
-of the net's track. Every source and drain column and every gate pad rises on met1 to a
-horizontal met2 track of its net, which spans the row and carries the pin label.
+stripes. The mirror's neighbouring diffusions have stripes of unequal width (1 um beside the
+2F cascodes, 2 um beside the 4F pair), so none is shared. Gates of one net are joined by a poly
+bar above or below the diffusion, on the side of the net's track. Every source and drain column
+and every gate pad rises on met1 to a horizontal met2 track of its net, which spans the row and
+carries the pin label.
 
 Two devices with a common source are placed in common centroid: the fingers form a
 mirror-symmetric order in which two fingers of one device share each drain column, and of the
@@ -334,11 +369,12 @@ time. The comparator delay depends on the slope of VMEM, because the preamplifie
 output rests near AVDD below the threshold and slews back at each crossing, so the dead time is
 taken at each current: 1.07 us to 1.19 us at 2 nA and 1.41 us to 1.69 us at 100 nA.
 
-The area is the sum of rows of the row drawer, one row for each block and device type, packed
-into one ring for each region (the substrate, the AVDD well and the DVDD well). The wiring
-between rows is left out, and the layout's own floorplan (see Layout below) gives more. It
-misses the 3000 um2 of the specification, mostly through the leak divider (1660 um2), and is
-listed in `signoff/pending` as `tests:sizing:area_um2`.
+The area is the layout's own floorplan (see Layout below): the sizing draws the neuron's rows
+with the row drawer and places them as the layout does, with the well margins and the gaps
+between regions, and prints the gate, the area and the gate share of each row and the bounding
+box. Only the routing drawn after placement is left out, and it stays inside the box. It gives
+6411.3 um2, the drawn box, against the 3000 um2 of the specification, and is listed in
+`signoff/pending` as `tests:sizing:area_um2`.
 
 Every budget that misses its limit is printed as `MISS` with its figure and corner, and must
 have a row `tests:sizing:BUDGET` in `signoff/pending`, which a test checks. The sizing is not
@@ -424,46 +460,54 @@ The picture above is drawn from the built GDS by
 `python3 -m sanecells.views.picture build/gds/neuron.gds doc/neuron_floorplan.png --width 1000`,
 with the kit's layer colours and the implants hidden.
 
-Every device sits in a row of the primitives' row drawer, with its role label, dummy poly at
-both ends of each diffusion and tap strips above and below the row. The rows are stacked in
+Every device sits in a row of the row drawer (see Row layout), with its role label, dummy poly
+at both ends of each diffusion and tap strips above and below the row. The rows are stacked in
 four regions, top to bottom:
 
 | Region | Rows | Ring |
 |---|---|---|
-| AVDD well | leak PMOS (12F), membrane mirror with MPB, preamplifier and second-stage loads with MO | n-tap |
-| Substrate | second-stage and preamplifier pairs with MKD and MKS7, tails, bias with MOL, leak stack, logic | p-tap |
+| AVDD well | leak PMOS (12F), membrane mirror with MB and MPB, preamplifier and second-stage loads with MO | n-tap |
+| Substrate | second-stage and preamplifier pairs with MKD, tails, bias with MOL, leak stack with MKS7, logic | p-tap |
 | Timer well (AVDD) | timer recharge and detector, the refractory inverters, the 3.3 V inverter of the level shifter | n-tap |
 | DVDD well | MSP of the level shifter | n-tap, tied to DVDD |
 
 The membrane mirror and both pairs are common-centroid with dummies, as in their primitives.
-The tap strips of each region's rows are closed into a ring round every row by side pieces,
-and these rings are the guard ring that keeps the matched and bias devices of the AVDD domain
-apart from the DVDD well. Each row's met2 tracks end at their last riser, and a net that
-leaves its row runs on a met3 jumper left of the devices with a via2 on each of its tracks.
-The membrane's four 9 um units lie in one row over the right end of the logic row and the gap
-below it, and the 20 fF timing unit over the logic row, each with its plate on the logic
-row's VSS track. Every pin of the symbol is labelled on metal, VMEM on the logic row's VMEM
-track.
+The preamplifier's diode loads and current-source loads lie on one diffusion, as do the five
+NMOS inverter devices of the logic row and the three PMOS ones of the timer row. The leak stack
+joins MKS1 to MKS6 in pairs on three diffusions, and the nodes L1 to L6 between them run on met1
+lanes, L1, L3 and L5 above the row and L2, L4 and L6 below it. The tap strips of each region's
+rows are closed into a ring round every row by side pieces, and these rings are the guard ring
+that keeps the matched and bias devices of the AVDD domain apart from the DVDD well. The sources
+on AVDD, VSS and DVDD rise straight to their row's ring, except in the loads and timer rows,
+whose AVDD tracks join the two AVDD wells, and the logic row, whose VSS track holds the
+capacitors' plates. Each row's met2 tracks end at their last riser, and a net that leaves its
+row runs on a met3 jumper left of the devices with a via2 on each of its tracks. The membrane's
+four 9 um units lie in one row over the right end of the logic row and the gap below it, and the
+20 fF timing unit over the logic row, each with its plate on the logic row's VSS track. Every
+pin of the symbol is labelled on metal, VMEM on the logic row's VMEM track.
 
-The floorplan printout gives 76.28 um x 93.50 um, the size of the drawn cell.
+The floorplan printout of `make neuron` gives 76.28 um x 84.05 um (6411.3 um2), the size of the
+drawn cell. Its rows:
 
-| Block | Area of its rows (um2) |
-|---|---|
-| Leak divider | 1602.8 |
-| Preamplifier | 848.0 |
-| Refractory and reset | 622.4 |
-| Second stage | 475.1 |
-| Membrane mirror | 466.5 |
-| Bias | 425.3 |
-| Output stage | 323.7 |
-| Level shifter | 109.0 |
-| Rings, tracks and row ends | 82.0 |
-| Well margins and unused | 2177.1 |
-| Total | 7131.8, against 3000 |
+| Row | Width (um) | Height (um) | Gate (um2) | Area (um2) | Gate share |
+|---|---|---|---|---|---|
+| leak PMOS | 72.31 | 6.28 | 240.0 | 453.8 | 52.9% |
+| membrane mirror | 63.27 | 7.96 | 102.0 | 503.3 | 20.3% |
+| loads | 65.56 | 7.92 | 121.0 | 518.9 | 23.3% |
+| pairs | 56.22 | 9.94 | 121.0 | 558.8 | 21.7% |
+| tails | 69.34 | 6.70 | 192.0 | 464.3 | 41.4% |
+| bias | 74.64 | 7.54 | 208.0 | 562.4 | 37.0% |
+| leak stack | 50.83 | 6.97 | 112.0 | 354.5 | 31.6% |
+| logic | 24.18 | 6.07 | 5.0 | 146.8 | 3.4% |
+| timer | 51.62 | 8.38 | 115.0 | 432.3 | 26.6% |
+| level shifter (DVDD) | 5.16 | 3.52 | 1.0 | 18.1 | 5.5% |
+| all rows | | | 1217.0 | 4013.2 | 30.3% |
 
-The cell area misses the specification by 2.4 times. The rows alone take 4955 um2, so no
-packing of them meets 3000 um2. The row stays in `signoff/pending`, and the design review
-(section Area of the layout) lists the layouts tried.
+The well margins, the gaps between regions and the rows of unequal length take the other
+2398.2 um2. The first layout drew 76.28 um x 93.50 um (7131.8 um2) with 4955 um2 of rows, a gate
+share of 24.6%. The design review (section Area of the layout) gives each change of the row
+drawer with its gain. The cell area still misses the specification by 2.1 times, and the row
+stays in `signoff/pending` until the re-sizing and the re-packing.
 
 ### Extraction
 
@@ -486,23 +530,23 @@ runs both netlists at 20 nA and tt with the benches' tolerances. Its spike edges
 ### Figures on the extracted layout
 
 The figures below are the worst of the seven corners on the extracted layout, as
-`signoff run signoff/neuron.toml` printed them in `build/signoff/neuron/spec/table.md` (the CI
-run of commit 6cb82e6 printed the same table),
+`signoff run signoff/neuron.toml` printed them in `build/signoff/neuron/spec/table.md` for the
+layout of the denser row drawer,
 beside the same benches on the schematic as `signoff sim signoff/neuron.toml BENCH --schematic`
 printed them. The pulse width gives the range over the corners and both input currents, with
 the corner of its largest value.
 
 | Row | Extracted | Worst corner | Schematic | Worst corner | Limit |
 |---|---|---|---|---|---|
-| rate_linearity | 1.64% of full scale | ss, -40 C | 0.90% | ss, 125 C | 3% |
+| rate_linearity | 1.59% of full scale | ss, -40 C | 0.90% | ss, 125 C | 3% |
 | quiescent_current | 1.219 uA | ss, 125 C | 1.222 uA | ss, 125 C | 5 uA |
 | zero_input_spikes | 0 | every corner | 0 | every corner | 0 |
-| spike_pulse_width | 567 ns to 756 ns | tt, -40 C | 208 ns to 305 ns | ss, 125 C | 20 ns to 1000 ns |
+| spike_pulse_width | 540 ns to 717 ns | tt, -40 C | 208 ns to 305 ns | ss, 125 C | 20 ns to 1000 ns |
 | comparator_fire_low | 12 uV | ff, 125 C | 11 uV | ff, 125 C | 0.2 V |
 | comparator_fire_high | 3.2 mV below AVDD | ss, 125 C | 3.1 mV below AVDD | ss, 125 C | 0.2 V |
-| cell_area | 7132 um2 | | | | 3000 um2, missed |
+| cell_area | 6411 um2 | | | | 3000 um2, missed |
 
-The wiring slows the comparator and the refractory timer, so the pulse is about 2.5 times
+The wiring slows the comparator and the refractory timer, so the pulse is about 2.4 times
 longer on the extraction. Two figures are compared with a second computation in
 `tests/test_neuron_second.py`, on the schematic: the rate at 10 nA and tt against the
 sizing's f = (I - I_leak) / (C x VTH + (I - I_leak) x t_dead), and the quiescent current
