@@ -719,10 +719,10 @@ done, so A1, A3 and A4 give the fix that the later steps make.
 Area of the layout
 ------------------
 
-The cell_area row holds the bounding box to 3000 um2. The first layouts
-below were drawn with the first row drawer, whose rows took 4955 um2 for
-1217 um2 of gate. Each layout was drawn, checked by DRC and LVS and
-measured. The printouts of the first layouts left out the thick-oxide
+The cell_area row holds the bounding box to 3000 um2. The first four layouts
+below were drawn with the first row drawer, and the rows of the one kept,
+the first layout, took 4955 um2 for 1217 um2 of gate. Each layout was drawn,
+checked by DRC and LVS and measured. The printouts of the first layouts left out the thick-oxide
 marker's 0.26 um beyond the rings of the NMOS rows, which the later
 printouts include.
 
@@ -787,7 +787,8 @@ first leak stack cannot share a lane. The first layout's rows take
      - 4724.1
      - 25.8%
      - 29.1 (3%)
-   * - A bar that crosses no other gate's end cap sits at licon.9
+   * - A bar that crosses no other gate's end cap keeps only licon.9
+       between its contacts and the diffusion
      - 4941.3
      - 24.6%
      - 4711.5

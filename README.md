@@ -143,8 +143,8 @@ way, and these rules make a row dense:
 - Devices of one width, length and role that share a source or drain net lie on one diffusion,
   each starting on the column where the last one ends. The neuron joins its load devices, its
   logic inverters and its series leak devices in this way, two at a time for the leak.
-- A gate bar that crosses no end cap of another net's gates sits at licon.9 from the diffusion.
-  Only a bar over another net's gates keeps poly.2 beyond their end caps. Several gate nets may
+- A gate bar that crosses no end cap of another net's gates keeps only licon.9 between its
+  contacts and the diffusion. A bar over another net's gates keeps poly.2 beyond their end caps. Several gate nets may
   have bars on one side where their fingers do not interleave.
 - A met2 track is drawn for each net that leaves the row. A net that stays in the row can run on
   a met1 lane outside the tracks of one side, and nets whose lanes do not overlap share one.
