@@ -144,8 +144,8 @@ way, and these rules make a row dense:
   each starting on the column where the last one ends. The neuron joins its load devices, its
   logic inverters and its series leak devices in this way, two at a time for the leak.
 - A gate bar that crosses no end cap of another net's gates keeps only licon.9 between its
-  contacts and the diffusion. A bar over another net's gates keeps poly.2 beyond their end caps. Several gate nets may
-  have bars on one side where their fingers do not interleave.
+  contacts and the diffusion. A bar over another net's gates keeps poly.2 beyond their end
+  caps. Several gate nets may have bars on one side where their fingers do not interleave.
 - A met2 track is drawn for each net that leaves the row. A net that stays in the row can run on
   a met1 lane outside the tracks of one side, and nets whose lanes do not overlap share one.
   Columns of the body net without a track rise on met1 straight to the ring, on a side where no
@@ -158,8 +158,8 @@ fingers until the sizing changes their width.
 
 The library's cells keep 200 nm from the gate bars to the first track and from the tracks to the
 ring. The neuron's rows take 40 nm and 100 nm (`DENSITY` in `sanecells/blocks/neuron.py`): a
-via1 landing reaches 20 nm beyond its track, so 40 nm keeps the landings off the bars' li and
-pads, and 100 nm keeps m1.2 from the landings to the ring's met1. The poly, bars and diffusions
+via1 landing reaches 20 nm beyond its track, so 40 nm keeps every landing clear of the gate
+bars and their met1 pads, and 100 nm keeps m1.2 from the landings to the ring's met1. The poly, bars and diffusions
 keep their own clearances to the ring.
 
 ## Pair and mirror layout
