@@ -158,7 +158,7 @@ fingers until the sizing changes their width.
 
 The library's cells keep 200 nm from the gate bars to the first track and from the tracks to the
 ring. The neuron's rows take 40 nm and 100 nm (`DENSITY` in `sanecells/blocks/neuron.py`): a
-via1 landing reaches 20 nm beyond its track, so 40 nm keeps every landing clear of the gate
+via1 landing reaches 20 nm beyond its track, so 40 nm keeps every landing above the gate
 bars and their met1 pads, and 100 nm keeps m1.2 from the landings to the ring's met1. The poly, bars and diffusions
 keep their own clearances to the ring.
 
