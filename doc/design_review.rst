@@ -676,7 +676,8 @@ done, so A1, A3 and A4 give the fix that the later steps make.
      - serious
      - MNB and MNK belong to the leak chain's budget of 230 um2, with equal
        diode and copy areas in each step. Not applied yet: today's sizing
-       keeps MNB and MNK at 32 um2 and 16 um2, and the re-sizing applies it.
+       keeps MNB and MNK at 32 um2 and 16 um2 (``make sizing``), and the
+       re-sizing applies it.
      - The leak floor of ``make sizing`` at every corner (leak, 3 sigma
        low) and ``neuron:spec:zero_input_spikes``, both met today.
    * - A2

@@ -47,17 +47,7 @@ FIRST_DENSITY = Density(shared_dummies=False, narrow_dummies=False, near_bars=Fa
 
 def tracked(regions):
     """The regions with every lane net and every rail of a row back on a track of its side."""
-    result = []
-    for region, rail, rows in regions:
-        changed = []
-        for name, specs, top, bottom, lanes in rows:
-            top = top + lanes.get("top", [])
-            bottom = bottom + lanes.get("bottom", [])
-            if rail not in top + bottom:
-                bottom = bottom + [rail]
-            changed.append((name, specs, top, bottom, {}))
-        result.append((region, rail, changed))
-    return result
+    return with_rails(unlaned(regions))
 
 
 def railed(regions, kept):

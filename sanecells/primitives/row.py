@@ -273,11 +273,9 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B", sides=True,
                 side_of[net] = side
     for segment in segments:
         _check_segment(segment)
-        for net in segment.columns + segment.gate_nets():
-            if net not in side_of and not (net == body_net and net in segment.columns):
+        for net in [net for net in segment.columns if net != body_net] + segment.gate_nets():
+            if net not in side_of:
                 raise ValueError(f"net {net} has no routing track")
-        if body_net in segment.gate_nets() and body_net not in side_of:
-            raise ValueError(f"gate net {body_net} has no routing track")
     licon, enclosure = RULES["licon.1"], RULES["licon.8a"]
     cap = RULES["poly.8"]
     rises, rail_rises = [], []
