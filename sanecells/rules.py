@@ -35,6 +35,8 @@ RULES = {
     "ct.2": 190,          # mcon spacing
     "m1.1": 140,
     "m1.2": 140,
+    "m1.3a": 3000,        # met1 wider than this is wide metal
+    "m1.3b": 280,         # spacing of wide met1 to any met1
     "m1.4": 30,           # met1 enclosure of mcon
     "m1.5": 60,           # met1 enclosure of mcon on two opposite sides
     "m1.6": 83000,        # met1 area in nm2

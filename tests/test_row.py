@@ -8,6 +8,7 @@ from sanecells.primitives.row import (GAP, Density, Transistor, _palindrome, cen
                                       common_source_segment, draw_row, dummy_width, joined_segment,
                                       plain_segment)
 from sanecells.primitives.ties import TAP_WIDTH
+from sanecells.rules import RULES
 
 COUNTS = [(2, 2), (4, 4), (6, 6), (2, 4), (2, 6), (4, 8), (2, 10), (8, 8)]
 
@@ -196,6 +197,27 @@ def test_local_nets_share_a_lane_side_by_side():
     assert set(row.lanes) == {"A", "C"} and not (set(row.lanes) & set(row.tracks))
     assert row.lanes["A"].y1 == row.lanes["C"].y1
     assert row.lanes["A"].x2 < row.lanes["C"].x1
+
+
+def lane_clearance(length):
+    """Height of the lane of A over the met1 below it, for a device of a gate length whose gate rises above."""
+    segment = plain_segment(Transistor("M1", "A", "G", "S"), 1000, length, "bias", 4)
+    drawing = Drawing("x")
+    row = draw_row(drawing, "pfet", "model", [segment], {"top": ["G"], "bottom": ["S"]}, lanes={"top": ["A"]})
+    lane = row.lanes["A"]
+    others = drawing.region("met1.drawing").merged().not_interacting(
+        kdb.Region(kdb.Box(lane.x1, lane.y1, lane.x2, lane.y2)))
+    below = [piece.bbox() for piece in others.each() if piece.bbox().top <= lane.y1]
+    return lane.y1 - max(box.top for box in below)
+
+
+# The rise is the bar's met1, which grows by a contact pitch: 2810 nm at a 3160 nm gate, 3170 nm at 3170 nm
+@pytest.mark.parametrize("length, wide", [(6000, True), (3170, True), (3160, False), (2000, False)])
+def test_lane_keeps_wide_metal_spacing_from_a_long_gate_rise(length, wide):
+    space = lane_clearance(length)
+    print(f"lane {space} nm from the met1 below it, gate {length} nm long")
+    assert space >= RULES["m1.2"]
+    assert (space >= RULES["m1.3b"]) == wide
 
 
 def test_overlapping_local_nets_on_one_side_are_refused():

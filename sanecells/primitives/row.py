@@ -388,10 +388,14 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B", sides=True,
     for net, (_, track) in tracks.items():
         drawing.box("met2.drawing", track)
 
-    # met1 lanes outside the tracks, one a side, m1.2 clear of the via1 landings on the tracks
+    # met1 lanes outside the tracks, one a side, m1.2 clear of the via1 landings on the tracks.
+    # A gate longer than 3 um rises to its track as wide metal, which needs m1.3b instead.
     lane_boxes = {}
-    lane_gap = RULES["m1.2"] + max(0, RULES["via.5a"] - (track_width - VIA) // 2)
+    overhang = max(0, RULES["via.5a"] - (track_width - VIA) // 2)
     for side in ("top", "bottom"):
+        wide = any(start.x2 - start.x1 > RULES["m1.3a"] for net, start in rises
+                   if side_of.get(net) == side and net not in lanes.get(side, []))
+        lane_gap = (RULES["m1.3b"] if wide else RULES["m1.2"]) + overhang
         outer = [track for where, track in tracks.values() if where == side]
         if side == "top":
             y1 = max([track.y2 for track in outer] + [top]) + lane_gap
