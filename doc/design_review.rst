@@ -521,6 +521,9 @@ printed by ``make sizing`` unless the row names another run.
        25 nA PMOS branch. The sizing copies currents through the fitted DIBL
        at each device's own drain voltage (the timer recharge reads 122 to
        132 nA). The quiescent current is 0.61 uA to 0.62 uA against 5 uA.
+       After the re-sizing (S6 to S8), the NMOS bias and its copies have
+       2 um fingers, and MTR and MDP the 0.5 um fingers of MB. The copy of
+       the leak's PMOS step is the one exception, on purpose (S6).
      - ``make sizing``. The refractory test of
        ``tests/test_sizing_second.py``.
 
@@ -540,12 +543,74 @@ printed by ``make sizing`` unless the row names another run.
        the railed output over the VMEM ramp and takes the dead time at each
        input current. ``make sizing`` gave a RESET high time of 584 ns and
        a rate linearity of 1.76% at worst, before E1 raised the currents;
-       it now gives 706 ns and 2.02%, with 20 fF of wiring a node. A clamp
+       after E1 it gave 706 ns and 2.02%, with 20 fF of wiring a node, and
+       after the re-sizing (S6 to S8) 642 ns and 2.03%. A clamp
        on the preamplifier outputs would remove the slew, and is not drawn.
      - The comparator tests of ``tests/test_sizing_second.py`` at tt, with
        the sizing of E1 and 20 fF on each node of the deck: deck 482.8 ns
-       and 432.1 ns against 597.5 ns and 481.4 ns by hand.
+       and 432.1 ns against 597.5 ns and 481.4 ns by hand, and with the
+       re-sized devices 469.2 ns and 370.6 ns against 596.5 ns and 420.0 ns.
        ``neuron:spec:rate_linearity``, ``neuron:spec:spike_pulse_width``.
+
+   * - S6
+     - The leak chain must fit 230 um2 (A1), with equal diode and copy
+       areas in each step, so each step divides by stacking its copy. With
+       the same finger width in diode and copy (2 um NMOS, 2 um PMOS), the
+       chain of 224 um2 reads 0.432 nA at ss and -40 C and 0.630 nA at ff and
+       125 C at VTH/2, a spread of 1.46. Its NMOS stack on VMEM carries 0.995
+       (ss, -40 C) to 1.244 (ff, 125 C) times its ratio (S1). With 9.5% of
+       sigma at -40 C, no nominal meets both the 0.25 nA floor and the
+       0.5 nA sink, which allow a spread of about 1.33.
+     - serious
+     - The copy of the PMOS step is a stack of four with 1 um fingers
+       against 4 um fingers in its diode. The kit gives it 2.81 (ff, 125 C)
+       to 4.60 (ss, -40 C) times its W/L ratio, falling with temperature,
+       which offsets the NMOS stacks, and the leak spreads by 1.28. The chain holds 224 um2 (MNB1 and MNB2, MNK1
+       to MNK4 and MKD, MKS1 to MKS4 at 32 um2 a side, MKR and MKP1 to MKP4
+       at 48 um2). The leak at VTH/2 is 0.353 nA (ss, 125 C) to 0.451 nA
+       (ff, -40 C), its sigma 5.4% (125 C) to 8.5% (-40 C) with gm/I of each
+       device, its floor 0.290 nA (ss, 125 C) and the whole sink 0.455 nA
+       at most (ff, -40 C). The cancellation rests on the kit's
+       narrow-width model of the 12F PMOS, which ss and ff move by 4% at
+       most at one temperature.
+     - ``python3 -m benches.studies.leak_chain``, which runs both chains
+       at every corner. The leak rows of ``make sizing`` at every corner. The leak sigma
+       test of ``tests/test_sizing_second.py``: 200 mismatch samples at ss
+       and -40 C give 7.10% against 8.51% by hand. The sink test (deck
+       0.3928 nA against 0.3905 nA by hand at ff and 125 C).
+       ``neuron:spec:zero_input_spikes``.
+   * - S7
+     - The timer recharge MTR (200 nA) and the detector source MDP (150 nA)
+       copied the PMOS diode MPB, whose density of 12.5 nA a square is set
+       by the matched sources MAS1 and MAS2. At 4F they need 64 um2 and
+       48 um2, and with the tails and the bias copies the group of devices
+       sized for current would hold 232 um2 against 170 um2.
+     - minor
+     - MTR and MDP copy the cascode bias diode MB (12F, 100 nA in W/L 1/6)
+       with its 0.5 um fingers, four and two of them, 12 um2 and 6 um2. The
+       recharge current is 214 nA and the detector's 102 nA, and the
+       refractory time is 191 ns at worst (ss, -40 C). TIMER and DET
+       now switch against CBIAS through the gate-drain capacitance of MTR
+       and MDP instead of against PBIAS, which feeds the preamplifier. They
+       switch only while RESET holds VMEM.
+     - The refractory test of ``tests/test_sizing_second.py`` at tt: deck
+       165.5 ns against 164.1 ns by hand. On the extraction,
+       ``neuron:spec:spike_pulse_width`` reads 543 ns to 746 ns (ss, -40 C)
+       and ``neuron:spec:rate_linearity`` 1.85% (ss, 125 C).
+   * - S8
+     - With the bias diode MNB at W/L 8 (four 4 um fingers), a 300 nA tail
+       is twelve 4 um fingers, 96 um2, and the three tails alone exceed the
+       170 um2 of the devices sized for current.
+     - minor
+     - MNB is a stack of two devices of four 2 um fingers, 32 um2 at W/L 2,
+       so its copies run at four times the density. The tails MAT, MBT and
+       MOL are six 2 um fingers (24 um2) at an inversion coefficient of
+       0.04, and MNP and MNC two. The least headroom of these copies at
+       AVDD = 3.0 V is 0.48 V (MAT, ss, -40 C). The group holds 138 um2.
+     - The headroom table of ``make sizing`` at every corner. The comparator
+       tests of ``tests/test_sizing_second.py`` at tt (deck 469.2 ns and
+       370.6 ns against 596.5 ns and 420.0 ns by hand).
+       ``neuron:spec:rate_linearity``, ``neuron:spec:comparator_fire_high``.
 
 Cases found on the extracted layout
 -----------------------------------
@@ -615,6 +680,24 @@ time unless the row names another run.
        rising and falling SPIKE edges and the second rising edge differ by
        -1.4 ns, -6.3 ns and +2.4 ns, and the period of 59.52 us by 0.006%.
 
+   * - E3
+     - With the re-sized leak chain, the nets KP1 and KP3 inside the PMOS
+       stack MKP1 to MKP4 ran on a met1 lane above the leak PMOS row. The
+       rise of a 12F gate bar to its track is met1 nearly as long as the gate,
+       5.69 um by 3.62 um there, and the lane passed 0.14 um from its end,
+       which both decks fail as wide-metal spacing (m1.3ab and met1.3b,
+       0.28 um).
+     - minor
+     - The row drawer keeps a side's lane 0.28 um (m1.3b) beyond the via1
+       landings of its tracks when a gate rise on that side is wider than
+       3 um, and 0.14 um otherwise. The leak PMOS row keeps KP1 and KP3 on
+       its top lane, 0.14 um further out. No cell of the library changed (a
+       KLayout XOR of every layer).
+     - ``test_lane_keeps_wide_metal_spacing_from_a_long_gate_rise`` in
+       ``tests/test_row.py``, with rises of 3170 nm and 2810 nm on either
+       side of the 3 um. ``signoff run signoff/neuron.toml`` (drc), which
+       failed on the lane at two places in KLayout and six in Magic.
+
 Cases found in the primitives
 -----------------------------
 
@@ -656,9 +739,9 @@ Review of the area plan
 After the first whole layout drew 7132 um2 against 3000 um2, the plan gained
 targets for the gate, the rows and the margins, and a review of that plan
 found four faults. The neuron is brought under the limit in three steps: a
-denser row drawer measured on today's devices, a re-sizing with the drawer's
-estimate in the loop, and a re-packing of the rows. Only the first step is
-done, so A1, A3 and A4 give the fix that the later steps make.
+denser row drawer measured on the first devices, a re-sizing with the
+drawer's estimate in the loop, and a re-packing of the rows. The first two
+steps are done, so A3 gives the fix that the re-packing makes.
 
 .. list-table::
    :header-rows: 1
@@ -675,27 +758,30 @@ done, so A1, A3 and A4 give the fix that the later steps make.
        3-sigma floor falls to 0.249 nA, because MNK copies MNB into the leak.
      - serious
      - MNB and MNK belong to the leak chain's budget of 230 um2, with equal
-       diode and copy areas in each step. Not applied yet: today's sizing
-       keeps MNB and MNK at 32 um2 and 16 um2 (``make sizing``), and the
-       re-sizing applies it.
+       diode and copy areas in each step. The chain holds 224 um2, the stacks
+       MNB1 and MNB2 and MNK1 to MNK4 at 32 um2 each (S6). Its sigma is
+       8.5% at -40 C and its floor 0.290 nA at worst (ss, 125 C).
      - The leak floor of ``make sizing`` at every corner (leak, 3 sigma
-       low) and ``neuron:spec:zero_input_spikes``, both met today.
+       low), the leak sigma test of ``tests/test_sizing_second.py`` and
+       ``neuron:spec:zero_input_spikes``, all met.
    * - A2
      - With the drawer of the first layout, the re-sized neuron (563 um2 of
        gate) draws about 3500 um2 of rows, a 16% gate share, because every
        device keeps up to 2 um dummies, 0.645 um gaps and a met2 track for
        each net.
      - serious
-     - The drawer is denser, measured on today's devices in the table below:
-       shared stripes, 1F stripes for unmatched roles, nearer bars, copies
-       and series devices on one diffusion, rails from the ring, local nets
-       on met1 lanes and nearer tracks. The rows of today's devices went
-       from 4955 um2 (24.6%) to 4013 um2 (30.3%). The sizing's area estimate
-       draws the rows with the drawer and places them as the layout does.
+     - The drawer is denser, measured on the first devices in the table
+       below: shared stripes, 1F stripes for unmatched roles, nearer bars,
+       copies and series devices on one diffusion, rails from the ring,
+       local nets on met1 lanes and nearer tracks. The rows of the first
+       devices went from 4955 um2 (24.6%) to 4013 um2 (30.3%). The sizing's
+       area estimate draws the rows with the drawer and places them as the
+       layout does. As this case foresaw, the re-sized devices (587 um2 of
+       gate) take 3200 um2 of rows, an 18.3% share.
      - ``doc/neuron_floorplan.txt``;
        ``test_sizing_estimate_is_within_5_percent_of_the_drawn_box`` in
        ``tests/test_neuron_layout.py`` (the estimate equals the drawn box,
-       6411.3 um2); ``neuron:spec:cell_area`` (pending).
+       6207.3 um2); ``neuron:spec:cell_area`` (pending).
    * - A3
      - The well margins and region gaps take 12.34 um of height across the
        cell (941 um2 at 76.28 um of width), more than the 10% unused
@@ -705,17 +791,19 @@ done, so A1, A3 and A4 give the fix that the later steps make.
        printout, against 400 um2 and 200 um2. The re-packing joins the timer
        well to the AVDD well and puts the DVDD well in a corner. Not applied
        yet: the printout gives margins, gaps and unused area on one line,
-       2398.2 um2 today.
+       3007.6 um2 after the re-sizing.
      - ``doc/neuron_floorplan.txt``; ``neuron:spec:cell_area`` (pending).
    * - A4
      - The gate targets add up to 625 um2, not 600 um2, because the matched
        devices and the logic keep 225 um2.
      - minor
-     - The target is 625 um2. Not applied yet: today's sizing holds
-       1217 um2 of gate, which the floorplan printout gives as the sum of
-       its rows.
-     - ``test_gate_of_the_rows_is_the_sizing_gate`` in
-       ``tests/test_neuron_layout.py``.
+     - The target is 625 um2. ``make sizing`` prints the gate of each block
+       and of each group against its target, and the neuron's against
+       625 um2: 587.0 um2, of which 224.0 um2 in the leak chain, 138.0 um2
+       in the copies sized for current and 225.0 um2 in the rest.
+     - The gate table of ``make sizing`` and the gate tests of
+       ``tests/test_sizing.py``; ``test_gate_of_the_rows_is_the_sizing_gate``
+       in ``tests/test_neuron_layout.py``.
 
 Area of the layout
 ------------------
@@ -754,9 +842,14 @@ printouts include.
      - 6424 um2
      - not kept
    * - The denser row drawer below on the same devices, MKD moved to the
-       pairs row and MKS7 to the leak stack (the layout kept)
+       pairs row and MKS7 to the leak stack
      - 6411 um2
      - 6411 um2
+   * - The re-sized devices (S6 to S8) in the same regions: MKD beside the
+       bias copies, MNK1 to MNK4 in the leak stack row, MTR and MDP as
+       12F devices in the timer row (the layout kept)
+     - 6207 um2
+     - 6207 um2
 
 The changes of the row drawer were measured one at a time on today's devices
 by ``python3 -m benches.studies.row_density``, which draws the rows and
@@ -830,9 +923,12 @@ lanes on both sides and an AVDD track would take more height than their
 two tracks.
 
 The whole gain is 941.6 um2 of rows, and the drawn box fell from 7132 um2 to
-6411 um2, which still misses 3000 um2 by 2.1 times. The well margins, the
-gaps between regions and the rows of unequal length take 2398.2 um2. The
-re-sizing (A1, A4) and the re-packing (A3) are the levers left, and the row
+6411 um2. The study keeps the devices of that sizing in
+``benches/studies/row_density_sizing.json``, so its figures stay as they
+were after the re-sizing. The re-sized devices (A1, A4, S6 to S8) halved
+the gate, and the box fell to 6207 um2, which still misses 3000 um2 by 2.1
+times. The well margins, the gaps between regions and the rows of unequal
+length take 3007.6 um2. The re-packing (A3) is the lever left, and the row
 stays in ``signoff/pending`` with its figure.
 
 Leakage studies

@@ -14,7 +14,8 @@ from sanecells.rules import ROLE_LENGTH
 from sanecells.sizing import SizingError, leak, ngspice
 from sanecells.sizing.fits import (DRAINS, SATURATED_DRAIN, SOURCE_LIFT, Fit, Fits, corners, fit_body, fit_curve,
                                    fit_dibl, table)
-from sanecells.sizing.neuron import (AREA_LIMIT, LIMITS, VTH, Device, Neuron, area_miss, detector_fall, linearity_pct,
+from sanecells.sizing.neuron import (AREA_LIMIT, CURRENT_SIZED, GATE_LIMIT, GATE_TARGETS, LIMITS, VTH, Device, Neuron,
+                                     area_miss, detector_fall, gate_misses, gates, linearity_pct,
                                      misses, worst)
 
 ROOT = Path(__file__).parent.parent
@@ -342,6 +343,68 @@ def test_area_over_its_limit_is_a_miss():
     assert over == {"corner": "all", "budget": "area_um2", "figure": AREA_LIMIT + 1, "limit": AREA_LIMIT}
     with pytest.raises(SizingError):
         area_miss(math.nan)
+
+
+# gate by block and by group of the plan
+def gate_of(groups):
+    return {"blocks": {}, "groups": dict(groups), "total": sum(groups.values())}
+
+
+def test_gates_add_up_by_block_and_by_group():
+    print("a bias stack, a tail and a pair, 4 um2 a device")
+    table = [Device("bias", "MNB1", "nfet", "IBIAS", "IBIAS", "NB1", "VSS", 1.0, 2, "4F", "mirror", stack="MNB"),
+             Device("preamp", "MAT", "nfet", "T1", "IBIAS", "VSS", "VSS", 1.0, 2, "4F", "mirror"),
+             Device("preamp", "MA1", "nfet", "P1", "VMEM", "T1", "VSS", 1.0, 2, "4F", "pair")]
+    gate = gates(table)
+    assert gate["blocks"] == pytest.approx({"bias": 4.0, "preamp": 8.0})
+    assert gate["groups"] == pytest.approx({"leak chain": 4.0, "sized for current": 4.0, "matched and logic": 4.0})
+    assert gate["total"] == pytest.approx(12.0)
+
+
+def test_gates_at_their_targets_are_no_misses():
+    groups = dict(GATE_TARGETS)
+    groups["matched and logic"] = GATE_LIMIT - GATE_TARGETS["leak chain"] - GATE_TARGETS["sized for current"]
+    print(f"groups at their targets, {sum(groups.values()):g} um2 in all")
+    assert gate_misses(gate_of(groups)) == []
+
+
+@pytest.mark.parametrize("group", list(GATE_TARGETS))
+def test_gate_just_past_its_target_is_a_miss(group):
+    groups = {name: 0.0 for name in GATE_TARGETS}
+    groups[group] = GATE_TARGETS[group] + 0.1
+    print(f"{group} at {groups[group]:g} um2")
+    found = gate_misses(gate_of(groups))
+    assert [miss["budget"] for miss in found] == [f"gate_{group.replace(' ', '_')}_um2"]
+
+
+def test_neuron_gate_just_past_its_limit_is_a_miss():
+    # the targets add up to the limit, so one group is over with the neuron
+    groups = dict(GATE_TARGETS)
+    groups["matched and logic"] = GATE_LIMIT - GATE_TARGETS["leak chain"] - GATE_TARGETS["sized for current"] + 0.1
+    print(f"{sum(groups.values()):g} um2 in all")
+    assert [miss["budget"] for miss in gate_misses(gate_of(groups))] == ["gate_matched_and_logic_um2",
+                                                                         "gate_neuron_um2"]
+
+
+def test_gate_misses_refuse_a_nan():
+    with pytest.raises(SizingError):
+        gate_misses(gate_of({"leak chain": math.nan, "sized for current": 0.0, "matched and logic": 0.0}))
+
+
+def test_copy_headroom_refuses_a_device_on_an_unknown_net():
+    print("MAT moved onto a net that the operating point does not hold")
+    neuron = Neuron(Fits.read(built("fits.json")))
+    neuron.by_name["MAT"].drain = "NOWHERE"
+    with pytest.raises(SizingError, match="MAT"):
+        neuron.copy_headroom(neuron.fits.corners[0])
+
+
+def test_built_headroom_is_printed_for_every_copy_at_every_corner():
+    budgets = sizing()["budgets"]
+    print(f"headroom of {', '.join(CURRENT_SIZED)} at {len(budgets)} corners")
+    for corner, figures in budgets.items():
+        assert set(figures["headroom_v"]) == set(CURRENT_SIZED), corner
+        assert figures["headroom_least_v"] == min(figures["headroom_v"].values())
 
 
 def test_worst_picks_the_corner_nearest_the_limit_in_either_order():

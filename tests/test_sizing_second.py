@@ -34,6 +34,12 @@ HEADROOM_TOLERANCE = 0.10
 # As the pair bench test: three sigmas of a sigma from 40 samples
 PAIR_TOLERANCE = 0.35
 
+# A sigma from 200 samples is good to 5% at one standard error, 10% at two. The hand adds the
+# threshold sigma of each step over n UT, and fails by a third, as a factor of 2 or a step left out would.
+LEAK_SAMPLES = 200
+LEAK_SEED = 11
+LEAK_TOLERANCE = 1 / 3
+
 # Within 30%. The hand charges TIMER at the recharge current up to the detector's trip point,
 # with node capacitance from gate area, drain width and 2 fF of wiring where the deck has the
 # kit's own, and adds the detector's fall and the inverters.
@@ -62,9 +68,10 @@ def kit_corners():
 
 
 def device_lines(sizing, names, diffusion=()):
-    """Deck lines of the named devices, with the row's drain and source diffusion on those in diffusion."""
-    chosen = [device for device in sizing["devices"] if device["name"] in names]
-    missing = sorted(set(names) - {device["name"] for device in chosen})
+    """Deck lines of the named devices, a stack by its name, with the row's drain and source diffusion
+    on those in diffusion."""
+    chosen = [device for device in sizing["devices"] if device["name"] in names or device.get("stack") in names]
+    missing = sorted(set(names) - {device["name"] for device in chosen} - {device.get("stack") for device in chosen})
     if missing:
         raise ValueError(f"the sizing has no device {', '.join(missing)}")
     stray = sorted(set(diffusion) - set(names))
@@ -122,6 +129,34 @@ def test_vmem_sink_matches_the_hand_figure_at_ff_hot(tmp_path, sizing, kit_corne
     print(f"net sink: deck {sink:.4f} nA, hand {hand:.4f} nA "
           f"({figures['sink_half_na']:.4f} nA sink less {figures['mirror_off_half_na']:.4f} nA mirror)")
     assert sink == pytest.approx(hand, rel=SINK_TOLERANCE)
+
+
+# leak sigma
+def test_leak_sigma_matches_a_monte_carlo_at_ss_cold(tmp_path, sizing, kit_corners):
+    corner = kit_corners["ss_cold"]
+    conditions = sizing["conditions"]
+    hand = sizing["budgets"][corner.name]["leak_sigma_pct"]
+    divider = [device["name"] for device in sizing["devices"]
+               if device["block"] == "leak" or device.get("stack") == "MNB"]
+    vmem = conditions["vth"] / 2
+
+    # every copy of the divider gets its own mismatch draw from the kit
+    copies = "\n".join(f"Xdivider{index} VMEM{index} AVDD VSS divider\nVvmem{index} VMEM{index} 0 {vmem:g}"
+                       for index in range(1, LEAK_SAMPLES + 1))
+    prints = "\n".join(f"let leak = -vvmem{index}#branch * 1e9\necho \"leak_na_{index} = $&leak\""
+                       for index in range(1, LEAK_SAMPLES + 1))
+    print(f"running {LEAK_SAMPLES} mismatch samples of the leak divider at {corner.name}, seed {LEAK_SEED}, "
+          f"VMEM at {vmem:g} V")
+    output = run_case(tmp_path, "leak_mismatch_op.sp", process=corner.process, temp=corner.temp,
+                      seed=LEAK_SEED, ibias=conditions["ibias"], avdd=conditions["avdd"],
+                      devices=device_lines(sizing, divider), copies=copies, prints=prints)
+    leaks = [printed(output, f"leak_na_{index}") for index in range(1, LEAK_SAMPLES + 1)]
+    if min(leaks) <= 0:
+        pytest.fail(f"a sample sinks no current: {min(leaks):g} nA")
+    deck = statistics.stdev(leaks) / statistics.mean(leaks) * 100
+    print(f"leak sigma: deck {deck:.2f}% from {len(leaks)} samples (mean {statistics.mean(leaks):.4f} nA), "
+          f"hand {hand:.2f}%")
+    assert deck == pytest.approx(hand, rel=LEAK_TOLERANCE)
 
 
 # membrane mirror headroom
@@ -182,7 +217,7 @@ def test_refractory_time_matches_the_hand_figure_at_tt(tmp_path, sizing, kit_cor
     corner = kit_corners["tt"]
     conditions = sizing["conditions"]
     hand = sizing["budgets"][corner.name]["refractory_ns"]
-    devices = device_lines(sizing, ["MNB", "MNP", "MPB", "MTR", "MTD", "MDN", "MDP", "MIAN", "MIAP", "MIBN",
+    devices = device_lines(sizing, ["MNB", "MNC", "MB", "MTR", "MTD", "MDN", "MDP", "MIAN", "MIAP", "MIBN",
                                     "MIBP", "MRS", "MLN", "MLP"])
 
     # give each node the wiring that the hand figure allows it

@@ -152,3 +152,37 @@ def test_row_density_takes_rails_off_tracks_except_where_kept(kept, expected):
 def test_row_density_refuses_a_missing_sizing(tmp_path):
     from benches.studies import row_density
     assert row_density.main(["--sizing", str(tmp_path / "neuron.json")]) == 2
+
+
+# leak chain study
+def test_leak_chain_ratios_are_the_squares_of_the_stack_lengths():
+    from benches.studies import leak_chain
+    chain = leak_chain.CHAINS["kept"]
+    print("ratios of the kept chain by W/L, and its gate")
+    assert leak_chain.ratios(chain) == pytest.approx([1 / 4, 1 / 16, 1 / 16])
+    assert leak_chain.gate_um2(chain) == pytest.approx(224.0)
+
+
+def test_leak_chain_factors_divide_each_step_by_its_ratio():
+    from benches.studies import leak_chain
+    chain = leak_chain.CHAINS["kept"]
+    print("a step that carries twice its ratio reads 2, the others 1")
+    steps, leak = leak_chain.factors(chain, {"kr_na": 50.0, "lk_na": 3.125, "leak_na": 0.1953125})
+    assert steps == pytest.approx([2.0, 1.0, 1.0])
+    assert leak == pytest.approx(0.1953125)
+
+
+@pytest.mark.parametrize("leaks", [[0.3, 0.45], [0.45, 0.3]])
+def test_leak_chain_spread_is_greatest_over_least_in_either_order(leaks):
+    from benches.studies import leak_chain
+    assert leak_chain.spread(leaks) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("output", ["kr_na = 25\nlk_na = 1.5\n", "kr_na = 25\nlk_na = 1.5\nleak_na = 0\n",
+                                    "kr_na = 25\nlk_na = nan\nleak_na = 0.4\n"])
+def test_leak_chain_refuses_a_missing_zero_or_garbled_current(output):
+    from benches.studies import leak_chain
+    from sanecells.sizing import SizingError
+    print("reading a run that printed a current too few, a zero or a nan")
+    with pytest.raises(SizingError):
+        leak_chain.currents(output)

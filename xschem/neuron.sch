@@ -54,8 +54,8 @@ C {neuron_output.sym} 700 460 0 0 {name=xoutput}
 C {lab_pin.sym} 80 680 0 0 {name=l_80_680 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 80 700 0 0 {name=l_80_700 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 720 0 0 {name=l_80_720 sig_type=std_logic lab=VMEM}
-C {lab_pin.sym} 80 740 0 0 {name=l_80_740 sig_type=std_logic lab=FIRE}
-C {lab_pin.sym} 80 760 0 0 {name=l_80_760 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 80 740 0 0 {name=l_80_740 sig_type=std_logic lab=CBIAS}
+C {lab_pin.sym} 80 760 0 0 {name=l_80_760 sig_type=std_logic lab=FIRE}
 C {lab_pin.sym} 80 780 0 0 {name=l_80_780 sig_type=std_logic lab=RESET}
 C {neuron_refractory.sym} 200 680 0 0 {name=xrefractory}
 C {lab_pin.sym} 580 680 0 0 {name=l_580_680 sig_type=std_logic lab=AVDD}

@@ -10,41 +10,58 @@ C {iopin.sym} -200 20 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -200 40 0 0 {name=p3 lab=IBIAS}
 C {iopin.sym} -200 60 0 0 {name=p4 lab=CBIAS}
 C {iopin.sym} -200 80 0 0 {name=p5 lab=PBIAS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MNB
-W=16
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MNB1
+W=8
 L=2
 nf=4
 mult=1
-ad=5.16
-pd=18.58
-as=7.14
-ps=27.57
+ad=2.58
+pd=10.58
+as=3.57
+ps=15.57
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l_-20_0 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 20 -30 0 1 {name=l_20_-30 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 20 30 0 1 {name=l_20_30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 30 0 1 {name=l_20_30 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 20 0 0 1 {name=l_20_0 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 0 0 0 {name=MNP
-W=16
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 0 0 0 {name=MNB2
+W=8
 L=2
 nf=4
 mult=1
-ad=5.16
-pd=18.58
-as=7.14
-ps=27.57
+ad=2.58
+pd=10.58
+as=3.57
+ps=15.57
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
 C {lab_pin.sym} 220 0 0 0 {name=l_220_0 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 260 -30 0 1 {name=l_260_-30 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 260 -30 0 1 {name=l_260_-30 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 260 30 0 1 {name=l_260_30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 260 0 0 1 {name=l_260_0 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 0 0 0 {name=MPB
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 0 0 0 {name=MNP
+W=4
+L=2
+nf=2
+mult=1
+ad=1.29
+pd=5.29
+as=2.28
+ps=10.28
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 460 0 0 0 {name=l_460_0 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 500 -30 0 1 {name=l_500_-30 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 500 30 0 1 {name=l_500_30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 500 0 0 1 {name=l_500_0 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 0 0 0 {name=MPB
 W=16
 L=2
 nf=4
@@ -57,24 +74,24 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {lab_pin.sym} 460 0 0 0 {name=l_460_0 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 500 -30 0 1 {name=l_500_-30 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 500 30 0 1 {name=l_500_30 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 500 0 0 1 {name=l_500_0 sig_type=std_logic lab=AVDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 0 0 0 {name=MNC
-W=16
+C {lab_pin.sym} 700 0 0 0 {name=l_700_0 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 740 -30 0 1 {name=l_740_-30 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 740 30 0 1 {name=l_740_30 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 740 0 0 1 {name=l_740_0 sig_type=std_logic lab=AVDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 0 0 0 {name=MNC
+W=4
 L=2
-nf=4
+nf=2
 mult=1
-ad=5.16
-pd=18.58
-as=7.14
-ps=27.57
+ad=1.29
+pd=5.29
+as=2.28
+ps=10.28
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {lab_pin.sym} 700 0 0 0 {name=l_700_0 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 740 -30 0 1 {name=l_740_-30 sig_type=std_logic lab=CBIAS}
-C {lab_pin.sym} 740 30 0 1 {name=l_740_30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 0 0 1 {name=l_740_0 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 0 0 0 {name=l_940_0 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 980 -30 0 1 {name=l_980_-30 sig_type=std_logic lab=CBIAS}
+C {lab_pin.sym} 980 30 0 1 {name=l_980_30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 0 0 1 {name=l_980_0 sig_type=std_logic lab=VSS}

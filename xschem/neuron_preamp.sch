@@ -48,14 +48,14 @@ C {lab_pin.sym} 260 -30 0 1 {name=l_260_-30 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 260 30 0 1 {name=l_260_30 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 260 0 0 1 {name=l_260_0 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 0 0 0 {name=MAT
-W=48
+W=12
 L=2
-nf=12
+nf=6
 mult=1
-ad=15.48
-pd=55.74
-as=17.46
-ps=64.73
+ad=3.87
+pd=15.87
+as=4.86
+ps=20.86
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5

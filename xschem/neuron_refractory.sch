@@ -8,8 +8,8 @@ T {Written by python3 -m sanecells.views.schematic from build/sizing/neuron.json
 C {iopin.sym} -200 0 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -200 20 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -200 40 0 0 {name=p3 lab=VMEM}
-C {iopin.sym} -200 60 0 0 {name=p4 lab=FIRE}
-C {iopin.sym} -200 80 0 0 {name=p5 lab=PBIAS}
+C {iopin.sym} -200 60 0 0 {name=p4 lab=CBIAS}
+C {iopin.sym} -200 80 0 0 {name=p5 lab=FIRE}
 C {iopin.sym} -200 100 0 0 {name=p6 lab=RESET}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MTD
 W=1
@@ -29,19 +29,19 @@ C {lab_pin.sym} 20 -30 0 1 {name=l_20_-30 sig_type=std_logic lab=TIMER}
 C {lab_pin.sym} 20 30 0 1 {name=l_20_30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l_20_0 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 0 0 0 {name=MTR
-W=32
-L=2
-nf=8
+W=2
+L=6
+nf=4
 mult=1
-ad=10.32
-pd=37.16
-as=12.3
-ps=46.15
+ad=0.645
+pd=4.58
+as=0.8925
+ps=6.57
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {lab_pin.sym} 220 0 0 0 {name=l_220_0 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 220 0 0 0 {name=l_220_0 sig_type=std_logic lab=CBIAS}
 C {lab_pin.sym} 260 -30 0 1 {name=l_260_-30 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 260 30 0 1 {name=l_260_30 sig_type=std_logic lab=TIMER}
 C {lab_pin.sym} 260 0 0 1 {name=l_260_0 sig_type=std_logic lab=AVDD}
@@ -63,19 +63,19 @@ C {lab_pin.sym} 500 -30 0 1 {name=l_500_-30 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 500 30 0 1 {name=l_500_30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 500 0 0 1 {name=l_500_0 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 0 0 0 {name=MDP
-W=24
-L=2
-nf=6
+W=1
+L=6
+nf=2
 mult=1
-ad=7.74
-pd=27.87
-as=9.72
-ps=36.86
+ad=0.3225
+pd=2.29
+as=0.57
+ps=4.28
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {lab_pin.sym} 700 0 0 0 {name=l_700_0 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 700 0 0 0 {name=l_700_0 sig_type=std_logic lab=CBIAS}
 C {lab_pin.sym} 740 -30 0 1 {name=l_740_-30 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 740 30 0 1 {name=l_740_30 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 740 0 0 1 {name=l_740_0 sig_type=std_logic lab=AVDD}

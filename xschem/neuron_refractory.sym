@@ -21,11 +21,11 @@ L 7 -120 40 -100 40 {}
 B 5 -122.5 37.5 -117.5 42.5 {name=VMEM dir=inout}
 T {VMEM} -95 34 0 0 0.2 0.2 {}
 L 7 -120 60 -100 60 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=FIRE dir=inout}
-T {FIRE} -95 54 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=CBIAS dir=inout}
+T {CBIAS} -95 54 0 0 0.2 0.2 {}
 L 7 -120 80 -100 80 {}
-B 5 -122.5 77.5 -117.5 82.5 {name=PBIAS dir=inout}
-T {PBIAS} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=FIRE dir=inout}
+T {FIRE} -95 74 0 0 0.2 0.2 {}
 L 7 -120 100 -100 100 {}
 B 5 -122.5 97.5 -117.5 102.5 {name=RESET dir=inout}
 T {RESET} -95 94 0 0 0.2 0.2 {}

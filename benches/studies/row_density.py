@@ -41,6 +41,43 @@ FIRST_REGIONS = [
     ]),
 ]
 
+# Rows of the denser layout that the study measured, on the same devices
+DENSE_REGIONS = [
+    ("analog well", "AVDD", [
+        ("leak_pfet", [("shared", "MKR", "MKP")], ["KR"], ["LK"], {}),
+        ("mirror", [("plain", "MC1"), ("plain", "MC2"), ("centroid", "M1", "M2"), ("plain", "MB"),
+                    ("plain", "MPB")],
+         ["VMEM", "CBIAS", "IN", "PBIAS"], ["SIN", "SOUT"], {}),
+        ("loads", [("plain", "MO"), ("centroid", "MBM1", "MBM2"),
+                   ("join", ("centroid", "MAD1", "MAD2"), ("centroid", "MAS1", "MAS2"))],
+         ["O1", "P1", "PBIAS"], ["O2", "P2", "FIRE", "AVDD"], {}),
+    ]),
+    ("substrate", "VSS", [
+        ("pairs", [("centroid", "MB1", "MB2"), ("centroid", "MA1", "MA2"), ("plain", "MKD")],
+         ["O1", "P1", "T1", "LK", "VMEM"], ["O2", "P2", "T2", "VTH"], {}),
+        ("tails", [("shared", "MAT", "MBT")], ["T1", "IBIAS"], ["T2"], {}),
+        ("bias", [("shared", "MOL", "MNB", "MNP", "MNC", "MNK")],
+         ["IBIAS", "PBIAS", "CBIAS"], ["FIRE", "KR"], {}),
+        ("leak_stack", [("join", ("plain", "MKS1"), ("plain", "MKS2")),
+                        ("join", ("plain", "MKS3"), ("plain", "MKS4")),
+                        ("join", ("plain", "MKS5"), ("plain", "MKS6")),
+                        ("plain", "MKS7")],
+         ["LK", "VMEM"], [], {"top": ["L1", "L3", "L5"], "bottom": ["L2", "L4", "L6"]}),
+        ("logic", [("plain", "MTD"), ("shared", "MDN", "MIAN", "MIBN", "MLN", "MSN"), ("plain", "MRS")],
+         ["FIRE", "VMEM", "RESETB", "SPIKE", "VSS"], ["TIMER", "DET", "DETB", "RESET"], {}),
+    ]),
+    ("timer well", "AVDD", [
+        ("timer", [("shared", "MTR", "MDP"), ("shared", "MIAP", "MIBP", "MLP")],
+         ["TIMER", "DET", "DETB", "RESET", "RESETB"], ["PBIAS", "AVDD"], {}),
+    ]),
+    ("spike well", "DVDD", [
+        ("spike", [("plain", "MSP")], ["RESETB", "SPIKE"], [], {}),
+    ]),
+]
+
+# The devices before the re-sizing, on which each change was measured
+SIZING = Path(__file__).with_name("row_density_sizing.json")
+
 FIRST_DENSITY = Density(shared_dummies=False, narrow_dummies=False, near_bars=False,
                         channel_clearance=CHANNEL_CLEARANCE, ring_clearance=RING_FROM_CONTENT)
 
@@ -93,8 +130,8 @@ def measure(devices, regions, density):
 def steps():
     """Each change as (name, layout alone, layout with the changes before it), layouts as (regions, density)."""
     dense = neuron.DENSITY
-    joined = unlaned(railed(neuron.REGIONS, kept_rails(neuron.REGIONS)))
-    joined_tracked = tracked(neuron.REGIONS)
+    joined = unlaned(railed(DENSE_REGIONS, kept_rails(DENSE_REGIONS)))
+    joined_tracked = tracked(DENSE_REGIONS)
     clear = replace(FIRST_DENSITY, channel_clearance=dense.channel_clearance, ring_clearance=dense.ring_clearance)
     shared = replace(FIRST_DENSITY, shared_dummies=True)
     narrow = replace(shared, narrow_dummies=True)
@@ -106,11 +143,11 @@ def steps():
         ("bars near a diffusion whose gates they cross no end cap of",
          (FIRST_REGIONS, replace(FIRST_DENSITY, near_bars=True)), (FIRST_REGIONS, near)),
         ("copies and series devices on one diffusion", (joined_tracked, FIRST_DENSITY), (joined_tracked, near)),
-        ("rails taken from the ring", (railed(FIRST_REGIONS, kept_rails(neuron.REGIONS)), FIRST_DENSITY),
+        ("rails taken from the ring", (railed(FIRST_REGIONS, kept_rails(DENSE_REGIONS)), FIRST_DENSITY),
          (joined, near)),
-        ("local nets on met1 lanes, on the joined rows", (with_rails(neuron.REGIONS), FIRST_DENSITY),
-         (neuron.REGIONS, near)),
-        ("tracks and ring nearer the row", (FIRST_REGIONS, clear), (neuron.REGIONS, dense)),
+        ("local nets on met1 lanes, on the joined rows", (with_rails(DENSE_REGIONS), FIRST_DENSITY),
+         (DENSE_REGIONS, near)),
+        ("tracks and ring nearer the row", (FIRST_REGIONS, clear), (DENSE_REGIONS, dense)),
     ]
 
 
@@ -118,10 +155,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches.studies.row_density",
                                      description="Print the gate share of the neuron's rows for each "
                                                  "change of the row drawer, alone and in turn.")
-    parser.add_argument("--sizing", default="build/sizing/neuron.json", help="neuron.json of make sizing")
+    parser.add_argument("--sizing", default=str(SIZING), help="devices of the sizing that the drawer was measured on")
     args = parser.parse_args(argv)
     if not Path(args.sizing).exists():
-        print(f"row_density: {args.sizing} is missing; run make sizing", file=sys.stderr)
+        print(f"row_density: {args.sizing} is missing", file=sys.stderr)
         return 2
     devices, _ = neuron.load(args.sizing)
 

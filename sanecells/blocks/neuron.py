@@ -24,7 +24,9 @@ from sanecells.rules import RULES
 # femtofarad of wiring. A rail without a track in a row is taken from the row's ring.
 REGIONS = [
     ("analog well", "AVDD", [
-        ("leak_pfet", [("shared", "MKR", "MKP")], ["KR"], ["LK"], {}),
+        ("leak_pfet", [("plain", "MKR"), ("join", ("plain", "MKP1"), ("plain", "MKP2")),
+                       ("join", ("plain", "MKP3"), ("plain", "MKP4"))],
+         ["KR"], ["LK"], {"top": ["KP1", "KP3"], "bottom": ["KP2"]}),
         ("mirror", [("plain", "MC1"), ("plain", "MC2"), ("centroid", "M1", "M2"), ("plain", "MB"),
                     ("plain", "MPB")],
          ["VMEM", "CBIAS", "IN", "PBIAS"], ["SIN", "SOUT"], {}),
@@ -33,22 +35,20 @@ REGIONS = [
          ["O1", "P1", "PBIAS"], ["O2", "P2", "FIRE", "AVDD"], {}),
     ]),
     ("substrate", "VSS", [
-        ("pairs", [("centroid", "MB1", "MB2"), ("centroid", "MA1", "MA2"), ("plain", "MKD")],
-         ["O1", "P1", "T1", "LK", "VMEM"], ["O2", "P2", "T2", "VTH"], {}),
-        ("tails", [("shared", "MAT", "MBT")], ["T1", "IBIAS"], ["T2"], {}),
-        ("bias", [("shared", "MOL", "MNB", "MNP", "MNC", "MNK")],
-         ["IBIAS", "PBIAS", "CBIAS"], ["FIRE", "KR"], {}),
-        ("leak_stack", [("join", ("plain", "MKS1"), ("plain", "MKS2")),
-                        ("join", ("plain", "MKS3"), ("plain", "MKS4")),
-                        ("join", ("plain", "MKS5"), ("plain", "MKS6")),
-                        ("plain", "MKS7")],
-         ["LK", "VMEM"], [], {"top": ["L1", "L3", "L5"], "bottom": ["L2", "L4", "L6"]}),
+        ("pairs", [("centroid", "MB1", "MB2"), ("centroid", "MA1", "MA2")],
+         ["O1", "P1", "T1", "VMEM"], ["O2", "P2", "T2", "VTH"], {}),
+        ("tails", [("shared", "MAT", "MBT", "MOL")], ["T1", "IBIAS"], ["T2", "FIRE"], {}),
+        ("bias", [("join", ("plain", "MNB1"), ("plain", "MNB2")), ("shared", "MNP", "MNC", "MKD")],
+         ["IBIAS", "PBIAS", "CBIAS"], ["LK"], {"top": ["NB1"]}),
+        ("leak_stack", [("join", ("plain", "MKS1"), ("plain", "MKS2")), ("join", ("plain", "MKS3"), ("plain", "MKS4")),
+                        ("join", ("plain", "MNK1"), ("plain", "MNK2")), ("join", ("plain", "MNK3"), ("plain", "MNK4"))],
+         ["LK", "VMEM", "IBIAS", "KR"], [], {"top": ["L1", "L3", "KN1", "KN3"], "bottom": ["L2", "KN2"]}),
         ("logic", [("plain", "MTD"), ("shared", "MDN", "MIAN", "MIBN", "MLN", "MSN"), ("plain", "MRS")],
          ["FIRE", "VMEM", "RESETB", "SPIKE", "VSS"], ["TIMER", "DET", "DETB", "RESET"], {}),
     ]),
     ("timer well", "AVDD", [
-        ("timer", [("shared", "MTR", "MDP"), ("shared", "MIAP", "MIBP", "MLP")],
-         ["TIMER", "DET", "DETB", "RESET", "RESETB"], ["PBIAS", "AVDD"], {}),
+        ("timer", [("plain", "MTR"), ("plain", "MDP"), ("shared", "MIAP", "MIBP", "MLP")],
+         ["TIMER", "DET", "DETB", "RESET", "RESETB"], ["CBIAS", "AVDD"], {}),
     ]),
     ("spike well", "DVDD", [
         ("spike", [("plain", "MSP")], ["RESETB", "SPIKE"], [], {}),

@@ -8,7 +8,8 @@ from sanecells.kit import KitError
 from sanecells.sizing import SizingError
 from sanecells.sizing.fits import Fits
 from sanecells.sizing import leak
-from sanecells.sizing.neuron import AREA_LIMIT, AVDD, IBIAS, LIMITS, Neuron, record, result, spice_lines, write
+from sanecells.sizing.neuron import (AREA_LIMIT, AVDD, AVDD_LOW, CURRENT_SIZED, GATE_LIMIT, GATE_TARGETS, IBIAS,
+                                     LIMITS, Neuron, record, result, spice_lines, write)
 
 # Budgets printed at each corner, with their unit and format
 PRINTED = [
@@ -39,6 +40,7 @@ PRINTED = [
     ("fire_low_v", "FIRE low", "V", "{:.4f}"),
     ("shifter_on_off", "DVDD inverter on over off current", "", "{:.3g}"),
     ("spike_edge_ns", "SPIKE edge into 20 fF", "ns", "{:.2f}"),
+    ("headroom_least_v", "least headroom, copies sized for current", "V", "{:.3f}"),
 ]
 
 
@@ -92,6 +94,34 @@ def budget_table(data):
     return lines
 
 
+def headroom_table(data):
+    corners = data["corners"]
+    lines = [f"Headroom of the copies sized for current at AVDD = {AVDD_LOW:g} V: VDS less the saturation "
+             "voltage (V)",
+             f"  {'device':8}" + "".join(f"{corner:>10}" for corner in corners) + "  limit"]
+    for name in CURRENT_SIZED:
+        cells = []
+        for corner in corners:
+            figure = data["budgets"][corner]["headroom_v"][name]
+            cells.append(f"{figure:>10.3f}" if figure >= 0 else f"{f'{figure:.3f}!':>10}")
+        lines.append(f"  {name:8}" + "".join(cells) + f"  {limit_text('headroom_least_v')}")
+    return lines
+
+
+def gate_table(data):
+    gate = data["gate"]
+    lines = ["Gate area (um2)", f"  {'block':34}{'gate':>9}"]
+    for block, area in gate["blocks"].items():
+        lines.append(f"  {block:34}{area:>9.1f}")
+    lines.append(f"  {'group of the plan':34}{'gate':>9}{'target':>9}")
+    for group, target in GATE_TARGETS.items():
+        area = gate["groups"][group]
+        lines.append(f"  {group:34}{area:>9.1f}{target:>9g}  {'MISS' if area > target else 'met'}")
+    total = gate["total"]
+    lines.append(f"  {'neuron':34}{total:>9.1f}{GATE_LIMIT:>9g}  {'MISS' if total > GATE_LIMIT else 'met'}")
+    return lines
+
+
 def area_table(data):
     area = data["area"]
     lines = ["Area from the layout's rows and placement, routing left out (um2)",
@@ -115,14 +145,15 @@ def main(argv=None):
     try:
         fits = Fits.read(folder / "fits.json")
         divider = [record(device) for device in Neuron(fits).devices
-                   if device.block == "leak" or device.name == "MNB"]
+                   if device.block == "leak" or device.stack == "MNB"]
         curves = leak.points(spice_lines(divider), fits.corners, folder / "leak", IBIAS, AVDD)
         data = result(Neuron(fits, leak_curves=curves))
     except (SizingError, KitError) as error:
         print(f"sizing failed: {error}", file=sys.stderr)
         return 2
     write(data, folder / "neuron.json")
-    print("\n".join(device_table(data) + [""] + budget_table(data) + [""] + area_table(data)))
+    print("\n".join(device_table(data) + [""] + budget_table(data) + [""] + headroom_table(data) + [""]
+                    + gate_table(data) + [""] + area_table(data)))
     print("")
     for miss in data["misses"]:
         print(f"MISS {miss['budget']} = {miss['figure']:.4g} at {miss['corner']}, limit {miss['limit']}")

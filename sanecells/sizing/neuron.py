@@ -63,8 +63,19 @@ LIMITS = {
     "fire_high_drop_v": ("max", 0.2, "V"),
     "fire_low_v": ("max", 0.2, "V"),
     "shifter_on_off": ("min", 1000.0, ""),
+    "headroom_least_v": ("min", 0.0, "V"),
 }
 AREA_LIMIT = 3000.0
+
+# Gate targets of the plan, in um2: each group, and the whole neuron
+GATE_TARGETS = {"leak chain": 230.0, "sized for current": 170.0, "matched and logic": 225.0}
+GATE_LIMIT = 625.0
+
+# Diode and copy of each step of the leak chain, a stack named by its top device
+LEAK_STEPS = (("MNB1", "MNK1"), ("MKR", "MKP1"), ("MKD", "MKS1"))
+
+# Copies whose mismatch sets no figure, sized for their current and headroom
+CURRENT_SIZED = ("MAT", "MBT", "MOL", "MNP", "MNC", "MPB", "MTR", "MDP")
 
 
 @dataclass
@@ -82,6 +93,7 @@ class Device:
     role: str
     current: float = 0.0
     series: int = 1
+    stack: str = ""
 
     @property
     def model(self):
@@ -115,27 +127,29 @@ class Capacitor:
 
 @dataclass
 class Design:
-    """Sizes of the neuron, per finger in um."""
+    """Sizes of the neuron, per finger in um. A series count makes a stack of that many devices."""
 
-    nbias_width: float = 4.0
-    nbias_fingers: int = 4
+    bias_width: float = 2.0
+    bias_fingers: int = 4
+    bias_series: int = 2
+    pbias_copy_fingers: int = 2
     pbias_width: float = 4.0
     pbias_fingers: int = 4
-    cascode_bias_fingers: int = 4
+    cascode_bias_fingers: int = 2
     mirror_width: float = 4.0
     mirror_fingers: int = 2
     mirror_cascode_width: float = 4.0
     mirror_cascode_fingers: int = 4
     mirror_bias_width: float = 0.5
     mirror_bias_fingers: int = 2
-    leak_copy_width: float = 4.0
-    leak_copy_fingers: int = 2
+    leak_copy_series: int = 4
     leak_pfet_width: float = 4.0
-    leak_pfet_units: int = 4
-    leak_nfet_width: float = 4.0
-    leak_nfet_units: int = 6
-    leak_series: int = 7
-    tail_fingers: int = 12
+    leak_pfet_fingers: int = 2
+    leak_pfet_copy_width: float = 1.0
+    leak_pfet_series: int = 4
+    leak_diode_fingers: int = 8
+    leak_series: int = 4
+    tail_fingers: int = 6
     preamp_pair_width: float = 4.0
     preamp_pair_fingers: int = 4
     preamp_load_width: float = 3.0
@@ -147,43 +161,71 @@ class Design:
     stage_load_width: float = 3.0
     stage_load_fingers: int = 2
     output_width: float = 1.0
-    recharge_width: float = 4.0
-    recharge_fingers: int = 8
-    detector_width: float = 4.0
-    detector_fingers: int = 6
+    recharge_width: float = 0.5
+    recharge_fingers: int = 4
+    detector_width: float = 0.5
+    detector_fingers: int = 2
     switch_width: float = 0.5
     digital_pfet_width: float = 1.0
     membrane_unit: float = 9.0
     timer_unit: float = 3.01
 
 
+def stack(block, name, kind, drain, gate, source, body, width, fingers, length_f, role, current, series, inner):
+    """A stack of equal devices with one gate, named name1 to nameN from the drain, inner nets inner1 on."""
+    devices = []
+    for index in range(series):
+        top = drain if index == 0 else f"{inner}{index}"
+        bottom = source if index == series - 1 else f"{inner}{index + 1}"
+        devices.append(Device(block, f"{name}{index + 1}", kind, top, gate, bottom, body, width, fingers, length_f,
+                              role, current, series, name))
+    return devices
+
+
 def devices(design):
     """Every device of the neuron with its nets, size, role and nominal current."""
     d = design
-    nw, nnf = d.nbias_width, d.nbias_fingers
-    pw, pnf = d.pbias_width, d.pbias_fingers
+    lengths = {kind: role_lengths(kind) for kind in ("nfet", "pfet")}
 
-    def ncopy(fingers, width=nw):
-        return IBIAS * width * fingers / (nw * nnf)
+    def squares(kind, width, fingers, length_f, series=1):
+        return width * fingers / (lengths[kind][length_f] * series)
 
-    def pcopy(fingers, width=pw):
-        return IBIAS * width * fingers / (pw * pnf)
+    # NMOS copies run at the density of the bias stack, PMOS copies at that of their diode
+    reference = squares("nfet", d.bias_width, d.bias_fingers, "4F", d.bias_series)
 
-    # leak: an NMOS copy into a 12F PMOS diode of units, one unit out, then 4F NMOS units in parallel and in series
-    leak_copy = ncopy(d.leak_copy_fingers, d.leak_copy_width)
-    leak_first = leak_copy / d.leak_pfet_units
-    leak = leak_first / (d.leak_nfet_units * d.leak_series)
-    cascode = ncopy(d.cascode_bias_fingers)
-    tail = ncopy(d.tail_fingers)
-    source_current = pcopy(d.preamp_source_fingers, d.preamp_source_width)
+    def ncopy(width, fingers, series=1):
+        return IBIAS * squares("nfet", width, fingers, "4F", series) / reference
+
+    pbias = ncopy(d.bias_width, d.pbias_copy_fingers)
+    cascode = ncopy(d.bias_width, d.cascode_bias_fingers)
+    tail = ncopy(d.bias_width, d.tail_fingers)
+
+    def pcopy(width, fingers):
+        return pbias * width * fingers / (d.pbias_width * d.pbias_fingers)
+
+    def ccopy(width, fingers):
+        return cascode * width * fingers / (d.mirror_bias_width * d.mirror_bias_fingers)
+
+    source_current = pcopy(d.preamp_source_width, d.preamp_source_fingers)
     load_current = tail / 2 - source_current
-    detector = pcopy(d.detector_fingers, d.detector_width)
+    detector = ccopy(d.detector_width, d.detector_fingers)
+
+    # leak: an NMOS stack copy into a 12F PMOS diode, a narrower PMOS stack into a 4F NMOS diode,
+    # and an NMOS stack on VMEM, each step with equal diode and copy areas
+    leak_copy = ncopy(d.bias_width, 2, d.leak_copy_series)
+    leak_first = leak_copy * (squares("pfet", d.leak_pfet_copy_width, 2, "12F", d.leak_pfet_series)
+                              / squares("pfet", d.leak_pfet_width, d.leak_pfet_fingers, "12F"))
+    leak = leak_first * (squares("nfet", d.bias_width, 2, "4F", d.leak_series)
+                         / squares("nfet", d.bias_width, d.leak_diode_fingers, "4F"))
+    bw = d.bias_width
     table = [
-        # bias: IBIAS into an NMOS diode, NMOS copies, and one PMOS diode of 100 nA
-        Device("bias", "MNB", "nfet", "IBIAS", "IBIAS", "VSS", "VSS", nw, nnf, "4F", "mirror", IBIAS),
-        Device("bias", "MNP", "nfet", "PBIAS", "IBIAS", "VSS", "VSS", nw, nnf, "4F", "mirror", IBIAS),
-        Device("bias", "MPB", "pfet", "PBIAS", "PBIAS", "AVDD", "AVDD", pw, pnf, "4F", "mirror", IBIAS),
-        Device("bias", "MNC", "nfet", "CBIAS", "IBIAS", "VSS", "VSS", nw, d.cascode_bias_fingers, "4F", "mirror",
+        # bias: IBIAS into a stack of two NMOS, NMOS copies at its density, and one PMOS diode
+        *stack("bias", "MNB", "nfet", "IBIAS", "IBIAS", "VSS", "VSS", bw, d.bias_fingers, "4F", "mirror", IBIAS,
+               d.bias_series, "NB"),
+        Device("bias", "MNP", "nfet", "PBIAS", "IBIAS", "VSS", "VSS", bw, d.pbias_copy_fingers, "4F", "mirror", pbias),
+        Device("bias", "MPB", "pfet", "PBIAS", "PBIAS", "AVDD", "AVDD", d.pbias_width, d.pbias_fingers, "4F",
+               "mirror", pbias),
+        Device("bias", "MNC", "nfet", "CBIAS", "IBIAS", "VSS", "VSS", bw, d.cascode_bias_fingers, "4F", "mirror",
                cascode),
 
         # membrane mirror: wide-swing cascode from IN to VMEM
@@ -203,7 +245,7 @@ def devices(design):
                "1.25F", "pair", tail / 2),
         Device("preamp", "MA2", "nfet", "P2", "VTH", "T1", "VSS", d.preamp_pair_width, d.preamp_pair_fingers,
                "1.25F", "pair", tail / 2),
-        Device("preamp", "MAT", "nfet", "T1", "IBIAS", "VSS", "VSS", nw, d.tail_fingers, "4F", "mirror", tail),
+        Device("preamp", "MAT", "nfet", "T1", "IBIAS", "VSS", "VSS", bw, d.tail_fingers, "4F", "mirror", tail),
         Device("preamp", "MAD1", "pfet", "P1", "P1", "AVDD", "AVDD", d.preamp_load_width, d.preamp_load_fingers,
                "4F", "mirror", load_current),
         Device("preamp", "MAD2", "pfet", "P2", "P2", "AVDD", "AVDD", d.preamp_load_width, d.preamp_load_fingers,
@@ -218,7 +260,7 @@ def devices(design):
                "1.25F", "pair", tail / 2),
         Device("stage", "MB2", "nfet", "O2", "P2", "T2", "VSS", d.stage_pair_width, d.stage_pair_fingers,
                "1.25F", "pair", tail / 2),
-        Device("stage", "MBT", "nfet", "T2", "IBIAS", "VSS", "VSS", nw, d.tail_fingers, "4F", "mirror", tail),
+        Device("stage", "MBT", "nfet", "T2", "IBIAS", "VSS", "VSS", bw, d.tail_fingers, "4F", "mirror", tail),
         Device("stage", "MBM1", "pfet", "O1", "O1", "AVDD", "AVDD", d.stage_load_width, d.stage_load_fingers,
                "4F", "mirror", tail / 2),
         Device("stage", "MBM2", "pfet", "O2", "O1", "AVDD", "AVDD", d.stage_load_width, d.stage_load_fingers,
@@ -226,16 +268,16 @@ def devices(design):
 
         # output stage: PMOS common source into an NMOS load of the tail current
         Device("output", "MO", "pfet", "FIRE", "O2", "AVDD", "AVDD", d.output_width, 2, "1F", "digital", tail),
-        Device("output", "MOL", "nfet", "FIRE", "IBIAS", "VSS", "VSS", nw, d.tail_fingers, "4F", "mirror", tail),
+        Device("output", "MOL", "nfet", "FIRE", "IBIAS", "VSS", "VSS", bw, d.tail_fingers, "4F", "mirror", tail),
 
-        # refractory timer, detector and reset
+        # refractory timer and detector, their sources copying the cascode bias diode, and reset
         Device("refractory", "MTD", "nfet", "TIMER", "FIRE", "VSS", "VSS", d.switch_width, 2, "1F", "switch"),
-        Device("refractory", "MTR", "pfet", "TIMER", "PBIAS", "AVDD", "AVDD", d.recharge_width, d.recharge_fingers,
-               "4F", "mirror", pcopy(d.recharge_fingers, d.recharge_width)),
+        Device("refractory", "MTR", "pfet", "TIMER", "CBIAS", "AVDD", "AVDD", d.recharge_width, d.recharge_fingers,
+               "12F", "bias", ccopy(d.recharge_width, d.recharge_fingers)),
         Device("refractory", "MDN", "nfet", "DET", "TIMER", "VSS", "VSS", d.switch_width, 2, "1F", "digital",
                detector),
-        Device("refractory", "MDP", "pfet", "DET", "PBIAS", "AVDD", "AVDD", d.detector_width, d.detector_fingers,
-               "4F", "mirror", detector),
+        Device("refractory", "MDP", "pfet", "DET", "CBIAS", "AVDD", "AVDD", d.detector_width, d.detector_fingers,
+               "12F", "bias", detector),
         Device("refractory", "MIAN", "nfet", "DETB", "DET", "VSS", "VSS", d.switch_width, 2, "1F", "digital"),
         Device("refractory", "MIAP", "pfet", "DETB", "DET", "AVDD", "AVDD", d.digital_pfet_width, 2, "1F",
                "digital"),
@@ -253,21 +295,17 @@ def devices(design):
                "digital"),
     ]
 
-    # leak: 50 nA into a 12F PMOS diode of units, one unit out into a 4F NMOS diode of units, and a
-    # stack of the same units on VMEM
+    # leak chain after the bias stack, three steps of equal diode and copy areas
     table += [
-        Device("leak", "MNK", "nfet", "KR", "IBIAS", "VSS", "VSS", d.leak_copy_width, d.leak_copy_fingers, "4F",
-               "mirror", leak_copy),
-        Device("leak", "MKR", "pfet", "KR", "KR", "AVDD", "AVDD", d.leak_pfet_width, 2 * d.leak_pfet_units, "12F",
+        *stack("leak", "MNK", "nfet", "KR", "IBIAS", "VSS", "VSS", bw, 2, "4F", "mirror", leak_copy,
+               d.leak_copy_series, "KN"),
+        Device("leak", "MKR", "pfet", "KR", "KR", "AVDD", "AVDD", d.leak_pfet_width, d.leak_pfet_fingers, "12F",
                "bias", leak_copy),
-        Device("leak", "MKP", "pfet", "LK", "KR", "AVDD", "AVDD", d.leak_pfet_width, 2, "12F", "bias", leak_first),
-        Device("leak", "MKD", "nfet", "LK", "LK", "VSS", "VSS", d.leak_nfet_width, 2 * d.leak_nfet_units, "4F",
-               "mirror", leak_first)]
-    for index in range(d.leak_series):
-        drain = "VMEM" if index == 0 else f"L{index}"
-        source = "VSS" if index == d.leak_series - 1 else f"L{index + 1}"
-        table.append(Device("leak", f"MKS{index + 1}", "nfet", drain, "LK", source, "VSS", d.leak_nfet_width, 2,
-                            "4F", "mirror", leak, d.leak_series))
+        *stack("leak", "MKP", "pfet", "LK", "KR", "AVDD", "AVDD", d.leak_pfet_copy_width, 2, "12F", "bias",
+               leak_first, d.leak_pfet_series, "KP"),
+        Device("leak", "MKD", "nfet", "LK", "LK", "VSS", "VSS", bw, d.leak_diode_fingers, "4F", "mirror", leak_first),
+        *stack("leak", "MKS", "nfet", "VMEM", "LK", "VSS", "VSS", bw, 2, "4F", "mirror", leak, d.leak_series, "L"),
+    ]
     return table
 
 
@@ -376,16 +414,16 @@ class Neuron:
 
     # leak and the zero-input sink
     def leak(self, corner):
-        d = self.by_name
-        nominal = d["MKS1"].current
-        slope_p = self.fit("MKR", corner).slope * corner.thermal_voltage
-        slope_n = self.fit("MKD", corner).slope * corner.thermal_voltage
-        slope_bias = self.fit("MNB", corner).slope * corner.thermal_voltage
-        copy = math.hypot(self.sigma_vt("MNB"), self.sigma_vt("MNK")) / slope_bias
-        first = math.hypot(self.sigma_vt("MKR"), self.sigma_vt("MKP")) / slope_p
-        second = math.hypot(self.sigma_vt("MKD"), self.sigma_vt("MKS1")) / slope_n
-        sigma = math.sqrt(copy ** 2 + first ** 2 + second ** 2)
-        return nominal, sigma
+        """Leak by the ratios of W/L, and its relative sigma.
+
+        Each step copies a diode's current, so its sigma is the threshold sigma of the diode and
+        of the copy, each times gm/I at its own current. The three steps add in quadrature.
+        """
+        nominal = self.by_name["MKS1"].current
+        steps = [math.hypot(*(self.sigma_vt(name) * self.gm(name, corner) / self.by_name[name].current
+                              for name in pair))
+                 for pair in LEAK_STEPS]
+        return nominal, math.sqrt(sum(step ** 2 for step in steps))
 
     def leak_curve(self, corner):
         """VMEM levels and the divider's sink at each, from its kit operating points."""
@@ -524,12 +562,12 @@ class Neuron:
     # refractory, reset and dead time
     def refractory(self, corner, avdd=AVDD):
         """Timer and reset delays. The refractory time runs from FIRE falling to RESET falling."""
-        detector = self.copied("MPB", "MDP", corner, avdd / 2)
+        detector = self.copied("MB", "MDP", corner, avdd / 2)
         timer_ff = self.capacitors[1].capacitance_ff() + self.node_ff(corner, ["MDN"], ["MTD", "MTR"])
         detector_ff = self.node_ff(corner, ["MIAN", "MIAP"], ["MDN", "MDP"])
         sensor = self.fit("MDN", corner)
         trip = sensor.vgs(self.squares("MDN"), detector, vds=avdd / 2)
-        recharge_current = self.copied("MPB", "MTR", corner, avdd - trip / 2)
+        recharge_current = self.copied("MB", "MTR", corner, avdd - trip / 2)
         recharge = timer_ff * 1e-15 * trip / recharge_current
         detector_delay = detector_ff * 1e-15 * avdd / 2 / detector
         falling = detector_fall(detector_ff * 1e-15 * avdd / 2, detector, recharge_current / (timer_ff * 1e-15),
@@ -574,7 +612,7 @@ class Neuron:
 
     # supply current
     def quiescent(self, corner, avdd=AVDD):
-        static = sum(self.by_name[name].current for name in ("MNB", "MNP", "MNC", "MAT", "MBT", "MDP", "MNK", "MKP"))
+        static = sum(self.by_name[name].current for name in ("MNB1", "MNP", "MNC", "MAT", "MBT", "MDP", "MNK1", "MKP1"))
         leakage = (self.off("MO", corner, avdd) + self.off("MTD", corner, avdd) + self.off("MIAN", corner, avdd)
                    + self.off("MIBP", corner, avdd) + self.off("MLN", corner, avdd) + self.off("MSP", corner, DVDD)
                    + self.off("MTR", corner, 0.0))
@@ -613,7 +651,21 @@ class Neuron:
         figures["rate_dead_ns"] = [float(time) * 1e9 for time in dead]
         figures["membrane_ff"] = self.membrane_ff(corner)
         figures["rates_hz"] = [float(rate) for rate in rates]
+        room = self.copy_headroom(corner)
+        figures["headroom_v"] = room
+        figures["headroom_least_v"] = min(room.values())
         return figures
+
+    def copy_headroom(self, corner, avdd=AVDD_LOW):
+        """Drain-source voltage less the saturation voltage of each copy sized for current, at low AVDD."""
+        voltages = operating_point(self, corner, avdd)
+        room = {}
+        for name in CURRENT_SIZED:
+            figure = headroom(self, self.by_name[name], voltages, corner)
+            if figure is None:
+                raise SizingError(f"no operating point for both ends of {name}")
+            room[name] = figure
+        return room
 
     def area(self):
         return estimate(self.devices, self.capacitors)
@@ -670,6 +722,37 @@ def detector_fall(charge, bias, slope, swing):
     return (low + high) / 2 * swing / slope
 
 
+def gate_group(device):
+    if device.block == "leak" or device.stack == "MNB":
+        return "leak chain"
+    if device.name in CURRENT_SIZED:
+        return "sized for current"
+    return "matched and logic"
+
+
+def gates(devices):
+    """Gate area in um2 by block, by group of the plan, and in all."""
+    blocks, groups = {}, {name: 0.0 for name in GATE_TARGETS}
+    for device in devices:
+        area = device.area()
+        blocks[device.block] = blocks.get(device.block, 0.0) + area
+        groups[gate_group(device)] += area
+    return {"blocks": blocks, "groups": groups, "total": sum(blocks.values())}
+
+
+def gate_misses(gate):
+    """Each group over its target, and the neuron over its limit, as misses."""
+    found = []
+    for name, target in [*GATE_TARGETS.items(), ("neuron", GATE_LIMIT)]:
+        figure = gate["total"] if name == "neuron" else gate["groups"][name]
+        if not math.isfinite(figure):
+            raise SizingError(f"gate of {name} is {figure}")
+        if figure > target:
+            found.append({"corner": "all", "budget": f"gate_{name.replace(' ', '_')}_um2", "figure": figure,
+                          "limit": target})
+    return found
+
+
 def area_miss(total):
     """The area as a miss when it is over the specification's cell area."""
     if not math.isfinite(total):
@@ -696,6 +779,7 @@ def result(neuron):
     budgets = {corner.name: neuron.budgets(corner) for corner in neuron.fits.corners}
     blocks = neuron.area()
     over = area_miss(blocks["total_um2"])
+    gate = gates(neuron.devices)
     tt = neuron.fits.corners[0]
     voltages = operating_point(neuron, tt)
     table = []
@@ -714,9 +798,9 @@ def result(neuron):
             "devices": table,
             "capacitors": [dict(asdict(capacitor), capacitance_ff=capacitor.capacitance_ff())
                            for capacitor in neuron.capacitors],
-            "budgets": budgets, "area": blocks,
+            "budgets": budgets, "gate": gate, "area": blocks,
             "misses": [{"corner": c, "budget": n, "figure": v, "limit": l} for c, n, v, l in misses(budgets)]
-            + ([over] if over else [])}
+            + gate_misses(gate) + ([over] if over else [])}
 
 
 def write(data, path):
@@ -733,10 +817,11 @@ def operating_point(neuron, corner, avdd=AVDD):
     cascode = vgs("MB", corner)
     mirror = avdd - neuron.follower("MC1", corner, cascode)
     return {"VSS": 0.0, "AVDD": avdd, "DVDD": DVDD, "VTH": VTH, "VMEM": VTH,
-            "IBIAS": vgs("MNB", corner), "PBIAS": avdd - vgs("MPB", corner), "CBIAS": avdd - cascode,
+            "IBIAS": vgs("MNB1", corner), "PBIAS": avdd - vgs("MPB", corner), "CBIAS": avdd - cascode,
             "IN": avdd - vgs("M1", corner), "SIN": mirror, "SOUT": mirror,
             "T1": levels["T1"], "P1": levels["P"], "P2": levels["P"], "T2": levels["T2"],
-            "O1": stage, "O2": stage, "FIRE": avdd / 2, "LK": vgs("MKD", corner)}
+            "O1": stage, "O2": stage, "FIRE": avdd / 2, "LK": vgs("MKD", corner),
+            "TIMER": neuron.refractory(corner, avdd)["trip_v"], "DET": avdd / 2}
 
 
 def headroom(neuron, device, voltages, corner):

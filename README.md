@@ -151,10 +151,11 @@ way, and these rules make a row dense:
   Columns of the body net without a track rise on met1 straight to the ring, on a side where no
   lane is in the way.
 
-Fingers are 4 um wide wherever an even count of them gives the device's width. In today's
-sizing, the devices with other fingers have 18 um (MAS1, MAS2), 6 um (MAD1, MAD2, MBM1, MBM2),
-4 um (MB1, MB2) or less in all, which no even count of 4 um fingers makes, so they keep their
-fingers until the sizing changes their width.
+Fingers are 4 um wide wherever an even count of them gives the device's width and the device
+copies no diode of other fingers (design review S4). In the sizing, MAS1, MAS2 (18 um), MAD1,
+MAD2, MBM1, MBM2 (6 um) and MB1, MB2 (4 um) have widths that no even count of 4 um fingers
+makes. The bias stack, its copies and the NMOS steps of the leak share 2 um fingers, MTR and MDP
+the 0.5 um of MB, and the copy of the leak's PMOS step has 1 um fingers on purpose (S6).
 
 The library's cells keep 200 nm from the gate bars to the first track and from the tracks to the
 ring. The neuron's rows take 40 nm and 100 nm (`DENSITY` in `sanecells/blocks/neuron.py`): a
@@ -327,37 +328,69 @@ voltage. A node's capacitance is the gate oxide of its gates, times (n - 1) / n 
 weak inversion and two thirds for a switch or a logic gate, with 0.31 fF per um of drain width
 (0.30 fF to 0.31 fF in the drain capacitance test of `tests/test_sizing_second.py`) and 20 fF
 of wiring, which is what the extracted layout puts on the comparator and refractory nodes
-(design review E1). A current's mismatch in weak inversion is its threshold sigma, from the kit's
-matching constant over the root of the gate area, divided by n UT.
+(design review E1). A current's mismatch is its threshold sigma, from the kit's matching
+constant over the root of the gate area, times gm/I at its current, which is 1 / (n UT) in weak
+inversion. A stack of equal devices with one gate is sized as one device of the summed length
+and area, and its devices are named from the drain down (MNB1 and MNB2).
 
 | Block | Devices | Current |
 |---|---|---|
-| Bias | MNB (IBIAS diode), MNP, MNC, MPB, 4F with 4 um fingers | 100 nA in each |
+| Bias | MNB1, MNB2 (IBIAS diode, a stack of two with W/L 2), MNP, MNC (4F, 2 um fingers), MPB (4F, 4 um fingers) | 100 nA in each |
 | Membrane mirror | M1, M2 (4F), MC1, MC2 (2F), MB (12F) | the input; 100 nA of cascode bias in MB |
-| Leak | MNK (4F), MKR, MKP (12F PMOS), MKD, MKS1 to MKS7 (4F NMOS stack on VMEM) | 50 nA, 12.5 nA, 0.36 nA to 0.46 nA |
+| Leak | MNK1 to MNK4 (4F stack), MKR (12F PMOS diode), MKP1 to MKP4 (12F PMOS stack), MKD (4F diode), MKS1 to MKS4 (4F stack on VMEM) | 25 nA, 1.6 nA by W/L, 0.35 nA to 0.45 nA |
 | Preamplifier | MA1, MA2 (1.25F pair), MAT (tail), MAD1, MAD2 (diode loads), MAS1, MAS2 (sources) | 300 nA tail, 37.5 nA in each diode |
 | Second stage | MB1, MB2 (1.25F pair), MBT, MBM1, MBM2 | 300 nA |
 | Output stage | MO (1F PMOS), MOL (4F load) | 300 nA while FIRE is high |
-| Refractory and reset | MTD (1F), MTR (4F), CT (20 fF), MDN, MDP (detector), two inverters, MRS (hold, 4F) | 242 nA to 262 nA of recharge, 150 nA of detector |
+| Refractory and reset | MTD (1F), MTR (12F), CT (20 fF), MDN, MDP (detector, 12F), two inverters, MRS (hold, 4F) | 214 nA of recharge, 102 nA of detector |
 | Level shifter | MLN, MLP (3.3 V inverter), MSN, MSP (DVDD inverter) | none |
 | Membrane | CM, four 9 um MiM units | 669.8 fF |
+
+The devices fall in three groups of the plan (Area), each with its own gate target, and the
+sizing prints the gate of each block and of each group:
+
+| Group | Devices | Gate | Target |
+|---|---|---|---|
+| Leak chain | MNB1, MNB2, MNK1 to MNK4, MKR, MKP1 to MKP4, MKD, MKS1 to MKS4 | 224.0 um2 | 230 um2 |
+| Sized for current and headroom | MAT, MBT, MOL, MNP, MNC, MPB, MTR, MDP | 138.0 um2 | 170 um2 |
+| Matched devices and logic | all others, unchanged | 225.0 um2 | 225 um2 |
+| Neuron | | 587.0 um2 | 625 um2 |
+
+The first sizing held 1217 um2 of gate: 496 um2 in the leak chain, 496 um2 in the copies and
+225 um2 in the rest. The copies now run at the density of the bias stack, so a 300 nA tail is
+six 2 um fingers at an inversion coefficient of 0.04, and the least headroom of any copy at
+AVDD = 3.0 V is 0.48 V (MAT, ss, -40 C). The timer recharge MTR and the detector source MDP copy
+the cascode bias diode MB, a 12F device in moderate inversion, so that 200 nA takes four 0.5 um
+fingers (design review S7).
+
+The leak chain has three steps, each with equal diode and copy areas, and the gate is split
+between the steps by each step's matching constant over n UT: 32 um2 a side for the NMOS steps
+and 48 um2 for the PMOS step. A step divides by stacking the copy, so the ratio is the square of
+the ratio of the stacks' lengths. The copy of the PMOS step has 1 um fingers against 4 um in its
+diode, and the kit gives it 2.8 times (125 C) to 4.6 times (-40 C) its W/L ratio, which offsets
+the rise of the NMOS stacks with temperature (design review S6). Its leak at VTH/2 is 0.35 nA
+to 0.45 nA over the corners, against 0.098 nA by the ratios of W/L. To print each step's current
+over its W/L ratio at every corner, for this chain and for one with a single finger width a
+step, run `python3 -m benches.studies.leak_chain`.
 
 The budgets below are the worst corner of each, as `make sizing` printed them.
 
 | Budget | Worst figure | Limit |
 |---|---|---|
-| Quiescent current | 1.117 uA (ff, 125 C) | 5 uA |
-| Leak at 3 sigma low | 0.269 nA (ss, -40 C) | at least 0.25 nA |
-| Whole VMEM sink | 0.490 nA (ff, 125 C) | 0.5 nA |
-| Least sink less the off-current sources into VMEM, 0.2 V to VTH | 0.069 nA (ss, -40 C) | above 0 |
+| Quiescent current | 1.031 uA (ff, 125 C) | 5 uA |
+| Leak sigma | 8.5% (-40 C) | |
+| Leak at 3 sigma low | 0.290 nA (ss, 125 C) | at least 0.25 nA |
+| Whole VMEM sink | 0.455 nA (ff, -40 C) | 0.5 nA |
+| Least sink less the off-current sources into VMEM, 0.2 V to VTH | 0.099 nA (ss, 125 C) | above 0 |
 | Highest VMEM where the sink is short of the sources | 0.025 V at every corner | 0.2 V |
 | Threshold offset sigma | 5.31 mV (tt) | 10 mV |
-| Refractory time | 194 ns (ss, -40 C) | 300 ns |
-| RESET high time | 665 ns (ff, 125 C) to 706 ns (ss, -40 C) | 20 ns to 1000 ns |
-| Rate linearity from the hand rate formula | 2.02% (ss, -40 C) | 3% of full scale |
+| Refractory time | 191 ns (ss, -40 C) | 300 ns |
+| RESET high time | 591 ns (ff, 125 C) to 642 ns (ss, -40 C) | 20 ns to 1000 ns |
+| Rate linearity from the hand rate formula | 2.03% (ss, -40 C) | 3% of full scale |
 | VDS of M1 and M2 at 100 nA | 6.7 UT (ss, -40 C) | at least 4 UT |
 | VMEM saturated above VTH + 0.2 V at AVDD = 3.0 V | 0.89 V (ff, 125 C) | above 0 |
-| Area | 5167 um2 | 3000 um2, missed |
+| Least headroom of the copies sized for current, AVDD = 3.0 V | 0.48 V (MAT, ss, -40 C) | above 0 |
+| Gate of the neuron | 587.0 um2 | 625 um2 |
+| Area | 6207.3 um2 | 3000 um2, missed |
 
 The off-current sources into VMEM are the membrane mirror's M2 and MC2 with IN at AVDD and four
 synapses at the 0.05 nA limit of the synapse's code0_current row. Near VSS the divider has no
@@ -367,14 +400,20 @@ f = (I - I_leak) / (C x VTH + (I - I_leak) x t_dead), with the dead time from th
 delay, the detector, the inverters, the reset of VMEM, the comparator's return and the refractory
 time. The comparator delay depends on the slope of VMEM, because the preamplifier's VMEM-side
 output rests near AVDD below the threshold and slews back at each crossing, so the dead time is
-taken at each current: 1.07 us to 1.19 us at 2 nA and 1.41 us to 1.69 us at 100 nA.
+taken at each current: 1.07 us to 1.19 us at 2 nA and 1.40 us to 1.71 us at 100 nA.
+
+The leak sigma has a second computation in `tests/test_sizing_second.py`: 200 copies of the
+divider in one deck, each with its own mismatch draw of the kit's `ss_mm` models at -40 C (seed
+11), give 7.10% against 8.51% by hand. A sigma from 200 samples is good to 10% at two standard
+errors, and the test fails when the two differ by more than a third. The hand reads 20% high,
+so its floor at 3 sigma is on the safe side.
 
 The area is the layout's own floorplan (see Layout below): the sizing draws the neuron's rows
 with the row drawer and places them as the layout does, with the well margins and the gaps
 between regions, and prints the gate, the area and the gate share of each row and the bounding
 box. Only the routing drawn after placement is left out, and it stays inside the box. It gives
-6411.3 um2, the drawn box, against the 3000 um2 of the specification, and is listed in
-`signoff/pending` as `tests:sizing:area_um2`.
+6207.3 um2, the drawn box, against the 3000 um2 of the specification, and is listed in
+`signoff/pending` as `tests:sizing:area_um2` until the rows are re-packed.
 
 Every budget that misses its limit is printed as `MISS` with its figure and corner, and must
 have a row `tests:sizing:BUDGET` in `signoff/pending`, which a test checks. The sizing is not
@@ -467,47 +506,50 @@ four regions, top to bottom:
 | Region | Rows | Ring |
 |---|---|---|
 | AVDD well | leak PMOS (12F), membrane mirror with MB and MPB, preamplifier and second-stage loads with MO | n-tap |
-| Substrate | second-stage and preamplifier pairs with MKD, tails, bias with MOL, leak stack with MKS7, logic | p-tap |
-| Timer well (AVDD) | timer recharge and detector, the refractory inverters, the 3.3 V inverter of the level shifter | n-tap |
+| Substrate | second-stage and preamplifier pairs, tails with MOL, bias with MKD, leak stacks MKS and MNK, logic | p-tap |
+| Timer well (AVDD) | timer recharge and detector (12F), the refractory inverters, the 3.3 V inverter of the level shifter | n-tap |
 | DVDD well | MSP of the level shifter | n-tap, tied to DVDD |
 
-The membrane mirror and both pairs are common-centroid with dummies, as in their primitives.
-The preamplifier's diode loads and current-source loads lie on one diffusion, as do the five
-NMOS inverter devices of the logic row and the three PMOS ones of the timer row. The leak stack
-joins MKS1 to MKS6 in pairs on three diffusions, and the nodes L1 to L6 between them run on met1
-lanes, L1, L3 and L5 above the row and L2, L4 and L6 below it. The tap strips of each region's
-rows are closed into a ring round every row by side pieces, and these rings are the guard ring
-that keeps the matched and bias devices of the AVDD domain apart from the DVDD well. The sources
-on AVDD, VSS and DVDD rise straight to their row's ring, except in the loads and timer rows,
-whose AVDD tracks join the two AVDD wells, and the logic row, whose VSS track holds the
-capacitors' plates. Each row's met2 tracks end at their last riser, and a net that leaves its
-row runs on a met3 jumper left of the devices with a via2 on each of its tracks. The membrane's
-four 9 um units lie in one row over the right end of the logic row and the gap below it, and the
-20 fF timing unit over the logic row, each with its plate on the logic row's VSS track. Every
-pin of the symbol is labelled on metal, VMEM on the logic row's VMEM track.
+The membrane mirror and both pairs are common-centroid with dummies, as in their primitives. The
+preamplifier's diode loads and current-source loads lie on one diffusion, as do the five NMOS
+inverter devices of the logic row and the three PMOS ones of the timer row. Each stack is joined
+in pairs, a pair on one diffusion: MNB1 and MNB2 in the bias row, MKS1 to MKS4 and MNK1 to MNK4 in
+the leak stack row, and MKP1 to MKP4 in the leak PMOS row. The nodes inside a pair run on a met1
+lane above the row, and the node between two pairs on a lane below it. The tap strips of each
+region's rows are closed into a ring round every row by side pieces, and these rings are the guard
+ring that keeps the matched and bias devices of the AVDD domain apart from the DVDD well. The
+sources on AVDD, VSS and DVDD rise straight to their row's ring, except in the loads and timer
+rows, whose AVDD tracks join the two AVDD wells, and the logic row, whose VSS track holds the
+capacitors' plates. Each row's met2 tracks end at their last riser, and a net that leaves its row
+runs on a met3 jumper left of the devices with a via2 on each of its tracks. The membrane's four 9
+um units lie in one row over the right end of the logic row and the gap below it, and the 20 fF
+timing unit over the logic row, each with its plate on the logic row's VSS track. Every pin of the
+symbol is labelled on metal, VMEM on the logic row's VMEM track.
 
-The floorplan printout of `make neuron` gives 76.28 um x 84.05 um (6411.3 um2), the size of the
+The floorplan printout of `make neuron` gives 80.39 um x 77.22 um (6207.3 um2), the size of the
 drawn cell. Its rows:
 
 | Row | Width (um) | Height (um) | Gate (um2) | Area (um2) | Gate share |
 |---|---|---|---|---|---|
-| leak PMOS | 72.31 | 6.28 | 240.0 | 453.8 | 52.9% |
+| leak PMOS | 77.61 | 7.01 | 96.0 | 544.4 | 17.6% |
 | membrane mirror | 63.27 | 7.96 | 102.0 | 503.3 | 20.3% |
 | loads | 65.56 | 7.92 | 121.0 | 518.9 | 23.3% |
-| pairs | 56.22 | 9.94 | 121.0 | 558.8 | 21.7% |
-| tails | 69.34 | 6.70 | 192.0 | 464.3 | 41.4% |
-| bias | 74.64 | 7.54 | 208.0 | 562.4 | 37.0% |
-| leak stack | 50.83 | 6.97 | 112.0 | 354.5 | 31.6% |
+| pairs | 19.62 | 9.52 | 25.0 | 186.8 | 13.4% |
+| tails | 53.48 | 5.12 | 72.0 | 273.5 | 26.3% |
+| bias | 61.41 | 5.77 | 80.0 | 354.3 | 22.6% |
+| leak stack | 56.12 | 5.82 | 64.0 | 326.3 | 19.6% |
 | logic | 24.18 | 6.07 | 5.0 | 146.8 | 3.4% |
-| timer | 51.62 | 8.38 | 115.0 | 432.3 | 26.6% |
+| timer | 57.10 | 5.73 | 21.0 | 327.2 | 6.4% |
 | level shifter (DVDD) | 5.16 | 3.52 | 1.0 | 18.1 | 5.5% |
-| all rows | | | 1217.0 | 4013.2 | 30.3% |
+| all rows | | | 587.0 | 3199.7 | 18.3% |
 
 The well margins, the gaps between regions and the rows of unequal length take the other
-2398.2 um2. The first layout drew 76.28 um x 93.50 um (7131.8 um2) with 4955 um2 of rows, a gate
-share of 24.6%. The design review (section Area of the layout) gives each change of the row
-drawer with its gain. The cell area still misses the specification by 2.1 times, and the row
-stays in `signoff/pending` until the re-sizing and the re-packing.
+3007.6 um2. The first layout drew 76.28 um x 93.50 um (7131.8 um2) with 1217 um2 of gate, and the
+denser row drawer brought it to 6411.3 um2 on the same devices (design review, Area of the
+layout). The re-sizing halved the gate but left the rows' area nearly as it was, because each
+device keeps its dummies, gaps and ring, so the gate share fell from 30.3% to 18.3%. The cell
+area still misses the specification by 2.1 times, and the row stays in `signoff/pending` until
+the rows are re-packed.
 
 ### Extraction
 
@@ -529,24 +571,23 @@ runs both netlists at 20 nA and tt with the benches' tolerances. Its spike edges
 
 ### Figures on the extracted layout
 
-The figures below are the worst of the seven corners on the extracted layout, as
-`signoff run signoff/neuron.toml` printed them in `build/signoff/neuron/spec/table.md` for the
-layout of the denser row drawer,
-beside the same benches on the schematic as `signoff sim signoff/neuron.toml BENCH --schematic`
-printed them. The pulse width gives the range over the corners and both input currents, with
+The figures below are the worst of the seven corners on the re-sized layout's extraction, as
+`signoff run signoff/neuron.toml` printed them in `build/signoff/neuron/spec/table.md`, beside
+the same benches on the schematic as `signoff sim signoff/neuron.toml BENCH --schematic` printed
+them. The pulse width gives the range over the corners and both input currents, with
 the corner of its largest value.
 
 | Row | Extracted | Worst corner | Schematic | Worst corner | Limit |
 |---|---|---|---|---|---|
-| rate_linearity | 1.59% of full scale | ss, -40 C | 0.90% | ss, 125 C | 3% |
-| quiescent_current | 1.219 uA | ss, 125 C | 1.222 uA | ss, 125 C | 5 uA |
+| rate_linearity | 1.85% of full scale | ss, 125 C | 0.78% | ss, 125 C | 3% |
+| quiescent_current | 1.120 uA | ff, -40 C | 1.124 uA | ff, -40 C | 5 uA |
 | zero_input_spikes | 0 | every corner | 0 | every corner | 0 |
-| spike_pulse_width | 540 ns to 717 ns | tt, -40 C | 208 ns to 305 ns | ss, 125 C | 20 ns to 1000 ns |
-| comparator_fire_low | 12 uV | ff, 125 C | 11 uV | ff, 125 C | 0.2 V |
-| comparator_fire_high | 3.2 mV below AVDD | ss, 125 C | 3.1 mV below AVDD | ss, 125 C | 0.2 V |
-| cell_area | 6411 um2 | | | | 3000 um2, missed |
+| spike_pulse_width | 543 ns to 746 ns | ss, -40 C | 109 ns to 201 ns | ss, -40 C | 20 ns to 1000 ns |
+| comparator_fire_low | 14 uV | ff, 125 C | 13 uV | ff, 125 C | 0.2 V |
+| comparator_fire_high | 3.1 mV below AVDD | ss, 125 C | 3.0 mV below AVDD | ss, 125 C | 0.2 V |
+| cell_area | 6207 um2 | | | | 3000 um2, missed |
 
-The wiring slows the comparator and the refractory timer, so the pulse is about 2.4 times
+The wiring slows the comparator and the refractory timer, so the pulse is about 3.7 times
 longer on the extraction. Two figures are compared with a second computation in
 `tests/test_neuron_second.py`, on the schematic: the rate at 10 nA and tt against the
 sizing's f = (I - I_leak) / (C x VTH + (I - I_leak) x t_dead), and the quiescent current
