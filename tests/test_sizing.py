@@ -528,3 +528,14 @@ def test_workers_follow_sizing_jobs_and_refuse_a_bad_count(monkeypatch):
             ngspice.workers()
     monkeypatch.delenv("SIZING_JOBS")
     assert ngspice.workers() >= 1
+
+
+def test_gate_table_prints_a_miss_only_on_its_group():
+    from sanecells.sizing.__main__ import gate_table
+    data = {"gate": {"blocks": {"leak": 240.0}, "groups": {"leak chain": 240.0, "sized for current": 100.0,
+                                                             "matched and logic": 200.0}, "total": 540.0},
+            "misses": [{"corner": "all", "budget": "gate_leak_chain_um2", "figure": 240.0, "limit": 230.0}]}
+    lines = gate_table(data)
+    print("\n".join(lines))
+    states = {line.split()[0]: line.split()[-1] for line in lines if line.split()[-1] in ("MISS", "met")}
+    assert states == {"leak": "MISS", "sized": "met", "matched": "met", "neuron": "met"}

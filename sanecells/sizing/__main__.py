@@ -9,7 +9,7 @@ from sanecells.sizing import SizingError
 from sanecells.sizing.fits import Fits
 from sanecells.sizing import leak
 from sanecells.sizing.neuron import (AREA_LIMIT, AVDD, AVDD_LOW, CURRENT_SIZED, GATE_LIMIT, GATE_TARGETS, IBIAS,
-                                     LIMITS, Neuron, record, result, spice_lines, write)
+                                     LIMITS, Neuron, gate_budget, record, result, spice_lines, write)
 
 # Budgets printed at each corner, with their unit and format
 PRINTED = [
@@ -96,6 +96,7 @@ def budget_table(data):
 
 def headroom_table(data):
     corners = data["corners"]
+    _, least, _ = LIMITS["headroom_least_v"]
     lines = [f"Headroom of the copies sized for current at AVDD = {AVDD_LOW:g} V: VDS less the saturation "
              "voltage (V)",
              f"  {'device':8}" + "".join(f"{corner:>10}" for corner in corners) + "  limit"]
@@ -103,22 +104,22 @@ def headroom_table(data):
         cells = []
         for corner in corners:
             figure = data["budgets"][corner]["headroom_v"][name]
-            cells.append(f"{figure:>10.3f}" if figure >= 0 else f"{f'{figure:.3f}!':>10}")
+            cells.append(f"{figure:>10.3f}" if figure >= least else f"{f'{figure:.3f}!':>10}")
         lines.append(f"  {name:8}" + "".join(cells) + f"  {limit_text('headroom_least_v')}")
     return lines
 
 
 def gate_table(data):
     gate = data["gate"]
+    missed = {miss["budget"] for miss in data["misses"]}
     lines = ["Gate area (um2)", f"  {'block':34}{'gate':>9}"]
     for block, area in gate["blocks"].items():
         lines.append(f"  {block:34}{area:>9.1f}")
     lines.append(f"  {'group of the plan':34}{'gate':>9}{'target':>9}")
-    for group, target in GATE_TARGETS.items():
-        area = gate["groups"][group]
-        lines.append(f"  {group:34}{area:>9.1f}{target:>9g}  {'MISS' if area > target else 'met'}")
-    total = gate["total"]
-    lines.append(f"  {'neuron':34}{total:>9.1f}{GATE_LIMIT:>9g}  {'MISS' if total > GATE_LIMIT else 'met'}")
+    groups = [(group, gate["groups"][group], target) for group, target in GATE_TARGETS.items()]
+    for group, area, target in groups + [("neuron", gate["total"], GATE_LIMIT)]:
+        state = "MISS" if gate_budget(group) in missed else "met"
+        lines.append(f"  {group:34}{area:>9.1f}{target:>9g}  {state}")
     return lines
 
 

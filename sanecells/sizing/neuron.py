@@ -740,6 +740,11 @@ def gates(devices):
     return {"blocks": blocks, "groups": groups, "total": sum(blocks.values())}
 
 
+def gate_budget(group):
+    """Name of the gate budget of a group, or of the whole neuron."""
+    return f"gate_{group.replace(' ', '_')}_um2"
+
+
 def gate_misses(gate):
     """Each group over its target, and the neuron over its limit, as misses."""
     found = []
@@ -748,8 +753,7 @@ def gate_misses(gate):
         if not math.isfinite(figure):
             raise SizingError(f"gate of {name} is {figure}")
         if figure > target:
-            found.append({"corner": "all", "budget": f"gate_{name.replace(' ', '_')}_um2", "figure": figure,
-                          "limit": target})
+            found.append({"corner": "all", "budget": gate_budget(name), "figure": figure, "limit": target})
     return found
 
 
