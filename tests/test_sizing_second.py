@@ -34,8 +34,8 @@ HEADROOM_TOLERANCE = 0.10
 # As the pair bench test: three sigmas of a sigma from 40 samples
 PAIR_TOLERANCE = 0.35
 
-# A sigma from 200 samples is good to 5% at one standard error, 10% at two. The hand adds the
-# threshold sigma of each step over n UT, and fails by a third, as a factor of 2 or a step left out would.
+# A sigma from 200 samples is good to 5% at one standard error, 10% at two. The hand adds each
+# step's threshold sigmas times gm/I, and fails by a third, as a factor of 2 or a step left out would.
 LEAK_SAMPLES = 200
 LEAK_SEED = 11
 LEAK_TOLERANCE = 1 / 3

@@ -7,9 +7,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sanecells import kit
 from sanecells.sizing import SizingError, ngspice
 from sanecells.sizing.fits import LIMITS, corners, role_lengths
+from sanecells.sizing.neuron import record, spice_lines, stack
 
 IBIAS = 100e-9
 AVDD = 3.3
@@ -55,14 +55,10 @@ def ratios(chain):
 def stack_lines(chain, name):
     series, fingers, width = chain[name]
     drain, gate, source, body, inner = NETS[name]
-    model = kit.device_name(kind(name))
-    lines = []
-    for index in range(series):
-        top = drain if index == 0 else f"{inner}{index}"
-        bottom = source if index == series - 1 else f"{inner}{index + 1}"
-        lines.append(f"X{name}{index + 1} {top} {gate} {bottom} {body} {model} "
-                     f"w={fingers * width:g} l={length_um(name):g} nf={fingers}")
-    return lines
+    length_f = "12F" if kind(name) == "pfet" else "4F"
+    devices = stack("leak", name, kind(name), drain, gate, source, body, width, fingers, length_f, "", 0.0,
+                    series, inner)
+    return spice_lines([record(device) for device in devices])
 
 
 def deck(chain, corner):

@@ -9,7 +9,7 @@ from sanecells.sizing import SizingError
 from sanecells.sizing.fits import Fits
 from sanecells.sizing import leak
 from sanecells.sizing.neuron import (AREA_LIMIT, AVDD, AVDD_LOW, CURRENT_SIZED, GATE_LIMIT, GATE_TARGETS, IBIAS,
-                                     LIMITS, Neuron, gate_budget, record, result, spice_lines, write)
+                                     LIMITS, Neuron, gate_budget, in_leak_chain, record, result, spice_lines, write)
 
 # Budgets printed at each corner, with their unit and format
 PRINTED = [
@@ -145,8 +145,7 @@ def main(argv=None):
     folder = Path(args.folder)
     try:
         fits = Fits.read(folder / "fits.json")
-        divider = [record(device) for device in Neuron(fits).devices
-                   if device.block == "leak" or device.stack == "MNB"]
+        divider = [record(device) for device in Neuron(fits).devices if in_leak_chain(device)]
         curves = leak.points(spice_lines(divider), fits.corners, folder / "leak", IBIAS, AVDD)
         data = result(Neuron(fits, leak_curves=curves))
     except (SizingError, KitError) as error:

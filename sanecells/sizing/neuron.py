@@ -722,8 +722,13 @@ def detector_fall(charge, bias, slope, swing):
     return (low + high) / 2 * swing / slope
 
 
+def in_leak_chain(device):
+    """The bias stack MNB and the leak block, which copies it."""
+    return device.block == "leak" or device.stack == "MNB"
+
+
 def gate_group(device):
-    if device.block == "leak" or device.stack == "MNB":
+    if in_leak_chain(device):
         return "leak chain"
     if device.name in CURRENT_SIZED:
         return "sized for current"
