@@ -6,6 +6,7 @@ SIGNOFF ?= signoff
 XSCHEM ?= xschem
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SOURCES := $(wildcard sanecells/*.py sanecells/*/*.py)
 
 export SANECELLS_BUILD := $(BUILD)
 
@@ -28,7 +29,8 @@ cells: setup
 sizing: $(BUILD)/sizing/fits.json
 	$(PYTHON) -m sanecells.sizing $(BUILD)/sizing
 
-$(BUILD)/sizing/fits.json: $(BUILD)/.setup signoff/neuron.limits.toml sanecells/sizing/fits.py sanecells/sizing/ngspice.py
+$(BUILD)/sizing/fits.json: $(BUILD)/.setup signoff/neuron.limits.toml sanecells/sizing/fits.py \
+		sanecells/sizing/ngspice.py sanecells/sizing/__init__.py sanecells/kit.py sanecells/rules.py
 	$(PYTHON) -m sanecells.sizing.fits $(BUILD)/sizing --doc $(BUILD)/sizing/device_fits.rst
 
 # rewrite the xschem views of the neuron from the sizing
@@ -49,7 +51,8 @@ $(BUILD)/spice/neuron.spice: $(wildcard xschem/*.sch xschem/*.sym)
 		-o $(abspath $(BUILD))/spice -N neuron.spice neuron.sch
 	test -s $@
 
-$(BUILD)/sizing/neuron.json: $(BUILD)/sizing/fits.json $(wildcard sanecells/sizing/*.py)
+# the sizing draws its rows with the layout's code, so every module of the package is a prerequisite
+$(BUILD)/sizing/neuron.json: $(BUILD)/sizing/fits.json $(SOURCES)
 	$(PYTHON) -m sanecells.sizing $(BUILD)/sizing
 
 # neuron layout from the sizing, after its floorplan printout
@@ -70,7 +73,8 @@ style: cells neuron
 	done; \
 	exit $$status
 
-test: setup
+# the tests read the library cells, the sizing and the neuron netlist from build/
+test: setup cells $(BUILD)/sizing/neuron.json $(BUILD)/spice/neuron.spice
 	$(PYTHON) -m pytest -q
 
 signoff: cells netlist neuron extract

@@ -15,9 +15,14 @@ SIZING = ROOT / "build" / "sizing" / "neuron.json"
 LIMITS = ROOT / "signoff" / "neuron.limits.toml"
 
 
+def sizing_text():
+    assert SIZING.exists(), f"{SIZING} is missing: run make sizing"
+    return SIZING.read_text()
+
+
 @pytest.fixture(scope="module")
 def sizing():
-    assert SIZING.exists(), f"{SIZING} is missing: run make sizing"
+    sizing_text()
     return neuron.load(SIZING)
 
 
@@ -129,7 +134,7 @@ def build(folder, monkeypatch):
     """Draw the neuron from the sizing into a build folder of its own, and read it back."""
     monkeypatch.setenv("SANECELLS_BUILD", str(folder))
     (folder / "sizing").mkdir()
-    (folder / "sizing" / "neuron.json").write_text(SIZING.read_text())
+    (folder / "sizing" / "neuron.json").write_text(sizing_text())
     assert neuron.main(["--limits", str(LIMITS)]) == 0
     layout = kdb.Layout()
     layout.read(str(folder / "gds" / "neuron.gds"))
@@ -147,7 +152,7 @@ def test_drawn_layout_keeps_the_floorplan_bounding_box(tmp_path, monkeypatch, pl
 
 
 def test_sizing_estimate_is_within_5_percent_of_the_drawn_box(tmp_path, monkeypatch):
-    estimate = json.loads(SIZING.read_text())["area"]["total_um2"]
+    estimate = json.loads(sizing_text())["area"]["total_um2"]
     layout = build(tmp_path, monkeypatch)
     drawn = layout.top_cell().bbox()
     area = drawn.width() * drawn.height() / 1e6
@@ -173,7 +178,7 @@ def test_command_fails_without_writing_on_a_missing_sizing(tmp_path, monkeypatch
 def test_command_fails_on_a_garbled_sizing(tmp_path, monkeypatch):
     monkeypatch.setenv("SANECELLS_BUILD", str(tmp_path))
     (tmp_path / "sizing").mkdir()
-    data = json.loads(SIZING.read_text())
+    data = json.loads(sizing_text())
     del data["capacitors"]
     (tmp_path / "sizing" / "neuron.json").write_text(json.dumps(data))
     assert neuron.main(["--limits", str(LIMITS)]) == 1

@@ -113,7 +113,12 @@ def bench_runs(tmp_path_factory):
                             cwd=ROOT, capture_output=True, text=True)
 
     # Ignore the exit status, which carries the row verdict. A void run shows up below as a missing figure.
-    print((result.stdout + result.stderr).strip().splitlines()[-1:])
+    output = (result.stdout + result.stderr).strip().splitlines()
+    print(output[-1:])
+
+    # fail on a run that simulated no cells, such as one without build/spice
+    if not (RUNS / "tt_sample_1" / "cells.spice").is_file():
+        pytest.fail("the pair bench simulated no cells:\n" + "\n".join(output[-3:]))
 
     # keep the logs, because the next signoff sim empties the run folder
     kept = tmp_path_factory.mktemp("pair_runs") / "pair"

@@ -32,13 +32,22 @@ Every package that the requirements name is served, so none is replaced.
 ## Commands
 
 ```
-make test       # pytest, after installing the Python packages
-make signoff    # builds every cell, then runs signoff on every configuration in signoff/
+make test       # pytest, after building what the tests read
+make signoff    # signoff on every configuration in signoff/, after building what they read
 ```
+
+`make test` first installs the Python packages with pip, then builds the library cells into
+`build/gds` and `build/spice`, the kit fits and the neuron sizing into `build/sizing`, and the
+neuron netlist from its schematic. The cells are drawn again on every run, which takes seconds.
+The fits, the sizing and the netlist are rebuilt only when their sources change, so the first
+run takes longer than the next. A test whose build output is missing fails and names the file.
+
+`make signoff` first builds the library cells, the neuron netlist, the sizing, the neuron layout
+and its reduced extraction. It then runs `signoff run` on each configuration in turn and stops
+at the first one that fails, so the verdict printed last is that of the failing configuration.
 
 `make sizing` fits the kit's devices and prints the hand sizing of the neuron (see Neuron hand
 sizing below). `make netlist` netlists the neuron schematic into `build/spice/neuron.spice`.
-The tests read both outputs, so run them before `make test`.
 
 `make style` builds every cell and runs the style checker on each one.
 
