@@ -308,8 +308,9 @@ further. The whole ``.ci/run`` on a clean clone of commit 6cb82e6, with an
 empty HOME on two cores (``taskset -c 0,1``), took 802 s against the 60
 minutes of the budget. Its two configurations are both in it, and the spec
 check of the neuron took 262 s. Since ``make test`` builds what the tests read
-and runs first, ``.ci/run`` on a clean clone of commit 5cd8c11, in the same
-way, took 1161 s, of which pytest took 481 s.
+and runs first, ``.ci/run`` on a clean clone of commit 0fe2f49, in the same
+way and with no other run on the machine, took 1009 s, of which pytest took
+369 s.
 The rate bench limits its step to a five-hundredth of each current's run and
 lets ngspice shorten it at the edges. That is only accurate with a charge
 tolerance of 0.1 fC and reltol of 1e-4. With ngspice's default of 10 fC,
