@@ -700,6 +700,24 @@ time unless the row names another run.
        ``tests/test_row.py``, with rises of 3170 nm and 2810 nm on either
        side of the 3 um. ``signoff run signoff/neuron.toml`` (drc), which
        failed on the lane at two places in KLayout and six in Magic.
+   * - E4
+     - The met3 jumpers were placed from the left edge of the rows, where
+       they crossed the first devices of each row. On the first layout with
+       tracks over the devices, whose jumpers were placed as in 184e6ff,
+       met3 covered 52.4% of MB1's gate area and 43.6% of MB2's, and 18.8%
+       of MKS1's while the rest of the MKD group had none, and a track
+       carried right to its jumper ended over one finger of MA1 (7.5% of
+       its gate under met2 against 7.0% for MA2). The talk's stress rule
+       applies to every metal layer.
+     - moderate
+     - A jumper never crosses a gate of a matched or bare group in the rows
+       that it spans, a track carried to its jumper runs over the whole of
+       every group that it enters, and the jumpers are placed longest
+       first, because they cross the most groups. The capacitors' boxes
+       are kept out of the jumpers' way.
+     - ``test_metal_over_the_halves_of_every_matched_group_is_equal`` on
+       met1 to met4 in ``tests/test_neuron_layout.py``, which found the
+       case; ``signoff run signoff/neuron.toml`` (drc, lvs, spec).
 
 Cases found in the primitives
 -----------------------------
@@ -735,6 +753,30 @@ Cases found in the primitives
        ``python3 -m benches.studies.ring_corner`` with its tests in
        ``tests/test_studies.py``, and the side tests of
        ``tests/test_ties.py``.
+   * - P2
+     - Once a gate net ran over the devices, the row drawer left its wide
+       gate pad out of the check that sets a lane's spacing. With a 6 um
+       gate, the lane above came 0.22 um from the pad against m1.3b's
+       0.28 um.
+     - minor
+     - The lane's spacing is set by every pad and column of its side,
+       whether its net runs over the devices or in a channel. No layout
+       had been drawn with the fault.
+     - ``test_lane_keeps_wide_metal_spacing_from_a_long_gate_rise`` in
+       ``tests/test_row.py``, now run with and without tracks over the
+       devices.
+   * - P3
+     - With tracks over the devices, the device cells' rings are 1.28 um
+       lower, so the ring corner cells no longer had the side heights of
+       their names, and the ring corner fault would have been judged on
+       rings that never had the fault.
+     - minor
+     - The ring corner cells are 1.28 um wider (8.195 um, 7.855 um,
+       7.515 um and 8.255 um), which gives the same openings of 9.25 um,
+       8.91 um, 8.57 um and 9.31 um.
+     - ``test_ring_corner_cell_sits_where_its_name_says`` in
+       ``tests/test_library.py``; the fault ``ring_corner_keep_dropped``
+       in ``signoff run signoff/primitives.toml``.
 
 Review of the area plan
 -----------------------
@@ -784,7 +826,8 @@ steps are done, so A3 gives the fix that the re-packing makes.
      - ``doc/neuron_floorplan.txt``;
        ``test_sizing_estimate_is_within_5_percent_of_the_drawn_box`` in
        ``tests/test_neuron_layout.py`` (the estimate equals the drawn box,
-       6207.3 um2); ``neuron:spec:cell_area`` (pending).
+       6207.3 um2 after the re-sizing and 5527.3 um2 with tracks over the
+       devices); ``neuron:spec:cell_area`` (pending).
    * - A3
      - The well margins and region gaps take 12.34 um of height across the
        cell (941 um2 at 76.28 um of width), more than the 10% unused
@@ -807,6 +850,109 @@ steps are done, so A3 gives the fix that the re-packing makes.
      - The gate table of ``make sizing`` and the gate tests of
        ``tests/test_sizing.py``; ``test_gate_of_the_rows_is_the_sizing_gate``
        in ``tests/test_neuron_layout.py``.
+
+Review of the second area plan
+------------------------------
+
+After the re-sizing, the rows alone took 3200 um2 against the 3000 um2 cell
+area, and the plan gained two steps (routing over the devices, and re-sizing
+with the drawn rows as the cost) and the behavioural model's form. A review
+of those found eight faults, M1 to M8. The plan was changed for every one.
+Only M3 and M7 bear on the routing over the devices, which is done; the
+others are marked with the later work that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - A Verilog-A model that keeps a crossing time in a variable holds no
+       state in ngspice 45 under openvaf, so the model row would fail and
+       the mirror fault on the model would test nothing.
+     - serious
+     - Every state of the model lies on an internal node with ddt.
+     - Not built yet: the behavioural model, ``handover:model`` and
+       ``neuron:spec:model_rate_error`` in ``signoff/pending``.
+   * - M2
+     - The plan's dead time left out the RESET high time, which holds the
+       membrane for the whole spike (543 ns to 746 ns on the extraction), so
+       the model would read 5.2% to 7.0% high at 100 nA.
+     - serious
+     - The dead time is the delay to RESET plus the RESET high time, and
+       the model's C is the MiM's plus the VMEM node's extracted
+       capacitance. Nothing is fitted to the extracted rate.
+     - Not built yet: ``neuron:spec:model_rate_error`` and
+       ``tests:neuron:fault_membrane_mirror_1p5x_model`` in
+       ``signoff/pending``.
+   * - M3
+     - A track over an ABBA pair puts the middle drain's track over one A
+       finger and one B finger only. The kit's models have no stress term,
+       so neither the extraction, the Monte Carlo run nor the style
+       checker would show the offset.
+     - moderate
+     - Every track over a matched group spans the whole group, or the
+       group carries none. Each common-centroid segment is a group, the
+       leak chain's three diodes with their copies are bare groups, no gate
+       riser lies over a group, and a track carried to its jumper spans
+       every group that it enters. The met3 jumpers skip every gate of a
+       group (E4).
+     - ``test_metal_over_the_halves_of_every_library_pair_and_mirror_is_equal``
+       and ``test_a_track_over_one_half_only_is_found`` in
+       ``tests/test_row.py``;
+       ``test_metal_over_the_halves_of_every_matched_group_is_equal`` (met1
+       to met4) and ``test_no_track_runs_over_the_leak_chain`` in
+       ``tests/test_neuron_layout.py``. All pass.
+   * - M4
+     - A 12F device drawn as three 4F units in series is read by the style
+       checker as a 4F device of role bias and fails, and it saves no
+       channel length.
+     - moderate
+     - Dropped from the plan. A 12F device stays one 12F device, as MB,
+       MTR, MDP, MKR and MKP1 to MKP4 are today.
+     - The style checker's length cases in ``tests/test_style.py``; the
+       re-sizing with the drawn rows as the cost will be held to it.
+   * - M5
+     - MTR and MDP have no 4F diode of their own current to copy, and
+       copies of MPB would widen the devices on the 20 fF timing node.
+     - minor
+     - The re-sizing weighs row length against the timing node's
+       capacitance by the refractory time and the pulse width at every
+       corner.
+     - ``neuron:spec:spike_pulse_width`` (met, 730 ns at worst); the
+       choice itself is left to the re-sizing with the drawn rows as the
+       cost.
+   * - M6
+     - An example chain removed MNK and MKR but no mismatch step, and the
+       Leak row described an older chain.
+     - minor
+     - The example is dropped, and every device that replaces MNB or MNK
+       stays in the leak's mismatch budget.
+     - The leak floor of ``make sizing`` at every corner, met; the
+       re-sizing of the leak chain will be held to it.
+   * - M7
+     - Once tracks run over the devices, a capacitor placed over tracks
+       could lie over a matched device, and a track under a timing plate
+       couples to it unless the plate's bottom is on VSS.
+     - minor
+     - Both capacitors lie over the logic row and the gap beside it, and
+       both bottom plates (met3) are on VSS.
+     - ``test_capacitors_lie_over_no_matched_device`` in
+       ``tests/test_neuron_layout.py``; the refractory time inside
+       ``neuron:spec:spike_pulse_width``. Both pass.
+   * - M8
+     - The mirror fault's patch was said to widen the device in the
+       schematic and layout in one place and in the sizing in another, and
+       the committed xschem views are not rebuilt from the sizing.
+     - minor
+     - The patch widens M2 in the sizing, and the fault's build writes the
+       schematic, netlist, layout and extraction again.
+     - Not built yet: ``tests:neuron:fault_membrane_mirror_1p5x`` in
+       ``signoff/pending``.
 
 Area of the layout
 ------------------
@@ -850,9 +996,23 @@ printouts include.
      - 6411 um2
    * - The re-sized devices (S6 to S8) in the same regions: MKD beside the
        bias copies, MNK1 to MNK4 in the leak stack row, MTR and MDP as
-       12F devices in the timer row (the layout kept)
+       12F devices in the timer row
      - 6207 um2
      - 6207 um2
+   * - Tracks over the devices, the rows as before
+     - 5662 um2
+     - not drawn
+   * - Tracks over the devices, with MB, MTR and MDP (0.5 um fingers) and
+       the bare MNB1 and MNB2 moved to the right end of their rows, and
+       the jumpers placed from the left in the order of their first row.
+       FIRE's jumper could only pass right of the leak chain, and its
+       track in the logic row ran 38 um under the membrane, so the pulse
+       width rose to 840 ns and this layout was not kept.
+     - 5527 um2
+     - not kept
+   * - As above with the longest jumpers placed first (the layout kept)
+     - 5527 um2
+     - 5527 um2
 
 The changes of the row drawer were measured one at a time on today's devices
 by ``python3 -m benches.studies.row_density``, which draws the rows and
@@ -931,8 +1091,76 @@ The whole gain is 941.6 um2 of rows, and the drawn box fell from 7132 um2 to
 were after the re-sizing. The re-sized devices (A1, A4, S6 to S8) halved
 the gate, and the box fell to 6207 um2, which still misses 3000 um2 by 2.1
 times. The well margins, the gaps between regions and the rows of unequal
-length take 3007.6 um2. The re-packing (A3) is the lever left, and the row
-stays in ``signoff/pending`` with its figure.
+length take 3007.6 um2.
+
+Tracks over the devices
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A row's nets now run on met2 over its own devices where they fit (README,
+Tracks over the devices), measured alone on the re-sized devices. The
+figures come from ``python3 -m benches.studies.over_devices``, which draws
+the rows of ``build/sizing/neuron.json`` with and without tracks over the
+devices and places them as the layout does. A row's channel is the height
+that its tracks and lanes outside the devices add to it, times its width.
+The last two rows of the table come from ``signoff run
+signoff/neuron.toml`` after ``make extract``, on a clean clone of 184e6ff
+and on the layout kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Every track in a channel (184e6ff)
+     - Over the devices, rows as before
+     - Over the devices, kept
+   * - Channels (um2)
+     - 947.0
+     - 664.1
+     - 561.9
+   * - Rows (um2)
+     - 3199.7
+     - 2916.8
+     - 2814.7
+   * - Gate share of the rows
+     - 18.3%
+     - 20.1%
+     - 20.9%
+   * - Bounding box (um2)
+     - 6207.3
+     - 5662.3
+     - 5527.3
+   * - Wiring capacitance, ``neuron.wiring_fF``
+     - 798.9 fF
+     -
+     - 752.9 fF
+   * - Spike pulse width at worst (ss, -40 C)
+     - 746.2 ns
+     -
+     - 730.3 ns
+
+The rows miss the 2500 um2 that the step aimed at, and 2814.7 um2 is the
+best reached. The 561.9 um2 of channels left fall in three groups that no
+track can leave under the rules above:
+
+- 242.8 um2 in the leak chain's rows (leak PMOS, leak stack and the LK and
+  IBIAS tracks of the bias row). Its diode and copies are bare, because
+  MKR and MKP differ in finger width and the other two pairs lie in two
+  rows, so equal metal over their halves needs no track over them at all.
+- 150.4 um2 in the loads, pairs and mirror rows, which hold the gate nets
+  of the centroid groups (O1, P1, P2, PBIAS, VMEM, VTH and IN). A riser
+  over one finger of a group would break the group's symmetry.
+- 168.7 um2 in the logic and timer rows, whose 0.5 um fingers hold one
+  track each.
+
+With every channel gone, the rows would still take 2252.8 um2, so the
+target needs more than half of these. The levers left are equal track
+counts over both rows of the MNB and MKD groups, risers over every finger
+of a centroid group whose halves share the gate net (M1 and M2, MBM1 and
+MBM2, MAS1 and MAS2), and wider fingers in the logic and timer rows,
+which is the re-sizing with the drawn rows as the cost. The re-packing
+(A3) then takes the margins and gaps, and cell_area stays in
+``signoff/pending`` with its figure.
 
 Leakage studies
 ---------------

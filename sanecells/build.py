@@ -9,6 +9,7 @@ from sanecells.primitives.mim import mim_array
 from sanecells.primitives.mirror import mirror
 from sanecells.primitives.pair import pair
 from sanecells.primitives.ties import ntap_ring, ntap_strip, ptap_ring, ptap_strip
+from sanecells.primitives.tracks import tracks
 
 NARROW = {"width": 0.42, "fingers": 2}
 MIRROR_NARROW = {**NARROW, "cascode_width": 0.42, "cascode_fingers": 2, "bias_width": 0.42, "bias_fingers": 2}
@@ -48,14 +49,19 @@ CELLS = {
 
     # limit cells at the ring's corners, in rings 8.57 um to 9.31 um tall. The suffix is the
     # corner's mcon spacing in nm before the sides kept CORNER_KEEP, and 160 nm for no suffix.
-    "nfet_device_ring_corner": (device, {"device": "nfet", **RING_CORNER, "width": 6.915}),
-    "nfet_device_ring_corner_170": (device, {"device": "nfet", **RING_CORNER, "width": 6.575}),
-    "nfet_device_ring_corner_180": (device, {"device": "nfet", **RING_CORNER, "width": 6.235}),
-    "nfet_device_ring_corner_190": (device, {"device": "nfet", **RING_CORNER, "width": 6.975}),
-    "pfet_device_ring_corner": (device, {"device": "pfet", **RING_CORNER, "width": 6.915}),
-    "pfet_device_ring_corner_170": (device, {"device": "pfet", **RING_CORNER, "width": 6.575}),
-    "pfet_device_ring_corner_180": (device, {"device": "pfet", **RING_CORNER, "width": 6.235}),
-    "pfet_device_ring_corner_190": (device, {"device": "pfet", **RING_CORNER, "width": 6.975}),
+    "nfet_device_ring_corner": (device, {"device": "nfet", **RING_CORNER, "width": 8.195}),
+    "nfet_device_ring_corner_170": (device, {"device": "nfet", **RING_CORNER, "width": 7.855}),
+    "nfet_device_ring_corner_180": (device, {"device": "nfet", **RING_CORNER, "width": 7.515}),
+    "nfet_device_ring_corner_190": (device, {"device": "nfet", **RING_CORNER, "width": 8.255}),
+    "pfet_device_ring_corner": (device, {"device": "pfet", **RING_CORNER, "width": 8.195}),
+    "pfet_device_ring_corner_170": (device, {"device": "pfet", **RING_CORNER, "width": 7.855}),
+    "pfet_device_ring_corner_180": (device, {"device": "pfet", **RING_CORNER, "width": 7.515}),
+    "pfet_device_ring_corner_190": (device, {"device": "pfet", **RING_CORNER, "width": 8.255}),
+
+    # limit cells of the tracks over the devices: at 1.92 um a finger, the fifth track's via1
+    # landing reaches the end of the column's met1 strap
+    "nfet_tracks": (tracks, {"device": "nfet", "width": 1.92}),
+    "pfet_tracks": (tracks, {"device": "pfet", "width": 1.92}),
 
     # four 4 um MiM units, with a dummy ring and without one
     "mim_array": (mim_array, {"unit_width": 4.0, "unit_length": 4.0, "rows": 2, "columns": 2, "ring": True}),

@@ -8,7 +8,7 @@ import pytest
 
 from sanecells.blocks import neuron
 from sanecells.draw import Box
-from sanecells.primitives.row import Transistor
+from sanecells.primitives.row import metal_share, unequal_groups
 
 ROOT = Path(__file__).parent.parent
 SIZING = ROOT / "build" / "sizing" / "neuron.json"
@@ -31,21 +31,6 @@ def plan(sizing):
     devices, _ = sizing
     print("placing the rows of the sizing")
     return neuron.place(neuron.build_rows(devices))
-
-
-def test_shared_segment_puts_each_device_in_drain_sharing_pairs():
-    first, second = Transistor("MA", "DA", "G", "S"), Transistor("MB", "DB", "G", "S")
-    segment = neuron.shared_segment([first, second], [2, 4], 4000, 2000, "mirror")
-    assert segment.fingers == ["MA", "MA", "MB", "MB", "MB", "MB"]
-    assert segment.columns == ["S", "DA", "S", "DB", "S", "DB", "S"]
-
-
-@pytest.mark.parametrize("fingers, source, message", [((3, 2), "S", "not an even count"),
-                                                      ((2, 2), "T", "does not share the source")])
-def test_shared_segment_refuses_odd_fingers_and_a_foreign_source(fingers, source, message):
-    first, second = Transistor("MA", "DA", "G", "S"), Transistor("MB", "DB", "G", source)
-    with pytest.raises(ValueError, match=message):
-        neuron.shared_segment([first, second], list(fingers), 4000, 2000, "mirror")
 
 
 def test_a_segment_of_unlike_devices_is_refused(sizing):
@@ -128,6 +113,47 @@ def test_gate_of_the_rows_is_the_sizing_gate(plan, sizing):
     drawn = sum(neuron.row_gate(row) for row in plan.rows)
     print(f"gate of the rows {drawn:.2f} um2, of the sizing {by_hand:.2f} um2")
     assert drawn == pytest.approx(by_hand, rel=1e-6)
+
+
+@pytest.fixture(scope="module")
+def drawn(plan, sizing):
+    _, capacitors = sizing
+    print("drawing the neuron")
+    drawing, _ = neuron.draw(plan, capacitors)
+    return drawing
+
+
+LEAK_AND_CENTROID_GROUPS = {"MKR", "MNB", "MKD", "M1+M2", "MBM1+MBM2", "MAD1+MAD2", "MAS1+MAS2", "MB1+MB2",
+                            "MA1+MA2"}
+
+
+@pytest.mark.parametrize("layer", ["met1", "met2", "met3", "met4"])
+def test_metal_over_the_halves_of_every_matched_group_is_equal(plan, drawn, layer):
+    gates, groups = neuron.matched_groups(plan)
+    assert set(groups) == LEAK_AND_CENTROID_GROUPS
+    metal = drawn.region(f"{layer}.drawing")
+    shares = {group: round(metal_share(metal, [box for name in members for box in gates[name]]), 4)
+              for group, members in groups.items()}
+    print(f"{layer} over each group: {shares}")
+    assert unequal_groups(metal, gates, groups) == {}
+
+
+def test_no_track_runs_over_the_leak_chain(plan, drawn):
+    gates, groups = neuron.matched_groups(plan)
+    metal = drawn.region("met2.drawing") + drawn.region("met3.drawing")
+    for group in neuron.LEAK_GROUPS:
+        assert metal_share(metal, [box for name in groups[group] for box in gates[name]]) == 0
+
+
+def test_capacitors_lie_over_no_matched_device(plan, drawn):
+    gates, groups = neuron.matched_groups(plan)
+    matched = kdb.Region()
+    for members in groups.values():
+        for box in (box for name in members for box in gates[name]):
+            matched.insert(kdb.Box(box.x1, box.y1, box.x2, box.y2))
+    overlap = drawn.region("capm.drawing") & matched
+    print(f"capm over matched gates: {overlap.area()} nm2")
+    assert drawn.region("capm.drawing").area() > 0 and overlap.is_empty()
 
 
 def build(folder, monkeypatch):

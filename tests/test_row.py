@@ -4,11 +4,18 @@ import klayout.db as kdb
 import pytest
 
 from sanecells.draw import Drawing
-from sanecells.primitives.row import (GAP, Density, Transistor, _palindrome, centroid_fingers,
-                                      common_source_segment, draw_row, dummy_width, joined_segment,
-                                      plain_segment)
+from sanecells.build import CELLS
+from sanecells.primitives.mirror import draw_mirror, mirror
+from sanecells.primitives.pair import draw_pair, pair
+from sanecells.primitives.row import (GAP, TRACK_WIDTH, Density, Transistor, _palindrome, capacity,
+                                      centroid_fingers, common_source_segment, draw_row, dummy_width,
+                                      joined_segment, landing_window, metal_share, plain_segment,
+                                      shared_segment, strap_span, unequal_groups)
+from sanecells.primitives.tracks import draw_tracks
 from sanecells.primitives.ties import TAP_WIDTH
 from sanecells.rules import RULES
+
+CHANNELS_ONLY = Density(over_devices=False)
 
 COUNTS = [(2, 2), (4, 4), (6, 6), (2, 4), (2, 6), (4, 8), (2, 10), (8, 8)]
 
@@ -193,17 +200,18 @@ def test_local_nets_share_a_lane_side_by_side():
     second = plain_segment(Transistor("M2", "C", "G", "S"), 1000, 500, "digital", 2, ends="C")
     drawing = Drawing("x")
     row = draw_row(drawing, "nfet", "model", [first, second], {"top": ["G", "S"], "bottom": []},
-                   lanes={"bottom": ["A", "C"]})
+                   lanes={"bottom": ["A", "C"]}, density=CHANNELS_ONLY)
     assert set(row.lanes) == {"A", "C"} and not (set(row.lanes) & set(row.tracks))
     assert row.lanes["A"].y1 == row.lanes["C"].y1
     assert row.lanes["A"].x2 < row.lanes["C"].x1
 
 
-def lane_clearance(length):
+def lane_clearance(length, density=CHANNELS_ONLY):
     """Height of the lane of A over the met1 below it, for a device of a gate length whose gate rises above."""
     segment = plain_segment(Transistor("M1", "A", "G", "S"), 1000, length, "bias", 4)
     drawing = Drawing("x")
-    row = draw_row(drawing, "pfet", "model", [segment], {"top": ["G"], "bottom": ["S"]}, lanes={"top": ["A"]})
+    row = draw_row(drawing, "pfet", "model", [segment], {"top": ["G"], "bottom": ["S"]}, lanes={"top": ["A"]},
+                   density=density)
     lane = row.lanes["A"]
     others = drawing.region("met1.drawing").merged().not_interacting(
         kdb.Region(kdb.Box(lane.x1, lane.y1, lane.x2, lane.y2)))
@@ -213,8 +221,9 @@ def lane_clearance(length):
 
 # The rise is the bar's met1, which grows by a contact pitch: 2810 nm at a 3160 nm gate, 3170 nm at 3170 nm
 @pytest.mark.parametrize("length, wide", [(6000, True), (3170, True), (3160, False), (2000, False)])
-def test_lane_keeps_wide_metal_spacing_from_a_long_gate_rise(length, wide):
-    space = lane_clearance(length)
+@pytest.mark.parametrize("density", [CHANNELS_ONLY, Density()], ids=["channels", "over devices"])
+def test_lane_keeps_wide_metal_spacing_from_a_long_gate_rise(length, wide, density):
+    space = lane_clearance(length, density)
     print(f"lane {space} nm from the met1 below it, gate {length} nm long")
     assert space >= RULES["m1.2"]
     assert (space >= RULES["m1.3b"]) == wide
@@ -227,7 +236,7 @@ def test_overlapping_local_nets_on_one_side_are_refused():
                                             ends="A"), first, second])
     with pytest.raises(ValueError, match="overlap on the bottom lane"):
         draw_row(Drawing("x"), "nfet", "model", [segment], {"top": ["G"], "bottom": []},
-                 lanes={"bottom": ["A", "C", "S"]})
+                 lanes={"bottom": ["A", "C", "S"]}, density=CHANNELS_ONLY)
 
 
 def test_body_column_between_lanes_on_both_sides_is_refused():
@@ -238,7 +247,7 @@ def test_body_column_between_lanes_on_both_sides_is_refused():
     assert segment.columns == ["C", "A", "C", "B", "C", "A", "C"]
     with pytest.raises(ValueError, match="walled in"):
         draw_row(Drawing("x"), "nfet", "model", [segment], {"top": ["G"], "bottom": []},
-                 body_net="B", lanes={"top": ["A"], "bottom": ["C"]})
+                 body_net="B", lanes={"top": ["A"], "bottom": ["C"]}, density=CHANNELS_ONLY)
 
 
 def test_row_outline_matches_a_hand_figure():
@@ -247,9 +256,197 @@ def test_row_outline_matches_a_hand_figure():
     # 200 nm clear, below it the poly end cap and the S track, and 410 nm of tap on every side
     segment = plain_segment(Transistor("M", "D", "G", "S"), 4000, 2000, "mirror", 2)
     drawing = Drawing("x")
-    row = draw_row(drawing, "nfet", "model", [segment], {"top": ["G", "D"], "bottom": ["S"]})
+    row = draw_row(drawing, "nfet", "model", [segment], {"top": ["G", "D"], "bottom": ["S"]},
+                   density=CHANNELS_ONLY)
     outer = row.opening.grow(TAP_WIDTH)
     width = 2 * 2000 + 2 * 2000 + 3 * GAP + 2 * 200 + 2 * TAP_WIDTH
     height = (4000 + 155 + 330 + 200 + 2 * 260 + 140 + 200) + (130 + 200 + 260 + 200) + 2 * TAP_WIDTH
     print(f"outline {outer.width} x {outer.height} nm, hand {width} x {height} nm")
     assert (outer.width, outer.height) == (width, height)
+
+
+def test_shared_segment_puts_each_device_in_drain_sharing_pairs():
+    first, second = Transistor("MA", "DA", "G", "S"), Transistor("MB", "DB", "G", "S")
+    segment = shared_segment([first, second], [2, 4], 4000, 2000, "mirror")
+    assert segment.fingers == ["MA", "MA", "MB", "MB", "MB", "MB"]
+    assert segment.columns == ["S", "DA", "S", "DB", "S", "DB", "S"]
+
+
+@pytest.mark.parametrize("fingers, source, message", [((3, 2), "S", "not an even count"),
+                                                      ((2, 2), "T", "does not share the source")])
+def test_shared_segment_refuses_odd_fingers_and_a_foreign_source(fingers, source, message):
+    first, second = Transistor("MA", "DA", "G", "S"), Transistor("MB", "DB", "G", source)
+    with pytest.raises(ValueError, match=message):
+        shared_segment([first, second], list(fingers), 4000, 2000, "mirror")
+
+
+def test_a_joined_segment_keeps_the_groups_of_its_parts():
+    first = common_source_segment(Transistor("MA", "DA", "G", "S"), Transistor("MB", "DB", "G", "S"),
+                                  1000, 2000, "mirror", (2, 2))
+    second = common_source_segment(Transistor("MC", "DA", "H", "S"), Transistor("MD", "DD", "H", "S"),
+                                   1000, 2000, "mirror", (2, 2))
+    segment = joined_segment([first, second])
+    assert segment.groups == {"MA": "MA+MB", "MB": "MA+MB", "MC": "MC+MD", "MD": "MC+MD"}
+
+
+# Tracks over the devices
+
+def test_strap_span_is_the_drawn_column_strap():
+    segment = plain_segment(Transistor("M", "D", "G", "S"), 1920, 500, "digital", 2)
+    drawing = Drawing("x")
+    draw_row(drawing, "nfet", "model", [segment], {"top": ["G", "D"], "bottom": ["S"]}, density=CHANNELS_ONLY)
+    diffusion = drawing.region("diff.drawing").bbox()
+    mcon = drawing.region("mcon.drawing") & kdb.Region(kdb.Box(diffusion.left, 0, diffusion.right, 1920))
+    column = mcon.bbox()
+    assert strap_span(1920) == (column.bottom - RULES["m1.5"], column.top + RULES["m1.5"])
+
+
+@pytest.mark.parametrize("width, tracks", [(420, 1), (500, 1), (1000, 2), (1915, 4), (1920, 5), (2000, 5)])
+def test_capacity_matches_a_hand_count(width, tracks):
+    # by hand: via1 landings 320 nm tall on a pitch of 260 + 140 nm, from the bottom of the window
+    # (the strap or the diffusion, whichever reaches lower) to its top
+    low, high = landing_window(width)
+    room = high - low - 320
+    hand = room // 400 + 1 if room >= 0 else 0
+    print(f"{width} nm: window {low} to {high} nm, {capacity(width)} tracks, {hand} by hand")
+    assert capacity(width) == hand == tracks
+
+
+def shared_row(count, width=2000, density=Density()):
+    """Devices with one gate and one source and a drain each, every track across the whole row."""
+    transistors = [Transistor(f"M{index}", f"D{index}", "G", "S") for index in range(count)]
+    segment = shared_segment(transistors, [2] * count, width, 2000, "mirror")
+    channels = {"top": ["G"] + [transistor.drain for transistor in transistors], "bottom": ["S"]}
+    drawing = Drawing("x")
+    return drawing, draw_row(drawing, "nfet", "model", [segment], channels, density=density)
+
+
+def outside(row, width):
+    return sorted(net for net, track in row.tracks.items() if track.y2 <= 0 or track.y1 >= width)
+
+
+def test_nets_that_fit_over_the_devices_draw_no_channel_track():
+    count = capacity(2000) - 2
+    _, row = shared_row(count)
+    print(f"{count + 2} nets over {capacity(2000)} slots: over {row.over}")
+    assert len(row.over) == count + 2
+    assert outside(row, 2000) == []
+
+
+def test_one_net_more_than_fits_draws_exactly_one_channel_track():
+    count = capacity(2000) - 1
+    _, row = shared_row(count)
+    print(f"{count + 2} nets over {capacity(2000)} slots: channel {outside(row, 2000)}")
+    assert len(row.over) == capacity(2000)
+    assert len(outside(row, 2000)) == 1
+
+
+def test_channels_only_keeps_every_track_outside():
+    _, row = shared_row(2, density=CHANNELS_ONLY)
+    assert row.over == [] and len(outside(row, 2000)) == 4
+
+
+def unequal_row(order, bare=()):
+    """A 2 um and a 0.5 um device side by side, each track from the left end to its last via1."""
+    devices = {"wide": (Transistor("MW", "DW", "GW", "S"), 2000), "narrow": (Transistor("MN", "DN", "GN", "S"), 500)}
+    segments = [plain_segment(devices[name][0], devices[name][1], 500, "digital", 2) for name in order]
+    drawing = Drawing("x")
+    row = draw_row(drawing, "nfet", "model", segments, {"top": ["GW", "DW", "GN", "DN"], "bottom": ["S"]},
+                   trim=True, bare=bare)
+    return drawing, row
+
+
+@pytest.mark.parametrize("order, count", [(("wide", "narrow"), 3), (("narrow", "wide"), 1)])
+def test_capacity_is_taken_over_the_narrowest_device_that_a_track_crosses(order, count):
+    _, row = unequal_row(order)
+    narrow = row.gates["MN"][0]
+    crossing = [net for net in row.over if row.tracks[net].x1 < narrow.x2 and narrow.x1 < row.tracks[net].x2]
+    print(f"{' then '.join(order)}: over {row.over}, over the narrow device {crossing}")
+    assert len(row.over) == count
+    assert len(crossing) == capacity(500)
+
+
+@pytest.mark.parametrize("order, over", [(("wide", "narrow"), ["DW", "GW"]), (("narrow", "wide"), [])])
+def test_a_bare_device_carries_no_track(order, over):
+    drawing, row = unequal_row(order, bare=("MN",))
+    print(f"{' then '.join(order)}: over {row.over}")
+    assert row.over == over
+    assert metal_share(drawing.region("met2.drawing"), row.gates["MN"]) == 0
+
+
+def test_a_track_that_enters_a_group_spans_the_whole_group():
+    pair_segment = common_source_segment(Transistor("MA", "DA", "GA", "S"), Transistor("MB", "DB", "GB", "S"),
+                                         2000, 625, "pair", (4, 4))
+    drawing = Drawing("x")
+    row = draw_row(drawing, "nfet", "model", [pair_segment], {"top": ["GA", "DA"], "bottom": ["GB", "DB", "S"]},
+                   trim=True)
+    right = max(gate.x2 for name in ("MA", "MB") for gate in row.gates[name])
+    print(f"over {row.over}; group ends at {right} nm, tracks end at "
+          f"{ {net: row.tracks[net].x2 for net in row.over} }")
+    assert set(row.over) == {"DA", "DB", "S"}
+    assert all(row.tracks[net].x2 >= right for net in row.over)
+
+
+def test_no_gate_of_a_matched_group_takes_a_riser():
+    cell = draw_pair("nfet", 4.5, 4)
+    assert set(cell.row.over) == {"DA", "DB", "S"}
+    assert metal_share(cell.drawing.region("met1.drawing"), cell.row.gates["MA"] + cell.row.gates["MB"]) == 0
+
+
+LIBRARY_GROUPS = sorted(name for name, (generator, _) in CELLS.items() if generator in (pair, mirror))
+
+
+@pytest.mark.parametrize("name", LIBRARY_GROUPS)
+def test_metal_over_the_halves_of_every_library_pair_and_mirror_is_equal(name):
+    generator, params = CELLS[name]
+    cell = (draw_pair if generator is pair else draw_mirror)(name=name, **params)
+    assert cell.row.groups
+    for layer in ("met1.drawing", "met2.drawing"):
+        metal = cell.drawing.region(layer)
+        shares = {group: [round(metal_share(metal, cell.row.gates[device]), 4) for device in members]
+                  for group, members in cell.row.groups.items()}
+        print(f"{name} {layer}: {shares}")
+        assert unequal_groups(metal, cell.row.gates, cell.row.groups) == {}
+
+
+@pytest.mark.parametrize("half", ["MA", "MB"])
+def test_a_track_over_one_half_only_is_found(half):
+    cell = draw_pair("nfet", 4.5, 4)
+    gate = cell.row.gates[half][0]
+    metal = cell.drawing.region("met2.drawing")
+    metal.insert(kdb.Box(gate.x1, gate.y1 + 1000, gate.x2, gate.y1 + 1000 + TRACK_WIDTH))
+    found = unequal_groups(metal, cell.row.gates, cell.row.groups)
+    print(f"extra met2 over {half}: {found}")
+    assert list(found) == ["MA+MB"]
+    shares = found["MA+MB"]
+    assert max(shares, key=shares.get) == half
+
+
+def test_a_share_just_past_the_tolerance_is_found():
+    cell = draw_pair("nfet", 4.5, 4)
+    gates = cell.row.gates["MA"]
+    gate = gates[0]
+    area = sum(box.width * box.height for box in gates)
+    for share, expected in ((0.0009, []), (0.0011, ["MA+MB"])):
+        height = round(share * area / gate.width)
+        trial = cell.drawing.region("met2.drawing").dup()
+        trial.insert(kdb.Box(gate.x1, gate.y1, gate.x2, gate.y1 + height))
+        found = unequal_groups(trial, cell.row.gates, cell.row.groups)
+        print(f"met2 over {share:.2%} of MA: {found}")
+        assert list(found) == expected
+
+
+@pytest.mark.parametrize("groups, message", [({"A": ["MA"]}, "not two or more"),
+                                             ({"A": ["MA", "MX"]}, "no gates of MX")])
+def test_a_garbled_group_is_refused(groups, message):
+    cell = draw_pair("nfet", 4.5, 4)
+    with pytest.raises(ValueError, match=message):
+        unequal_groups(cell.drawing.region("met2.drawing"), cell.row.gates, groups)
+
+
+@pytest.mark.parametrize("device", ["nfet", "pfet"])
+def test_tracks_limit_cell_fills_every_slot(device):
+    cell = draw_tracks(device, 1.92)
+    print(f"{cell.name}: over {cell.row.over}")
+    assert len(cell.row.over) == capacity(1920) and outside(cell.row, 1920) == []
+    assert len(draw_tracks(device, 1.915).row.over) == capacity(1915)

@@ -10,7 +10,7 @@ from sanecells.primitives.ties import CORNER_KEEP, TAP_WIDTH, draw_taps
 from sanecells.rules import RULES
 
 # A device's ring opening is this much taller than its finger width
-DEVICE_OPENING_NM = 2335
+DEVICE_OPENING_NM = 1055
 
 # Distance from a side's end to the strip's mcon row across the corner
 STRIP_INSET_NM = (TAP_WIDTH - RULES["ct.1"]) // 2

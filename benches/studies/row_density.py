@@ -79,7 +79,8 @@ DENSE_REGIONS = [
 SIZING = Path(__file__).with_name("row_density_sizing.json")
 
 FIRST_DENSITY = Density(shared_dummies=False, narrow_dummies=False, near_bars=False,
-                        channel_clearance=CHANNEL_CLEARANCE, ring_clearance=RING_FROM_CONTENT)
+                        channel_clearance=CHANNEL_CLEARANCE, ring_clearance=RING_FROM_CONTENT,
+                        over_devices=False)
 
 
 def tracked(regions):
@@ -129,7 +130,7 @@ def measure(devices, regions, density):
 
 def steps():
     """Each change as (name, layout alone, layout with the changes before it), layouts as (regions, density)."""
-    dense = neuron.DENSITY
+    dense = replace(neuron.DENSITY, over_devices=False)
     joined = unlaned(railed(DENSE_REGIONS, kept_rails(DENSE_REGIONS)))
     joined_tracked = tracked(DENSE_REGIONS)
     clear = replace(FIRST_DENSITY, channel_clearance=dense.channel_clearance, ring_clearance=dense.ring_clearance)

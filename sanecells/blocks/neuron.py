@@ -13,8 +13,8 @@ from sanecells import kit
 from sanecells.draw import ROLE_LAYER, Box, Drawing
 from sanecells.primitives import build_dir
 from sanecells.primitives.mim import draw_mim
-from sanecells.primitives.row import (VIA2_TRACK_WIDTH, Density, Segment, Transistor, common_source_segment,
-                                      draw_row, joined_segment, plain_segment)
+from sanecells.primitives.row import (VIA2_TRACK_WIDTH, Density, Transistor, common_source_segment, draw_row,
+                                      joined_segment, plain_segment, shared_segment)
 from sanecells.primitives.ties import TAP_WIDTH, draw_taps
 from sanecells.rules import RULES
 
@@ -27,8 +27,8 @@ REGIONS = [
         ("leak_pfet", [("plain", "MKR"), ("join", ("plain", "MKP1"), ("plain", "MKP2")),
                        ("join", ("plain", "MKP3"), ("plain", "MKP4"))],
          ["KR"], ["LK"], {"top": ["KP1", "KP3"], "bottom": ["KP2"]}),
-        ("mirror", [("plain", "MC1"), ("plain", "MC2"), ("centroid", "M1", "M2"), ("plain", "MB"),
-                    ("plain", "MPB")],
+        ("mirror", [("plain", "MC1"), ("plain", "MC2"), ("centroid", "M1", "M2"), ("plain", "MPB"),
+                    ("plain", "MB")],
          ["VMEM", "CBIAS", "IN", "PBIAS"], ["SIN", "SOUT"], {}),
         ("loads", [("plain", "MO"), ("centroid", "MBM1", "MBM2"),
                    ("join", ("centroid", "MAD1", "MAD2"), ("centroid", "MAS1", "MAS2"))],
@@ -38,7 +38,7 @@ REGIONS = [
         ("pairs", [("centroid", "MB1", "MB2"), ("centroid", "MA1", "MA2")],
          ["O1", "P1", "T1", "VMEM"], ["O2", "P2", "T2", "VTH"], {}),
         ("tails", [("shared", "MAT", "MBT", "MOL")], ["T1", "IBIAS"], ["T2", "FIRE"], {}),
-        ("bias", [("join", ("plain", "MNB1"), ("plain", "MNB2")), ("shared", "MNP", "MNC", "MKD")],
+        ("bias", [("shared", "MNP", "MNC", "MKD"), ("join", ("plain", "MNB1"), ("plain", "MNB2"))],
          ["IBIAS", "PBIAS", "CBIAS"], ["LK"], {"top": ["NB1"]}),
         ("leak_stack", [("join", ("plain", "MKS1"), ("plain", "MKS2")), ("join", ("plain", "MKS3"), ("plain", "MKS4")),
                         ("join", ("plain", "MNK1"), ("plain", "MNK2")), ("join", ("plain", "MNK3"), ("plain", "MNK4"))],
@@ -47,7 +47,7 @@ REGIONS = [
          ["FIRE", "VMEM", "RESETB", "SPIKE", "VSS"], ["TIMER", "DET", "DETB", "RESET"], {}),
     ]),
     ("timer well", "AVDD", [
-        ("timer", [("plain", "MTR"), ("plain", "MDP"), ("shared", "MIAP", "MIBP", "MLP")],
+        ("timer", [("shared", "MIAP", "MIBP", "MLP"), ("plain", "MTR"), ("plain", "MDP")],
          ["TIMER", "DET", "DETB", "RESET", "RESETB"], ["CBIAS", "AVDD"], {}),
     ]),
     ("spike well", "DVDD", [
@@ -56,6 +56,15 @@ REGIONS = [
 ]
 
 COMMAND = "python3 -m sanecells.blocks.neuron"
+
+# Matched groups of the leak chain, each a diode and its copies. The two halves of each differ in
+# finger width or lie in two rows, so that equal metal over them needs no track over them at all.
+LEAK_GROUPS = {
+    "MKR": ("MKR", "MKP1", "MKP2", "MKP3", "MKP4"),
+    "MNB": ("MNB1", "MNB2", "MNK1", "MNK2", "MNK3", "MNK4"),
+    "MKD": ("MKD", "MKS1", "MKS2", "MKS3", "MKS4"),
+}
+GROUP_OF = {device: group for group, devices in LEAK_GROUPS.items() for device in devices}
 
 RAILS = ("AVDD", "VSS", "DVDD")
 
@@ -121,21 +130,6 @@ def _size(devices, names):
     if len(found) != 1:
         raise ValueError(f"devices {', '.join(names)} differ in width, length or role: {sorted(found)}")
     return found.pop()
-
-
-def shared_segment(transistors, fingers, width, length, role):
-    """Devices with one source on one diffusion, each in drain-sharing finger pairs."""
-    source = transistors[0].source
-    columns, order = [source], []
-    for transistor, count in zip(transistors, fingers):
-        if transistor.source != source:
-            raise ValueError(f"{transistor.name} does not share the source {source}")
-        if count < 2 or count % 2:
-            raise ValueError(f"{transistor.name} has {count} fingers, not an even count")
-        for _ in range(count // 2):
-            order += [transistor.name, transistor.name]
-            columns += [transistor.drain, source]
-    return Segment(width, length, role, order, columns, {t.name: t for t in transistors})
 
 
 def _names(spec):
@@ -228,6 +222,7 @@ class Row:
     well: Box = None
     extent: Box = None
     measured_tracks: dict = None
+    channel: int = 0
     dx: int = 0
     dy: int = 0
     drawn: object = None
@@ -235,7 +230,8 @@ class Row:
     def draw(self, drawing):
         model = kit.device_name(self.kind)
         return draw_row(drawing, self.kind, model, self.segments, self.channels, self.rail, self.sides,
-                        trim=True, track_width=VIA2_TRACK_WIDTH, lanes=self.lanes, density=self.density)
+                        trim=True, track_width=VIA2_TRACK_WIDTH, lanes=self.lanes, density=self.density,
+                        groups=GROUP_OF, bare=tuple(GROUP_OF))
 
     def measure(self):
         scratch = Drawing(f"measure_{self.name}")
@@ -246,6 +242,7 @@ class Row:
         if self.well is not None:
             self.well = Box(self.well.left, self.well.bottom, self.well.right, self.well.top)
         self.measured_tracks = drawn.tracks
+        self.channel = drawn.channel
 
     def placed(self, box):
         return shift(box, self.dx, self.dy)
@@ -414,8 +411,8 @@ def draw(plan, capacitors):
         via1(drawing, x, y)
         drawing.box("met2.drawing", Box(x - VIA // 2 - RULES["m2.5"], line.y1, line.x1, line.y2))
 
-    # join the tracks of each net on a met3 jumper
-    jumpers = route(drawing, plan)
+    # join the tracks of each net on a met3 jumper, clear of the capacitors' met3
+    jumpers = route(drawing, plan, capacitor_boxes(plan, capacitors).values())
 
     # place the membrane and timing capacitors
     places, stack_x = capacitor_places(plan, {capacitor["name"]: capacitor for capacitor in capacitors})
@@ -425,15 +422,65 @@ def draw(plan, capacitors):
     return drawing, jumpers
 
 
-def route(drawing, plan):
-    """Place one met3 jumper a net, left to right, clear of the via1 on its tracks and of other jumpers."""
+def matched_groups(plan):
+    """Gates of every device in place, and the devices of each matched group over all rows."""
+    gates, groups = {}, {}
+    for row in plan.rows:
+        for name, boxes in row.drawn.gates.items():
+            gates[name] = [row.placed(box) for box in boxes]
+        for group, members in row.drawn.groups.items():
+            groups.setdefault(group, []).extend(members)
+    return gates, groups
+
+
+def matched_gates(row):
+    """Gates of the row's matched and bare devices, in place."""
+    return [row.placed(gate) for members in row.drawn.groups.values() for name in members
+            for gate in row.drawn.gates[name]]
+
+
+def over_groups(row, line, end):
+    """The right end of a track carried from its own end to end, past every matched group that it enters."""
+    spans = []
+    for members in row.drawn.groups.values():
+        gates = [row.placed(gate) for name in members for gate in row.drawn.gates[name]]
+        if any(gate.y1 < line.y2 and line.y1 < gate.y2 for gate in gates):
+            spans.append((min(gate.x1 for gate in gates), max(gate.x2 for gate in gates)))
+    moved = True
+    while moved:
+        moved = False
+        for x1, x2 in spans:
+            if line.x2 < x2 and x1 < end < x2:
+                end, moved = x2, True
+    return end
+
+
+def route(drawing, plan, keep_out=()):
+    """Place one met3 jumper a net, left to right, clear of the via1 on its tracks, of other jumpers
+    and of the boxes in keep_out.
+
+    A jumper never crosses a gate of a matched group, so that the halves of each group carry equal metal.
+    """
     vias = drawing.region("via.drawing")
     taken, jumpers = [], {}
-    for net in plan.jumpers:
+    half = JUMPER_WIDTH // 2
+    def span(net):
+        lines = [track(row, net) for row in plan.rows if net in row.drawn.tracks]
+        return max(line.y2 for line in lines) - min(line.y1 for line in lines)
+
+    # the longest jumpers first, because they cross the most matched gates
+    for net in sorted(plan.jumpers, key=span, reverse=True):
         lines = [track(row, net) for row in plan.rows if net in row.drawn.tracks]
         low = min(line.y1 for line in lines)
         high = max(line.y2 for line in lines)
         blocked = []
+        for row in plan.rows:
+            outer = row.placed(row.outer)
+            if outer.y1 < high and low < outer.y2:
+                blocked += [(gate.x1 - half, gate.x2 + half) for gate in matched_gates(row)]
+        for box in keep_out:
+            if box.y1 - RULES["m3.2"] < high and low < box.y2 + RULES["m3.2"]:
+                blocked.append((box.x1 - RULES["m3.2"] - half, box.x2 + RULES["m3.2"] + half))
         for line in lines:
             for via in vias.interacting(kdb.Region(kdb.Box(line.x1, line.y1, line.x2, line.y2))).each():
                 box = via.bbox()
@@ -450,12 +497,17 @@ def route(drawing, plan):
                     x, moved = (end + 4) // 5 * 5, True
         taken.append((x, low, high))
 
-        # carry the tracks to the jumper, with a via2 on each
-        for line in lines:
-            if line.x2 < x + VIA2 // 2 + VIA2_MET2:
-                drawing.box("met2.drawing", Box(line.x2 - 100, line.y1, x + VIA2 // 2 + VIA2_MET2, line.y2))
+        # carry the tracks to the jumper, with a via2 on each; a track that enters a matched group
+        # over its devices is carried over the whole group
+        for row in plan.rows:
+            if net not in row.drawn.tracks:
+                continue
+            line = track(row, net)
+            end = x + VIA2 // 2 + VIA2_MET2
+            if line.x2 < end:
+                end = over_groups(row, line, end)
+                drawing.box("met2.drawing", Box(line.x2 - 100, line.y1, end, line.y2))
             via2(drawing, x, (line.y1 + line.y2) // 2 // 5 * 5)
-        half = JUMPER_WIDTH // 2
         jumpers[net] = drawing.box("met3.drawing", Box(x - half, low + (VIA2_TRACK_WIDTH - JUMPER_WIDTH) // 2 - 5,
                                                        x - half + JUMPER_WIDTH,
                                                        high - (VIA2_TRACK_WIDTH - JUMPER_WIDTH) // 2 + 5))
@@ -625,6 +677,11 @@ def bounding_box(plan, capacitors):
     return box
 
 
+def channel_area(row):
+    """Area in um2 that a row's tracks and lanes outside its devices take."""
+    return row.channel * row.outer.width / 1e6
+
+
 def row_gate(row):
     """Gate area of a drawn row in um2."""
     return sum(segment.width * segment.length * len(segment.fingers) for segment in row.segments) / 1e6
@@ -657,15 +714,19 @@ def report(plan, capacitors, limit):
              f"Bounding box: {outline.width / 1000:.2f} um x {outline.height / 1000:.2f} um",
              "", "Rows, top to bottom, in um and um2",
              f"  {'row':12s} {'region':12s} {'width':>7s} {'height':>7s} {'gate':>7s} {'area':>7s} "
-             f"{'share':>6s}  blocks"]
+             f"{'share':>6s} {'channel':>7s}  blocks"]
     for row in plan.rows:
         gate, area = rows[row.name]
         names = ", ".join(dict.fromkeys(row.device_blocks.values()))
         lines.append(f"  {row.name:12s} {row.region:12s} {row.outer.width / 1000:7.2f} "
-                     f"{row.outer.height / 1000:7.2f} {gate:7.1f} {area:7.1f} {gate / area:6.1%}  {names}")
+                     f"{row.outer.height / 1000:7.2f} {gate:7.1f} {area:7.1f} {gate / area:6.1%} "
+                     f"{channel_area(row):7.1f}  {names}")
     gate = sum(gate for gate, _ in rows.values())
+    channels = sum(channel_area(row) for row in plan.rows)
     lines.append(f"  {'all rows':12s} {'':12s} {'':7s} {'':7s} {gate:7.1f} {rest['rows']:7.1f} "
-                 f"{gate / rest['rows']:6.1%}")
+                 f"{gate / rest['rows']:6.1%} {channels:7.1f}")
+    lines.append("  The channel is the height that the tracks and lanes outside the devices add to a row, "
+                 "times its width.")
     lines += ["", "Capacitors, with their straps and via stacks, in um"]
     where = {"CM": "over the right end of the logic row", "CT": "over the logic row"}
     for name, box in capacitor_boxes(plan, capacitors).items():

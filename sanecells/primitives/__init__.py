@@ -38,6 +38,7 @@ class Cell:
 
     drawing: object
     subcircuit: object
+    row: object = None
 
     def __post_init__(self):
         if not CELL_NAME.fullmatch(self.drawing.name):

@@ -1,9 +1,11 @@
-"""Device rows with routing channels"""
+"""Device rows with their routing"""
 
 from dataclasses import dataclass, field
 
+import klayout.db as kdb
+
 from sanecells import kit
-from sanecells.draw import Box, Drawing, cut_array, snap_down, snap_up, stack_to_met1
+from sanecells.draw import Box, Drawing, contact_row, cut_array, snap_down, snap_up, stack_to_met1
 from sanecells.netlist import Device, Subcircuit, format_um
 from sanecells.primitives import Cell
 from sanecells.primitives.ties import draw_taps, ring_boxes
@@ -41,6 +43,10 @@ RING_FROM_CONTENT = 200
 # met1 lanes of the nets that stay in their row, outside the tracks
 LANE_WIDTH = RULES["m1.1"]
 
+# met1 landing of a via1 on a column or a gate riser, narrow across the column and long along it
+LANDING_WIDTH = VIA + 2 * RULES["via.4a"]
+LANDING_HEIGHT = VIA + 2 * RULES["via.5a"]
+
 
 @dataclass(frozen=True)
 class Density:
@@ -51,6 +57,7 @@ class Density:
     near_bars: bool = True
     channel_clearance: int = CHANNEL_CLEARANCE
     ring_clearance: int = RING_FROM_CONTENT
+    over_devices: bool = True
 
 
 @dataclass
@@ -73,6 +80,7 @@ class Segment:
     fingers: list
     columns: list
     transistors: dict = field(default_factory=dict)
+    groups: dict = field(default_factory=dict)
 
     def gate_nets(self):
         return [self.transistors[name].gate for name in self.fingers]
@@ -161,6 +169,7 @@ def joined_segment(segments):
     """Segments of one size and role on one diffusion, each starting on the net that the last ends on."""
     first = segments[0]
     columns, fingers, transistors = list(first.columns), list(first.fingers), dict(first.transistors)
+    groups = dict(first.groups)
     for segment in segments[1:]:
         size = (segment.width, segment.length, segment.role)
         if size != (first.width, first.length, first.role):
@@ -175,7 +184,8 @@ def joined_segment(segments):
         columns += segment.columns[1:]
         fingers += segment.fingers
         transistors.update(segment.transistors)
-    return Segment(first.width, first.length, first.role, fingers, columns, transistors)
+        groups.update(segment.groups)
+    return Segment(first.width, first.length, first.role, fingers, columns, transistors, groups)
 
 
 def common_source_segment(first, second, width, length, role, fingers):
@@ -191,7 +201,54 @@ def common_source_segment(first, second, width, length, role, fingers):
         else:
             owner = order[j] if j < len(order) else order[j - 1]
             columns.append(transistors[owner].drain)
-    return Segment(width, length, role, order, columns, transistors)
+    label = f"{first.name}+{second.name}"
+    return Segment(width, length, role, order, columns, transistors, {first.name: label, second.name: label})
+
+
+def shared_segment(transistors, fingers, width, length, role):
+    """Devices with one source on one diffusion, each in drain-sharing finger pairs."""
+    source = transistors[0].source
+    columns, order = [source], []
+    for transistor, count in zip(transistors, fingers):
+        if transistor.source != source:
+            raise ValueError(f"{transistor.name} does not share the source {source}")
+        if count < 2 or count % 2:
+            raise ValueError(f"{transistor.name} has {count} fingers, not an even count")
+        for _ in range(count // 2):
+            order += [transistor.name, transistor.name]
+            columns += [transistor.drain, source]
+    return Segment(width, length, role, order, columns, {t.name: t for t in transistors})
+
+
+def strap_span(width):
+    """Lowest and highest y in nm of the met1 strap over a contacted column of a diffusion this wide."""
+    licons, licon_y = contact_row(width, RULES["licon.1"], RULES["licon.2"], RULES["licon.5c"])
+    if licons < 1:
+        raise ValueError(f"no contact fits in a column {width} nm wide")
+    li_y1 = licon_y - RULES["li.5"]
+    li_height = licons * RULES["licon.1"] + (licons - 1) * RULES["licon.2"] + 2 * RULES["li.5"]
+    mcons, mcon_y = contact_row(li_height, RULES["ct.1"], RULES["ct.2"], 0)
+    y1 = li_y1 + mcon_y - RULES["m1.5"]
+    return y1, y1 + mcons * RULES["ct.1"] + (mcons - 1) * RULES["ct.2"] + 2 * RULES["m1.5"]
+
+
+def landing_window(width):
+    """The y range in nm that a via1 landing over a column may take: the strap, or the diffusion where it is taller."""
+    y1, y2 = strap_span(width)
+    return min(y1, 0), max(y2, width)
+
+
+def slot_base(widths):
+    """Centre in nm of the lowest track over the devices of a row with these finger widths."""
+    return snap_up(max(landing_window(width)[0] for width in widths) + LANDING_HEIGHT // 2)
+
+
+def capacity(width, track_width=TRACK_WIDTH, base=None):
+    """Tracks that fit over a device of this finger width, each with its via1 landing inside the window."""
+    pitch = track_width + RULES["m2.2"]
+    base = slot_base([width]) if base is None else base
+    room = landing_window(width)[1] - LANDING_HEIGHT // 2 - base
+    return 0 if room < 0 else room // pitch + 1
 
 
 @dataclass
@@ -204,6 +261,10 @@ class Row:
     spans: list = field(default_factory=list)
     opening: Box = None
     lanes: dict = field(default_factory=dict)
+    over: list = field(default_factory=list)
+    gates: dict = field(default_factory=dict)
+    groups: dict = field(default_factory=dict)
+    channel: int = 0
 
 
 def _check_segment(segment):
@@ -243,26 +304,118 @@ def _overlaps(box, x1, x2, space):
     return box.x1 - space < x2 and x1 < box.x2 + space
 
 
+@dataclass
+class Placed:
+    """A drawn segment: its gates by device, its diffusion, its columns and its landing window."""
+
+    segment: Segment
+    gates: list
+    diffusion: Box
+    columns: list
+    window: tuple
+
+
+def matched_devices(placed, groups, bare):
+    """Group of each matched device of a row: its segment's own, or one given by the caller."""
+    found = {}
+    for item in placed:
+        for name in item.segment.transistors:
+            label = groups.get(name) or item.segment.groups.get(name)
+            if label is not None or name in bare:
+                found[name] = label or name
+    return found
+
+
+def group_spans(placed, matched):
+    """Left and right gate edge of each matched group in the row."""
+    spans = {}
+    for item in placed:
+        for name, gate in item.gates:
+            if name in matched:
+                x1, x2 = spans.get(matched[name], (gate.x1, gate.x2))
+                spans[matched[name]] = (min(x1, gate.x1), max(x2, gate.x2))
+    return spans
+
+
+def plan_over_devices(placed, candidates, local, pads, reach, track_width, matched, bare):
+    """Tracks over the devices: the slot centre and the x range of each net that fits, in nm.
+
+    A net fits when every gate riser that it needs lies over a device of no
+    matched group, when its track crosses no bare device, and when a slot is
+    free over the narrowest device that the track crosses. A track that
+    enters a matched group is stretched over the whole group.
+    """
+    pitch = track_width + RULES["m2.2"]
+    base = slot_base([item.segment.width for item in placed])
+    room = {id(item): max(-1, (item.window[1] - LANDING_HEIGHT // 2 - base) // pitch) + 1 for item in placed}
+    spans = group_spans(placed, matched)
+    bare_gates = [gate for item in placed for name, gate in item.gates if name in bare]
+    wanted = []
+    for net in candidates:
+        if any(device in matched for _, _, _, device in pads.get(net, [])):
+            continue
+        if any(not riser_fits(gate, item) for _, gate, item, _ in pads.get(net, [])):
+            continue
+        x1, x2 = reach[net]
+        moved = True
+        while moved:
+            moved = False
+            for g1, g2 in spans.values():
+                if x1 < g2 and g1 < x2 and (g1 < x1 or g2 > x2):
+                    x1, x2, moved = min(x1, g1), max(x2, g2), True
+        if any(x1 < gate.x2 and gate.x1 < x2 for gate in bare_gates):
+            continue
+        crossed = [room[id(item)] for item in placed if x1 < item.diffusion.x2 and item.diffusion.x1 < x2]
+        if crossed and min(crossed) > 0:
+            wanted.append((net, x1, x2, min(crossed)))
+
+    # channel nets before local ones, those with the fewest slots and then the shorter first,
+    # each on the lowest free slot
+    taken, plan = [], {}
+    order = {net: index for index, net in enumerate(candidates)}
+    for net, x1, x2, slots in sorted(wanted, key=lambda item: (item[0] in local, item[3], item[2] - item[1],
+                                                               order[item[0]])):
+        for slot in range(slots):
+            if not any(other == slot and a - RULES["m2.2"] < x2 and x1 < b + RULES["m2.2"]
+                       for other, a, b in taken):
+                taken.append((slot, x1, x2))
+                plan[net] = (base + slot * pitch, x1, x2)
+                break
+    return plan
+
+
+def riser_fits(gate, item):
+    """Whether a met1 riser with its via1 landing fits over a gate between the columns beside it."""
+    centre = snap_down((gate.x1 + gate.x2) // 2)
+    x1, x2 = centre - LANDING_WIDTH // 2, centre - LANDING_WIDTH // 2 + LANDING_WIDTH
+    return all(box.x2 + RULES["m1.2"] <= x1 or x2 + RULES["m1.2"] <= box.x1 for box in item.columns)
+
+
 def draw_row(drawing, kind, model, segments, channels, body_net="B", sides=True, trim=False,
-             track_width=TRACK_WIDTH, lanes=None, density=Density()):
+             track_width=TRACK_WIDTH, lanes=None, density=Density(), groups=None, bare=()):
     """Draw segments left to right with their tracks and a closed tie ring.
 
-    channels maps "top" and "bottom" to the nets of the met2 tracks above and
-    below the row, nearest first. lanes maps a side to the nets that stay in
-    the row, each joined on a met1 lane outside that side's tracks, and the
-    lanes of one side must not overlap. A gate net is joined by a poly bar on
-    the side of its track, and every column and gate pad rises to its net's
-    track or lane. Columns of the body net without a track rise to the ring.
-    density sets the dummies, the bars and the clearances of tracks and ring;
-    with shared dummies, neighbouring segments whose dummies have one width
-    share the stripe between them. Without sides, only the tap strips above
-    and below the row are drawn, and the caller closes the ring. With trim, a
-    track ends at its net's last riser, for a caller that joins every track at
-    the left end of the row.
+    channels maps "top" and "bottom" to the nets of the met2 tracks of the
+    row, nearest first, and lanes maps a side to the nets that stay in the
+    row. A gate net is joined by a poly bar on its side. Where density allows
+    it, a net runs on a met2 track over the devices, with a via1 on each of
+    its columns and a met1 riser over the gate under each of its gate pads.
+    The other nets run on tracks in a channel above or below the row, or on
+    a met1 lane outside that side's tracks, where the lanes of one side must
+    not overlap. Columns of the body net without a track rise to the ring.
+
+    groups names the matched group of devices beyond the centroid segments,
+    which are a group each, and bare lists devices that carry no track. With
+    shared dummies, neighbouring segments whose dummies have one width share
+    the stripe between them. Without sides, only the tap strips above and
+    below the row are drawn, and the caller closes the ring. With trim, a
+    track ends at its net's last riser, for a caller that joins every track
+    at the left end of the row.
     """
     if track_width < TRACK_WIDTH:
         raise ValueError(f"tracks of {track_width} nm cannot hold a via1 landing of {TRACK_WIDTH} nm")
     lanes = lanes or {}
+    groups = groups or {}
     track_pitch = track_width + RULES["m2.2"]
     side_of = {}
     for routes in (channels, lanes):
@@ -283,13 +436,15 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B", sides=True,
     gate_boxes = []
     devices = {}
     spans = []
+    placed = []
+    pads = {}
     x = 0
     previous = None
 
     for segment in segments:
         w, l = segment.width, segment.length
         pitch = l + GAP
-        groups = _gate_groups(segment, side_of)
+        groups_of_gates = _gate_groups(segment, side_of)
 
         # left dummy, shared with the segment before where the widths agree
         width = dummy_width(kind, segment, density.narrow_dummies)
@@ -311,13 +466,15 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B", sides=True,
         diffusions.append(diffusion)
         right = [gates[-1].x2 + GAP, gates[-1].x2 + GAP + width, -cap, w + cap]
         dummies.append(right)
+        item = Placed(segment, list(zip(segment.fingers, gates)), diffusion, [], landing_window(w))
+        placed.append(item)
 
         # gate bars, contacts and pads; a bar over the end caps of other gates keeps poly.2 from them
-        for side, nets in groups.items():
+        for side, nets in groups_of_gates.items():
             for net, (first, last) in nets.items():
                 own = [gate for gate, name in zip(gates, segment.fingers)
                        if segment.transistors[name].gate == net]
-                crossed = len(own) < last - first + 1 or (not density.near_bars and len(groups) == 2)
+                crossed = len(own) < last - first + 1 or (not density.near_bars and len(groups_of_gates) == 2)
                 clearance = BAR_CLEARANCE_SHARED if crossed else BAR_CLEARANCE
                 if side == "top":
                     cuts_y = w + clearance + enclosure
@@ -339,6 +496,8 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B", sides=True,
                                   RULES["ct.1"], RULES["ct.2"], RULES["m1.5"], 0)
                 pad = drawing.box("met1.drawing", mcons.grow(RULES["m1.5"], RULES["m1.4"]))
                 rises.append((net, pad))
+                owner = next(name for gate, name in zip(gates, segment.fingers) if gate is pad_gate)
+                pads.setdefault(net, []).append((pad, pad_gate, item, owner))
 
         # source and drain columns, contacted over the whole width
         for j, net in enumerate(segment.columns):
@@ -351,6 +510,7 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B", sides=True,
             centre = (strap.x1 + strap.x2) // 2
             half = RISER_WIDTH // 2
             riser = Box(snap_down(centre - half), strap.y1, snap_down(centre - half) + RISER_WIDTH, strap.y2)
+            item.columns.append(riser)
             (rises if net in side_of else rail_rises).append((net, riser))
 
         # devices of the segment
@@ -367,33 +527,80 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B", sides=True,
 
     # dummy stripes, each as high as the taller diffusion beside it
     poly_boxes = gate_boxes + [drawing.box("poly.drawing", Box(x1, y1, x2, y2)) for x1, x2, y1, y2 in dummies]
-
-    # channels above and below everything drawn so far
     left = min(box.x1 for box in poly_boxes)
     right = max(box.x2 for box in poly_boxes)
     everything = poly_boxes + bars + [box for _, box in rises + rail_rises]
     top = max(box.y2 for box in everything)
     bottom = min(box.y1 for box in everything)
+
+    # reach of each net's track: from its first via1 to its last, from the row's left end for a
+    # channel net, and to its right end too where the caller does not trim
+    vias_x = {}
+    for net, start in rises:
+        centre = snap_down((start.x1 + start.x2) // 2)
+        vias_x.setdefault(net, []).append(snap_down(centre - VIA // 2))
+    reach = {}
+    channel_nets = [net for side in ("top", "bottom") for net in channels.get(side, [])]
+    lane_nets = [net for side in ("top", "bottom") for net in lanes.get(side, [])]
+    for net, places in vias_x.items():
+        x1 = min(places) - RULES["m2.5"]
+        x2 = max(places) + VIA + RULES["m2.5"]
+        if net in channel_nets:
+            x1 = left
+            x2 = max(x2, left) if trim else right
+        reach[net] = (x1, x2)
+
+    # tracks over the devices, where they fit
+    over = {}
+    if density.over_devices:
+        matched = matched_devices(placed, groups, set(bare))
+        candidates = [net for net in channel_nets + lane_nets if net in reach]
+        over = plan_over_devices(placed, candidates, set(lane_nets), pads, reach, track_width, matched,
+                                 set(bare))
     tracks = {}
+    for net, (centre, x1, x2) in over.items():
+        y1 = centre - track_width // 2
+        tracks[net] = ("over", drawing.box("met2.drawing", Box(x1, y1, x2, y1 + track_width)))
+    pad_boxes = {id(pad) for entries in pads.values() for pad, _, _, _ in entries}
+    for net, start in rises:
+        if net not in over:
+            continue
+        centre = over[net][0]
+        if id(start) in pad_boxes:
+            gate = next(gate for pad, gate, _, _ in pads[net] if pad is start)
+            middle = snap_down((gate.x1 + gate.x2) // 2)
+        else:
+            middle = snap_down((start.x1 + start.x2) // 2)
+        via_x = snap_down(middle - VIA // 2)
+        via = drawing.box("via.drawing", Box(via_x, centre - VIA // 2, via_x + VIA, centre - VIA // 2 + VIA))
+        landing = drawing.box("met1.drawing", via.grow(RULES["via.4a"], RULES["via.5a"]))
+        if id(start) in pad_boxes:
+            drawing.box("met1.drawing", Box(landing.x1, min(landing.y1, start.y1), landing.x2,
+                                            max(landing.y2, start.y2)))
+    pads_and_columns = rises
+    rises = [(net, start) for net, start in rises if net not in over]
+
+    # channels above and below everything drawn so far
     ends = {}
     for net, start in rises:
         via_x = snap_down(snap_down((start.x1 + start.x2) // 2) - VIA // 2)
         ends[net] = max(ends.get(net, left), via_x + VIA + RULES["m2.5"])
-    for index, net in enumerate(channels.get("top", [])):
+    for index, net in enumerate([net for net in channels.get("top", []) if net not in over]):
         y1 = top + density.channel_clearance + index * track_pitch
         tracks[net] = ("top", Box(left, y1, ends[net] if trim and net in ends else right, y1 + track_width))
-    for index, net in enumerate(channels.get("bottom", [])):
+    for index, net in enumerate([net for net in channels.get("bottom", []) if net not in over]):
         y2 = bottom - density.channel_clearance - index * track_pitch
         tracks[net] = ("bottom", Box(left, y2 - track_width, ends[net] if trim and net in ends else right, y2))
-    for net, (_, track) in tracks.items():
-        drawing.box("met2.drawing", track)
+    for net, (side, track) in tracks.items():
+        if side != "over":
+            drawing.box("met2.drawing", track)
 
     # met1 lanes outside the tracks, one a side, m1.2 clear of the via1 landings on the tracks.
     # A gate longer than 3 um rises to its track as wide metal, which needs m1.3b instead.
     lane_boxes = {}
     overhang = max(0, RULES["via.5a"] - (track_width - VIA) // 2)
     for side in ("top", "bottom"):
-        wide = any(start.x2 - start.x1 > RULES["m1.3a"] for net, start in rises
+        wide = any(start.x2 - start.x1 > RULES["m1.3a"] for net, start in pads_and_columns
                    if side_of.get(net) == side and net not in lanes.get(side, []))
         lane_gap = (RULES["m1.3b"] if wide else RULES["m1.2"]) + overhang
         outer = [track for where, track in tracks.values() if where == side]
@@ -403,13 +610,13 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B", sides=True,
         else:
             y2 = min([track.y1 for track in outer] + [bottom]) - lane_gap
             level = (y2 - LANE_WIDTH, y2)
-        for net in lanes.get(side, []):
+        for net in [net for net in lanes.get(side, []) if net not in over]:
             own = [box for name, box in rises if name == net]
             if not own:
                 raise ValueError(f"local net {net} has nothing in the row")
             lane = Box(min(box.x1 for box in own), level[0], max(box.x2 for box in own), level[1])
-            for other, placed in lane_boxes.items():
-                if placed.y1 == lane.y1 and _overlaps(placed, lane.x1, lane.x2, RULES["m1.2"]):
+            for other, placed_lane in lane_boxes.items():
+                if placed_lane.y1 == lane.y1 and _overlaps(placed_lane, lane.x1, lane.x2, RULES["m1.2"]):
                     raise ValueError(f"local nets {other} and {net} overlap on the {side} lane")
             lane_boxes[net] = drawing.box("met1.drawing", lane)
 
@@ -437,11 +644,12 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B", sides=True,
     # closed tie ring
     content = Box(left, bottom, right, top)
     opening = content.grow(RING_FROM_CONTENT)
+    for diffusion in diffusions:
+        opening = opening.union(diffusion.grow(RING_FROM_DIFFUSION))
+    devices_only = opening
     for box in [track for _, track in tracks.values()] + list(lane_boxes.values()):
         content = content.union(box)
         opening = opening.union(box.grow(density.ring_clearance))
-    for diffusion in diffusions:
-        opening = opening.union(diffusion.grow(RING_FROM_DIFFUSION))
     boxes = ring_boxes(opening)
     if not sides:
         boxes = boxes[:2]
@@ -474,13 +682,19 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B", sides=True,
         drawing.box("hvntm.drawing", spread.grow(RULES["hvntm.3"]))
         drawing.box("hvi.drawing", outline.grow(RULES["nsd.5a"] + RULES["poly.8"]))
     else:
-        reach = content.union(spread).grow(STYLE["well_distance"])
-        well = reach.union(outline.grow(RULES["difftap.19"]))
+        reach_box = content.union(spread).grow(STYLE["well_distance"])
+        well = reach_box.union(outline.grow(RULES["difftap.19"]))
         drawing.box("nwell.drawing", well)
         drawing.box("hvi.drawing", well)
 
+    gates_of, members = {}, {}
+    for item in placed:
+        for name, gate in item.gates:
+            gates_of.setdefault(name, []).append(gate)
+    for name, group in matched_devices(placed, groups, set(bare)).items():
+        members.setdefault(group, []).append(name)
     return Row({net: track for net, (_, track) in tracks.items()}, ring, list(devices.values()), spans,
-               opening, lane_boxes)
+               opening, lane_boxes, sorted(over), gates_of, members, opening.height - devices_only.height)
 
 
 def draw_cell(name, kind, model, segments, channels, ports, body_net="B"):
@@ -492,4 +706,34 @@ def draw_cell(name, kind, model, segments, channels, ports, body_net="B"):
             drawing.pin("met1", net, row.ring[0])
         else:
             drawing.pin("met2", net, row.tracks[net])
-    return Cell(drawing, Subcircuit(name, tuple(ports), row.devices))
+    return Cell(drawing, Subcircuit(name, tuple(ports), row.devices), row)
+
+
+def metal_share(metal, gates):
+    """Share of the summed area of the gate boxes that a klayout.db region of metal covers."""
+    area = sum(box.width * box.height for box in gates)
+    if area <= 0:
+        raise ValueError("no gate area to cover")
+    region = kdb.Region()
+    for box in gates:
+        region.insert(kdb.Box(box.x1, box.y1, box.x2, box.y2))
+    return (region.merged() & metal.merged()).area() / area
+
+
+def unequal_groups(metal, gates, groups, tolerance=0.001):
+    """Matched groups whose devices differ in the share of their gate area under the metal.
+
+    gates maps each device to its gate boxes and groups maps a group to its
+    devices. Returns each failing group with the share of each device.
+    """
+    found = {}
+    for group, members in groups.items():
+        if len(members) < 2:
+            raise ValueError(f"group {group} has {len(members)} device, not two or more")
+        missing = [name for name in members if not gates.get(name)]
+        if missing:
+            raise ValueError(f"group {group}: no gates of {', '.join(missing)}")
+        shares = {name: metal_share(metal, gates[name]) for name in members}
+        if max(shares.values()) - min(shares.values()) > tolerance:
+            found[group] = shares
+    return found

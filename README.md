@@ -70,10 +70,11 @@ takes the neuron's extracted netlist from `signoff` and reduces it for the bench
 | nfet_diffpair_narrow, pfet_diffpair_narrow, nfet_mirror_narrow, pfet_mirror_narrow | 0.42 um fingers, two a device | limit cells |
 | nfet_diffpair_wide, pfet_diffpair_wide | `pair(..., width=12.0, fingers=6)` | limit cells |
 | nfet_mirror_wide, pfet_mirror_wide | every finger 12 um, `ratio=2` | limit cells |
-| nfet_device_ring_corner, pfet_device_ring_corner | `device(..., width=6.915, fingers=8, role="pair")` | limit cells of the ring corner (see Tap rings below), opening 9.25 um tall |
-| nfet_device_ring_corner_170, pfet_device_ring_corner_170 | `device(..., width=6.575, fingers=8, role="pair")` | the same, opening 8.91 um tall |
-| nfet_device_ring_corner_180, pfet_device_ring_corner_180 | `device(..., width=6.235, fingers=8, role="pair")` | the same, opening 8.57 um tall |
-| nfet_device_ring_corner_190, pfet_device_ring_corner_190 | `device(..., width=6.975, fingers=8, role="pair")` | the same, opening 9.31 um tall |
+| nfet_device_ring_corner, pfet_device_ring_corner | `device(..., width=8.195, fingers=8, role="pair")` | limit cells of the ring corner (see Tap rings below), opening 9.25 um tall |
+| nfet_device_ring_corner_170, pfet_device_ring_corner_170 | `device(..., width=7.855, fingers=8, role="pair")` | the same, opening 8.91 um tall |
+| nfet_device_ring_corner_180, pfet_device_ring_corner_180 | `device(..., width=7.515, fingers=8, role="pair")` | the same, opening 8.57 um tall |
+| nfet_device_ring_corner_190, pfet_device_ring_corner_190 | `device(..., width=8.255, fingers=8, role="pair")` | the same, opening 9.31 um tall |
+| nfet_tracks, pfet_tracks | `tracks(..., width=1.92)` | three 4F devices with one gate and source and a drain each on 1.92 um fingers, whose five nets fill every track that fits over the devices (see Row layout), signed off as limit cells |
 | ptap_ring, ntap_ring | `ptap_ring()`, `ntap_ring()` | closed tap ring round a 5 um by 5 um opening |
 | ptap_strip, ntap_strip | `ptap_strip()`, `ntap_strip()` | straight tap strip, 5 um long |
 | mim_array | `mim_array(unit_width=4.0, unit_length=4.0, rows=2, columns=2, ring=True)` | four 4 um MiM units in parallel (137.8 fF) inside a ring of twelve dummy units |
@@ -101,18 +102,20 @@ one side at every height from 1 um to 16 um and prints these ranges:
 
 | Side height (um) | Licons | Least end gap (nm) | Corner spacing (nm) | Device width (um) |
 |---|---|---|---|---|
-| 2.450 to 2.465 | 7 | 60 | 180 | none |
-| 2.790 to 2.825 | 8 | 50 | 170 | 0.455 to 0.490 |
-| 3.130 to 3.185 | 9 | 40 | 160 | 0.795 to 0.850 |
-| 8.570 to 8.585 | 25 | 60 | 180 | 6.235 to 6.250 |
-| 8.910 to 8.945 | 26 | 50 | 170 | 6.575 to 6.610 |
-| 9.250 to 9.305 | 27 | 40 | 160 | 6.915 to 6.970 |
+| 2.450 to 2.465 | 7 | 60 | 180 | 1.395 to 1.410 |
+| 2.790 to 2.825 | 8 | 50 | 170 | 1.735 to 1.770 |
+| 3.130 to 3.185 | 9 | 40 | 160 | 2.075 to 2.130 |
+| 8.570 to 8.585 | 25 | 60 | 180 | 7.515 to 7.530 |
+| 8.910 to 8.945 | 26 | 50 | 170 | 7.855 to 7.890 |
+| 9.250 to 9.305 | 27 | 40 | 160 | 8.195 to 8.250 |
 | 14.690 to 14.705 | 43 | 60 | 180 | none |
 | 15.030 to 15.065 | 44 | 50 | 170 | none |
 | 15.370 to 15.425 | 45 | 40 | 160 | none |
 
 The device width is that of a device() cell whose ring opening has the side's height, which
-is 2.335 um more than the finger width. Pairs and mirrors have other offsets. The corner
+is 1.055 um more than the finger width now that the device's three nets run over it (2.335 um
+with its tracks in channels, when the ring corner cells were first drawn at widths 1.28 um
+narrower). Pairs and mirrors have other offsets. The corner
 spacing is the vertical one. It is the whole spacing where the strip's end mcon lies over the
 side's column, as it does in every ring corner cell. With the margin the study gives an end
 gap of 70 nm at least, which is 190 nm at the corner.
@@ -139,7 +142,7 @@ membrane gets 0.5 um stripes in place of 2 um ones. The diffusion reaches 0.57 u
 outer gate, twice the least contacted extension, which is the longer-than-minimum diffusion
 that the section Transistor layout rules asks for. Every source and drain column is contacted
 over its whole width. A device is a row of one diffusion, drawn as the pair and the mirror are
-below: the gate bar and the D and G tracks lie above the diffusion, the S track below it.
+below: the gate bar lies above the diffusion, and the D, G and S tracks run over it.
 
 ## Row layout
 
@@ -155,10 +158,43 @@ way, and these rules make a row dense:
 - A gate bar that crosses no end cap of another net's gates keeps only licon.9 between its
   contacts and the diffusion. A bar over another net's gates keeps poly.2 beyond their end
   caps. Several gate nets may have bars on one side where their fingers do not interleave.
-- A met2 track is drawn for each net that leaves the row. A net that stays in the row can run on
-  a met1 lane outside the tracks of one side, and nets whose lanes do not overlap share one.
-  Columns of the body net without a track rise on met1 straight to the ring, on a side where no
-  lane is in the way.
+- A met2 track is drawn for each net that leaves the row. Where it fits, the track runs over the
+  devices (see Tracks over the devices below). Otherwise it runs in a channel above or below the
+  row, and a net that stays in the row can run on a met1 lane outside the tracks of one side,
+  where nets whose lanes do not overlap share one. Columns of the body net without a track rise
+  on met1 straight to the ring, on a side where no lane is in the way.
+
+### Tracks over the devices
+
+A track over the devices is a met2 line across the diffusions, above the met1 of the source
+and drain columns, with a via1 on each column of its net. Its via1 landing (0.26 um by 0.32 um)
+must lie in the column's met1 strap, or in the diffusion where the diffusion is taller than the
+strap, so the number of tracks that fit over a device follows from its finger width:
+
+| Finger width | 0.42 um to 0.5 um | 1.0 um | 1.92 um | 2.0 um | 4.0 um |
+|---|---|---|---|---|---|
+| Tracks that fit (library, 0.40 um pitch) | 1 | 2 | 5 | 5 | 10 |
+
+The neuron's tracks are 0.28 um wide to hold a via2, on a 0.42 um pitch, which gives 9 over a
+4 um finger. A track takes the lowest slot that is free over the narrowest device that it
+crosses. A gate net joins its track through a met1 riser from its bar's pad down over the
+gate, between the two columns beside it. Nets that do not fit stay in the channels.
+
+The talk (ADC techniques for the nanoscale era, section Transistor layout rules) warns that
+metal over a transistor changes the stress in its channel, and the kit's models have no stress
+term, so neither the extraction nor a Monte Carlo run would show the offset. Over a matched
+group, every track therefore spans the whole group or the group carries none. The drawer treats
+each common-centroid segment as a group, and the caller names the others:
+
+- a track that enters a group is drawn across all of its gates;
+- no gate riser lies over a device of a group, so the gate nets of a pair or a centroid mirror
+  keep their channel tracks;
+- a bare device carries no track at all. The neuron's leak chain is bare, because its diode and
+  copies differ in finger width (MKR and MKP) or lie in two rows (MNB and MNK, MKD and MKS).
+
+`unequal_groups` in the same file measures the share of each device's gate area under a metal
+layer, and the tests require equal shares within 0.1% over every library pair and mirror and
+every group of the neuron, on met1 to met4.
 
 Fingers are 4 um wide wherever an even count of them gives the device's width and the device
 copies no diode of other fingers (design review S4). In the sizing, MAS1, MAS2 (18 um), MAD1,
@@ -174,15 +210,15 @@ keep their own clearances to the ring.
 
 ## Pair and mirror layout
 
-A pair or a mirror is one row of diffusions with its routing above and below and a closed
+A pair or a mirror is one row of diffusions with its routing over and beside it and a closed
 tap ring round it all, so that it can sit in a block of several supplies as its own guard
 ring. Each diffusion has the device pitch and dummies of the device layout. The 4F cap on the
 dummy width keeps the 12F bias diode of a mirror from lengthening the row by two 6 um
 stripes. The mirror's neighbouring diffusions have stripes of unequal width (1 um beside the
 2F cascodes, 2 um beside the 4F pair), so none is shared. Gates of one net are joined by a poly
 bar above or below the diffusion, on the side of the net's track. Every source and drain column
-and every gate pad rises on met1 to a horizontal met2 track of its net, which spans the row and
-carries the pin label.
+and every gate pad joins a horizontal met2 track of its net, which spans the row and carries the
+pin label.
 
 Two devices with a common source are placed in common centroid: the fingers form a
 mirror-symmetric order in which two fingers of one device share each drain column, and of the
@@ -193,14 +229,16 @@ symmetry, for example BBAABB for two fingers against four.
 Common centroid balances the threshold gradient, not every parasitic. In ABBA and ABBAABBA
 the two end columns are drains of A, so DA carries more drain junction than DB. In the
 netlist that `signoff extract signoff/primitives.toml nfet_diffpair` writes, the drain areas
-add up to 8.0 um2 on DA and 5.8 um2 on DB. DA's track lies above the row while DB's
-lies below it beside S. The DC offset is not affected, but a dynamic comparator sees the
-difference.
+add up to 8.0 um2 on DA and 5.8 um2 on DB. The DC offset is not affected, but a dynamic
+comparator sees the difference.
 
-| Cell | Row, left to right | Tracks above | Tracks below |
-|---|---|---|---|
-| pair | MA and MB in common centroid | GA, DA | GB, DB, S |
-| mirror | MC1, M1 and M2 in common centroid, MC2, MB | IN, BIAS, OUT | SIN, SOUT, RAIL |
+| Cell | Row, left to right | Tracks over the devices | Tracks above | Tracks below |
+|---|---|---|---|---|
+| pair | MA and MB in common centroid | DA, DB, S (all but the narrow limit cells) | GA | GB |
+| mirror | MC1, M1 and M2 in common centroid, MC2, MB | BIAS, and in the wide limit cells OUT, SIN, SOUT and RAIL | IN, OUT | SIN, SOUT, RAIL |
+
+The mirror's 0.5 um bias diode MB leaves room for one track across the row, and the narrow
+pairs' 0.42 um fingers for one.
 
 The mirror's pins are IN, OUT, BIAS (the cascode bias current enters the diode MB here),
 RAIL (the sources of M1, M2 and MB) and B. The pair's pins are DA, GA, DB, GB, S and B. B is
@@ -399,7 +437,7 @@ The budgets below are the worst corner of each, as `make sizing` printed them.
 | VMEM saturated above VTH + 0.2 V at AVDD = 3.0 V | 0.89 V (ff, 125 C) | above 0 |
 | Least headroom of the copies sized for current, AVDD = 3.0 V | 0.48 V (MAT, ss, -40 C) | above 0 |
 | Gate of the neuron | 587.0 um2 | 625 um2 |
-| Area | 6207.3 um2 | 3000 um2, missed |
+| Area | 5527.3 um2 | 3000 um2, missed |
 
 The off-current sources into VMEM are the membrane mirror's M2 and MC2 with IN at AVDD and four
 synapses at the 0.05 nA limit of the synapse's code0_current row. Near VSS the divider has no
@@ -421,8 +459,8 @@ The area is the layout's own floorplan (see Layout below): the sizing draws the 
 with the row drawer and places them as the layout does, with the well margins and the gaps
 between regions, and prints the gate, the area and the gate share of each row and the bounding
 box. Only the routing drawn after placement is left out, and it stays inside the box. It gives
-6207.3 um2, the drawn box, against the 3000 um2 of the specification, and is listed in
-`signoff/pending` as `tests:sizing:area_um2` until the rows are re-packed.
+5527.3 um2, the drawn box, against the 3000 um2 of the specification, and is listed in
+`signoff/pending` as `tests:sizing:area_um2` until the rows are re-sized and re-packed.
 
 Every budget that misses its limit is printed as `MISS` with its figure and corner, and must
 have a row `tests:sizing:BUDGET` in `signoff/pending`, which a test checks. The sizing is not
@@ -529,36 +567,43 @@ region's rows are closed into a ring round every row by side pieces, and these r
 ring that keeps the matched and bias devices of the AVDD domain apart from the DVDD well. The
 sources on AVDD, VSS and DVDD rise straight to their row's ring, except in the loads and timer
 rows, whose AVDD tracks join the two AVDD wells, and the logic row, whose VSS track holds the
-capacitors' plates. Each row's met2 tracks end at their last riser, and a net that leaves its row
-runs on a met3 jumper left of the devices with a via2 on each of its tracks. The membrane's four 9
+capacitors' plates. A row's nets run on met2 over its devices where they fit (see Tracks over the
+devices), and the rest on tracks above and below the row. Each track ends at its last via1, and a
+net that leaves its row runs on a met3 jumper with a via2 on each of its tracks. A jumper crosses
+no gate of a matched group, so it passes between the gates or right of them, and the longest
+jumpers are placed first. The three diodes of the leak chain with their copies carry no track or
+jumper at all, and MB, MTR and MDP, whose 0.5 um fingers hold one track, sit at the right end of
+their rows, as do MNB1 and MNB2, so that the tracks that end before them can pass over the rest.
+The membrane's four 9
 um units lie in one row over the right end of the logic row and the gap below it, and the 20 fF
 timing unit over the logic row, each with its plate on the logic row's VSS track. Every pin of the
 symbol is labelled on metal, VMEM on the logic row's VMEM track.
 
-The floorplan printout of `make neuron` gives 80.39 um x 77.22 um (6207.3 um2), the size of the
-drawn cell. Its rows:
+The floorplan printout of `make neuron` gives 80.39 um x 68.76 um (5527.3 um2), the size of the
+drawn cell. Its rows, with the channel that each row's tracks and lanes outside its devices take:
 
-| Row | Width (um) | Height (um) | Gate (um2) | Area (um2) | Gate share |
-|---|---|---|---|---|---|
-| leak PMOS | 77.61 | 7.01 | 96.0 | 544.4 | 17.6% |
-| membrane mirror | 63.27 | 7.96 | 102.0 | 503.3 | 20.3% |
-| loads | 65.56 | 7.92 | 121.0 | 518.9 | 23.3% |
-| pairs | 19.62 | 9.52 | 25.0 | 186.8 | 13.4% |
-| tails | 53.48 | 5.12 | 72.0 | 273.5 | 26.3% |
-| bias | 61.41 | 5.77 | 80.0 | 354.3 | 22.6% |
-| leak stack | 56.12 | 5.82 | 64.0 | 326.3 | 19.6% |
-| logic | 24.18 | 6.07 | 5.0 | 146.8 | 3.4% |
-| timer | 57.10 | 5.73 | 21.0 | 327.2 | 6.4% |
-| level shifter (DVDD) | 5.16 | 3.52 | 1.0 | 18.1 | 5.5% |
-| all rows | | | 587.0 | 3199.7 | 18.3% |
+| Row | Width (um) | Height (um) | Gate (um2) | Area (um2) | Gate share | Channel (um2) |
+|---|---|---|---|---|---|---|
+| leak PMOS | 77.61 | 7.01 | 96.0 | 544.4 | 17.6% | 88.5 |
+| membrane mirror | 63.27 | 6.09 | 102.0 | 385.6 | 26.5% | 13.9 |
+| loads | 65.56 | 7.08 | 121.0 | 463.8 | 26.1% | 111.4 |
+| pairs | 19.62 | 7.84 | 25.0 | 153.9 | 16.2% | 25.1 |
+| tails | 53.48 | 3.88 | 72.0 | 207.2 | 34.7% | 0.0 |
+| bias | 61.41 | 4.93 | 80.0 | 302.8 | 26.4% | 45.4 |
+| leak stack | 56.12 | 5.82 | 64.0 | 326.3 | 19.6% | 108.9 |
+| logic | 24.18 | 5.65 | 5.0 | 136.6 | 3.7% | 71.6 |
+| timer | 57.10 | 4.89 | 21.0 | 279.2 | 7.5% | 97.1 |
+| level shifter (DVDD) | 5.16 | 2.88 | 1.0 | 14.8 | 6.7% | 0.0 |
+| all rows | | | 587.0 | 2814.7 | 20.9% | 561.9 |
 
 The well margins, the gaps between regions and the rows of unequal length take the other
-3007.6 um2. The first layout drew 76.28 um x 93.50 um (7131.8 um2) with 1217 um2 of gate, and the
+2712.6 um2. The first layout drew 76.28 um x 93.50 um (7131.8 um2) with 1217 um2 of gate, and the
 denser row drawer brought it to 6411.3 um2 on the same devices (design review, Area of the
 layout). The re-sizing halved the gate but left the rows' area nearly as it was, because each
-device keeps its dummies, gaps and ring, so the gate share fell from 30.3% to 18.3%. The cell
-area still misses the specification by 2.1 times, and the row stays in `signoff/pending` until
-the rows are re-packed.
+device keeps its dummies, gaps and ring, so the gate share fell from 30.3% to 18.3%. The tracks
+over the devices took the channels from 947.0 um2 to 561.9 um2 and the rows from 3199.7 um2 to
+2814.7 um2 on the same devices. The cell area still misses the specification by 1.8 times, and
+the row stays in `signoff/pending` until the rows are re-sized and re-packed.
 
 ### Extraction
 
@@ -572,31 +617,35 @@ node and keeps every capacitor. A piece that touches no device or port, such as 
 stripe, goes to ground. `signoff/neuron.toml` names the result as the neuron's extracted
 netlist, and `signoff` checks it against the schematic and against Magic's capacitance.
 
-Every net of this layout stays under 0.75 ns (AVDD, with 1471 ohm and 501 fF), so the benches
-see the wiring capacitance and no wire resistance. The study
+On the layout before the tracks went over the devices, every net stayed under 0.75 ns (AVDD,
+with 1471 ohm and 501 fF), and on the present one `make extract` again merged all 36 nets with
+resistors under the 1 ns bound, so the benches see the wiring capacitance and no wire
+resistance. On the earlier layout, the study
 `python3 benches/studies/reduction_check.py build/extracted/neuron.spice build/extracted/neuron_reduced.spice`
 runs both netlists at 20 nA and tt with the benches' tolerances. Its spike edges differ by
 1.4 ns to 6.3 ns and its period by 0.006%, and Magic's full netlist took 929 s against 10 s.
 
 ### Figures on the extracted layout
 
-The figures below are the worst of the seven corners on the re-sized layout's extraction, as
-`signoff run signoff/neuron.toml` printed them in `build/signoff/neuron/spec/table.md`, beside
-the same benches on the schematic as `signoff sim signoff/neuron.toml BENCH --schematic` printed
-them. The pulse width gives the range over the corners and both input currents, with
-the corner of its largest value.
+The figures below are the worst of the seven corners on the extraction of the layout with tracks
+over the devices, as `signoff run signoff/neuron.toml` printed them in
+`build/signoff/neuron/spec/table.md`, beside the same benches on the schematic as
+`signoff sim signoff/neuron.toml BENCH --schematic` printed them on the re-sized devices. The
+pulse width gives the range over the corners and both input currents, with the corner of its
+largest value. The extracted wiring capacitance (`neuron.wiring_fF`) is 752.9 fF, against
+798.9 fF with every track in a channel.
 
 | Row | Extracted | Worst corner | Schematic | Worst corner | Limit |
 |---|---|---|---|---|---|
-| rate_linearity | 1.85% of full scale | ss, 125 C | 0.78% | ss, 125 C | 3% |
+| rate_linearity | 1.61% of full scale | ss, 125 C | 0.78% | ss, 125 C | 3% |
 | quiescent_current | 1.120 uA | ff, -40 C | 1.124 uA | ff, -40 C | 5 uA |
 | zero_input_spikes | 0 | every corner | 0 | every corner | 0 |
-| spike_pulse_width | 543 ns to 746 ns | ss, -40 C | 109 ns to 201 ns | ss, -40 C | 20 ns to 1000 ns |
+| spike_pulse_width | 366 ns to 730 ns | ss, -40 C | 109 ns to 201 ns | ss, -40 C | 20 ns to 1000 ns |
 | comparator_fire_low | 14 uV | ff, 125 C | 13 uV | ff, 125 C | 0.2 V |
 | comparator_fire_high | 3.1 mV below AVDD | ss, 125 C | 3.0 mV below AVDD | ss, 125 C | 0.2 V |
-| cell_area | 6207 um2 | | | | 3000 um2, missed |
+| cell_area | 5527 um2 | | | | 3000 um2, missed |
 
-The wiring slows the comparator and the refractory timer, so the pulse is about 3.7 times
+The wiring slows the comparator and the refractory timer, so the pulse is about 3.6 times
 longer on the extraction. Two figures are compared with a second computation in
 `tests/test_neuron_second.py`, on the schematic: the rate at 10 nA and tt against the
 sizing's f = (I - I_leak) / (C x VTH + (I - I_leak) x t_dead), and the quiescent current
