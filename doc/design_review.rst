@@ -826,7 +826,7 @@ steps are done, so A3 gives the fix that the re-packing makes.
      - ``doc/neuron_floorplan.txt``;
        ``test_sizing_estimate_is_within_5_percent_of_the_drawn_box`` in
        ``tests/test_neuron_layout.py`` (the estimate equals the drawn box,
-       6207.3 um2 after the re-sizing and 5527.3 um2 with tracks over the
+       6207.3 um2 after the re-sizing and 5442.1 um2 with tracks over the
        devices); ``neuron:spec:cell_area`` (pending).
    * - A3
      - The well margins and region gaps take 12.34 um of height across the
@@ -896,10 +896,11 @@ others are marked with the later work that covers them.
        checker would show the offset.
      - moderate
      - Every track over a matched group spans the whole group, or the
-       group carries none. Each common-centroid segment is a group, the
-       leak chain's three diodes with their copies are bare groups, no gate
-       riser lies over a group, and a track carried to its jumper spans
-       every group that it enters. The met3 jumpers skip every gate of a
+       group carries none. Each common-centroid segment is a group, and the
+       leak chain's three diodes with their copies are bare groups. A gate
+       riser lies over a group only where all its gates are on one net, and
+       then over every gate. A track carried to its jumper spans every
+       group that it enters, and the met3 jumpers skip every gate of a
        group (E4).
      - ``test_metal_over_the_halves_of_every_library_pair_and_mirror_is_equal``
        and ``test_a_track_over_one_half_only_is_found`` in
@@ -923,7 +924,7 @@ others are marked with the later work that covers them.
      - The re-sizing weighs row length against the timing node's
        capacitance by the refractory time and the pulse width at every
        corner.
-     - ``neuron:spec:spike_pulse_width`` (met, 730 ns at worst); the
+     - ``neuron:spec:spike_pulse_width`` (met, 776 ns at worst); the
        choice itself is left to the re-sizing with the drawn rows as the
        cost.
    * - M6
@@ -1010,9 +1011,15 @@ printouts include.
        width rose to 840 ns and this layout was not kept.
      - 5527 um2
      - not kept
-   * - As above with the longest jumpers placed first (the layout kept)
+   * - As above with the longest jumpers placed first
      - 5527 um2
      - 5527 um2
+   * - As above with a riser over every gate of a group whose gates are
+       all on one net (M1 and M2, MBM1 and MBM2, MAS1 and MAS2), MO at
+       the right end of the loads row, and the jumpers that must stay left
+       of a bare device placed first (the layout kept)
+     - 5442 um2
+     - 5442 um2
 
 The changes of the row drawer were measured one at a time on today's devices
 by ``python3 -m benches.studies.row_density``, which draws the rows and
@@ -1096,71 +1103,80 @@ length take 3007.6 um2.
 Tracks over the devices
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-A row's nets now run on met2 over its own devices where they fit (README,
+A row's nets now run on met2 over its own devices where they fit (sanecells,
 Tracks over the devices), measured alone on the re-sized devices. The
 figures come from ``python3 -m benches.studies.over_devices``, which draws
 the rows of ``build/sizing/neuron.json`` with and without tracks over the
 devices and places them as the layout does. A row's channel is the height
 that its tracks and lanes outside the devices add to it, times its width.
 The last two rows of the table come from ``signoff run
-signoff/neuron.toml`` after ``make extract``, on a clean clone of 184e6ff
-and on the layout kept.
+signoff/neuron.toml`` after ``make extract``, on a clean clone of 184e6ff,
+on the layout of 8b4d382 and on the layout kept.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 28 18 18 18 18
 
    * - Figure
      - Every track in a channel (184e6ff)
      - Over the devices, rows as before
-     - Over the devices, kept
+     - Narrow and bare devices at the right end
+     - Risers over groups on one gate net (kept)
    * - Channels (um2)
      - 947.0
      - 664.1
      - 561.9
+     - 492.9
    * - Rows (um2)
      - 3199.7
      - 2916.8
      - 2814.7
+     - 2745.7
    * - Gate share of the rows
      - 18.3%
      - 20.1%
      - 20.9%
+     - 21.4%
    * - Bounding box (um2)
      - 6207.3
      - 5662.3
      - 5527.3
+     - 5442.1
    * - Wiring capacitance, ``neuron.wiring_fF``
      - 798.9 fF
-     -
+     - not drawn
      - 752.9 fF
+     - 741.8 fF
    * - Spike pulse width at worst (ss, -40 C)
      - 746.2 ns
-     -
+     - not drawn
      - 730.3 ns
+     - 775.6 ns
 
-The rows miss the 2500 um2 that the step aimed at, and 2814.7 um2 is the
-best reached. The 561.9 um2 of channels left fall in three groups that no
-track can leave under the rules above:
+The risers over the groups cost 45 ns of pulse width against the layout
+before them, and the pulse stays 224 ns inside its 1000 ns limit. The rows
+miss the 2500 um2 that the step aimed at, and 2745.7 um2 is the best
+reached. The 492.9 um2 of channels left fall in three groups that no track
+can leave under the rules above:
 
 - 242.8 um2 in the leak chain's rows (leak PMOS, leak stack and the LK and
   IBIAS tracks of the bias row). Its diode and copies are bare, because
   MKR and MKP differ in finger width and the other two pairs lie in two
   rows, so equal metal over their halves needs no track over them at all.
-- 150.4 um2 in the loads, pairs and mirror rows, which hold the gate nets
-  of the centroid groups (O1, P1, P2, PBIAS, VMEM, VTH and IN). A riser
-  over one finger of a group would break the group's symmetry.
+- 81.5 um2 in the loads and pairs rows, which hold the gate nets of the
+  groups whose halves have two gate nets (P1 and P2 of MAD1 and MAD2, VMEM
+  and VTH of the preamplifier pair, P1 and P2 of the second-stage pair)
+  and the AVDD track that MO's 1 um fingers leave no slot for.
 - 168.7 um2 in the logic and timer rows, whose 0.5 um fingers hold one
   track each.
 
 With every channel gone, the rows would still take 2252.8 um2, so the
-target needs more than half of these. The levers left are equal track
-counts over both rows of the MNB and MKD groups, risers over every finger
-of a centroid group whose halves share the gate net (M1 and M2, MBM1 and
-MBM2, MAS1 and MAS2), and wider fingers in the logic and timer rows,
-which is the re-sizing with the drawn rows as the cost. The re-packing
-(A3) then takes the margins and gaps, and cell_area stays in
-``signoff/pending`` with its figure.
+target needs all of the leak chain's channels and more. The levers left
+are equal track counts over both rows of the MNB and MKD groups, and wider
+fingers in the logic and timer rows and in MKP1 to MKP4, which is the
+re-sizing with the drawn rows as the cost. The re-packing (A3) then takes
+the margins and gaps, and cell_area stays in ``signoff/pending`` with its
+figure.
 
 Leakage studies
 ---------------

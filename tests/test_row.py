@@ -387,10 +387,25 @@ def test_a_track_that_enters_a_group_spans_the_whole_group():
     assert all(row.tracks[net].x2 >= right for net in row.over)
 
 
-def test_no_gate_of_a_matched_group_takes_a_riser():
+def test_a_pair_takes_no_gate_riser_because_its_halves_have_two_gate_nets():
     cell = draw_pair("nfet", 4.5, 4)
     assert set(cell.row.over) == {"DA", "DB", "S"}
     assert metal_share(cell.drawing.region("met1.drawing"), cell.row.gates["MA"] + cell.row.gates["MB"]) == 0
+
+
+@pytest.mark.parametrize("risers, over", [(True, True), (False, False)])
+def test_a_mirror_on_one_gate_net_takes_a_riser_over_every_gate(risers, over):
+    mirror_segment = common_source_segment(Transistor("M1", "SIN", "IN", "S"), Transistor("M2", "SOUT", "IN", "S"),
+                                           2000, 2000, "mirror", (2, 4))
+    drawing = Drawing("x")
+    row = draw_row(drawing, "nfet", "model", [mirror_segment], {"top": ["IN", "SIN"], "bottom": ["SOUT", "S"]},
+                   density=Density(risers_over_groups=risers))
+    metal = drawing.region("met1.drawing")
+    shares = [metal_share(metal, [gate]) for name in ("M1", "M2") for gate in row.gates[name]]
+    print(f"risers over groups {risers}: over {row.over}, met1 over each gate {[round(s, 3) for s in shares]}")
+    assert ("IN" in row.over) == over
+    assert len(set(round(share, 6) for share in shares)) == 1
+    assert (shares[0] > 0) == over
 
 
 LIBRARY_GROUPS = sorted(name for name, (generator, _) in CELLS.items() if generator in (pair, mirror))

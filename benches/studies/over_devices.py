@@ -24,15 +24,23 @@ def reordered(regions, order):
             for region, rail, rows in regions]
 
 
+# Segment order of the loads row before MO moved to its right end
+LOADS_ORDER = {"loads": [("plain", "MO"), ("centroid", "MBM1", "MBM2"),
+                         ("join", ("centroid", "MAD1", "MAD2"), ("centroid", "MAS1", "MAS2"))]}
+
+
 def layouts():
     """Each layout as (name, regions, density)."""
     channels = replace(neuron.DENSITY, over_devices=False)
-    before = reordered(neuron.REGIONS, CHANNEL_ORDER)
+    no_group_risers = replace(neuron.DENSITY, risers_over_groups=False)
+    before = reordered(neuron.REGIONS, {**CHANNEL_ORDER, **LOADS_ORDER})
     return [
         ("every track in a channel (before)", before, channels),
-        ("tracks over the devices, rows as before", before, neuron.DENSITY),
-        ("tracks over the devices, narrow and bare devices moved to the right end (kept)", neuron.REGIONS,
-         neuron.DENSITY),
+        ("tracks over the devices, rows as before", before, no_group_risers),
+        ("MB, MTR, MDP, MNB1 and MNB2 at the right end of their rows", reordered(neuron.REGIONS, LOADS_ORDER),
+         no_group_risers),
+        ("risers over every gate of a group on one gate net, MO at the right end of the loads (kept)",
+         neuron.REGIONS, neuron.DENSITY),
     ]
 
 

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -30,8 +31,8 @@ REGIONS = [
         ("mirror", [("plain", "MC1"), ("plain", "MC2"), ("centroid", "M1", "M2"), ("plain", "MPB"),
                     ("plain", "MB")],
          ["VMEM", "CBIAS", "IN", "PBIAS"], ["SIN", "SOUT"], {}),
-        ("loads", [("plain", "MO"), ("centroid", "MBM1", "MBM2"),
-                   ("join", ("centroid", "MAD1", "MAD2"), ("centroid", "MAS1", "MAS2"))],
+        ("loads", [("centroid", "MBM1", "MBM2"), ("join", ("centroid", "MAD1", "MAD2"), ("centroid", "MAS1", "MAS2")),
+                   ("plain", "MO")],
          ["O1", "P1", "PBIAS"], ["O2", "P2", "FIRE", "AVDD"], {}),
     ]),
     ("substrate", "VSS", [
@@ -433,6 +434,12 @@ def matched_groups(plan):
     return gates, groups
 
 
+def bare_gates(row):
+    """Gates of the row's bare devices, in place."""
+    return [row.placed(gate) for name in row.drawn.gates if name in GROUP_OF
+            for gate in row.drawn.gates[name]]
+
+
 def matched_gates(row):
     """Gates of the row's matched and bare devices, in place."""
     return [row.placed(gate) for members in row.drawn.groups.values() for name in members
@@ -464,12 +471,19 @@ def route(drawing, plan, keep_out=()):
     vias = drawing.region("via.drawing")
     taken, jumpers = [], {}
     half = JUMPER_WIDTH // 2
+    def ceiling(net):
+        """The least x of a bare gate that a track of the net would reach if carried right."""
+        found = [gate.x1 for row in plan.rows if net in row.drawn.tracks for line in [track(row, net)]
+                 for gate in bare_gates(row) if gate.x1 >= line.x2 and gate.y1 < line.y2 and line.y1 < gate.y2]
+        return min(found, default=math.inf)
+
     def span(net):
         lines = [track(row, net) for row in plan.rows if net in row.drawn.tracks]
         return max(line.y2 for line in lines) - min(line.y1 for line in lines)
 
-    # the longest jumpers first, because they cross the most matched gates
-    for net in sorted(plan.jumpers, key=span, reverse=True):
+    # jumpers held left of a bare device first, then the longest, because they cross the most
+    # matched gates
+    for net in sorted(plan.jumpers, key=lambda net: (ceiling(net), -span(net))):
         lines = [track(row, net) for row in plan.rows if net in row.drawn.tracks]
         low = min(line.y1 for line in lines)
         high = max(line.y2 for line in lines)
@@ -495,6 +509,11 @@ def route(drawing, plan, keep_out=()):
             for start, end in blocked:
                 if start < x < end:
                     x, moved = (end + 4) // 5 * 5, True
+
+        # a track carried to its jumper must not reach a bare gate
+        if x + VIA2 // 2 + VIA2_MET2 > ceiling(net):
+            raise ValueError(f"the jumper of {net} at x = {x} nm would carry a track over a bare device "
+                             f"at x = {ceiling(net)} nm")
         taken.append((x, low, high))
 
         # carry the tracks to the jumper, with a via2 on each; a track that enters a matched group

@@ -58,6 +58,7 @@ class Density:
     channel_clearance: int = CHANNEL_CLEARANCE
     ring_clearance: int = RING_FROM_CONTENT
     over_devices: bool = True
+    risers_over_groups: bool = True
 
 
 @dataclass
@@ -315,6 +316,30 @@ class Placed:
     window: tuple
 
 
+@dataclass
+class Pad:
+    """A gate bar's met1 pad, the gate under it, and every gate of the bar's net in the segment."""
+
+    box: Box
+    gate: Box
+    item: Placed
+    owner: str
+    bar: Box
+    gates: list
+
+
+def shared_gate(pad, net, matched):
+    """Whether the pad's matched group lies in the pad's segment with every one of its gates on the net."""
+    group = matched[pad.owner]
+    members = {name for name, label in matched.items() if label == group}
+    segment = pad.item.segment
+    if not members <= set(segment.transistors):
+        return False
+    gates = {id(gate) for name, gate in pad.item.gates if name in members}
+    return (all(segment.transistors[name].gate == net for name in members)
+            and gates == {id(gate) for _, gate in pad.gates})
+
+
 def matched_devices(placed, groups, bare):
     """Group of each matched device of a row: its segment's own, or one given by the caller."""
     found = {}
@@ -337,13 +362,15 @@ def group_spans(placed, matched):
     return spans
 
 
-def plan_over_devices(placed, candidates, local, pads, reach, track_width, matched, bare):
+def plan_over_devices(placed, candidates, local, pads, reach, track_width, matched, bare, group_risers=True):
     """Tracks over the devices: the slot centre and the x range of each net that fits, in nm.
 
-    A net fits when every gate riser that it needs lies over a device of no
-    matched group, when its track crosses no bare device, and when a slot is
-    free over the narrowest device that the track crosses. A track that
-    enters a matched group is stretched over the whole group.
+    A net fits when every gate riser that it needs fits between its columns,
+    when its track crosses no bare device, and when a slot is free over the
+    narrowest device that the track crosses. A gate riser may lie over a
+    matched group only where every gate of the group belongs to the net, and
+    then every gate of the group takes one. A track that enters a matched
+    group is stretched over the whole group.
     """
     pitch = track_width + RULES["m2.2"]
     base = slot_base([item.segment.width for item in placed])
@@ -352,9 +379,11 @@ def plan_over_devices(placed, candidates, local, pads, reach, track_width, match
     bare_gates = [gate for item in placed for name, gate in item.gates if name in bare]
     wanted = []
     for net in candidates:
-        if any(device in matched for _, _, _, device in pads.get(net, [])):
+        own = pads.get(net, [])
+        if any(pad.owner in bare or (pad.owner in matched and not (group_risers and shared_gate(pad, net, matched)))
+               for pad in own):
             continue
-        if any(not riser_fits(gate, item) for _, gate, item, _ in pads.get(net, [])):
+        if any(not riser_fits(gate, pad.item) for pad in own for gate in risers(pad, matched)):
             continue
         x1, x2 = reach[net]
         moved = True
@@ -369,12 +398,13 @@ def plan_over_devices(placed, candidates, local, pads, reach, track_width, match
         if crossed and min(crossed) > 0:
             wanted.append((net, x1, x2, min(crossed)))
 
-    # channel nets before local ones, those with the fewest slots and then the shorter first,
-    # each on the lowest free slot
+    # channel nets before local ones, those with the fewest slots first, then those without risers
+    # over a matched group, then the shorter, each on the lowest free slot
     taken, plan = [], {}
     order = {net: index for index, net in enumerate(candidates)}
-    for net, x1, x2, slots in sorted(wanted, key=lambda item: (item[0] in local, item[3], item[2] - item[1],
-                                                               order[item[0]])):
+    over_group = {net for net in candidates for pad in pads.get(net, []) if pad.owner in matched}
+    for net, x1, x2, slots in sorted(wanted, key=lambda item: (item[0] in local, item[3], item[0] in over_group,
+                                                               item[2] - item[1], order[item[0]])):
         for slot in range(slots):
             if not any(other == slot and a - RULES["m2.2"] < x2 and x1 < b + RULES["m2.2"]
                        for other, a, b in taken):
@@ -382,6 +412,11 @@ def plan_over_devices(placed, candidates, local, pads, reach, track_width, match
                 plan[net] = (base + slot * pitch, x1, x2)
                 break
     return plan
+
+
+def risers(pad, matched):
+    """Gates that take a riser for a pad: every gate of the bar over a matched group, else the pad's own."""
+    return [gate for _, gate in pad.gates] if pad.owner in matched else [pad.gate]
 
 
 def riser_fits(gate, item):
@@ -496,8 +531,9 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B", sides=True,
                                   RULES["ct.1"], RULES["ct.2"], RULES["m1.5"], 0)
                 pad = drawing.box("met1.drawing", mcons.grow(RULES["m1.5"], RULES["m1.4"]))
                 rises.append((net, pad))
-                owner = next(name for gate, name in zip(gates, segment.fingers) if gate is pad_gate)
-                pads.setdefault(net, []).append((pad, pad_gate, item, owner))
+                owners = [(name, gate) for gate, name in zip(gates, segment.fingers)
+                          if segment.transistors[name].gate == net]
+                pads.setdefault(net, []).append(Pad(pad, pad_gate, item, owners[0][0], bar_li, owners))
 
         # source and drain columns, contacted over the whole width
         for j, net in enumerate(segment.columns):
@@ -552,31 +588,37 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B", sides=True,
 
     # tracks over the devices, where they fit
     over = {}
+    matched = matched_devices(placed, groups, set(bare))
     if density.over_devices:
-        matched = matched_devices(placed, groups, set(bare))
         candidates = [net for net in channel_nets + lane_nets if net in reach]
         over = plan_over_devices(placed, candidates, set(lane_nets), pads, reach, track_width, matched,
-                                 set(bare))
+                                 set(bare), density.risers_over_groups)
     tracks = {}
     for net, (centre, x1, x2) in over.items():
         y1 = centre - track_width // 2
         tracks[net] = ("over", drawing.box("met2.drawing", Box(x1, y1, x2, y1 + track_width)))
-    pad_boxes = {id(pad) for entries in pads.values() for pad, _, _, _ in entries}
-    for net, start in rises:
-        if net not in over:
-            continue
-        centre = over[net][0]
-        if id(start) in pad_boxes:
-            gate = next(gate for pad, gate, _, _ in pads[net] if pad is start)
-            middle = snap_down((gate.x1 + gate.x2) // 2)
-        else:
-            middle = snap_down((start.x1 + start.x2) // 2)
+    pad_boxes = {id(pad.box) for entries in pads.values() for pad in entries}
+
+    def landing_at(middle, centre):
         via_x = snap_down(middle - VIA // 2)
         via = drawing.box("via.drawing", Box(via_x, centre - VIA // 2, via_x + VIA, centre - VIA // 2 + VIA))
-        landing = drawing.box("met1.drawing", via.grow(RULES["via.4a"], RULES["via.5a"]))
-        if id(start) in pad_boxes:
-            drawing.box("met1.drawing", Box(landing.x1, min(landing.y1, start.y1), landing.x2,
-                                            max(landing.y2, start.y2)))
+        return drawing.box("met1.drawing", via.grow(RULES["via.4a"], RULES["via.5a"]))
+
+    # via1 on each column of a net over the devices, and a riser from each of its gate pads
+    for net, start in rises:
+        if net in over and id(start) not in pad_boxes:
+            landing_at(snap_down((start.x1 + start.x2) // 2), over[net][0])
+    for net in over:
+        for pad in pads.get(net, []):
+            for gate in risers(pad, matched):
+                box = pad.box
+                if gate is not pad.gate:
+                    mcons = cut_array(drawing, "mcon.drawing", Box(gate.x1, pad.bar.y1, gate.x2, pad.bar.y2),
+                                      RULES["ct.1"], RULES["ct.2"], RULES["m1.5"], 0)
+                    box = drawing.box("met1.drawing", mcons.grow(RULES["m1.5"], RULES["m1.4"]))
+                landing = landing_at(snap_down((gate.x1 + gate.x2) // 2), over[net][0])
+                drawing.box("met1.drawing", Box(landing.x1, min(landing.y1, box.y1), landing.x2,
+                                                max(landing.y2, box.y2)))
     pads_and_columns = rises
     rises = [(net, start) for net, start in rises if net not in over]
 

@@ -187,8 +187,10 @@ group, every track therefore spans the whole group or the group carries none. Th
 each common-centroid segment as a group, and the caller names the others:
 
 - a track that enters a group is drawn across all of its gates;
-- no gate riser lies over a device of a group, so the gate nets of a pair or a centroid mirror
-  keep their channel tracks;
+- a gate riser lies over a group only where every gate of the group is on the riser's net, as
+  in a mirror, and then every gate of the group takes an equal one. The two gate nets of a pair
+  or of a pair of diodes keep their channel tracks, and a net that needs risers over a group
+  takes a slot after the nets that need none;
 - a bare device carries no track at all. The neuron's leak chain is bare, because its diode and
   copies differ in finger width (MKR and MKP) or lie in two rows (MNB and MNK, MKD and MKS).
 
@@ -235,7 +237,7 @@ comparator sees the difference.
 | Cell | Row, left to right | Tracks over the devices | Tracks above | Tracks below |
 |---|---|---|---|---|
 | pair | MA and MB in common centroid | DA, DB, S (all but the narrow limit cells) | GA | GB |
-| mirror | MC1, M1 and M2 in common centroid, MC2, MB | BIAS, and in the wide limit cells OUT, SIN, SOUT and RAIL | IN, OUT | SIN, SOUT, RAIL |
+| mirror | MC1, M1 and M2 in common centroid, MC2, MB | BIAS, and in the wide limit cells IN, OUT, SIN, SOUT and RAIL | IN, OUT | SIN, SOUT, RAIL |
 
 The mirror's 0.5 um bias diode MB leaves room for one track across the row, and the narrow
 pairs' 0.42 um fingers for one.
@@ -437,7 +439,7 @@ The budgets below are the worst corner of each, as `make sizing` printed them.
 | VMEM saturated above VTH + 0.2 V at AVDD = 3.0 V | 0.89 V (ff, 125 C) | above 0 |
 | Least headroom of the copies sized for current, AVDD = 3.0 V | 0.48 V (MAT, ss, -40 C) | above 0 |
 | Gate of the neuron | 587.0 um2 | 625 um2 |
-| Area | 5527.3 um2 | 3000 um2, missed |
+| Area | 5442.1 um2 | 3000 um2, missed |
 
 The off-current sources into VMEM are the membrane mirror's M2 and MC2 with IN at AVDD and four
 synapses at the 0.05 nA limit of the synapse's code0_current row. Near VSS the divider has no
@@ -459,7 +461,7 @@ The area is the layout's own floorplan (see Layout below): the sizing draws the 
 with the row drawer and places them as the layout does, with the well margins and the gaps
 between regions, and prints the gate, the area and the gate share of each row and the bounding
 box. Only the routing drawn after placement is left out, and it stays inside the box. It gives
-5527.3 um2, the drawn box, against the 3000 um2 of the specification, and is listed in
+5442.1 um2, the drawn box, against the 3000 um2 of the specification, and is listed in
 `signoff/pending` as `tests:sizing:area_um2` until the rows are re-sized and re-packed.
 
 Every budget that misses its limit is printed as `MISS` with its figure and corner, and must
@@ -573,20 +575,22 @@ net that leaves its row runs on a met3 jumper with a via2 on each of its tracks.
 no gate of a matched group, so it passes between the gates or right of them, and the longest
 jumpers are placed first. The three diodes of the leak chain with their copies carry no track or
 jumper at all, and MB, MTR and MDP, whose 0.5 um fingers hold one track, sit at the right end of
-their rows, as do MNB1 and MNB2, so that the tracks that end before them can pass over the rest.
+their rows, as do MNB1 and MNB2 and the 1 um MO, so that the tracks that end before them can pass
+over the rest. A jumper whose track would have to be carried over a bare device to reach it is
+placed first, left of that device.
 The membrane's four 9
 um units lie in one row over the right end of the logic row and the gap below it, and the 20 fF
 timing unit over the logic row, each with its plate on the logic row's VSS track. Every pin of the
 symbol is labelled on metal, VMEM on the logic row's VMEM track.
 
-The floorplan printout of `make neuron` gives 80.39 um x 68.76 um (5527.3 um2), the size of the
+The floorplan printout of `make neuron` gives 80.39 um x 67.70 um (5442.1 um2), the size of the
 drawn cell. Its rows, with the channel that each row's tracks and lanes outside its devices take:
 
 | Row | Width (um) | Height (um) | Gate (um2) | Area (um2) | Gate share | Channel (um2) |
 |---|---|---|---|---|---|---|
 | leak PMOS | 77.61 | 7.01 | 96.0 | 544.4 | 17.6% | 88.5 |
-| membrane mirror | 63.27 | 6.09 | 102.0 | 385.6 | 26.5% | 13.9 |
-| loads | 65.56 | 7.08 | 121.0 | 463.8 | 26.1% | 111.4 |
+| membrane mirror | 63.27 | 5.88 | 102.0 | 371.7 | 27.4% | 0.0 |
+| loads | 65.56 | 6.24 | 121.0 | 408.7 | 29.6% | 56.4 |
 | pairs | 19.62 | 7.84 | 25.0 | 153.9 | 16.2% | 25.1 |
 | tails | 53.48 | 3.88 | 72.0 | 207.2 | 34.7% | 0.0 |
 | bias | 61.41 | 4.93 | 80.0 | 302.8 | 26.4% | 45.4 |
@@ -594,15 +598,15 @@ drawn cell. Its rows, with the channel that each row's tracks and lanes outside 
 | logic | 24.18 | 5.65 | 5.0 | 136.6 | 3.7% | 71.6 |
 | timer | 57.10 | 4.89 | 21.0 | 279.2 | 7.5% | 97.1 |
 | level shifter (DVDD) | 5.16 | 2.88 | 1.0 | 14.8 | 6.7% | 0.0 |
-| all rows | | | 587.0 | 2814.7 | 20.9% | 561.9 |
+| all rows | | | 587.0 | 2745.7 | 21.4% | 492.9 |
 
 The well margins, the gaps between regions and the rows of unequal length take the other
-2712.6 um2. The first layout drew 76.28 um x 93.50 um (7131.8 um2) with 1217 um2 of gate, and the
+2696.4 um2. The first layout drew 76.28 um x 93.50 um (7131.8 um2) with 1217 um2 of gate, and the
 denser row drawer brought it to 6411.3 um2 on the same devices (design review, Area of the
 layout). The re-sizing halved the gate but left the rows' area nearly as it was, because each
 device keeps its dummies, gaps and ring, so the gate share fell from 30.3% to 18.3%. The tracks
-over the devices took the channels from 947.0 um2 to 561.9 um2 and the rows from 3199.7 um2 to
-2814.7 um2 on the same devices. The cell area still misses the specification by 1.8 times, and
+over the devices took the channels from 947.0 um2 to 492.9 um2 and the rows from 3199.7 um2 to
+2745.7 um2 on the same devices. The cell area still misses the specification by 1.8 times, and
 the row stays in `signoff/pending` until the rows are re-sized and re-packed.
 
 ### Extraction
@@ -632,20 +636,20 @@ over the devices, as `signoff run signoff/neuron.toml` printed them in
 `build/signoff/neuron/spec/table.md`, beside the same benches on the schematic as
 `signoff sim signoff/neuron.toml BENCH --schematic` printed them on the re-sized devices. The
 pulse width gives the range over the corners and both input currents, with the corner of its
-largest value. The extracted wiring capacitance (`neuron.wiring_fF`) is 752.9 fF, against
+largest value. The extracted wiring capacitance (`neuron.wiring_fF`) is 741.8 fF, against
 798.9 fF with every track in a channel.
 
 | Row | Extracted | Worst corner | Schematic | Worst corner | Limit |
 |---|---|---|---|---|---|
-| rate_linearity | 1.61% of full scale | ss, 125 C | 0.78% | ss, 125 C | 3% |
+| rate_linearity | 1.79% of full scale | ss, 125 C | 0.78% | ss, 125 C | 3% |
 | quiescent_current | 1.120 uA | ff, -40 C | 1.124 uA | ff, -40 C | 5 uA |
 | zero_input_spikes | 0 | every corner | 0 | every corner | 0 |
-| spike_pulse_width | 366 ns to 730 ns | ss, -40 C | 109 ns to 201 ns | ss, -40 C | 20 ns to 1000 ns |
+| spike_pulse_width | 367 ns to 776 ns | ss, -40 C | 109 ns to 201 ns | ss, -40 C | 20 ns to 1000 ns |
 | comparator_fire_low | 14 uV | ff, 125 C | 13 uV | ff, 125 C | 0.2 V |
 | comparator_fire_high | 3.1 mV below AVDD | ss, 125 C | 3.0 mV below AVDD | ss, 125 C | 0.2 V |
-| cell_area | 5527 um2 | | | | 3000 um2, missed |
+| cell_area | 5442 um2 | | | | 3000 um2, missed |
 
-The wiring slows the comparator and the refractory timer, so the pulse is about 3.6 times
+The wiring slows the comparator and the refractory timer, so the pulse is about 3.9 times
 longer on the extraction. Two figures are compared with a second computation in
 `tests/test_neuron_second.py`, on the schematic: the rate at 10 nA and tt against the
 sizing's f = (I - I_leak) / (C x VTH + (I - I_leak) x t_dead), and the quiescent current
