@@ -264,6 +264,25 @@ def test_row_outline_matches_a_hand_figure():
     print(f"outline {outer.width} x {outer.height} nm, hand {width} x {height} nm")
     assert (outer.width, outer.height) == (width, height)
 
+    # without tracks the ring would sit 200 nm above the bar and 370 nm (the diffusion's own
+    # clearance) below the diffusion, so the channels add 2 x 260 + 140 + 200 above and
+    # 130 + 200 + 260 + 200 - 370 below
+    channel = (2 * 260 + 140 + 200) + (130 + 200 + 260 + 200 - 370)
+    print(f"channel {row.channel} nm, hand {channel} nm")
+    assert row.channel == channel
+
+
+def test_row_outline_over_the_devices_matches_a_hand_figure():
+    # by hand: as above, with G, D and S over the 4 um fingers, so the ring sits 200 nm above the
+    # gate bar and 370 nm below the diffusion, and the row has no channel
+    segment = plain_segment(Transistor("M", "D", "G", "S"), 4000, 2000, "mirror", 2)
+    row = draw_row(Drawing("x"), "nfet", "model", [segment], {"top": ["G", "D"], "bottom": ["S"]})
+    outer = row.opening.grow(TAP_WIDTH)
+    height = (4000 + 155 + 330 + 200) + 370 + 2 * TAP_WIDTH
+    print(f"outline height {outer.height} nm, hand {height} nm, over {row.over}")
+    assert sorted(row.over) == ["D", "G", "S"]
+    assert (outer.height, row.channel) == (height, 0)
+
 
 def test_shared_segment_puts_each_device_in_drain_sharing_pairs():
     first, second = Transistor("MA", "DA", "G", "S"), Transistor("MB", "DB", "G", "S")

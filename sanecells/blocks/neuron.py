@@ -447,7 +447,7 @@ def matched_gates(row):
 
 
 def over_groups(row, line, end):
-    """The right end of a track carried from its own end to end, past every matched group that it enters."""
+    """Where a track carried right to end must stop, so that it runs over the whole of every group that it enters."""
     spans = []
     for members in row.drawn.groups.values():
         gates = [row.placed(gate) for name in members for gate in row.drawn.gates[name]]
@@ -471,6 +471,7 @@ def route(drawing, plan, keep_out=()):
     vias = drawing.region("via.drawing")
     taken, jumpers = [], {}
     half = JUMPER_WIDTH // 2
+
     def ceiling(net):
         """The least x of a bare gate that a track of the net would reach if carried right."""
         found = [gate.x1 for row in plan.rows if net in row.drawn.tracks for line in [track(row, net)]

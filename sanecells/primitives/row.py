@@ -307,13 +307,12 @@ def _overlaps(box, x1, x2, space):
 
 @dataclass
 class Placed:
-    """A drawn segment: its gates by device, its diffusion, its columns and its landing window."""
+    """A drawn segment: its gates by device, its diffusion and its columns."""
 
     segment: Segment
     gates: list
     diffusion: Box
     columns: list
-    window: tuple
 
 
 @dataclass
@@ -374,7 +373,7 @@ def plan_over_devices(placed, candidates, local, pads, reach, track_width, match
     """
     pitch = track_width + RULES["m2.2"]
     base = slot_base([item.segment.width for item in placed])
-    room = {id(item): max(-1, (item.window[1] - LANDING_HEIGHT // 2 - base) // pitch) + 1 for item in placed}
+    room = {id(item): capacity(item.segment.width, track_width, base) for item in placed}
     spans = group_spans(placed, matched)
     bare_gates = [gate for item in placed for name, gate in item.gates if name in bare]
     wanted = []
@@ -501,7 +500,7 @@ def draw_row(drawing, kind, model, segments, channels, body_net="B", sides=True,
         diffusions.append(diffusion)
         right = [gates[-1].x2 + GAP, gates[-1].x2 + GAP + width, -cap, w + cap]
         dummies.append(right)
-        item = Placed(segment, list(zip(segment.fingers, gates)), diffusion, [], landing_window(w))
+        item = Placed(segment, list(zip(segment.fingers, gates)), diffusion, [])
         placed.append(item)
 
         # gate bars, contacts and pads; a bar over the end caps of other gates keeps poly.2 from them
