@@ -575,12 +575,18 @@ printed by ``make sizing`` unless the row names another run.
        device, its floor 0.290 nA (ss, 125 C) and the whole sink 0.455 nA
        at most (ff, -40 C). The cancellation rests on the kit's
        narrow-width model of the 12F PMOS, which ss and ff move by 4% at
-       most at one temperature.
+       most at one temperature. The re-sizing with the drawn rows as the
+       cost keeps the same cancellation with a stack of three 0.5 um copies
+       under a 2 um diode: 2.73 (ff, 125 C) to 3.65 (ss, -40 C) times the
+       ratio, a leak of 0.401 nA to 0.473 nA and a spread of 1.18.
      - ``python3 -m benches.studies.leak_chain``, which runs both chains
        at every corner. The leak rows of ``make sizing`` at every corner. The leak sigma
-       test of ``tests/test_sizing_second.py``: 200 mismatch samples at ss
-       and -40 C give 7.10% against 8.51% by hand. The sink test (deck
-       0.3928 nA against 0.3905 nA by hand at ff and 125 C).
+       test of ``tests/test_sizing_second.py``, now at the corner of the
+       largest hand sigma: 200 mismatch samples gave 7.10% against 8.51%
+       by hand at ss and -40 C for the first chain, and 8.18% against
+       10.22% at ff and -40 C for the searched one. The sink test at ff and
+       125 C (deck 0.3928 nA against 0.3905 nA by hand for the first chain,
+       0.4620 nA against 0.4617 nA for the searched one).
        ``neuron:spec:zero_input_spikes``.
    * - S7
      - The timer recharge MTR (200 nA) and the detector source MDP (150 nA)
@@ -614,6 +620,19 @@ printed by ``make sizing`` unless the row names another run.
        tests of ``tests/test_sizing_second.py`` at tt (deck 469.2 ns and
        370.6 ns against 596.5 ns and 420.0 ns by hand).
        ``neuron:spec:rate_linearity``, ``neuron:spec:comparator_fire_high``.
+   * - S9
+     - A search over finger counts found its least rows (1987 um2 by
+       estimate) with stacks of single-finger members and with MB, MDP, MNP
+       and MNC of one finger. A single finger breaks the talk's rule that
+       every transistor has two fingers, because its parameters change with
+       the direction of its current, and the search would have kept it.
+     - moderate
+     - Every choice of the knob table gives each device an even count of
+       two fingers or more, and a leak step of an odd count is refused. The
+       rows of the kept search take 2398.2 um2 (Area of the layout).
+     - ``tests/test_search.py``: every candidate's devices have even
+       counts of two or more, and an odd step is refused. The style
+       checker's two_fingers rule on the neuron (``make style``).
 
 Cases found on the extracted layout
 -----------------------------------
@@ -802,10 +821,13 @@ steps are done, so A3 gives the fix that the re-packing makes.
        leak's sigma at ss and -40 C rises from 8.33% to 10.19% and its
        3-sigma floor falls to 0.249 nA, because MNK copies MNB into the leak.
      - serious
-     - MNB and MNK belong to the leak chain's budget of 230 um2, with equal
-       diode and copy areas in each step. The chain holds 224 um2, the stacks
-       MNB1 and MNB2 and MNK1 to MNK4 at 32 um2 each (S6). Its sigma is
-       8.5% at -40 C and its floor 0.290 nA at worst (ss, 125 C).
+     - MNB and MNK belong to the leak chain's budget of 230 um2. MNB1 and
+       MNB2 and MNK1 to MNK4 keep 32 um2 each. The re-sizing with the drawn
+       rows as the cost (Area of the layout) gave the later steps copies of
+       less area than their diodes, 24 um2 against 18 um2 in the PMOS step
+       and 48 um2 against 24 um2 in the last, because the floor holds with
+       them. The chain holds 178 um2, its sigma is 10.2% at worst
+       (ff, -40 C) and its floor 0.283 nA at worst (ss, -40 C).
      - The leak floor of ``make sizing`` at every corner (leak, 3 sigma
        low), the leak sigma test of ``tests/test_sizing_second.py`` and
        ``neuron:spec:zero_input_spikes``, all met.
@@ -858,8 +880,9 @@ After the re-sizing, the rows alone took 3200 um2 against the 3000 um2 cell
 area, and the plan gained two steps (routing over the devices, and re-sizing
 with the drawn rows as the cost) and the behavioural model's form. A review
 of those found eight faults, M1 to M8. The plan was changed for every one.
-Only M3 and M7 bear on the routing over the devices, which is done; the
-others are marked with the later work that covers them.
+M3 and M7 bear on the routing over the devices, and M4 to M6 on the
+re-sizing with the drawn rows as the cost, both done; the others are marked
+with the later work that covers them.
 
 .. list-table::
    :header-rows: 1
@@ -914,9 +937,10 @@ others are marked with the later work that covers them.
        channel length.
      - moderate
      - Dropped from the plan. A 12F device stays one 12F device, as MB,
-       MTR, MDP, MKR and MKP1 to MKP4 are today.
-     - The style checker's length cases in ``tests/test_style.py``; the
-       re-sizing with the drawn rows as the cost will be held to it.
+       MTR, MDP, MKR and MKP1 to MKP3 are after the re-sizing, whose knob
+       table offers no stack of shorter units in their place.
+     - The style checker's length cases in ``tests/test_style.py``;
+       ``make style`` on the re-sized neuron, which passes.
    * - M5
      - MTR and MDP have no 4F diode of their own current to copy, and
        copies of MPB would widen the devices on the 20 fF timing node.
@@ -924,17 +948,18 @@ others are marked with the later work that covers them.
      - The re-sizing weighs row length against the timing node's
        capacitance by the refractory time and the pulse width at every
        corner.
-     - ``neuron:spec:spike_pulse_width`` (met, 776 ns at worst); the
-       choice itself is left to the re-sizing with the drawn rows as the
-       cost.
+     - The search's refractory budget, which refused copies of MPB with
+       4 um fingers (306 ns at tt), so MTR became two 1 um fingers of MB's
+       12F copy; ``neuron:spec:spike_pulse_width`` (met, 788 ns at worst).
    * - M6
      - An example chain removed MNK and MKR but no mismatch step, and the
        Leak row described an older chain.
      - minor
      - The example is dropped, and every device that replaces MNB or MNK
        stays in the leak's mismatch budget.
-     - The leak floor of ``make sizing`` at every corner, met; the
-       re-sizing of the leak chain will be held to it.
+     - The leak floor of ``make sizing`` at every corner, which every
+       candidate of the search is checked against; met by the kept chain
+       (0.283 nA at worst).
    * - M7
      - Once tracks run over the devices, a capacitor placed over tracks
        could lie over a matched device, and a track under a timing plate
@@ -1106,8 +1131,10 @@ Tracks over the devices
 A row's nets now run on met2 over its own devices where they fit (sanecells,
 Tracks over the devices), measured alone on the re-sized devices. The
 figures come from ``python3 -m benches.studies.over_devices``, which draws
-the rows of ``build/sizing/neuron.json`` with and without tracks over the
-devices and places them as the layout does. A row's channel is the height
+the rows of the devices of that step with and without tracks over the
+devices and places them as the layout does. The study keeps those devices in
+``benches/studies/over_devices_sizing.json`` and the rows of that step in its
+own table, so its figures stay as they were after the re-sizing below. A row's channel is the height
 that its tracks and lanes outside the devices add to it, times its width.
 The last two rows of the table come from ``signoff run
 signoff/neuron.toml`` after ``make extract``, on a clean clone of 184e6ff,
@@ -1177,6 +1204,135 @@ fingers in the logic and timer rows and in MKP1 to MKP4, which is the
 re-sizing with the drawn rows as the cost. The re-packing (A3) then takes
 the margins and gaps, and cell_area stays in ``signoff/pending`` with its
 figure.
+
+Re-sizing with the drawn rows as the cost
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sizing`` now searches the sizes with the row drawer in the loop
+(sanecells, Neuron hand sizing). It draws the rows of every candidate of its
+knob table, orders them by row area, then by finger count, and checks the
+budgets at every corner from the least row area up, until one meets them
+all. The leak divider of a candidate is run at the seven corners when the
+check first reaches it. The run of the kept layout drew 784 candidates,
+checked 20 and ran 16 dividers, and took 2 min 38 s on two cores with
+``SIZING_JOBS=2``, the kit fits built already. The figures before come from the layout kept in Tracks
+over the devices, at cbcee7a; those after from ``make sizing``, ``make
+neuron``, ``make extract`` and ``signoff run signoff/neuron.toml`` on the
+layout kept here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Before (cbcee7a)
+     - After
+   * - Devices, fingers and summed channel length
+     - 51, 144, 302.5 um
+     - 49, 126, 254.5 um
+   * - Leak block (MNK, MKR, MKP, MKD, MKS)
+     - 34 fingers, 108 um, 192 um2 of gate
+     - 28 fingers, 88 um, 146 um2 of gate
+   * - MB, MTR and MDP
+     - 8 fingers, 48 um
+     - 6 fingers, 36 um
+   * - Gate of the neuron
+     - 587.0 um2
+     - 525.0 um2
+   * - Rows in the floorplan printout
+     - 2745.7 um2 (21.4% gate)
+     - 2398.2 um2 (21.9% gate)
+   * - Bounding box
+     - 5442.1 um2 (80.39 x 67.70 um)
+     - 4641.0 um2 (68.34 x 67.91 um)
+   * - Wiring capacitance, ``neuron.wiring_fF``
+     - 741.8 fF
+     - 635.5 fF
+   * - Spike pulse width at worst
+     - 775.6 ns (ss, -40 C)
+     - 788.0 ns (ff, -40 C)
+   * - rate_linearity at worst
+     - 1.79% (ss, 125 C)
+     - 1.81% (ss, 125 C)
+
+The search kept the tails MAT, MBT and MOL as four 3 um fingers, MTR as two
+1 um fingers (MDP stays two of 0.5 um), the cascodes MC1 and MC2 as two 4 um
+fingers, and a leak chain of MNK1 to MNK4 as before, MKR of two 2 um
+fingers, MKP1 to MKP3 of two 0.5 um fingers each, MKD of six 4 um fingers
+and MKS1 to MKS3 of two 2 um fingers each. MNK1 to MNK4 moved to the bias
+row beside MNB1 and MNB2, the other half of their group, and MKD to the leak
+stack row beside MKS1 to MKS3. The rows miss the 2000 um2 that the step
+aimed at, and 2398.2 um2 is the best reached. Each layout tried, in order:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Layout
+     - Rows (um2)
+     - Kept
+   * - Single-finger stack members, one-finger MB, MDP, MNP and MNC, 4 um
+       NMOS fingers, MKR in the membrane mirror row and MB in the leak PMOS
+       row. Routing refused it: the CBIAS jumper had to pass right of the
+       loads' centroids, so the mirror row's CBIAS track would run over the
+       bare MKR. MKR at the left end of that row pushes every track of the
+       row into its channel (2134.4 um2). It also breaks the talk's
+       two-finger rule (S9).
+     - 1987.1 (estimate)
+     - no
+   * - The same with MKR in the leak PMOS row as 4 x 1 um fingers, a
+       unit of its 1 um copies. The divider then keeps its W/L ratio and
+       reads 0.096 nA at 3 sigma low (tt), a fourth of the 4 um diode's:
+       the PMOS step's gain over its ratio comes from the width bins of
+       the kit's models (S6).
+     - 2100.6
+     - no
+   * - The PMOS step at 4F. The divider spread two to one over the corners
+       (0.27 nA at ss, -40 C to 0.54 nA at ff, 125 C with a 4F step of
+       two 4 um fingers over four single 2 um fingers), so no nominal fits
+       between the floor and the ceiling.
+     - under 2100 (estimates)
+     - no
+   * - Preamplifier and second-stage loads of 4 um fingers (MAS1 and MAS2
+       of four). The taller loads row takes back what the shorter one
+       gains, and the preamplifier gain falls from 3.5 to 2.6.
+     - 11 less
+     - no
+   * - MTR and MDP copying the 4F diode MPB with 4 um fingers. The
+       16 um drain puts 5 fF more on TIMER, and the refractory time read
+       306 ns at tt against 300 ns.
+     - refused by the budget
+     - no
+   * - Even finger counts throughout, MNK in the leak stack row, MKD
+       beside it. That row grew to 87.9 um, and the box to 5922.1 um2.
+     - 2455.0
+     - no
+   * - As above with MKD in the bias row
+     - 2509.3
+     - no
+   * - As above with MNK1 to MNK4 in the bias row and MKD in the leak
+       stack row (the layout kept)
+     - 2398.2
+     - yes
+
+The leak's floor, ceiling and sigma of the kept chain, as ``make sizing``
+printed them: 0.283 nA at 3 sigma low (ss, -40 C) against 0.25 nA, a whole
+sink of 0.479 nA (ff, -40 C) against 0.5 nA, and a sigma of 10.2% at worst
+(ff, -40 C). At ss and -40 C, where the floor is nearest, it allows 12.8%
+against the 10.0% there. The Monte Carlo test of ``tests/test_sizing_second.py``
+at ff and -40 C (200 samples, seed 11) read 8.18% against 10.22% by hand, and
+its sink test at ff and 125 C 0.4620 nA against 0.4617 nA. The divider's corner spread
+leaves little room: a chain with a narrower copy or fewer members than
+these either read over 0.5 nA at -40 C or under 0.25 nA at 3 sigma.
+
+What holds the rows above 2000 um2 is the two-finger rule on the stacks.
+Every member of a stack keeps two fingers, so a divider by the square of
+its series count takes twice that count in fingers, and the inner nets of
+the members run on met1 lanes. The 12F PMOS step alone takes 8 fingers and
+48 um of channel length. The channels left (421.4 um2) are in the logic and
+timer rows (146.1 um2), the leak chain's rows (193.9 um2) and the loads and
+pairs (81.5 um2). The re-packing (A3) takes the margins and gaps next, and
+cell_area stays in ``signoff/pending`` with its figure.
 
 Leakage studies
 ---------------

@@ -134,8 +134,13 @@ def oxide_from_text(text, device):
     raise KitError(f"no binned model {model}.N for {name} in the model file")
 
 
+@lru_cache(maxsize=None)
+def _oxide_of_file(path, device):
+    return oxide_from_text(Path(path).read_text(), device)
+
+
 def oxide_capacitance_ff(device, kit=KIT):
-    return oxide_from_text(kit_file(MODEL_LIBRARY, kit).read_text(), device)
+    return _oxide_of_file(str(kit_file(MODEL_LIBRARY, kit)), device)
 
 
 @lru_cache(maxsize=None)

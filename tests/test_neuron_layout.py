@@ -41,7 +41,7 @@ def test_a_segment_of_unlike_devices_is_refused(sizing):
 
 def test_every_transistor_of_the_sizing_lies_in_exactly_one_row(sizing):
     devices, _ = sizing
-    placed = [name for _, _, rows in neuron.REGIONS for _, specs, _, _, _ in rows for spec in specs
+    placed = [name for _, _, rows in neuron.regions(devices) for _, specs, _, _, _ in rows for spec in specs
               for name in neuron._names(spec)]
     assert sorted(placed) == sorted(devices)
 
@@ -138,10 +138,10 @@ def test_metal_over_the_halves_of_every_matched_group_is_equal(plan, drawn, laye
     assert unequal_groups(metal, gates, groups) == {}
 
 
-def test_no_track_runs_over_the_leak_chain(plan, drawn):
+def test_no_track_runs_over_the_leak_chain(sizing, plan, drawn):
     gates, groups = neuron.matched_groups(plan)
     metal = drawn.region("met2.drawing") + drawn.region("met3.drawing")
-    for group in neuron.LEAK_GROUPS:
+    for group in neuron.leak_groups(sizing[0]):
         assert metal_share(metal, [box for name in groups[group] for box in gates[name]]) == 0
 
 

@@ -49,7 +49,10 @@ def test_block_ports_are_the_shared_nets(sizing):
 def test_device_instance_carries_total_width_length_and_junctions(sizing):
     device = next(device for device in sizing["devices"] if device["name"] == "MKD")
     attributes = schematic.device_attributes(device)
-    assert "W=16\n" in attributes and "L=2\n" in attributes and "nf=8\n" in attributes
+    total = device["width"] * device["fingers"]
+    print(f"MKD: {device['fingers']} fingers of {device['width']:g} um at {device['length_um']:g} um")
+    assert f"W={total:g}\n" in attributes and f"L={device['length_um']:g}\n" in attributes
+    assert f"nf={device['fingers']}\n" in attributes
     assert "model=nfet_g5v0d10v5" in attributes and "spiceprefix=X" in attributes
     assert re.search(r"ad=[0-9.]+\npd=[0-9.]+\nas=[0-9.]+\nps=[0-9.]+", attributes)
 

@@ -244,28 +244,47 @@ def test_corners_refuses_a_missing_file(tmp_path):
 
 
 # leak divider
-def leak_rows(levels):
-    return [[f"{level:g}", f"{-1e-10 * (1 + level):g}"] for level in levels]
+def leak_rows(levels, count=1):
+    return [[f"{level:g}"] + [f"{-1e-10 * index * (1 + level):g}" for index in range(1, count + 1)] for level in levels]
 
 
-def test_leak_curve_reads_levels_and_currents(tmp_path):
-    print(f"reading a leak table of {len(leak.LEVELS)} levels")
-    write_table(tmp_path / "leak.txt", ["v-sweep", "i(vvmem)"], leak_rows(leak.LEVELS))
-    levels, currents = leak.curve(tmp_path)
+def leak_columns(count):
+    return ["v-sweep"] + [leak.column(index) for index in range(1, count + 1)]
+
+
+def test_leak_curves_read_levels_and_each_divider(tmp_path):
+    print(f"reading a leak table of two dividers at {len(leak.LEVELS)} levels")
+    write_table(tmp_path / "leak.txt", leak_columns(2), leak_rows(leak.LEVELS, 2))
+    (levels, first), (_, second) = leak.curves(tmp_path, 2)
     assert np.allclose(levels, leak.LEVELS)
-    assert np.allclose(currents, -1e-10 * (1 + leak.LEVELS))
+    assert np.allclose(first, -1e-10 * (1 + leak.LEVELS))
+    assert np.allclose(second, -2e-10 * (1 + leak.LEVELS))
 
 
-def test_leak_curve_refuses_missing_short_and_shifted_tables(tmp_path):
-    print("reading leak tables that are missing, short and at other levels")
+def test_leak_curves_refuse_missing_short_shifted_and_narrow_tables(tmp_path):
+    print("reading leak tables that are missing, short, at other levels and a divider short")
     with pytest.raises(SizingError):
-        leak.curve(tmp_path)
-    write_table(tmp_path / "leak.txt", ["v-sweep", "i(vvmem)"], leak_rows(leak.LEVELS[:-1]))
+        leak.curves(tmp_path, 1)
+    write_table(tmp_path / "leak.txt", leak_columns(1), leak_rows(leak.LEVELS[:-1]))
     with pytest.raises(SizingError):
-        leak.curve(tmp_path)
-    write_table(tmp_path / "leak.txt", ["v-sweep", "i(vvmem)"], leak_rows(leak.LEVELS + 0.01))
+        leak.curves(tmp_path, 1)
+    write_table(tmp_path / "leak.txt", leak_columns(1), leak_rows(leak.LEVELS + 0.01))
     with pytest.raises(SizingError):
-        leak.curve(tmp_path)
+        leak.curves(tmp_path, 1)
+    write_table(tmp_path / "leak.txt", leak_columns(1), leak_rows(leak.LEVELS))
+    with pytest.raises(SizingError, match="no column"):
+        leak.curves(tmp_path, 2)
+
+
+def test_leak_deck_keeps_each_divider_apart():
+    from sanecells.sizing.fits import Corner
+    corner = Corner("tt", "tt", 27)
+    text = leak.deck([["XMA KR IBIAS VSS VSS model"], ["XMB KR IBIAS VSS VSS model"]], corner, 1e-7, 3.3)
+    print("writing a leak deck of two dividers")
+    assert text.count(".subckt divider") == 2 and "Xdivider2 VMEM2 AVDD VSS divider2" in text
+    assert "wrdata leak.txt i(vleak1) i(vleak2)" in text
+    with pytest.raises(SizingError):
+        leak.deck([], corner, 1e-7, 3.3)
 
 
 # linearity

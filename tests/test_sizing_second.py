@@ -132,8 +132,9 @@ def test_vmem_sink_matches_the_hand_figure_at_ff_hot(tmp_path, sizing, kit_corne
 
 
 # leak sigma
-def test_leak_sigma_matches_a_monte_carlo_at_ss_cold(tmp_path, sizing, kit_corners):
-    corner = kit_corners["ss_cold"]
+def test_leak_sigma_matches_a_monte_carlo_at_its_worst_corner(tmp_path, sizing, kit_corners):
+    worst = max(sizing["budgets"], key=lambda name: sizing["budgets"][name]["leak_sigma_pct"])
+    corner = kit_corners[worst]
     conditions = sizing["conditions"]
     hand = sizing["budgets"][corner.name]["leak_sigma_pct"]
     divider = [device["name"] for device in sizing["devices"]

@@ -197,9 +197,9 @@ def test_over_devices_refuses_a_missing_sizing(tmp_path):
 def test_over_devices_puts_back_the_segment_order_before_the_step():
     from benches.studies import over_devices
     from sanecells.blocks import neuron
-    before = over_devices.reordered(neuron.REGIONS, over_devices.CHANNEL_ORDER)
+    before = over_devices.reordered(over_devices.KEPT_REGIONS, over_devices.CHANNEL_ORDER)
     rows = {name: specs for _, _, region_rows in before for name, specs, _, _, _ in region_rows}
     assert rows["mirror"][-1] == ("plain", "MPB") and rows["timer"][0] == ("plain", "MTR")
-    kept = {name: specs for _, _, region_rows in neuron.REGIONS for name, specs, _, _, _ in region_rows}
+    kept = {name: specs for _, _, region_rows in over_devices.KEPT_REGIONS for name, specs, _, _, _ in region_rows}
     for name, specs in rows.items():
         assert sorted(map(str, specs)) == sorted(map(str, kept[name])), name

@@ -44,14 +44,14 @@ C {lab_pin.sym} 260 -30 0 1 {name=l_260_-30 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 260 30 0 1 {name=l_260_30 sig_type=std_logic lab=SOUT}
 C {lab_pin.sym} 260 0 0 1 {name=l_260_0 sig_type=std_logic lab=AVDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 0 0 0 {name=MC1
-W=16
+W=8
 L=1
-nf=4
+nf=2
 mult=1
-ad=5.16
-pd=18.58
-as=7.14
-ps=27.57
+ad=2.58
+pd=9.29
+as=4.56
+ps=18.28
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -61,14 +61,14 @@ C {lab_pin.sym} 500 -30 0 1 {name=l_500_-30 sig_type=std_logic lab=SIN}
 C {lab_pin.sym} 500 30 0 1 {name=l_500_30 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 500 0 0 1 {name=l_500_0 sig_type=std_logic lab=AVDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 0 0 0 {name=MC2
-W=16
+W=8
 L=1
-nf=4
+nf=2
 mult=1
-ad=5.16
-pd=18.58
-as=7.14
-ps=27.57
+ad=2.58
+pd=9.29
+as=4.56
+ps=18.28
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5

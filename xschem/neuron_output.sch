@@ -30,12 +30,12 @@ C {lab_pin.sym} 20 0 0 1 {name=l_20_0 sig_type=std_logic lab=AVDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 0 0 0 {name=MOL
 W=12
 L=2
-nf=6
+nf=4
 mult=1
 ad=3.87
-pd=15.87
-as=4.86
-ps=20.86
+pd=14.58
+as=5.355
+ps=21.57
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5

@@ -31,12 +31,12 @@ C {lab_pin.sym} 20 0 0 1 {name=l_20_0 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 0 0 0 {name=MTR
 W=2
 L=6
-nf=4
+nf=2
 mult=1
 ad=0.645
-pd=4.58
-as=0.8925
-ps=6.57
+pd=3.29
+as=1.14
+ps=6.28
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5

@@ -21,6 +21,8 @@ CHAINS = {
              "MKD": (1, 8, 2.0), "MKS": (4, 2, 2.0)},
     "one finger width a step": {"MNB": (2, 4, 2.0), "MNK": (4, 2, 2.0), "MKR": (1, 4, 2.0),
                                 "MKP": (2, 2, 2.0), "MKD": (1, 8, 2.0), "MKS": (4, 2, 2.0)},
+    "searched with the drawn rows as the cost": {"MNB": (2, 4, 2.0), "MNK": (4, 2, 2.0), "MKR": (1, 2, 2.0),
+                                                 "MKP": (3, 2, 0.5), "MKD": (1, 6, 4.0), "MKS": (3, 2, 2.0)},
 }
 
 # Nets of each stack: drain, gate, source, body, inner net prefix

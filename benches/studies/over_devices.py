@@ -7,7 +7,43 @@ from pathlib import Path
 
 from sanecells.blocks import neuron
 
-SIZING = Path("build/sizing/neuron.json")
+# The devices of the step, before the re-sizing with the drawn rows as the cost
+SIZING = Path(__file__).with_name("over_devices_sizing.json")
+
+# The rows as the step left them
+KEPT_REGIONS = [
+    ("analog well", "AVDD", [
+        ("leak_pfet", [("plain", "MKR"), ("join", ("plain", "MKP1"), ("plain", "MKP2")),
+                       ("join", ("plain", "MKP3"), ("plain", "MKP4"))],
+         ["KR"], ["LK"], {"top": ["KP1", "KP3"], "bottom": ["KP2"]}),
+        ("mirror", [("plain", "MC1"), ("plain", "MC2"), ("centroid", "M1", "M2"), ("plain", "MPB"),
+                    ("plain", "MB")],
+         ["VMEM", "CBIAS", "IN", "PBIAS"], ["SIN", "SOUT"], {}),
+        ("loads", [("centroid", "MBM1", "MBM2"), ("join", ("centroid", "MAD1", "MAD2"), ("centroid", "MAS1", "MAS2")),
+                   ("plain", "MO")],
+         ["O1", "P1", "PBIAS"], ["O2", "P2", "FIRE", "AVDD"], {}),
+    ]),
+    ("substrate", "VSS", [
+        ("pairs", [("centroid", "MB1", "MB2"), ("centroid", "MA1", "MA2")],
+         ["O1", "P1", "T1", "VMEM"], ["O2", "P2", "T2", "VTH"], {}),
+        ("tails", [("shared", "MAT", "MBT", "MOL")], ["T1", "IBIAS"], ["T2", "FIRE"], {}),
+        ("bias", [("shared", "MNP", "MNC", "MKD"), ("join", ("plain", "MNB1"), ("plain", "MNB2"))],
+         ["IBIAS", "PBIAS", "CBIAS"], ["LK"], {"top": ["NB1"]}),
+        ("leak_stack", [("join", ("plain", "MKS1"), ("plain", "MKS2")), ("join", ("plain", "MKS3"), ("plain", "MKS4")),
+                        ("join", ("plain", "MNK1"), ("plain", "MNK2")), ("join", ("plain", "MNK3"), ("plain", "MNK4"))],
+         ["LK", "VMEM", "IBIAS", "KR"], [], {"top": ["L1", "L3", "KN1", "KN3"], "bottom": ["L2", "KN2"]}),
+        ("logic", [("plain", "MTD"), ("shared", "MDN", "MIAN", "MIBN", "MLN", "MSN"), ("plain", "MRS")],
+         ["FIRE", "VMEM", "RESETB", "SPIKE", "VSS"], ["TIMER", "DET", "DETB", "RESET"], {}),
+    ]),
+    ("timer well", "AVDD", [
+        ("timer", [("shared", "MIAP", "MIBP", "MLP"), ("plain", "MTR"), ("plain", "MDP")],
+         ["TIMER", "DET", "DETB", "RESET", "RESETB"], ["CBIAS", "AVDD"], {}),
+    ]),
+    ("spike well", "DVDD", [
+        ("spike", [("plain", "MSP")], ["RESETB", "SPIKE"], [], {}),
+    ]),
+]
+
 
 # Segment order of the rows before the tracks went over the devices
 CHANNEL_ORDER = {
@@ -33,14 +69,14 @@ def layouts():
     """Each layout as (name, regions, density)."""
     channels = replace(neuron.DENSITY, over_devices=False)
     no_group_risers = replace(neuron.DENSITY, risers_over_groups=False)
-    before = reordered(neuron.REGIONS, {**CHANNEL_ORDER, **LOADS_ORDER})
+    before = reordered(KEPT_REGIONS, {**CHANNEL_ORDER, **LOADS_ORDER})
     return [
         ("every track in a channel (before)", before, channels),
         ("tracks over the devices, rows as before", before, no_group_risers),
-        ("MB, MTR, MDP, MNB1 and MNB2 at the right end of their rows", reordered(neuron.REGIONS, LOADS_ORDER),
+        ("MB, MTR, MDP, MNB1 and MNB2 at the right end of their rows", reordered(KEPT_REGIONS, LOADS_ORDER),
          no_group_risers),
         ("risers over every gate of a group on one gate net, MO at the right end of the loads (kept)",
-         neuron.REGIONS, neuron.DENSITY),
+         KEPT_REGIONS, neuron.DENSITY),
     ]
 
 
@@ -57,10 +93,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches.studies.over_devices",
                                      description="Print the rows, channels and box of the neuron with its "
                                                  "tracks in channels and over its devices.")
-    parser.add_argument("--sizing", default=str(SIZING), help="neuron.json of make sizing")
+    parser.add_argument("--sizing", default=str(SIZING), help="devices that the step was measured on")
     args = parser.parse_args(argv)
     if not Path(args.sizing).exists():
-        print(f"over_devices: {args.sizing} is missing: run make sizing", file=sys.stderr)
+        print(f"over_devices: {args.sizing} is missing", file=sys.stderr)
         return 2
     devices, capacitors = neuron.load(args.sizing)
     print(f"over_devices: devices of {args.sizing}", flush=True)

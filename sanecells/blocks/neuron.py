@@ -1,6 +1,7 @@
 """Neuron layout"""
 
 import argparse
+import copy
 import json
 import math
 import sys
@@ -19,53 +20,104 @@ from sanecells.primitives.row import (VIA2_TRACK_WIDTH, Density, Transistor, com
 from sanecells.primitives.ties import TAP_WIDTH, draw_taps
 from sanecells.rules import RULES
 
-# Regions top to bottom, each with its rail and its rows: segments, the nets of the tracks above
-# and below, and the nets that stay in the row on met1 lanes. The refractory PMOS devices have their
-# own AVDD well beside the logic row, because the timing and detector nodes are slowed by every
-# femtofarad of wiring. A rail without a track in a row is taken from the row's ring.
-REGIONS = [
-    ("analog well", "AVDD", [
-        ("leak_pfet", [("plain", "MKR"), ("join", ("plain", "MKP1"), ("plain", "MKP2")),
-                       ("join", ("plain", "MKP3"), ("plain", "MKP4"))],
-         ["KR"], ["LK"], {"top": ["KP1", "KP3"], "bottom": ["KP2"]}),
-        ("mirror", [("plain", "MC1"), ("plain", "MC2"), ("centroid", "M1", "M2"), ("plain", "MPB"),
-                    ("plain", "MB")],
-         ["VMEM", "CBIAS", "IN", "PBIAS"], ["SIN", "SOUT"], {}),
-        ("loads", [("centroid", "MBM1", "MBM2"), ("join", ("centroid", "MAD1", "MAD2"), ("centroid", "MAS1", "MAS2")),
-                   ("plain", "MO")],
-         ["O1", "P1", "PBIAS"], ["O2", "P2", "FIRE", "AVDD"], {}),
-    ]),
-    ("substrate", "VSS", [
-        ("pairs", [("centroid", "MB1", "MB2"), ("centroid", "MA1", "MA2")],
-         ["O1", "P1", "T1", "VMEM"], ["O2", "P2", "T2", "VTH"], {}),
-        ("tails", [("shared", "MAT", "MBT", "MOL")], ["T1", "IBIAS"], ["T2", "FIRE"], {}),
-        ("bias", [("shared", "MNP", "MNC", "MKD"), ("join", ("plain", "MNB1"), ("plain", "MNB2"))],
-         ["IBIAS", "PBIAS", "CBIAS"], ["LK"], {"top": ["NB1"]}),
-        ("leak_stack", [("join", ("plain", "MKS1"), ("plain", "MKS2")), ("join", ("plain", "MKS3"), ("plain", "MKS4")),
-                        ("join", ("plain", "MNK1"), ("plain", "MNK2")), ("join", ("plain", "MNK3"), ("plain", "MNK4"))],
-         ["LK", "VMEM", "IBIAS", "KR"], [], {"top": ["L1", "L3", "KN1", "KN3"], "bottom": ["L2", "KN2"]}),
-        ("logic", [("plain", "MTD"), ("shared", "MDN", "MIAN", "MIBN", "MLN", "MSN"), ("plain", "MRS")],
-         ["FIRE", "VMEM", "RESETB", "SPIKE", "VSS"], ["TIMER", "DET", "DETB", "RESET"], {}),
-    ]),
-    ("timer well", "AVDD", [
-        ("timer", [("shared", "MIAP", "MIBP", "MLP"), ("plain", "MTR"), ("plain", "MDP")],
-         ["TIMER", "DET", "DETB", "RESET", "RESETB"], ["CBIAS", "AVDD"], {}),
-    ]),
-    ("spike well", "DVDD", [
-        ("spike", [("plain", "MSP")], ["RESETB", "SPIKE"], [], {}),
-    ]),
-]
+def stack_members(devices, name):
+    """Members of a stack in order from its drain, or the device of that name alone."""
+    members = sorted((device for device in devices.values() if device.get("stack") == name
+                      and device.get("series", 1) > 1), key=lambda device: int(device["name"][len(name):]))
+    if members:
+        return [device["name"] for device in members]
+    if name not in devices:
+        raise ValueError(f"the sizing has no device or stack {name}")
+    return [name]
+
+
+def stack_parts(devices, name):
+    """Segments of a stack, its members joined two to a diffusion."""
+    members = stack_members(devices, name)
+    parts = []
+    for start in range(0, len(members), 2):
+        pair = members[start:start + 2]
+        parts.append(("join", *(("plain", member) for member in pair)) if len(pair) == 2 else ("plain", pair[0]))
+    return parts
+
+
+def stack_lanes(devices, names):
+    """Met1 lanes of the inner nets of the named stacks, alternately above and below."""
+    lanes = {"top": [], "bottom": []}
+    for name in names:
+        members = stack_members(devices, name)
+        for index, member in enumerate(members[:-1]):
+            lanes["top" if index % 2 == 0 else "bottom"].append(devices[member]["source"])
+    return {side: nets for side, nets in lanes.items() if nets}
+
+
+def source_parts(devices, names):
+    """Devices on one source in drain-sharing finger pairs, one diffusion for each size."""
+    sizes = {}
+    for name in names:
+        device = devices[name]
+        sizes.setdefault((device["width"], device["length_um"], device["role"]), []).append(name)
+    return [("shared", *group) if len(group) > 1 else ("plain", group[0]) for group in sizes.values()]
+
+
+def regions(devices):
+    """Regions top to bottom, each with its rail and its rows: segments, the nets of the tracks above
+    and below, and the nets that stay in the row on met1 lanes.
+
+    The refractory PMOS devices have their own AVDD well beside the logic row, because the timing and
+    detector nodes are slowed by every femtofarad of wiring. A rail without a track in a row is taken
+    from the row's ring.
+    """
+    return [
+        ("analog well", "AVDD", [
+            ("leak_pfet", [("plain", "MKR"), *stack_parts(devices, "MKP")], ["KR"], ["LK"],
+             stack_lanes(devices, ["MKP"])),
+            ("mirror", [("plain", "MC1"), ("plain", "MC2"), ("centroid", "M1", "M2"), ("plain", "MPB"),
+                        ("plain", "MB")],
+             ["VMEM", "CBIAS", "IN", "PBIAS"], ["SIN", "SOUT"], {}),
+            ("loads", [("centroid", "MBM1", "MBM2"),
+                       ("join", ("centroid", "MAD1", "MAD2"), ("centroid", "MAS1", "MAS2")), ("plain", "MO")],
+             ["O1", "P1", "PBIAS"], ["O2", "P2", "FIRE", "AVDD"], {}),
+        ]),
+        ("substrate", "VSS", [
+            ("pairs", [("centroid", "MB1", "MB2"), ("centroid", "MA1", "MA2")],
+             ["O1", "P1", "T1", "VMEM"], ["O2", "P2", "T2", "VTH"], {}),
+            ("tails", source_parts(devices, ["MAT", "MBT", "MOL"]), ["T1", "IBIAS"], ["T2", "FIRE"], {}),
+            ("bias", [*source_parts(devices, ["MNP", "MNC"]), *stack_parts(devices, "MNB"),
+                      *stack_parts(devices, "MNK")],
+             ["IBIAS", "PBIAS", "CBIAS", "KR"], [], stack_lanes(devices, ["MNB", "MNK"])),
+            ("leak_stack", [*stack_parts(devices, "MKS"), ("plain", "MKD")], ["LK", "VMEM"], [],
+             stack_lanes(devices, ["MKS"])),
+            ("logic", [("plain", "MTD"), ("shared", "MDN", "MIAN", "MIBN", "MLN", "MSN"), ("plain", "MRS")],
+             ["FIRE", "VMEM", "RESETB", "SPIKE", "VSS"], ["TIMER", "DET", "DETB", "RESET"], {}),
+        ]),
+        ("timer well", "AVDD", [
+            ("timer", [("shared", "MIAP", "MIBP", "MLP"), *source_parts(devices, ["MTR", "MDP"])],
+             ["TIMER", "DET", "DETB", "RESET", "RESETB"], ["CBIAS", "AVDD"], {}),
+        ]),
+        ("spike well", "DVDD", [
+            ("spike", [("plain", "MSP")], ["RESETB", "SPIKE"], [], {}),
+        ]),
+    ]
+
+
+def leak_groups(devices):
+    """Matched groups of the leak chain, each a diode and its copies, by the name of the diode.
+
+    The two halves of each differ in finger width or lie in two rows, so that equal metal over them
+    needs no track over them at all.
+    """
+    groups = {}
+    for diode, copy in (("MNB", "MNK"), ("MKR", "MKP"), ("MKD", "MKS")):
+        groups[diode] = tuple(stack_members(devices, diode) + stack_members(devices, copy))
+    return groups
+
+
+def group_of(devices):
+    return {device: group for group, members in leak_groups(devices).items() for device in members}
+
 
 COMMAND = "python3 -m sanecells.blocks.neuron"
-
-# Matched groups of the leak chain, each a diode and its copies. The two halves of each differ in
-# finger width or lie in two rows, so that equal metal over them needs no track over them at all.
-LEAK_GROUPS = {
-    "MKR": ("MKR", "MKP1", "MKP2", "MKP3", "MKP4"),
-    "MNB": ("MNB1", "MNB2", "MNK1", "MNK2", "MNK3", "MNK4"),
-    "MKD": ("MKD", "MKS1", "MKS2", "MKS3", "MKS4"),
-}
-GROUP_OF = {device: group for group, devices in LEAK_GROUPS.items() for device in devices}
 
 RAILS = ("AVDD", "VSS", "DVDD")
 
@@ -223,6 +275,7 @@ class Row:
     well: Box = None
     extent: Box = None
     measured_tracks: dict = None
+    groups: dict = None
     channel: int = 0
     dx: int = 0
     dy: int = 0
@@ -232,7 +285,7 @@ class Row:
         model = kit.device_name(self.kind)
         return draw_row(drawing, self.kind, model, self.segments, self.channels, self.rail, self.sides,
                         trim=True, track_width=VIA2_TRACK_WIDTH, lanes=self.lanes, density=self.density,
-                        groups=GROUP_OF, bare=tuple(GROUP_OF))
+                        groups=self.groups, bare=tuple(self.groups))
 
     def measure(self):
         scratch = Drawing(f"measure_{self.name}")
@@ -249,16 +302,32 @@ class Row:
         return shift(box, self.dx, self.dy)
 
 
-def build_rows(devices, regions=REGIONS, density=DENSITY):
+def build_rows(devices, table=None, density=DENSITY, cache=None):
+    """Rows of the regions table, or of the table that regions() gives for the devices, each measured.
+
+    A row that a cache dictionary already holds, with the same devices, nets and density, is taken
+    from it as a copy rather than drawn again.
+    """
+    table = regions(devices) if table is None else table
+    groups = group_of(devices)
     rows = []
-    for region, rail, specs in regions:
+    for region, rail, specs in table:
         for name, specs_of_row, top, bottom, lanes in specs:
+            names = [device for spec in specs_of_row for device in _names(spec)]
+            key = repr((region, rail, name, specs_of_row, top, bottom, lanes, density,
+                        [sorted(devices[device].items()) for device in names],
+                        sorted((device, group) for device, group in groups.items() if device in names)))
+            if cache is not None and key in cache:
+                rows.append(copy.copy(cache[key]))
+                continue
             segments = [segment(spec, devices) for spec in specs_of_row]
-            blocks = {device: devices[device]["block"] for spec in specs_of_row for device in _names(spec)}
-            kind = devices[next(iter(blocks))]["type"]
+            blocks = {device: devices[device]["block"] for device in names}
+            kind = devices[names[0]]["type"]
             row = Row(name, region, rail, kind, segments, {"top": top, "bottom": bottom}, blocks,
-                      sides=(rail == "DVDD"), lanes=lanes, density=density)
+                      sides=(rail == "DVDD"), lanes=lanes, density=density, groups=groups)
             row.measure()
+            if cache is not None:
+                cache[key] = copy.copy(row)
             rows.append(row)
     return rows
 
@@ -436,7 +505,7 @@ def matched_groups(plan):
 
 def bare_gates(row):
     """Gates of the row's bare devices, in place."""
-    return [row.placed(gate) for name in row.drawn.gates if name in GROUP_OF
+    return [row.placed(gate) for name in row.drawn.gates if name in row.groups
             for gate in row.drawn.gates[name]]
 
 

@@ -1,6 +1,7 @@
 """Neuron sizing tables"""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -9,7 +10,10 @@ from sanecells.sizing import SizingError
 from sanecells.sizing.fits import Fits
 from sanecells.sizing import leak
 from sanecells.sizing.neuron import (AREA_LIMIT, AVDD, AVDD_LOW, CURRENT_SIZED, GATE_LIMIT, GATE_TARGETS, IBIAS,
-                                     LIMITS, Neuron, gate_budget, in_leak_chain, record, result, spice_lines, write)
+                                     LIMITS, Neuron, gate_budget, gate_misses, gates, in_leak_chain, misses, record,
+                                     result, spice_lines, write)
+from sanecells.sizing.area import rows_area
+from sanecells.sizing.search import KNOBS, candidates, choose, order
 
 # Budgets printed at each corner, with their unit and format
 PRINTED = [
@@ -138,6 +142,82 @@ def area_table(data):
     return lines
 
 
+
+def divider_lines(neuron):
+    return spice_lines([record(device) for device in neuron.devices if in_leak_chain(device)])
+
+
+# Dividers to one leak deck; a deck of forty takes ten times as long as four decks of ten
+LEAK_BATCH = 8
+
+
+def search(fits, folder):
+    """Draw the rows of every candidate, then check the budgets from the least row area up.
+
+    The leak curves are run as the check reaches a divider without one, for it and the next
+    dividers in order, a batch at a time.
+    """
+    found = candidates()
+    cache = {}
+    print(f"drawing the rows of {len(found)} candidates", flush=True)
+    dividers = {}
+    for candidate in found:
+        neuron = Neuron(fits, candidate.design)
+        candidate.rows_um2 = rows_area(neuron.devices, cache)
+        candidate.fingers = sum(device.fingers for device in neuron.devices)
+        dividers[candidate.index] = tuple(divider_lines(neuron))
+    ordered = order(found)
+    curves = {}
+
+    def curve_of(candidate):
+        lines = dividers[candidate.index]
+        if lines not in curves:
+            start = ordered.index(candidate)
+            batch = list(dict.fromkeys(dividers[later.index] for later in ordered[start:]
+                                       if dividers[later.index] not in curves))[:LEAK_BATCH]
+            place = folder / "leak" / f"batch{len(curves) // LEAK_BATCH + 1}"
+            curves.update(zip(batch, leak.points([list(lines) for lines in batch], fits.corners, place, IBIAS, AVDD)))
+        return curves[lines]
+
+    def first_misses(neuron):
+        """Misses of the first corner that has any, or of the gate budgets."""
+        for corner in fits.corners:
+            missed = [{"corner": c, "budget": n, "figure": v, "limit": l}
+                      for c, n, v, l in misses({corner.name: neuron.budgets(corner)})]
+            if missed:
+                return missed
+        return gate_misses(gates(neuron.devices))
+
+    def misses_of(candidate):
+        neuron = Neuron(fits, candidate.design, leak_curves=curve_of(candidate))
+        print(f"checking candidate {candidate.index}: rows {candidate.rows_um2:.1f} um2, "
+              f"{candidate.fingers} fingers", flush=True)
+        try:
+            missed = first_misses(neuron)
+        except SizingError as error:
+            return [{"corner": "all", "budget": "error", "figure": math.nan, "limit": str(error)}]
+        for miss in missed[:1]:
+            print(f"  misses {miss['budget']} = {miss['figure']:.4g} at {miss['corner']}", flush=True)
+        return missed
+
+    chosen, checked = choose(found, misses_of)
+    neuron = Neuron(fits, chosen.design, leak_curves=curve_of(chosen))
+    summary = {"candidates": len(found), "checked": checked, "chosen": chosen.index,
+               "choices": dict(zip((name for name, _ in KNOBS), chosen.labels)), "rows_um2": chosen.rows_um2,
+               "fingers": chosen.fingers, "leak_runs": len(curves)}
+    return neuron, summary, cache
+
+
+def search_table(summary):
+    lines = [f"Search: {summary['candidates']} candidates drawn, {summary['checked']} checked against "
+             f"every budget from the least row area up; candidate {summary['chosen']} chosen, "
+             f"{summary['rows_um2']:.1f} um2 of rows in {summary['fingers']} fingers, "
+             f"{summary['leak_runs']} leak dividers run"]
+    for knob, label in summary["choices"].items():
+        lines.append(f"  {knob:28}{label}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sanecells.sizing")
     parser.add_argument("folder", nargs="?", default="build/sizing", help="holds fits.json; gets neuron.json")
@@ -145,15 +225,15 @@ def main(argv=None):
     folder = Path(args.folder)
     try:
         fits = Fits.read(folder / "fits.json")
-        divider = [record(device) for device in Neuron(fits).devices if in_leak_chain(device)]
-        curves = leak.points(spice_lines(divider), fits.corners, folder / "leak", IBIAS, AVDD)
-        data = result(Neuron(fits, leak_curves=curves))
+        neuron, summary, cache = search(fits, folder)
+        data = result(neuron, cache)
     except (SizingError, KitError) as error:
         print(f"sizing failed: {error}", file=sys.stderr)
         return 2
+    data["search"] = summary
     write(data, folder / "neuron.json")
     print("\n".join(device_table(data) + [""] + budget_table(data) + [""] + headroom_table(data) + [""]
-                    + gate_table(data) + [""] + area_table(data)))
+                    + gate_table(data) + [""] + area_table(data) + [""] + search_table(summary)))
     print("")
     for miss in data["misses"]:
         print(f"MISS {miss['budget']} = {miss['figure']:.4g} at {miss['corner']}, limit {miss['limit']}")

@@ -142,13 +142,20 @@ class Design:
     mirror_cascode_fingers: int = 4
     mirror_bias_width: float = 0.5
     mirror_bias_fingers: int = 2
+    leak_copy_width: float = 2.0
+    leak_copy_fingers: int = 2
     leak_copy_series: int = 4
     leak_pfet_width: float = 4.0
     leak_pfet_fingers: int = 2
     leak_pfet_copy_width: float = 1.0
+    leak_pfet_copy_fingers: int = 2
     leak_pfet_series: int = 4
+    leak_diode_width: float = 2.0
     leak_diode_fingers: int = 8
+    leak_width: float = 2.0
+    leak_fingers: int = 2
     leak_series: int = 4
+    tail_width: float = 2.0
     tail_fingers: int = 6
     preamp_pair_width: float = 4.0
     preamp_pair_fingers: int = 4
@@ -198,7 +205,7 @@ def devices(design):
 
     pbias = ncopy(d.bias_width, d.pbias_copy_fingers)
     cascode = ncopy(d.bias_width, d.cascode_bias_fingers)
-    tail = ncopy(d.bias_width, d.tail_fingers)
+    tail = ncopy(d.tail_width, d.tail_fingers)
 
     def pcopy(width, fingers):
         return pbias * width * fingers / (d.pbias_width * d.pbias_fingers)
@@ -210,13 +217,14 @@ def devices(design):
     load_current = tail / 2 - source_current
     detector = ccopy(d.detector_width, d.detector_fingers)
 
-    # leak: an NMOS stack copy into a 12F PMOS diode, a narrower PMOS stack into a 4F NMOS diode,
-    # and an NMOS stack on VMEM, each step with equal diode and copy areas
-    leak_copy = ncopy(d.bias_width, 2, d.leak_copy_series)
-    leak_first = leak_copy * (squares("pfet", d.leak_pfet_copy_width, 2, "12F", d.leak_pfet_series)
+    # leak: an NMOS stack copy into a 12F PMOS diode, a PMOS stack into a 4F NMOS diode, and an NMOS
+    # stack on VMEM
+    leak_copy = ncopy(d.leak_copy_width, d.leak_copy_fingers, d.leak_copy_series)
+    leak_first = leak_copy * (squares("pfet", d.leak_pfet_copy_width, d.leak_pfet_copy_fingers, "12F",
+                                      d.leak_pfet_series)
                               / squares("pfet", d.leak_pfet_width, d.leak_pfet_fingers, "12F"))
-    leak = leak_first * (squares("nfet", d.bias_width, 2, "4F", d.leak_series)
-                         / squares("nfet", d.bias_width, d.leak_diode_fingers, "4F"))
+    leak = leak_first * (squares("nfet", d.leak_width, d.leak_fingers, "4F", d.leak_series)
+                         / squares("nfet", d.leak_diode_width, d.leak_diode_fingers, "4F"))
     bw = d.bias_width
     table = [
         # bias: IBIAS into a stack of two NMOS, NMOS copies at its density, and one PMOS diode
@@ -245,7 +253,8 @@ def devices(design):
                "1.25F", "pair", tail / 2),
         Device("preamp", "MA2", "nfet", "P2", "VTH", "T1", "VSS", d.preamp_pair_width, d.preamp_pair_fingers,
                "1.25F", "pair", tail / 2),
-        Device("preamp", "MAT", "nfet", "T1", "IBIAS", "VSS", "VSS", bw, d.tail_fingers, "4F", "mirror", tail),
+        Device("preamp", "MAT", "nfet", "T1", "IBIAS", "VSS", "VSS", d.tail_width, d.tail_fingers, "4F", "mirror",
+               tail),
         Device("preamp", "MAD1", "pfet", "P1", "P1", "AVDD", "AVDD", d.preamp_load_width, d.preamp_load_fingers,
                "4F", "mirror", load_current),
         Device("preamp", "MAD2", "pfet", "P2", "P2", "AVDD", "AVDD", d.preamp_load_width, d.preamp_load_fingers,
@@ -260,7 +269,8 @@ def devices(design):
                "1.25F", "pair", tail / 2),
         Device("stage", "MB2", "nfet", "O2", "P2", "T2", "VSS", d.stage_pair_width, d.stage_pair_fingers,
                "1.25F", "pair", tail / 2),
-        Device("stage", "MBT", "nfet", "T2", "IBIAS", "VSS", "VSS", bw, d.tail_fingers, "4F", "mirror", tail),
+        Device("stage", "MBT", "nfet", "T2", "IBIAS", "VSS", "VSS", d.tail_width, d.tail_fingers, "4F", "mirror",
+               tail),
         Device("stage", "MBM1", "pfet", "O1", "O1", "AVDD", "AVDD", d.stage_load_width, d.stage_load_fingers,
                "4F", "mirror", tail / 2),
         Device("stage", "MBM2", "pfet", "O2", "O1", "AVDD", "AVDD", d.stage_load_width, d.stage_load_fingers,
@@ -268,7 +278,8 @@ def devices(design):
 
         # output stage: PMOS common source into an NMOS load of the tail current
         Device("output", "MO", "pfet", "FIRE", "O2", "AVDD", "AVDD", d.output_width, 2, "1F", "digital", tail),
-        Device("output", "MOL", "nfet", "FIRE", "IBIAS", "VSS", "VSS", bw, d.tail_fingers, "4F", "mirror", tail),
+        Device("output", "MOL", "nfet", "FIRE", "IBIAS", "VSS", "VSS", d.tail_width, d.tail_fingers, "4F", "mirror",
+               tail),
 
         # refractory timer and detector, their sources copying the cascode bias diode, and reset
         Device("refractory", "MTD", "nfet", "TIMER", "FIRE", "VSS", "VSS", d.switch_width, 2, "1F", "switch"),
@@ -295,16 +306,18 @@ def devices(design):
                "digital"),
     ]
 
-    # leak chain after the bias stack, three steps of equal diode and copy areas
+    # leak chain after the bias stack, three steps, each copy a stack
     table += [
-        *stack("leak", "MNK", "nfet", "KR", "IBIAS", "VSS", "VSS", bw, 2, "4F", "mirror", leak_copy,
-               d.leak_copy_series, "KN"),
+        *stack("leak", "MNK", "nfet", "KR", "IBIAS", "VSS", "VSS", d.leak_copy_width, d.leak_copy_fingers, "4F",
+               "mirror", leak_copy, d.leak_copy_series, "KN"),
         Device("leak", "MKR", "pfet", "KR", "KR", "AVDD", "AVDD", d.leak_pfet_width, d.leak_pfet_fingers, "12F",
                "bias", leak_copy),
-        *stack("leak", "MKP", "pfet", "LK", "KR", "AVDD", "AVDD", d.leak_pfet_copy_width, 2, "12F", "bias",
-               leak_first, d.leak_pfet_series, "KP"),
-        Device("leak", "MKD", "nfet", "LK", "LK", "VSS", "VSS", bw, d.leak_diode_fingers, "4F", "mirror", leak_first),
-        *stack("leak", "MKS", "nfet", "VMEM", "LK", "VSS", "VSS", bw, 2, "4F", "mirror", leak, d.leak_series, "L"),
+        *stack("leak", "MKP", "pfet", "LK", "KR", "AVDD", "AVDD", d.leak_pfet_copy_width, d.leak_pfet_copy_fingers,
+               "12F", "bias", leak_first, d.leak_pfet_series, "KP"),
+        Device("leak", "MKD", "nfet", "LK", "LK", "VSS", "VSS", d.leak_diode_width, d.leak_diode_fingers, "4F",
+               "mirror", leak_first),
+        *stack("leak", "MKS", "nfet", "VMEM", "LK", "VSS", "VSS", d.leak_width, d.leak_fingers, "4F", "mirror", leak,
+               d.leak_series, "L"),
     ]
     return table
 
@@ -667,8 +680,8 @@ class Neuron:
             room[name] = figure
         return room
 
-    def area(self):
-        return estimate(self.devices, self.capacitors)
+    def area(self, cache=None):
+        return estimate(self.devices, self.capacitors, cache)
 
 
 def linearity_pct(currents, rates):
@@ -783,12 +796,19 @@ def worst(budgets, name):
     return corner, budgets[corner][name]
 
 
-def result(neuron):
-    """The sizing as one dictionary, as neuron.json holds it."""
+def budget_misses(neuron):
+    """Budgets at every corner and the gate budgets, with every miss among them."""
     budgets = {corner.name: neuron.budgets(corner) for corner in neuron.fits.corners}
-    blocks = neuron.area()
-    over = area_miss(blocks["total_um2"])
     gate = gates(neuron.devices)
+    found = [{"corner": c, "budget": n, "figure": v, "limit": l} for c, n, v, l in misses(budgets)]
+    return budgets, gate, found + gate_misses(gate)
+
+
+def result(neuron, cache=None):
+    """The sizing as one dictionary, as neuron.json holds it."""
+    budgets, gate, missed = budget_misses(neuron)
+    blocks = neuron.area(cache)
+    over = area_miss(blocks["total_um2"])
     tt = neuron.fits.corners[0]
     voltages = operating_point(neuron, tt)
     table = []
@@ -808,8 +828,7 @@ def result(neuron):
             "capacitors": [dict(asdict(capacitor), capacitance_ff=capacitor.capacitance_ff())
                            for capacitor in neuron.capacitors],
             "budgets": budgets, "gate": gate, "area": blocks,
-            "misses": [{"corner": c, "budget": n, "figure": v, "limit": l} for c, n, v, l in misses(budgets)]
-            + gate_misses(gate) + ([over] if over else [])}
+            "misses": missed + ([over] if over else [])}
 
 
 def write(data, path):

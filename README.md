@@ -349,7 +349,7 @@ Arrays with a ring therefore use units of 4 um or more to stay within the 5% of 
 
 ## Neuron hand sizing
 
-The neuron is sized in code before it is drawn. `make sizing` runs three steps, each in its own
+The neuron is sized in code before it is drawn. `make sizing` runs four steps, each in its own
 folders under `build/sizing` with one ngspice thread a run and as many runs at once as the
 process may use cores (set `SIZING_JOBS` to change that):
 
@@ -362,12 +362,31 @@ process may use cores (set `SIZING_JOBS` to change that):
    drain voltage with the gate at the source and the drain junction of a row device. It writes
    `fits.json` and the table `device_fits.rst`, of which `doc/device_fits.rst` is a copy for the
    2 um fingers.
-2. `python3 -m sanecells.sizing` runs the leak divider at every corner as a kit operating point,
-   with VMEM held by a source from VSS to VTH, because weak-inversion stacks in the kit do not
-   keep their unit ratios (design review S1).
-3. It sizes every block from the fits, prints the device table and the budgets at every corner,
-   and writes `neuron.json`, from which the schematic and the layout take their devices, nets
-   and sizes.
+2. `python3 -m sanecells.sizing` searches the sizes with the drawn rows as the cost. It draws the
+   rows of every candidate of its knob table (`sanecells/sizing/search.py`) with the layout's own
+   row drawer and regions, orders the candidates by row area and then by finger count, and checks
+   the budgets at every corner from the least row area up, until one meets them all.
+3. For each candidate that the check reaches, it runs the leak divider at every corner as a kit
+   operating point, with VMEM held by a source from VSS to VTH, because weak-inversion stacks in
+   the kit do not keep their unit ratios (design review S1). Up to eight dividers share one deck a
+   corner.
+4. It sizes every block of the chosen candidate from the fits, prints the device table, the
+   budgets at every corner and the search, and writes `neuron.json`, from which the schematic and
+   the layout take their devices, nets and sizes.
+
+The knob table holds the present sizing first and, for each knob, the finger counts and widths
+that keep each device's squares or step ratio: the tails MAT, MBT and MOL, each step of the leak
+chain, the timer recharge MTR, and the membrane mirror's cascodes MC1 and MC2. Every device keeps
+an even count of two fingers or more, as the talk asks (design review S9), and the search refuses
+a table of more than 800 candidates. The last run printed:
+
+```
+Search: 784 candidates drawn, 20 checked against every budget from the least row area up; candidate 579 chosen, 2398.2 um2 of rows in 126 fingers, 16 leak dividers run
+  tails MAT, MBT and MOL      4 fingers of 3 um
+  leak chain                  MNK of 4 x 2 x 2 um (present), PMOS 2 x 2 um over 3 x 2 x 0.5 um, NMOS 6 x 4 um over 3 x 2 x 2 um
+  timer and detector sources  12F copies of MB, MTR of 1 um fingers
+  membrane mirror cascodes    2 fingers of 4 um
+```
 
 A device is sized by its inversion coefficient, the current over its specific current. A
 device that copies a diode takes the diode's gate voltage at the diode's own drain voltage and
@@ -385,12 +404,12 @@ and area, and its devices are named from the drain down (MNB1 and MNB2).
 | Block | Devices | Current |
 |---|---|---|
 | Bias | MNB1, MNB2 (IBIAS diode, a stack of two with W/L 2), MNP, MNC (4F, 2 um fingers), MPB (4F, 4 um fingers) | 100 nA in each |
-| Membrane mirror | M1, M2 (4F), MC1, MC2 (2F), MB (12F) | the input; 100 nA of cascode bias in MB |
-| Leak | MNK1 to MNK4 (4F stack), MKR (12F PMOS diode), MKP1 to MKP4 (12F PMOS stack), MKD (4F diode), MKS1 to MKS4 (4F stack on VMEM) | 25 nA, 1.6 nA by W/L, 0.35 nA to 0.45 nA |
+| Membrane mirror | M1, M2 (4F), MC1, MC2 (2F, two 4 um fingers), MB (12F) | the input; 100 nA of cascode bias in MB |
+| Leak | MNK1 to MNK4 (4F stack), MKR (12F PMOS diode), MKP1 to MKP3 (12F PMOS stack), MKD (4F diode), MKS1 to MKS3 (4F stack on VMEM) | 25 nA, 2.1 nA by W/L, 0.40 nA to 0.47 nA |
 | Preamplifier | MA1, MA2 (1.25F pair), MAT (tail), MAD1, MAD2 (diode loads), MAS1, MAS2 (sources) | 300 nA tail, 37.5 nA in each diode |
 | Second stage | MB1, MB2 (1.25F pair), MBT, MBM1, MBM2 | 300 nA |
 | Output stage | MO (1F PMOS), MOL (4F load) | 300 nA while FIRE is high |
-| Refractory and reset | MTD (1F), MTR (12F), CT (20 fF), MDN, MDP (detector, 12F), two inverters, MRS (hold, 4F) | 214 nA of recharge, 102 nA of detector |
+| Refractory and reset | MTD (1F), MTR (12F), CT (20 fF), MDN, MDP (detector, 12F), two inverters, MRS (hold, 4F) | 163 nA to 179 nA of recharge, 102 nA of detector |
 | Level shifter | MLN, MLP (3.3 V inverter), MSN, MSP (DVDD inverter) | none |
 | Membrane | CM, four 9 um MiM units | 669.8 fF |
 
@@ -399,47 +418,48 @@ sizing prints the gate of each block and of each group:
 
 | Group | Devices | Gate | Target |
 |---|---|---|---|
-| Leak chain | MNB1, MNB2, MNK1 to MNK4, MKR, MKP1 to MKP4, MKD, MKS1 to MKS4 | 224.0 um2 | 230 um2 |
+| Leak chain | MNB1, MNB2, MNK1 to MNK4, MKR, MKP1 to MKP3, MKD, MKS1 to MKS3 | 178.0 um2 | 230 um2 |
 | Sized for current and headroom | MAT, MBT, MOL, MNP, MNC, MPB, MTR, MDP | 138.0 um2 | 170 um2 |
-| Matched devices and logic | all others, unchanged | 225.0 um2 | 225 um2 |
-| Neuron | | 587.0 um2 | 625 um2 |
+| Matched devices and logic | all others | 209.0 um2 | 225 um2 |
+| Neuron | | 525.0 um2 | 625 um2 |
 
 The first sizing held 1217 um2 of gate: 496 um2 in the leak chain, 496 um2 in the copies and
-225 um2 in the rest. The copies now run at the density of the bias stack, so a 300 nA tail is
-six 2 um fingers at an inversion coefficient of 0.04, and the least headroom of any copy at
+225 um2 in the rest. The copies run at the density of the bias stack, so a 300 nA tail is
+four 3 um fingers at an inversion coefficient of 0.04, and the least headroom of any copy at
 AVDD = 3.0 V is 0.48 V (MAT, ss, -40 C). The timer recharge MTR and the detector source MDP copy
-the cascode bias diode MB, a 12F device in moderate inversion, so that 200 nA takes four 0.5 um
-fingers (design review S7).
+the cascode bias diode MB, a 12F device in moderate inversion, MTR with two 1 um fingers and MDP
+with two of 0.5 um (design review S7). The 1 um fingers fall in another model bin than MB's
+0.5 um, so MTR carries 163 nA to 179 nA rather than twice MB's 100 nA.
 
-The leak chain has three steps, each with equal diode and copy areas, and the gate is split
-between the steps by each step's matching constant over n UT: 32 um2 a side for the NMOS steps
-and 48 um2 for the PMOS step. A step divides by stacking the copy, so the ratio is the square of
-the ratio of the stacks' lengths. The copy of the PMOS step has 1 um fingers against 4 um in its
-diode, and the kit gives it 2.8 times (125 C) to 4.6 times (-40 C) its W/L ratio, which offsets
-the rise of the NMOS stacks with temperature (design review S6). Its leak at VTH/2 is 0.35 nA
-to 0.45 nA over the corners, against 0.098 nA by the ratios of W/L. To print each step's current
-over its W/L ratio at every corner, for this chain and for one with a single finger width a
-step, run `python3 -m benches.studies.leak_chain`.
+The leak chain has three steps. The first copies the bias stack into MNK1 to MNK4 at equal area
+(32 um2 a side). The PMOS step and the last NMOS step give their copies less area than their
+diodes (24 um2 against 18 um2, and 48 um2 against 24 um2), because the search found the floor
+met with them. A step divides by stacking the copy. The copy of the PMOS step has 0.5 um fingers
+against 2 um in its diode, and the kit gives it 2.7 times (125 C) to 3.7 times (-40 C) its W/L
+ratio, which offsets the rise of the NMOS stacks with temperature (design review S6). Its leak at
+VTH/2 is 0.40 nA to 0.47 nA over the corners, against 0.116 nA by the ratios of W/L. To print each step's current over its W/L
+ratio at every corner, for the chain of the first re-sizing, for one with a single finger width
+a step and for the searched one, run `python3 -m benches.studies.leak_chain`.
 
 The budgets below are the worst corner of each, as `make sizing` printed them.
 
 | Budget | Worst figure | Limit |
 |---|---|---|
-| Quiescent current | 1.031 uA (ff, 125 C) | 5 uA |
-| Leak sigma | 8.5% (-40 C) | |
-| Leak at 3 sigma low | 0.290 nA (ss, 125 C) | at least 0.25 nA |
-| Whole VMEM sink | 0.455 nA (ff, -40 C) | 0.5 nA |
-| Least sink less the off-current sources into VMEM, 0.2 V to VTH | 0.099 nA (ss, 125 C) | above 0 |
+| Quiescent current | 1.032 uA (ff, 125 C) | 5 uA |
+| Leak sigma | 10.2% (ff, -40 C) | |
+| Leak at 3 sigma low | 0.283 nA (ss, -40 C) | at least 0.25 nA |
+| Whole VMEM sink | 0.479 nA (ff, -40 C) | 0.5 nA |
+| Least sink less the off-current sources into VMEM, 0.2 V to VTH | 0.083 nA (ss, -40 C) | above 0 |
 | Highest VMEM where the sink is short of the sources | 0.025 V at every corner | 0.2 V |
 | Threshold offset sigma | 5.31 mV (tt) | 10 mV |
-| Refractory time | 191 ns (ss, -40 C) | 300 ns |
-| RESET high time | 591 ns (ff, 125 C) to 642 ns (ss, -40 C) | 20 ns to 1000 ns |
-| Rate linearity from the hand rate formula | 2.03% (ss, -40 C) | 3% of full scale |
-| VDS of M1 and M2 at 100 nA | 6.7 UT (ss, -40 C) | at least 4 UT |
-| VMEM saturated above VTH + 0.2 V at AVDD = 3.0 V | 0.89 V (ff, 125 C) | above 0 |
+| Refractory time | 227 ns (ss, -40 C) | 300 ns |
+| RESET high time | 623 ns (ff, 125 C) to 678 ns (ss, -40 C) | 20 ns to 1000 ns |
+| Rate linearity from the hand rate formula | 2.06% (ss, -40 C) | 3% of full scale |
+| VDS of M1 and M2 at 100 nA | 5.7 UT (ss, -40 C) | at least 4 UT |
+| VMEM saturated above VTH + 0.2 V at AVDD = 3.0 V | 0.92 V (ff, 125 C) | above 0 |
 | Least headroom of the copies sized for current, AVDD = 3.0 V | 0.48 V (MAT, ss, -40 C) | above 0 |
-| Gate of the neuron | 587.0 um2 | 625 um2 |
-| Area | 5442.1 um2 | 3000 um2, missed |
+| Gate of the neuron | 525.0 um2 | 625 um2 |
+| Area | 4641.0 um2 | 3000 um2, missed |
 
 The off-current sources into VMEM are the membrane mirror's M2 and MC2 with IN at AVDD and four
 synapses at the 0.05 nA limit of the synapse's code0_current row. Near VSS the divider has no
@@ -449,20 +469,22 @@ f = (I - I_leak) / (C x VTH + (I - I_leak) x t_dead), with the dead time from th
 delay, the detector, the inverters, the reset of VMEM, the comparator's return and the refractory
 time. The comparator delay depends on the slope of VMEM, because the preamplifier's VMEM-side
 output rests near AVDD below the threshold and slews back at each crossing, so the dead time is
-taken at each current: 1.07 us to 1.19 us at 2 nA and 1.40 us to 1.71 us at 100 nA.
+taken at each current: 1.10 us to 1.23 us at 2 nA and 1.43 us to 1.74 us at 100 nA.
 
 The leak sigma has a second computation in `tests/test_sizing_second.py`: 200 copies of the
-divider in one deck, each with its own mismatch draw of the kit's `ss_mm` models at -40 C (seed
-11), give 7.10% against 8.51% by hand. A sigma from 200 samples is good to 10% at two standard
-errors, and the test fails when the two differ by more than a third. The hand reads 20% high,
-so its floor at 3 sigma is on the safe side.
+divider in one deck, each with its own mismatch draw of the kit's models at the corner of the
+largest hand sigma (ff, -40 C, seed 11), give 8.18% against 10.22% by hand. A sigma from 200
+samples is good to 10% at two standard errors, and the test fails when the two differ by more
+than a third. The hand reads 25% high, so its floor at 3 sigma is on the safe side. The sink at
+VTH/2 and ff, 125 C, in a deck with the divider, the reset switch and the mirror's off devices,
+reads 0.4620 nA against 0.4617 nA by hand.
 
 The area is the layout's own floorplan (see Layout below): the sizing draws the neuron's rows
 with the row drawer and places them as the layout does, with the well margins and the gaps
 between regions, and prints the gate, the area and the gate share of each row and the bounding
 box. Only the routing drawn after placement is left out, and it stays inside the box. It gives
-5442.1 um2, the drawn box, against the 3000 um2 of the specification, and is listed in
-`signoff/pending` as `tests:sizing:area_um2` until the rows are re-sized and re-packed.
+4641.0 um2, the drawn box, against the 3000 um2 of the specification, and is listed in
+`signoff/pending` as `tests:sizing:area_um2` until the rows are re-packed.
 
 Every budget that misses its limit is printed as `MISS` with its figure and corner, and must
 have a row `tests:sizing:BUDGET` in `signoff/pending`, which a test checks. The sizing is not
@@ -555,16 +577,19 @@ four regions, top to bottom:
 | Region | Rows | Ring |
 |---|---|---|
 | AVDD well | leak PMOS (12F), membrane mirror with MB and MPB, preamplifier and second-stage loads with MO | n-tap |
-| Substrate | second-stage and preamplifier pairs, tails with MOL, bias with MKD, leak stacks MKS and MNK, logic | p-tap |
+| Substrate | second-stage and preamplifier pairs, tails with MOL, bias with MNB and the leak stack MNK, leak stack MKS with its diode MKD, logic | p-tap |
 | Timer well (AVDD) | timer recharge and detector (12F), the refractory inverters, the 3.3 V inverter of the level shifter | n-tap |
 | DVDD well | MSP of the level shifter | n-tap, tied to DVDD |
 
 The membrane mirror and both pairs are common-centroid with dummies, as in their primitives. The
 preamplifier's diode loads and current-source loads lie on one diffusion, as do the five NMOS
 inverter devices of the logic row and the three PMOS ones of the timer row. Each stack is joined
-in pairs, a pair on one diffusion: MNB1 and MNB2 in the bias row, MKS1 to MKS4 and MNK1 to MNK4 in
-the leak stack row, and MKP1 to MKP4 in the leak PMOS row. The nodes inside a pair run on a met1
-lane above the row, and the node between two pairs on a lane below it. The tap strips of each
+in pairs, a pair on one diffusion: MNB1 and MNB2 with MNK1 to MNK4, the other half of their
+group, in the bias row, MKS1 to MKS3 beside their diode MKD in the leak stack row, and MKP1 to
+MKP3 beside MKR in the leak PMOS row. The nodes inside a pair run on a met1 lane above the row,
+and the node between two pairs on a lane below it. The rows are built from the stacks of the
+sizing (`regions` in `sanecells/blocks/neuron.py`), so the sizing's search draws each candidate
+with the same rows. The tap strips of each
 region's rows are closed into a ring round every row by side pieces, and these rings are the guard
 ring that keeps the matched and bias devices of the AVDD domain apart from the DVDD well. The
 sources on AVDD, VSS and DVDD rise straight to their row's ring, except in the loads and timer
@@ -574,7 +599,7 @@ devices), and the rest on tracks above and below the row. Each track ends at its
 net that leaves its row runs on a met3 jumper with a via2 on each of its tracks. A jumper crosses
 no gate of a matched group, so it passes between the gates or right of them, and the longest
 jumpers are placed first. The three diodes of the leak chain with their copies carry no track or
-jumper at all, and MB, MTR and MDP, whose 0.5 um fingers hold one track, sit at the right end of
+jumper at all, and MB, MTR and MDP, whose narrow fingers hold one track, sit at the right end of
 their rows, as do MNB1 and MNB2 and the 1 um MO, so that the tracks that end before them can pass
 over the rest. A jumper whose track would have to be carried over a bare device to reach it is
 placed first, left of that device.
@@ -583,31 +608,31 @@ um units lie in one row over the right end of the logic row and the gap below it
 timing unit over the logic row, each with its plate on the logic row's VSS track. Every pin of the
 symbol is labelled on metal, VMEM on the logic row's VMEM track.
 
-The floorplan printout of `make neuron` gives 80.39 um x 67.70 um (5442.1 um2), the size of the
+The floorplan printout of `make neuron` gives 68.34 um x 67.91 um (4641.0 um2), the size of the
 drawn cell. Its rows, with the channel that each row's tracks and lanes outside its devices take:
 
 | Row | Width (um) | Height (um) | Gate (um2) | Area (um2) | Gate share | Channel (um2) |
 |---|---|---|---|---|---|---|
-| leak PMOS | 77.61 | 7.01 | 96.0 | 544.4 | 17.6% | 88.5 |
-| membrane mirror | 63.27 | 5.88 | 102.0 | 371.7 | 27.4% | 0.0 |
+| leak PMOS | 64.31 | 5.01 | 42.0 | 322.5 | 13.0% | 73.3 |
+| membrane mirror | 56.69 | 5.88 | 86.0 | 333.0 | 25.8% | 0.0 |
 | loads | 65.56 | 6.24 | 121.0 | 408.7 | 29.6% | 56.4 |
 | pairs | 19.62 | 7.84 | 25.0 | 153.9 | 16.2% | 25.1 |
-| tails | 53.48 | 3.88 | 72.0 | 207.2 | 34.7% | 0.0 |
-| bias | 61.41 | 4.93 | 80.0 | 302.8 | 26.4% | 45.4 |
-| leak stack | 56.12 | 5.82 | 64.0 | 326.3 | 19.6% | 108.9 |
+| tails | 37.60 | 4.88 | 72.0 | 183.3 | 39.3% | 0.0 |
+| bias | 66.70 | 4.97 | 80.0 | 331.8 | 24.1% | 73.4 |
+| leak stack | 42.90 | 6.97 | 72.0 | 299.2 | 24.1% | 47.2 |
 | logic | 24.18 | 5.65 | 5.0 | 136.6 | 3.7% | 71.6 |
-| timer | 57.10 | 4.89 | 21.0 | 279.2 | 7.5% | 97.1 |
+| timer | 43.81 | 4.89 | 21.0 | 214.3 | 9.8% | 74.5 |
 | level shifter (DVDD) | 5.16 | 2.88 | 1.0 | 14.8 | 6.7% | 0.0 |
-| all rows | | | 587.0 | 2745.7 | 21.4% | 492.9 |
+| all rows | | | 525.0 | 2398.2 | 21.9% | 421.4 |
 
 The well margins, the gaps between regions and the rows of unequal length take the other
-2696.4 um2. The first layout drew 76.28 um x 93.50 um (7131.8 um2) with 1217 um2 of gate, and the
+2242.7 um2. The first layout drew 76.28 um x 93.50 um (7131.8 um2) with 1217 um2 of gate, and the
 denser row drawer brought it to 6411.3 um2 on the same devices (design review, Area of the
-layout). The re-sizing halved the gate but left the rows' area nearly as it was, because each
-device keeps its dummies, gaps and ring, so the gate share fell from 30.3% to 18.3%. The tracks
-over the devices took the channels from 947.0 um2 to 492.9 um2 and the rows from 3199.7 um2 to
-2745.7 um2 on the same devices. The cell area still misses the specification by 1.8 times, and
-the row stays in `signoff/pending` until the rows are re-sized and re-packed.
+layout). The first re-sizing halved the gate but left the rows' area nearly as it was, because
+each device keeps its dummies, gaps and ring. The tracks over the devices took the rows from
+3199.7 um2 to 2745.7 um2, and the search with the drawn rows as the cost to 2398.2 um2, against
+the 2000 um2 that it aimed at. The cell area still misses the specification by 1.5 times, and
+the row stays in `signoff/pending` until the rows are re-packed.
 
 ### Extraction
 
@@ -631,23 +656,23 @@ runs both netlists at 20 nA and tt with the benches' tolerances. Its spike edges
 
 ### Figures on the extracted layout
 
-The figures below are the worst of the seven corners on the extraction of the layout with tracks
-over the devices, as `signoff run signoff/neuron.toml` printed them in
-`build/signoff/neuron/spec/table.md`, beside the same benches on the schematic as
-`signoff sim signoff/neuron.toml BENCH --schematic` printed them on the re-sized devices. The
-pulse width gives the range over the corners and both input currents, with the corner of its
-largest value. The extracted wiring capacitance (`neuron.wiring_fF`) is 741.8 fF, against
+The figures below are the worst of the seven corners on the extraction of the re-sized layout,
+as `signoff run signoff/neuron.toml` printed them in `build/signoff/neuron/spec/table.md` after
+`make extract`, beside the same benches on the schematic of the first re-sizing as
+`signoff sim signoff/neuron.toml BENCH --schematic` printed them. The pulse width gives the range
+over the corners and both input currents, with the corner of its largest value. The extracted
+wiring capacitance (`neuron.wiring_fF`) is 635.5 fF, against 741.8 fF before the search and
 798.9 fF with every track in a channel.
 
 | Row | Extracted | Worst corner | Schematic | Worst corner | Limit |
 |---|---|---|---|---|---|
-| rate_linearity | 1.79% of full scale | ss, 125 C | 0.78% | ss, 125 C | 3% |
-| quiescent_current | 1.120 uA | ff, -40 C | 1.124 uA | ff, -40 C | 5 uA |
+| rate_linearity | 1.81% of full scale | ss, 125 C | 0.78% | ss, 125 C | 3% |
+| quiescent_current | 1.157 uA | ss, -40 C | 1.124 uA | ff, -40 C | 5 uA |
 | zero_input_spikes | 0 | every corner | 0 | every corner | 0 |
-| spike_pulse_width | 367 ns to 776 ns | ss, -40 C | 109 ns to 201 ns | ss, -40 C | 20 ns to 1000 ns |
+| spike_pulse_width | 454 ns to 788 ns | ff, -40 C | 109 ns to 201 ns | ss, -40 C | 20 ns to 1000 ns |
 | comparator_fire_low | 14 uV | ff, 125 C | 13 uV | ff, 125 C | 0.2 V |
 | comparator_fire_high | 3.1 mV below AVDD | ss, 125 C | 3.0 mV below AVDD | ss, 125 C | 0.2 V |
-| cell_area | 5442 um2 | | | | 3000 um2, missed |
+| cell_area | 4641 um2 | | | | 3000 um2, missed |
 
 The wiring slows the comparator and the refractory timer, so the pulse is about 3.9 times
 longer on the extraction. Two figures are compared with a second computation in
