@@ -1262,7 +1262,11 @@ fingers, MKP1 to MKP3 of two 0.5 um fingers each, MKD of six 4 um fingers
 and MKS1 to MKS3 of two 2 um fingers each. MNK1 to MNK4 moved to the bias
 row beside MNB1 and MNB2, the other half of their group, and MKD to the leak
 stack row beside MKS1 to MKS3. The rows miss the 2000 um2 that the step
-aimed at, and 2398.2 um2 is the best reached. Each layout tried, in order:
+aimed at, and 2398.2 um2 is the best reached. Each layout tried is below, in
+order. Its rows come from the sizing's row estimate (``make sizing``, or
+``make neuron`` where it was drawn) on that version of the knob table and the
+regions, which was not kept; the estimates of the first rows were taken
+before every device was held to two fingers.
 
 .. list-table::
    :header-rows: 1

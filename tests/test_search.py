@@ -1,7 +1,6 @@
 """Sizing search with the drawn rows as the cost"""
 
 import json
-from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -126,5 +125,5 @@ def test_the_built_search_chose_the_least_rows_of_those_it_checked():
     assert search["checked"] >= 1 and search["candidates"] == len(candidates())
     assert search["rows_um2"] == pytest.approx(data["area"]["rows_um2"], abs=0.05)
     chosen = candidates()[search["chosen"]]
-    assert replace(chosen.design) == Design(**data["design"])
+    assert chosen.design == Design(**data["design"])
     assert [miss["budget"] for miss in data["misses"]] in ([], ["area_um2"])

@@ -104,12 +104,12 @@ def regions(devices):
 def leak_groups(devices):
     """Matched groups of the leak chain, each a diode and its copies, by the name of the diode.
 
-    The two halves of each differ in finger width or lie in two rows, so that equal metal over them
-    needs no track over them at all.
+    Each group is bare: no track runs over it, so its halves carry equal metal whatever their
+    finger widths and rows.
     """
     groups = {}
-    for diode, copy in (("MNB", "MNK"), ("MKR", "MKP"), ("MKD", "MKS")):
-        groups[diode] = tuple(stack_members(devices, diode) + stack_members(devices, copy))
+    for diode, copies in (("MNB", "MNK"), ("MKR", "MKP"), ("MKD", "MKS")):
+        groups[diode] = tuple(stack_members(devices, diode) + stack_members(devices, copies))
     return groups
 
 

@@ -147,7 +147,8 @@ def divider_lines(neuron):
     return spice_lines([record(device) for device in neuron.devices if in_leak_chain(device)])
 
 
-# Dividers to one leak deck; a deck of forty takes ten times as long as four decks of ten
+# Dividers to one leak deck. A deck's time grows faster than its dividers: one corner took 11 s
+# with ten and 122 s with forty.
 LEAK_BATCH = 8
 
 
@@ -167,7 +168,7 @@ def search(fits, folder):
         candidate.fingers = sum(device.fingers for device in neuron.devices)
         dividers[candidate.index] = tuple(divider_lines(neuron))
     ordered = order(found)
-    curves = {}
+    curves, batches = {}, []
 
     def curve_of(candidate):
         lines = dividers[candidate.index]
@@ -175,7 +176,8 @@ def search(fits, folder):
             start = ordered.index(candidate)
             batch = list(dict.fromkeys(dividers[later.index] for later in ordered[start:]
                                        if dividers[later.index] not in curves))[:LEAK_BATCH]
-            place = folder / "leak" / f"batch{len(curves) // LEAK_BATCH + 1}"
+            batches.append(batch)
+            place = folder / "leak" / f"batch{len(batches)}"
             curves.update(zip(batch, leak.points([list(lines) for lines in batch], fits.corners, place, IBIAS, AVDD)))
         return curves[lines]
 
@@ -197,7 +199,8 @@ def search(fits, folder):
         except SizingError as error:
             return [{"corner": "all", "budget": "error", "figure": math.nan, "limit": str(error)}]
         for miss in missed[:1]:
-            print(f"  misses {miss['budget']} = {miss['figure']:.4g} at {miss['corner']}", flush=True)
+            print(f"  misses {miss['budget']} = {miss['figure']:.4g} at {miss['corner']}, limit {miss['limit']}",
+                  flush=True)
         return missed
 
     chosen, checked = choose(found, misses_of)

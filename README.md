@@ -658,7 +658,7 @@ runs both netlists at 20 nA and tt with the benches' tolerances. Its spike edges
 
 The figures below are the worst of the seven corners on the extraction of the re-sized layout,
 as `signoff run signoff/neuron.toml` printed them in `build/signoff/neuron/spec/table.md` after
-`make extract`, beside the same benches on the schematic of the first re-sizing as
+`make extract`, beside the same benches on the schematic as
 `signoff sim signoff/neuron.toml BENCH --schematic` printed them. The pulse width gives the range
 over the corners and both input currents, with the corner of its largest value. The extracted
 wiring capacitance (`neuron.wiring_fF`) is 635.5 fF, against 741.8 fF before the search and
@@ -666,15 +666,15 @@ wiring capacitance (`neuron.wiring_fF`) is 635.5 fF, against 741.8 fF before the
 
 | Row | Extracted | Worst corner | Schematic | Worst corner | Limit |
 |---|---|---|---|---|---|
-| rate_linearity | 1.81% of full scale | ss, 125 C | 0.78% | ss, 125 C | 3% |
-| quiescent_current | 1.157 uA | ss, -40 C | 1.124 uA | ff, -40 C | 5 uA |
+| rate_linearity | 1.81% of full scale | ss, 125 C | 0.79% | ss, 125 C | 3% |
+| quiescent_current | 1.157 uA | ss, -40 C | 1.134 uA | ss, -40 C | 5 uA |
 | zero_input_spikes | 0 | every corner | 0 | every corner | 0 |
-| spike_pulse_width | 454 ns to 788 ns | ff, -40 C | 109 ns to 201 ns | ss, -40 C | 20 ns to 1000 ns |
+| spike_pulse_width | 454 ns to 788 ns | ff, -40 C | 137 ns to 221 ns | tt, -40 C | 20 ns to 1000 ns |
 | comparator_fire_low | 14 uV | ff, 125 C | 13 uV | ff, 125 C | 0.2 V |
 | comparator_fire_high | 3.1 mV below AVDD | ss, 125 C | 3.0 mV below AVDD | ss, 125 C | 0.2 V |
 | cell_area | 4641 um2 | | | | 3000 um2, missed |
 
-The wiring slows the comparator and the refractory timer, so the pulse is about 3.9 times
+The wiring slows the comparator and the refractory timer, so the pulse is about 3.6 times
 longer on the extraction. Two figures are compared with a second computation in
 `tests/test_neuron_second.py`, on the schematic: the rate at 10 nA and tt against the
 sizing's f = (I - I_leak) / (C x VTH + (I - I_leak) x t_dead), and the quiescent current
