@@ -46,8 +46,9 @@ run takes longer than the next. A test whose build output is missing fails and n
 and its reduced extraction. It then runs `signoff run` on each configuration in turn and stops
 at the first one that fails, so the verdict printed last is that of the failing configuration.
 
-`make sizing` fits the kit's devices and prints the hand sizing of the neuron (see Neuron hand
-sizing below). `make netlist` netlists the neuron schematic into `build/spice/neuron.spice`.
+`make sizing` fits the kit's devices, searches the neuron's sizes with the drawn rows as the cost
+and prints the hand sizing of the neuron (see Neuron hand sizing below). The search runs again on
+every call and takes about three minutes on two cores, while the fits are built only once. `make netlist` netlists the neuron schematic into `build/spice/neuron.spice`.
 
 `make style` builds every cell and runs the style checker on each one.
 
