@@ -1266,7 +1266,9 @@ aimed at, and 2398.2 um2 is the best reached. Each layout tried is below, in
 order. Its rows come from the sizing's row estimate (``make sizing``, or
 ``make neuron`` where it was drawn) on that version of the knob table and the
 regions, which was not kept; the estimates of the first rows were taken
-before every device was held to two fingers.
+before every device was held to two fingers. The leak currents, the
+refractory time and the preamplifier gain given for the layouts not kept are
+the sizing's own budgets and leak divider runs on those versions.
 
 .. list-table::
    :header-rows: 1

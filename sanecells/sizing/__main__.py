@@ -1,7 +1,6 @@
 """Neuron sizing tables"""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -10,8 +9,8 @@ from sanecells.sizing import SizingError
 from sanecells.sizing.fits import Fits
 from sanecells.sizing import leak
 from sanecells.sizing.neuron import (AREA_LIMIT, AVDD, AVDD_LOW, CURRENT_SIZED, GATE_LIMIT, GATE_TARGETS, IBIAS,
-                                     LIMITS, Neuron, gate_budget, gate_misses, gates, in_leak_chain, misses, record,
-                                     result, spice_lines, write)
+                                     LIMITS, Neuron, first_misses, gate_budget, in_leak_chain, record, result,
+                                     spice_lines, write)
 from sanecells.sizing.area import rows_area
 from sanecells.sizing.search import KNOBS, candidates, choose, order
 
@@ -142,7 +141,6 @@ def area_table(data):
     return lines
 
 
-
 def divider_lines(neuron):
     return spice_lines([record(device) for device in neuron.devices if in_leak_chain(device)])
 
@@ -156,7 +154,8 @@ def search(fits, folder):
     """Draw the rows of every candidate, then check the budgets from the least row area up.
 
     The leak curves are run as the check reaches a divider without one, for it and the next
-    dividers in order, a batch at a time.
+    dividers in order, a batch at a time. A candidate whose budgets cannot be worked out fails
+    the sizing rather than being passed over.
     """
     found = candidates()
     cache = {}
@@ -181,23 +180,11 @@ def search(fits, folder):
             curves.update(zip(batch, leak.points([list(lines) for lines in batch], fits.corners, place, IBIAS, AVDD)))
         return curves[lines]
 
-    def first_misses(neuron):
-        """Misses of the first corner that has any, or of the gate budgets."""
-        for corner in fits.corners:
-            missed = [{"corner": c, "budget": n, "figure": v, "limit": l}
-                      for c, n, v, l in misses({corner.name: neuron.budgets(corner)})]
-            if missed:
-                return missed
-        return gate_misses(gates(neuron.devices))
-
     def misses_of(candidate):
         neuron = Neuron(fits, candidate.design, leak_curves=curve_of(candidate))
         print(f"checking candidate {candidate.index}: rows {candidate.rows_um2:.1f} um2, "
               f"{candidate.fingers} fingers", flush=True)
-        try:
-            missed = first_misses(neuron)
-        except SizingError as error:
-            return [{"corner": "all", "budget": "error", "figure": math.nan, "limit": str(error)}]
+        missed = first_misses(neuron)
         for miss in missed[:1]:
             print(f"  misses {miss['budget']} = {miss['figure']:.4g} at {miss['corner']}, limit {miss['limit']}",
                   flush=True)

@@ -796,12 +796,25 @@ def worst(budgets, name):
     return corner, budgets[corner][name]
 
 
+def miss_records(budgets):
+    """Every budget outside its limit, as neuron.json holds a miss."""
+    return [{"corner": c, "budget": n, "figure": v, "limit": l} for c, n, v, l in misses(budgets)]
+
+
 def budget_misses(neuron):
     """Budgets at every corner and the gate budgets, with every miss among them."""
     budgets = {corner.name: neuron.budgets(corner) for corner in neuron.fits.corners}
     gate = gates(neuron.devices)
-    found = [{"corner": c, "budget": n, "figure": v, "limit": l} for c, n, v, l in misses(budgets)]
-    return budgets, gate, found + gate_misses(gate)
+    return budgets, gate, miss_records(budgets) + gate_misses(gate)
+
+
+def first_misses(neuron):
+    """The misses of the first corner that has any, or else of the gate budgets, for a verdict alone."""
+    for corner in neuron.fits.corners:
+        found = miss_records({corner.name: neuron.budgets(corner)})
+        if found:
+            return found
+    return gate_misses(gates(neuron.devices))
 
 
 def result(neuron, cache=None):

@@ -48,7 +48,8 @@ at the first one that fails, so the verdict printed last is that of the failing 
 
 `make sizing` fits the kit's devices, searches the neuron's sizes with the drawn rows as the cost
 and prints the hand sizing of the neuron (see Neuron hand sizing below). The search runs again on
-every call and takes about three minutes on two cores, while the fits are built only once. `make netlist` netlists the neuron schematic into `build/spice/neuron.spice`.
+every call, while the fits are built only once. With the fits built, it took 2 min 38 s on two
+cores with `SIZING_JOBS=2` (`taskset -c 0,1 make sizing`). `make netlist` netlists the neuron schematic into `build/spice/neuron.spice`.
 
 `make style` builds every cell and runs the style checker on each one.
 
