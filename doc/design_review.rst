@@ -737,6 +737,13 @@ time unless the row names another run.
      - ``test_metal_over_the_halves_of_every_matched_group_is_equal`` on
        met1 to met4 in ``tests/test_neuron_layout.py``, which found the
        case; ``signoff run signoff/neuron.toml`` (drc, lvs, spec).
+   * - E5
+     - The zero_input bench starts from an operating point. The drawn
+       neuron holds SPIKE high while only DVDD is up, and spikes once after
+       1 us supply ramps.
+     - moderate
+     - The README states the power-up, until the power-up change below.
+     - ``neuron:spec:startup_first_interval``
 
 Cases found in the primitives
 -----------------------------
@@ -979,6 +986,72 @@ with the later work that covers them.
        schematic, netlist, layout and extraction again.
      - Not built yet: ``tests:neuron:fault_membrane_mirror_1p5x`` in
        ``signoff/pending``.
+
+Review of the power-up change
+-----------------------------
+
+The plan moves both shifter inverters into the DVDD well, ties the timing
+capacitor to AVDD and draws the start-up bench's IN through a kit NMOS. A
+review of that change on the schematic found four faults, U1 to U4, and the
+plan was changed for every one. The figures are the review's, from its own
+decks. The change is not built yet, so the drawn neuron keeps the first
+shifter and the timing capacitor on VSS (E5), and every row below waits for
+the change and its start-up bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - U1
+     - AVDD ramps of 300 ns to 500 ns gave a false spike (first-interval
+       ratio 0.004 to 0.017 at tt and at ss, ff and tt at -40 C). FIRE
+       rises for a few hundred nanoseconds while the second stage lags
+       AVDD, and it empties the timing node before the cascode bias that
+       recharges it has settled. Ramps of 1 us passed at every corner.
+     - moderate
+     - The datasheet gives 1 us as the least AVDD ramp. The start-up bench
+       runs 1 us ramps in both orders as a second case, in which no SPIKE
+       edge may come before both supplies are valid.
+     - The start-up bench's second case at every corner. Not built yet:
+       ``neuron:spec:startup_first_interval``.
+   * - U2
+     - With AVDD first, the membrane integrates from the moment AVDD is
+       valid, so the first interval also holds the wait for DVDD. At ff and
+       125 C the ratio read 0.586 with 1 us between the ramps and 0.487
+       with 6 us, and 100 us ramps put an ordinary spike before both
+       supplies were valid.
+     - moderate
+     - The row's stimulus ramps each supply in 10 us, the second starting
+       where the first ends, and the datasheet gives the figure for that
+       sequence.
+     - Not built yet: ``neuron:spec:startup_first_interval`` at every
+       corner.
+   * - U3
+     - The changed netlist puts the timing capacitor's bottom plate (met3)
+       on AVDD, while the layout straps it to the logic row's VSS track and
+       draws the first shifter PMOS in a shared AVDD diffusion, so LVS
+       would fail. A timing node on met3 would lose the shield over the
+       tracks below.
+     - moderate
+     - The timing capacitor's bottom plate is on AVDD with a strap of its
+       own, and its top plate is the timing node. The first shifter PMOS
+       moves from the shared AVDD diffusion into the DVDD well.
+     - drc, lvs and pex of the changed neuron, and the refractory time
+       inside ``neuron:spec:spike_pulse_width``. Not built yet.
+   * - U4
+     - While DVDD ramps with RESET low, both devices of the DVDD inverter
+       are below threshold, and SPIKE floats up to 0.56 V at ss and -40 C,
+       0.65 of DVDD at that moment. A level at half of the present DVDD,
+       as the pulse and rate benches take it, would count a spike.
+     - minor
+     - The start-up bench judges SPIKE against a fixed 0.9 V.
+     - Not built yet: the start-up bench, under
+       ``neuron:spec:startup_first_interval``.
 
 Area of the layout
 ------------------

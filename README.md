@@ -511,6 +511,10 @@ drawn out of IN and copied onto VMEM by the membrane mirror, and the leak divide
 | SPIKE | output | DVDD | high for the refractory time after each crossing |
 | VMEM | output | AVDD | membrane, a port so that benches can probe it; left open in use |
 
+Bring AVDD up before or together with DVDD, with IBIAS flowing, and ramp the supplies in 10 us
+or more. SPIKE is high while DVDD is up and AVDD is not, and supplies that ramp in 1 us send one
+false spike once they are valid.
+
 ### Schematic
 
 The schematic is `xschem/neuron.sch`, with one sub-schematic and symbol a block
@@ -545,7 +549,7 @@ fails.
 |---|---|---|
 | rate | IN at 2, 3, 5, 10, 20, 30, 50, 70 and 100 nA, each started with VMEM at 1.45 V; the first full period after the first spike | rate_{I}na_hz, linearity_pct (largest deviation from the least-squares line, in percent of the largest rate) |
 | quiescent | IN = 0, 1 ms, currents averaged over the last 100 us | current_ua (magnitudes of the AVDD, DVDD and IBIAS currents, added) |
-| zero_input | IN = 0 for 2 ms, VMEM started at 1.45 V | spikes: every interval with SPIKE above DVDD/2, one that starts high included, and one more when VMEM ends above its start |
+| zero_input | IN = 0 for 2 ms from an operating point with VMEM at 1.45 V, so the neuron is not powered up | spikes: every interval with SPIKE above DVDD/2, one that starts high included, and one more when VMEM ends above its start |
 | pulse | IN at 2 nA and 100 nA, VMEM started at 1.48 V | width_ns, SPIKE high time at DVDD/2, for each current |
 | comparator_sweep | DC sweep of VMEM from VSS to 2.0 V, 1 mV steps within 50 mV of VTH | fire_low_v, fire_high_drop_v (FIRE from each rail, 50 mV or more from VTH), trip_offset_mv |
 
@@ -670,7 +674,7 @@ wiring capacitance (`neuron.wiring_fF`) is 635.5 fF, against 741.8 fF before the
 |---|---|---|---|---|---|
 | rate_linearity | 1.81% of full scale | ss, 125 C | 0.79% | ss, 125 C | 3% |
 | quiescent_current | 1.157 uA | ss, -40 C | 1.134 uA | ss, -40 C | 5 uA |
-| zero_input_spikes | 0 | every corner | 0 | every corner | 0 |
+| zero_input_spikes | 0, under the power-up given below the pin table | every corner | 0 | every corner | 0 |
 | spike_pulse_width | 454 ns to 788 ns | ff, -40 C | 137 ns to 221 ns | tt, -40 C | 20 ns to 1000 ns |
 | comparator_fire_low | 14 uV | ff, 125 C | 13 uV | ff, 125 C | 0.2 V |
 | comparator_fire_high | 3.1 mV below AVDD | ss, 125 C | 3.0 mV below AVDD | ss, 125 C | 0.2 V |
