@@ -738,11 +738,11 @@ time unless the row names another run.
        met1 to met4 in ``tests/test_neuron_layout.py``, which found the
        case; ``signoff run signoff/neuron.toml`` (drc, lvs, spec).
    * - E5
-     - The zero_input bench starts from an operating point. The drawn
-       neuron holds SPIKE high while only DVDD is up, and spikes once after
-       1 us supply ramps.
+     - On Magic's full extraction, started from 0 V, SPIKE is high while
+       only DVDD is up, and 1 us supply ramps send one spike. zero_input
+       starts from an operating point.
      - moderate
-     - The README states the power-up, until the power-up change below.
+     - The README states the power-up, until the change below.
      - ``neuron:spec:startup_first_interval``
 
 Cases found in the primitives

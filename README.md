@@ -513,7 +513,7 @@ drawn out of IN and copied onto VMEM by the membrane mirror, and the leak divide
 
 Bring AVDD up before or together with DVDD, with IBIAS flowing, and ramp the supplies in 10 us
 or more. SPIKE is high while DVDD is up and AVDD is not, and supplies that ramp in 1 us send one
-false spike once they are valid.
+false spike once they are valid (design review E5).
 
 ### Schematic
 
