@@ -738,12 +738,12 @@ time unless the row names another run.
        met1 to met4 in ``tests/test_neuron_layout.py``, which found the
        case; ``signoff run signoff/neuron.toml`` (drc, lvs, spec).
    * - E5
-     - On Magic's full extraction, started from 0 V, SPIKE is high while
-       only DVDD is up, and 1 us supply ramps send one spike. zero_input
-       starts from an operating point.
+     - On Magic's full extraction from 0 V, SPIKE is high while only DVDD
+       is up, and 1 us supply ramps send one spike. zero_input starts from
+       an operating point.
      - moderate
-     - The README states the power-up, until the change below.
-     - ``neuron:spec:startup_first_interval``
+     - The README states the power-up.
+     - Not built yet: ``neuron:spec:startup_first_interval``.
 
 Cases found in the primitives
 -----------------------------
@@ -1014,9 +1014,9 @@ the change and its start-up bench.
        AVDD, and it empties the timing node before the cascode bias that
        recharges it has settled. Ramps of 1 us passed at every corner.
      - moderate
-     - The datasheet gives 1 us as the least AVDD ramp. The start-up bench
-       runs 1 us ramps in both orders as a second case, in which no SPIKE
-       edge may come before both supplies are valid.
+     - The datasheet will give 1 us as the least AVDD ramp. The start-up
+       bench will run 1 us ramps in both orders as a second case, in which
+       no SPIKE edge may come before both supplies are valid.
      - The start-up bench's second case at every corner. Not built yet:
        ``neuron:spec:startup_first_interval``.
    * - U2
@@ -1026,9 +1026,9 @@ the change and its start-up bench.
        with 6 us, and 100 us ramps put an ordinary spike before both
        supplies were valid.
      - moderate
-     - The row's stimulus ramps each supply in 10 us, the second starting
-       where the first ends, and the datasheet gives the figure for that
-       sequence.
+     - The row's stimulus will ramp each supply in 10 us, the second
+       starting where the first ends, and the datasheet will give the
+       figure for that sequence.
      - Not built yet: ``neuron:spec:startup_first_interval`` at every
        corner.
    * - U3
@@ -1038,9 +1038,9 @@ the change and its start-up bench.
        would fail. A timing node on met3 would lose the shield over the
        tracks below.
      - moderate
-     - The timing capacitor's bottom plate is on AVDD with a strap of its
-       own, and its top plate is the timing node. The first shifter PMOS
-       moves from the shared AVDD diffusion into the DVDD well.
+     - The timing capacitor's bottom plate will be on AVDD with a strap of
+       its own, and its top plate the timing node. The first shifter PMOS
+       will move from the shared AVDD diffusion into the DVDD well.
      - drc, lvs and pex of the changed neuron, and the refractory time
        inside ``neuron:spec:spike_pulse_width``. Not built yet.
    * - U4
@@ -1049,7 +1049,7 @@ the change and its start-up bench.
        0.65 of DVDD at that moment. A level at half of the present DVDD,
        as the pulse and rate benches take it, would count a spike.
      - minor
-     - The start-up bench judges SPIKE against a fixed 0.9 V.
+     - The start-up bench will judge SPIKE against a fixed 0.9 V.
      - Not built yet: the start-up bench, under
        ``neuron:spec:startup_first_interval``.
 
