@@ -10,6 +10,7 @@ RULES = {
     "difftap.17": 330,    # n-well enclosure of MV p-diffusion
     "difftap.19": 330,    # n-well enclosure of MV n-tap
     "difftap.20": 760,    # MV diffusion in n-well to p-tap
+    "difftap.22": 180,    # hvi enclosure of MV diffusion or tap
     "difftap.9": 340,     # n-diffusion to n-well
     "difftap.11": 130,    # p-tap to n-well
     "poly.1a": 150,

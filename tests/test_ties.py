@@ -153,6 +153,36 @@ def test_tie_cells_form_one_net_with_their_pin(tmp_path, readback, writer, param
         assert (view.region(layer) - nets[0].shapes[layer]).is_empty()
 
 
+def hvi_short(hvi, marked, least):
+    """The parts of a region within least nm of the marked shapes that hvi leaves bare."""
+    return marked.sized(least) - hvi
+
+
+# Stand-in for the kit's difftap.22, which the sign-off tool's drc does not report on these cells
+
+@pytest.mark.parametrize("writer, params, net", TIE_CELLS, ids=TIE_IDS)
+def test_tie_cells_hold_their_taps_inside_hvi(tmp_path, readback, writer, params, net):
+    cell = writer(**params, root=tmp_path)
+    view = readback(tmp_path / "gds" / f"{cell.name}.gds")
+    marked = view.region("tap") + view.region("diff")
+
+    assert not marked.is_empty()
+    assert hvi_short(view.region("hvi"), marked, RULES["difftap.22"]).is_empty()
+
+
+@pytest.mark.parametrize("enclosure, short", [(RULES["difftap.22"], False),
+                                              (RULES["difftap.22"] - 5, True)])
+def test_hvi_short_of_a_tap_is_found(enclosure, short):
+    tap = kdb.Region(kdb.Box(0, 0, TAP_WIDTH, 2000))
+    hvi = kdb.Region(kdb.Box(0, 0, TAP_WIDTH, 2000).enlarged(enclosure, enclosure))
+    assert (not hvi_short(hvi, tap, RULES["difftap.22"]).is_empty()) == short
+
+
+def test_tap_outside_hvi_is_found():
+    tap = kdb.Region(kdb.Box(0, 0, TAP_WIDTH, 2000))
+    assert not hvi_short(kdb.Region(), tap, RULES["difftap.22"]).is_empty()
+
+
 @pytest.mark.parametrize("body, net", [("p", "VSS"), ("n", "VDD")])
 def test_cut_ring_forms_two_nets(tmp_path, readback, layers, body, net):
     cell = draw_ring(body, name="ring")

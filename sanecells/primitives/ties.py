@@ -98,7 +98,7 @@ def _tie_cell(name, body, net, boxes, closed=False):
         drawing.box("nwell.drawing", well)
         drawing.box("hvi.drawing", well)
     else:
-        drawing.box("hvi.drawing", outline.grow(RULES["nsd.5a"]))
+        drawing.box("hvi.drawing", outline.grow(RULES["difftap.22"]))
 
     drawing.pin("met1", net, metals[0])
     return Cell(drawing, Subcircuit(name, (net,)))

@@ -87,6 +87,10 @@ takes the neuron's extracted netlist from `signoff` and reduces it for the bench
 Every device, pair and mirror sits in a closed tap ring of its body type, which is its body
 tie and its guard ring. Device pins are D, G and S on met2 and B on the ring's met1. A tie cell
 has one pin, VSS for a p-tap and VDD for an n-tap, which the `net` parameter renames.
+The thick-oxide marker (hvi) of a p-tap tie cell reaches 0.18 um beyond its taps (difftap.22),
+and that of an n-tap tie cell is its n-well, 0.33 um beyond. The decks that `signoff` runs do
+not report difftap.22 on these cells, so `test_tie_cells_hold_their_taps_inside_hvi` in
+tests/test_ties.py checks it on the tie cells at their default and least sizes.
 
 ## Tap rings
 
